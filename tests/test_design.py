@@ -1,0 +1,290 @@
+"""Design file tests."""
+
+from __future__ import annotations
+
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ditto_rung import design, sizing
+from ditto_rung.cli import main
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "rung_ladder8.toml"
+
+
+def variant(tmp_path: Path, name: str = "variant.toml", **edits) -> Path:
+    """A copy of the design file with `key = value` lines replaced, or dropped for None."""
+    text = DESIGN.read_text()
+
+    # Replace each key's line
+    for key, value in edits.items():
+        pattern = re.compile(rf"^{re.escape(key)}\s*=.*$", re.M)
+        assert len(pattern.findall(text)) == 1, key
+        text = pattern.sub("" if value is None else f"{key} = {value}", text)
+
+    # Write the copy
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def snapshot(folder: Path) -> dict[str, bytes]:
+    return {p.name: p.read_bytes() for p in sorted(folder.iterdir()) if p.is_file()}
+
+
+def run_failing(capsys, argv: list[str], out: Path, *fragments: str) -> str:
+    """Run the CLI and expect exit 2, one line with the fragments, and no output written."""
+    # Leave a previous output in place
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("previous output\n")
+    before = snapshot(out.parent)
+
+    # Run and check the message
+    status = main(argv)
+    stderr = capsys.readouterr().err
+    assert status == 2, stderr
+    lines = stderr.strip().splitlines()
+    assert len(lines) == 1, stderr
+    for fragment in fragments:
+        assert fragment in lines[0], (fragment, lines[0])
+
+    # Check that nothing was written
+    assert snapshot(out.parent) == before, "output folder changed"
+    assert out.read_text() == "previous output\n"
+    return lines[0]
+
+
+def test_committed_design_loads_as_written():
+    raw = tomllib.loads(DESIGN.read_text())
+    loaded = design.load(DESIGN)
+
+    # Compare every value with the file
+    assert loaded.cell == raw["design"]["cell"]
+    assert loaded.kit == raw["design"]["kit"]
+    assert loaded.bits == raw["design"]["bits"]
+    for table, section in (("ladder", loaded.ladder), ("driver", loaded.driver),
+                           ("layout", loaded.layout)):
+        for key, value in raw[table].items():
+            assert getattr(section, key) == value, (table, key)
+
+    print(f"design: {DESIGN.name} loads, {loaded.bits} bits, {loaded.ladder.polarity} units "
+          f"{loaded.ladder.unit_w_um}/{loaded.ladder.unit_l_um} um x{loaded.ladder.fingers}")
+
+
+def test_report_takes_every_value_from_the_design(tmp_path):
+    # Size a design with every value changed
+    source = variant(tmp_path, cell='"other_ladder"', bits=5, polarity='"pmos"', ir_ua=45,
+                     v_hold=0.85, unit_w_um=6.3, unit_l_um=5.5, fingers=3, nmos_w_um=0.7,
+                     pmos_w_um=1.4, l_um=0.18, rows=2, dummies_per_end=3)
+    out = tmp_path / "build" / "report.json"
+    assert main(["size", str(source), "-o", str(out)]) == 0
+    report = json.loads(out.read_text())
+
+    # Check the header values
+    assert report["generator"] == "ditto-rung size"
+    assert report["design"] == str(source)
+    assert (report["cell"], report["kit"], report["bits"], report["polarity"]) == (
+        "other_ladder", "ihp-sg13g2", 5, "pmos")
+    assert (report["ir_ua"], report["v_hold"], report["off_rail"]) == (45.0, 0.85, "vdd")
+    assert isinstance(report["ir_ua"], float)
+    assert report["unit"] == {"model": "sg13_lv_pmos", "w_um": 6.3, "l_um": 5.5, "fingers": 3}
+    assert report["driver"] == {
+        "nmos": {"model": "sg13_lv_nmos", "w_um": 0.7, "l_um": 0.18, "fingers": 1},
+        "pmos": {"model": "sg13_lv_pmos", "w_um": 1.4, "l_um": 0.18, "fingers": 1},
+    }
+    assert report["layout"] == {"rows": 2, "dummies_per_end": 3}
+    assert report["ports"] == ["iref", "iout", "ioutb", "vg", "d0", "d1", "d2", "d3", "d4",
+                               "vdd", "vss"]
+
+    # Check the device counts and sizes
+    roles = [device["role"] for device in report["devices"]]
+    assert roles.count("dummy") == 12
+    assert len(report["devices"]) == 4 * 5 + 1 + 12 + 4 * 5
+    for device in report["devices"]:
+        if device["role"] == "driver":
+            assert device["fingers"] == 1 and device["l_um"] == 0.18
+            assert device["w_um"] == (1.4 if device["model"] == "sg13_lv_pmos" else 0.7)
+        else:
+            assert (device["model"], device["w_um"], device["l_um"], device["fingers"]) == (
+                "sg13_lv_pmos", 6.3, 5.5, 3)
+
+    # Read the report back through the netlister's checks
+    sizing.load_report(out)
+
+    # Check that the netlist carries the sizes
+    spice = tmp_path / "build" / "other.spice"
+    assert main(["netlist", str(out), "-o", str(spice)]) == 0
+    text = spice.read_text()
+    assert ".subckt other_ladder iref iout ioutb vg d0 d1 d2 d3 d4 vdd vss" in text
+    assert "Xseries1 iref vg n2 vdd sg13_lv_pmos w=6.3u l=5.5u ng=3" in text
+    assert "Xfirst1_p g1 d4 vdd vdd sg13_lv_pmos w=1.4u l=0.18u ng=1" in text
+
+    print("design: every report and netlist value follows a changed design file (5 bits, pmos)")
+
+
+def test_device_order_in_report(tmp_path):
+    out = tmp_path / "r.json"
+    assert main(["size", str(DESIGN), "-o", str(out)]) == 0
+    report = json.loads(out.read_text())
+    n = report["bits"]
+
+    # Build the expected order
+    units = [f"{k}{i}" for i in range(1, n + 1) for k in ("series", "leg", "out", "outb")]
+    dummy_count = 2 * report["layout"]["dummies_per_end"] * report["layout"]["rows"]
+    dummies = [f"dummy{k}" for k in range(1, dummy_count + 1)]
+    drivers = [f"{stage}{i}_{p}" for i in range(1, n + 1) for stage in ("first", "second")
+               for p in ("p", "n")]
+
+    # Compare it with the report
+    names = [device["name"] for device in report["devices"]]
+    assert names == units + ["term"] + dummies + drivers
+
+    print(f"design: report lists {len(names)} devices in order units, term, dummies, drivers")
+
+
+def test_cli_subprocess_exit_status(tmp_path):
+    # Run a bad kit name through the module entry point
+    bad = variant(tmp_path, kit='"nokit"')
+    out = tmp_path / "out" / "r.json"
+    result = subprocess.run([sys.executable, "-m", "ditto_rung.cli", "size", str(bad), "-o",
+                             str(out)], capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert f'{bad}: [design] kit "nokit" is not supported (known: ihp-sg13g2)' in result.stderr
+    assert not out.parent.exists()
+
+    # Run the committed design the same way
+    ok = subprocess.run([sys.executable, "-m", "ditto_rung.cli", "size", str(DESIGN), "-o",
+                         str(out)], capture_output=True, text=True, cwd=tmp_path)
+    assert ok.returncode == 0, ok.stderr
+    assert out.is_file() and [p.name for p in out.parent.iterdir()] == ["r.json"]
+
+    print(f"design: python -m ditto_rung.cli exits 2 on a bad kit: {result.stderr.strip()}")
+
+
+# Design file faults: id, edits, fragments of the message
+FAULTS = [
+    ("missing key", {"unit_l_um": None}, ["[ladder] unit_l_um is missing"]),
+    ("garbled fingers", {"fingers": '"four"'},
+     ['[ladder] fingers: expected a whole number, got "four"']),
+    ("unknown kit", {"kit": '"nokit"'},
+     ['[design] kit "nokit" is not supported (known: ihp-sg13g2)']),
+    ("fingers float", {"fingers": "4.0"}, ["[ladder] fingers: expected a whole number, got 4.0"]),
+    ("bits bool", {"bits": "true"}, ["[design] bits: expected a whole number, got true"]),
+    ("ir text", {"ir_ua": '"60"'}, ['[ladder] ir_ua: expected a number, got "60"']),
+    ("ir inf", {"ir_ua": "inf"}, ["[ladder] ir_ua: expected a finite number, got inf"]),
+    ("ir nan", {"ir_ua": "nan"}, ["[ladder] ir_ua: expected a finite number"]),
+    ("cell number", {"cell": "8"}, ["[design] cell: expected a text string, got 8"]),
+    ("cell name", {"cell": '"8 bad"'}, ['[design] cell "8 bad" is not a valid cell name']),
+    ("polarity", {"polarity": '"cmos"'},
+     ['[ladder] polarity "cmos" is not supported (known: nmos, pmos)']),
+    ("unknown key", {"rows": "1\nspare = 3"}, ["[layout] unknown key spare"]),
+    ("driver key missing", {"l_um": None}, ["[driver] l_um is missing"]),
+]
+
+
+@pytest.mark.parametrize("edits,fragments", [f[1:] for f in FAULTS], ids=[f[0] for f in FAULTS])
+def test_design_fault_through_cli(tmp_path, capsys, edits, fragments):
+    source = variant(tmp_path, **edits)
+    out = tmp_path / "build" / "report.json"
+    line = run_failing(capsys, ["size", str(source), "-o", str(out)], out, str(source), *fragments)
+    print(f"design fault: {line}")
+
+
+def test_toml_syntax_error(tmp_path, capsys):
+    source = tmp_path / "broken.toml"
+    source.write_text(DESIGN.read_text().replace("fingers = 4", "fingers = = 4"))
+    out = tmp_path / "build" / "report.json"
+    line = run_failing(capsys, ["size", str(source), "-o", str(out)], out,
+                       f"{source}: not valid TOML:", "line ")
+    print(f"design fault: {line}")
+
+
+def test_missing_design_file(tmp_path, capsys):
+    source = tmp_path / "absent.toml"
+    out = tmp_path / "build" / "report.json"
+    line = run_failing(capsys, ["size", str(source), "-o", str(out)], out,
+                       f"{source}: cannot read the design file: no such file")
+    print(f"design fault: {line}")
+
+
+def _drop_layout(text: str) -> str:
+    return text[: text.index("[layout]")]
+
+
+@pytest.mark.parametrize("change,fragment", [
+    (_drop_layout, "table [layout] is missing"),
+    (lambda t: t + "\n[extra]\nx = 1\n", "unknown table [extra] (known: [design], [ladder], "
+                                          "[driver], [layout])"),
+    (lambda t: t.replace("[ladder]", "[[ladder]]"), "[ladder] must be a table, got an array"),
+], ids=["missing table", "unknown table", "array table"])
+def test_table_faults(tmp_path, capsys, change, fragment):
+    source = tmp_path / "t.toml"
+    source.write_text(change(DESIGN.read_text()))
+    out = tmp_path / "build" / "report.json"
+    line = run_failing(capsys, ["size", str(source), "-o", str(out)], out, str(source), fragment)
+    print(f"design fault: {line}")
+
+
+# Range limits: id, rejected edits, accepted edits, fragment of the rejection
+LIMITS = [
+    ("bits low", {"bits": 1}, {"bits": 2}, "[design] bits: 1 is out of range (2 to 12)"),
+    ("bits high", {"bits": 13}, {"bits": 12}, "[design] bits: 13 is out of range (2 to 12)"),
+    ("w per finger", {"unit_w_um": 0.56, "fingers": 4}, {"unit_w_um": 0.6, "fingers": 4},
+     "[ladder] fingers: unit_w_um / fingers = 0.14 um per finger is below the kit minimum "
+     "of 0.15 um"),
+    ("w per finger, 3", {"unit_w_um": 0.44, "fingers": 3}, {"unit_w_um": 0.45, "fingers": 3},
+     "[ladder] fingers: unit_w_um / fingers"),
+    ("fingers zero", {"fingers": 0}, {"fingers": 1}, "[ladder] fingers: must be at least 1, got 0"),
+    ("unit l", {"unit_l_um": 0.12}, {"unit_l_um": 0.13},
+     "[ladder] unit_l_um: 0.12 um is below the kit minimum of 0.13 um"),
+    ("unit w", {"unit_w_um": 0}, {"unit_w_um": 0.6}, "[ladder] unit_w_um: must be positive, got 0"),
+    ("ir zero", {"ir_ua": 0.0}, {"ir_ua": 0.001}, "[ladder] ir_ua: must be positive, got 0.0"),
+    ("ir negative", {"ir_ua": -60}, {"ir_ua": 1}, "[ladder] ir_ua: must be positive, got -60"),
+    ("v_hold low", {"v_hold": -0.01}, {"v_hold": 0.0},
+     "[ladder] v_hold: -0.01 V is out of range (0 to 1.32 V)"),
+    ("v_hold high", {"v_hold": 1.33}, {"v_hold": 1.32},
+     "[ladder] v_hold: 1.33 V is out of range (0 to 1.32 V)"),
+    ("driver nmos w", {"nmos_w_um": 0.14}, {"nmos_w_um": 0.15},
+     "[driver] nmos_w_um: 0.14 um is below the kit minimum width of 0.15 um"),
+    ("driver pmos w", {"pmos_w_um": 0.14}, {"pmos_w_um": 0.15},
+     "[driver] pmos_w_um: 0.14 um is below the kit minimum width of 0.15 um"),
+    ("driver pmos w zero", {"pmos_w_um": 0}, {"pmos_w_um": 0.15},
+     "[driver] pmos_w_um: must be positive, got 0"),
+    ("driver l", {"l_um": 0.12}, {"l_um": 0.13},
+     "[driver] l_um: 0.12 um is below the kit minimum of 0.13 um"),
+    ("rows", {"rows": 0}, {"rows": 1}, "[layout] rows: must be at least 1, got 0"),
+    ("dummies", {"dummies_per_end": -1}, {"dummies_per_end": 0},
+     "[layout] dummies_per_end: must be 0 or more, got -1"),
+]
+
+
+@pytest.mark.parametrize("bad,good,fragment", [x[1:] for x in LIMITS], ids=[x[0] for x in LIMITS])
+def test_range_limit(tmp_path, capsys, bad, good, fragment):
+    # Reject the value just past the limit
+    source = variant(tmp_path, "bad.toml", **bad)
+    out = tmp_path / "build" / "report.json"
+    line = run_failing(capsys, ["size", str(source), "-o", str(out)], out, str(source), fragment)
+    with pytest.raises(design.DesignError):
+        design.load(source)
+
+    # Accept the limit itself
+    ok = variant(tmp_path, "good.toml", **good)
+    design.load(ok)
+    out_ok = tmp_path / "good" / "report.json"
+    assert main(["size", str(ok), "-o", str(out_ok)]) == 0
+    assert capsys.readouterr().err == ""
+    assert out_ok.is_file()
+
+    # Check that no temporary file is left
+    leftovers = [p.name for p in out_ok.parent.iterdir() if p.name != "report.json"]
+    assert leftovers == [], "temporary file left behind"
+
+    print(f"design limit: {good} accepted; {line}")

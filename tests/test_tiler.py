@@ -1,0 +1,207 @@
+"""Ladder tiler tests."""
+
+import json
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ditto_rung import layout
+from ditto_rung.cli import main
+
+DESIGN = Path(__file__).resolve().parents[1] / "designs" / "rung_ladder8.toml"
+
+# GDS layers read back from the layout
+ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0)]
+LABELS = [(8, 25), (10, 25), (30, 25), (50, 25)]
+PINS = [(8, 2), (10, 2), (30, 2), (50, 2)]
+
+
+def extract(gds):
+    """Extract MOS devices and labelled nets from a GDS with KLayout's netlist extractor."""
+    source = db.Layout()
+    source.read(str(gds))
+    top = source.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(source, top, []))
+
+    def layer(spec):
+        return l2n.make_layer(source.layer(*spec), f"{spec[0]}_{spec[1]}")
+
+    activ, poly, cont, psd = layer(ACTIV), layer(GATPOLY), layer(CONT), layer(PSD)
+    metals = [layer(spec) for spec in METALS]
+    vias = [layer(spec) for spec in VIAS]
+    labels = [l2n.make_text_layer(source.layer(*spec), f"text_{spec[0]}") for spec in LABELS]
+
+    # Split diffusion by implant
+    n_active = activ - psd
+    p_active = activ & psd
+    n_gate, p_gate = n_active & poly, p_active & poly
+    n_diffusion, p_diffusion = n_active - poly, p_active - poly
+    l2n.register(n_gate, "n_gate")
+    l2n.register(p_gate, "p_gate")
+    l2n.register(n_diffusion, "n_diffusion")
+    l2n.register(p_diffusion, "p_diffusion")
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"), {"SD": n_diffusion, "G": n_gate, "tG": poly})
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("PMOS"), {"SD": p_diffusion, "G": p_gate, "tG": poly})
+
+    # Connect the stack
+    for conductor in [poly, n_diffusion, p_diffusion, cont] + metals + vias:
+        l2n.connect(conductor)
+    for lower in (poly, n_diffusion, p_diffusion):
+        l2n.connect(lower, cont)
+    l2n.connect(cont, metals[0])
+    for k, via in enumerate(vias):
+        l2n.connect(metals[k], via)
+        l2n.connect(via, metals[k + 1])
+    for metal, text in zip(metals, labels):
+        l2n.connect(metal, text)
+    l2n.extract_netlist()
+    netlist = l2n.netlist()
+    netlist.flatten()
+    return source, top, netlist, l2n
+
+
+def devices_of(netlist):
+    """Group the extracted fingers into devices, one per placed transistor."""
+    circuit = next(netlist.each_circuit_top_down())
+    groups = {}
+    for finger in circuit.each_device():
+        nets = set()
+        for terminal in ("S", "G", "D"):
+            net = finger.net_for_terminal(terminal)
+            nets.add(net.expanded_name() if net else "")
+        gate = finger.net_for_terminal("G")
+
+        # Join fingers that share a row, a length and a gate net
+        length = round(finger.parameter("L"), 3)
+        key = (finger.device_class().name, length, round(finger.trans.disp.y, 2), gate.expanded_name() if gate else "")
+        if length != 0.13:
+            key = key[:3]
+        else:
+            key = key + (round(finger.trans.disp.x, 2),)
+        group = groups.setdefault(key, {"kind": key[0], "w": 0.0, "l": length, "nets": set(), "gates": set(), "y": key[2]})
+        group["w"] = round(group["w"] + finger.parameter("W"), 3)
+        group["nets"] |= nets
+        group["gates"].add(gate.expanded_name() if gate else "")
+    return circuit, list(groups.values())
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tiler")
+    report = folder / "rung_ladder8.json"
+    gds = folder / "rung_ladder8.gds"
+    assert main(["size", str(DESIGN), "-o", str(report)]) == 0
+    layout.run(report, gds)
+    print(f"tiler: built {gds.name} from {DESIGN.name}")
+    return json.loads(report.read_text()), gds
+
+
+@pytest.fixture(scope="module")
+def extracted(built):
+    _, gds = built
+    source, top, netlist, l2n = extract(gds)
+    print(f"tiler: extracted {gds.name} with KLayout")
+    return source, top, netlist, l2n
+
+
+def test_unit_and_dummy_counts(built, extracted):
+    report, _ = built
+    netlist = extracted[2]
+    circuit, devices = devices_of(netlist)
+    unit = report["unit"]
+    units = [d for d in devices if d["l"] == unit["l_um"] and d["w"] == unit["w_um"]]
+    dummies = [d for d in units if len(d["nets"]) == 1]
+    active = [d for d in units if d not in dummies]
+    expected_dummies = 2 * report["layout"]["dummies_per_end"] * report["layout"]["rows"]
+    assert len(active) == 4 * report["bits"] + 1
+    assert len(dummies) == expected_dummies
+    assert all(d["nets"] == {report["off_rail"]} for d in dummies)
+    print(f"tiler: {len(active)} active units and {len(dummies)} dummies in the layout")
+
+    # Count drivers by their size
+    driver = report["driver"]
+    drivers = [d for d in devices if d not in units]
+    assert sorted((d["kind"], d["w"], d["l"]) for d in drivers) == sorted(
+        [("NMOS", driver["nmos"]["w_um"], driver["nmos"]["l_um"])] * (2 * report["bits"])
+        + [("PMOS", driver["pmos"]["w_um"], driver["pmos"]["l_um"])] * (2 * report["bits"]))
+    print(f"tiler: {len(drivers)} driver devices of the report's sizes")
+
+
+def test_dummies_close_both_ends(built, extracted):
+    report, _ = built
+    netlist = extracted[2]
+    _, devices = devices_of(netlist)
+    unit = report["unit"]
+    units = sorted((d for d in devices if d["l"] == unit["l_um"] and d["w"] == unit["w_um"]), key=lambda d: -d["y"])
+    ends = report["layout"]["dummies_per_end"]
+    is_dummy = [len(d["nets"]) == 1 for d in units]
+    assert is_dummy[:ends] == [True] * ends
+    assert is_dummy[-ends:] == [True] * ends
+    assert not any(is_dummy[ends:-ends])
+    print(f"tiler: {ends} dummies at each end of the row, none between")
+
+
+def test_gates_follow_the_report(built, extracted):
+    report, _ = built
+    netlist = extracted[2]
+    _, devices = devices_of(netlist)
+    unit = report["unit"]
+    units = [d for d in devices if d["l"] == unit["l_um"] and d["w"] == unit["w_um"]]
+    on_line = [d for d in units if d["gates"] == {"vg"}]
+    roles = [d for d in report["devices"] if d["role"] in ("series", "leg", "term")]
+    assert len(on_line) == len(roles)
+    print(f"tiler: {len(on_line)} series, leg and termination gates on vg")
+
+
+def test_every_port_labelled_on_metal(built, extracted):
+    report, _ = built
+    source, top, netlist, _ = extracted
+    circuit = next(netlist.each_circuit_top_down())
+    named = {net.name for net in circuit.each_net() if net.name}
+    for port in report["ports"]:
+        assert port in named, f"port {port} has no labelled net"
+
+    # Check that each label sits on its layer's pin shape
+    for text_spec, pin_spec in zip(LABELS, PINS):
+        pins = db.Region(top.begin_shapes_rec(source.layer(*pin_spec)))
+        for shape in top.shapes(source.layer(*text_spec)).each():
+            point = shape.text.trans.disp
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            assert not (probe & pins).is_empty(), f"label {shape.text.string} is off its pin"
+    print(f"tiler: all {len(report['ports'])} ports labelled on metal pins in the top cell")
+
+
+def test_garbled_report_writes_nothing(tmp_path):
+    report = tmp_path / "broken.json"
+    report.write_text('{"cell": "rung_ladder8", "devices": [')
+    gds = tmp_path / "broken.gds"
+    with pytest.raises(layout.LayoutError):
+        layout.run(report, gds)
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["broken.json"]
+    print("tiler: a garbled report fails and writes no GDS")
+
+
+def test_unsupported_arrangement_fails(built, tmp_path):
+    report, _ = built
+    changed = dict(report, layout=dict(report["layout"], rows=2))
+    path = tmp_path / "two_rows.json"
+    path.write_text(json.dumps(changed))
+    with pytest.raises(layout.LayoutError, match="one row"):
+        layout.run(path, tmp_path / "two_rows.gds")
+    assert not (tmp_path / "two_rows.gds").exists()
+    print("tiler: a report that asks for two rows fails with a message")
+
+
+def test_missing_klayout_fails(built, tmp_path, monkeypatch):
+    report, _ = built
+    path = tmp_path / "ladder.json"
+    path.write_text(json.dumps(report))
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(layout.LayoutError, match="klayout"):
+        layout.run(path, tmp_path / "ladder.gds")
+    assert not (tmp_path / "ladder.gds").exists()
+    print("tiler: a missing klayout fails")
