@@ -30,7 +30,7 @@ CONT = 0.16
 PAD_M1 = 0.30
 PAD_MN = 0.38
 RAIL = 0.26
-TRACK = 0.80
+TRACK = 0.70
 LINE = 0.30
 BUS = 3.0
 
@@ -132,8 +132,6 @@ class Tiler:
         self.devices = {d["name"]: d for d in report["devices"]}
 
         # Check the supported arrangement
-        if report["polarity"] != "nmos":
-            raise TilerError(f"the tiler draws nmos units only, the report asks for {report['polarity']} units")
         if report["layout"]["rows"] != 1:
             raise TilerError(f"the tiler draws one row, the report asks for {report['layout']['rows']}")
 
@@ -174,20 +172,34 @@ class Tiler:
         self.origin = {name: -k * pitch for k, name in enumerate(order)}
         gate_left = unit.gates[0].left
         gate_right = unit.gates[-1].right
+        off_rail = self.report["off_rail"]
 
         # Place driver columns left of the units
         p_left = -1.8
         n_left = p_left - 1.1 - self.nmos.length
-        x_vg = p_left + (self.pmos.strips[1].left + self.pmos.strips[1].right) / 2
-        x_vdd = p_left
-        x_vss = n_left + (self.nmos.strips[0].left + self.nmos.strips[0].right) / 2
-        x_edge = n_left - 1.2
-        self.columns = {"vg": x_vg, "vdd": x_vdd, "vss": x_vss}
+        self.p_left, self.n_left = p_left, n_left
+        lines = {
+            self.source_net("p"): p_left + self.pmos.strips[1].center().x,
+            self.source_net("n"): n_left + self.nmos.strips[0].center().x,
+        }
+        if "vdd" not in lines:
+            lines["vdd"] = p_left
+        if "vss" not in lines:
+            lines["vss"] = n_left - 0.8
+        if set(lines) != {"vg", "vdd", "vss"}:
+            raise TilerError(f"the drivers' sources are on {sorted(lines)}, not on vg and the rails")
+        self.lines = lines
+        x_edge = min(lines.values()) - 1.2
         ends = {}
 
         def reach(net, y):
             low, high = ends.get(net, (y, y))
             ends[net] = (min(low, y), max(high, y))
+
+        def rail_to(net, y):
+            c.box("metal1", lines[net] - PAD_M1 / 2, y - RAIL / 2, gate_right, y + RAIL / 2)
+            c.stack(lines[net], y, 1, 3)
+            reach(net, y)
 
         # Place units with their bars and gate rails
         bars = {}
@@ -213,41 +225,34 @@ class Tiler:
             # Route the gate rail to its net
             gate = device["g"]
             if device["role"] == "dummy":
-                strap = -0.65
+                if not (device["s"] == device["d"] == gate == off_rail):
+                    raise TilerError(f"dummy {name} is not tied to the off rail")
+                strap = -0.45
                 c.box("metal2", strap - 0.15, oy, x_first + 0.01, oy + 0.30)
                 c.box("metal2", strap - 0.15, oy + width - 0.30, x_first + 0.01, oy + width)
                 c.box("metal2", strap - 0.15, oy, strap + 0.15, rail_y + 0.19)
                 c.centred("via1", strap, rail_y, VIA, VIA)
-                if not (device["s"] == device["d"] == gate == self.report["off_rail"]):
-                    raise TilerError(f"dummy {name} is not tied to the off rail")
-                c.box("metal1", x_vss - PAD_M1 / 2, rail_y - RAIL / 2, gate_right, rail_y + RAIL / 2)
-                c.stack(x_vss, rail_y, 1, 3)
-                reach("vss", rail_y)
-            elif gate == "vg":
-                c.box("metal1", x_vg - PAD_M1 / 2, rail_y - RAIL / 2, gate_right, rail_y + RAIL / 2)
-                c.stack(x_vg, rail_y, 1, 3)
-                reach("vg", rail_y)
+                rail_to(off_rail, rail_y)
+            elif gate in lines:
+                rail_to(gate, rail_y)
             else:
-                c.box("metal1", x_vg, rail_y - RAIL / 2, gate_right, rail_y + RAIL / 2)
+                c.box("metal1", lines[self.source_net("p")], rail_y - RAIL / 2, gate_right, rail_y + RAIL / 2)
 
         # Place drivers beside their switches
-        nwell_top, nwell_bottom = None, None
+        well_top, well_bottom = None, None
+        x_mid = p_left - 0.55
         for i in range(1, self.bits + 1):
-            first = self.devices[f"first{i}_n"]
-            output = first["d"]
+            output = self.devices[f"first{i}_n"]["d"]
             target = f"out{i}" if self.devices[f"out{i}"]["g"] == output else f"outb{i}"
             other = f"outb{i}" if target == f"out{i}" else f"out{i}"
             first_rail = self.origin[target] + width + 0.38
             second_rail = self.origin[other] + width + 0.38
-            first_link = self.inverter(n_left, p_left, first_rail, x_vss, x_vg)
-            second_link = self.inverter(n_left, p_left, second_rail, x_vss, x_vg)
-            reach("vss", first_rail)
-            reach("vss", second_rail)
-            reach("vg", first_rail)
-            reach("vg", second_rail)
+            first_link = self.inverter(first_rail)
+            second_link = self.inverter(second_rail)
+            for net in (self.source_net("n"), self.source_net("p")):
+                reach(net, min(first_rail, second_rail))
 
             # Join the first output to the second input
-            x_mid = p_left - 0.55
             c.centred("metal1", x_mid, first_rail, PAD_M1, RAIL)
             c.centred("via1", x_mid, first_rail, VIA, VIA)
             c.centred("via1", x_mid, second_link, VIA, VIA)
@@ -262,16 +267,27 @@ class Tiler:
 
             # Tie well and substrate in the series slot
             series_y = self.origin[f"series{i}"]
-            self.cell.insert(pya.DCellInstArray(self.ntap.cell_index(), pya.DTrans(pya.DVector(x_vdd - 0.39, series_y))))
-            c.stack(x_vdd, series_y + 0.39, 1, 3)
-            reach("vdd", series_y + 0.39)
-            self.cell.insert(pya.DCellInstArray(self.ptap.cell_index(), pya.DTrans(pya.DVector(x_vss - 0.39, series_y))))
-            c.stack(x_vss, series_y + 0.39, 1, 3)
+            tap_y = series_y + 0.39
+            self.cell.insert(pya.DCellInstArray(self.ntap.cell_index(), pya.DTrans(pya.DVector(p_left - 0.39, series_y))))
+            if lines["vdd"] != p_left:
+                c.box("metal1", p_left, tap_y - RAIL / 2, lines["vdd"], tap_y + RAIL / 2)
+            c.stack(lines["vdd"], tap_y, 1, 3)
+            reach("vdd", tap_y)
+            self.cell.insert(pya.DCellInstArray(self.ptap.cell_index(), pya.DTrans(pya.DVector(lines["vss"] - 0.39, series_y))))
+            c.stack(lines["vss"], tap_y, 1, 3)
+            reach("vss", tap_y)
             top = series_y + width + 1.0
             bottom = min(first_rail, second_rail) + 0.13 + 0.25 - 0.31
-            nwell_top = top if nwell_top is None else max(nwell_top, top)
-            nwell_bottom = bottom if nwell_bottom is None else min(nwell_bottom, bottom)
-        c.box("nwell", p_left - 0.63, nwell_bottom, p_left + self.pmos.length + 0.31, nwell_top)
+            well_top = top if well_top is None else max(well_top, top)
+            well_bottom = bottom if well_bottom is None else min(well_bottom, bottom)
+
+        # Draw the wells of the drivers and of PMOS units
+        x_tap = unit.length + 0.6
+        if self.report["polarity"] == "pmos":
+            # Reach 1 um past the ntaps' buried layer, since a wide well grows its own and a notch between them breaks NBL.a
+            c.box("nwell", p_left - 0.63, self.origin[order[-1]] - 1.4, x_tap + 2.2, width + 2.1)
+        else:
+            c.box("nwell", p_left - 0.63, well_bottom, p_left + self.pmos.length + 0.31, well_top)
 
         # Join the ladder nets on metal3 jumpers
         nets = {}
@@ -280,9 +296,9 @@ class Tiler:
                 nets.setdefault(net, []).append(y)
         top_y = width + 1.2
         pin_y = top_y + 1.5
-        tracks = [1.2, 2.4, 3.6]
+        tracks = [0.75, 1.70, 2.65]
         busy = []
-        jumpers = [net for net in nets if net not in ("iout", "ioutb", self.report["off_rail"])]
+        jumpers = [net for net in nets if net not in ("iout", "ioutb", off_rail)]
         jumpers.sort(key=lambda net: -max(nets[net]))
         for net in jumpers:
             high = pin_y if net == "iref" else max(nets[net]) + 0.15
@@ -299,39 +315,50 @@ class Tiler:
             if net == "iref":
                 c.pin("metal3", "iref", x - TRACK / 2, pin_y - 0.6, x + TRACK / 2, pin_y)
 
-        # Run the output buses on metal4
-        bottom_y = -(len(order) - 1) * pitch - 0.5
-        for net, x in (("iout", 5.0 + BUS / 2), ("ioutb", 5.0 + BUS + 2.0 + BUS / 2)):
-            if x + BUS / 2 > unit.length:
-                raise TilerError("the unit is too short for the output buses")
-            c.box("metal4", x - BUS / 2, min(nets[net]) - 0.3, x + BUS / 2, pin_y)
+        # Run the output buses on metal4 over the rest of the unit
+        start = tracks[-1] + TRACK / 2 + 0.5
+        bus = min(BUS, (unit.length - 0.2 - start - 0.8) / 2)
+        if bus < 0.8:
+            raise TilerError(f"the unit is {unit.length:.2f} um long, too short for the tracks and the output buses")
+        count = min(4, int((bus - 0.2 + VIA_SPACE) / (VIA + VIA_SPACE)))
+        for net, x in (("iout", start + bus / 2), ("ioutb", start + 1.5 * bus + 0.8)):
+            c.box("metal4", x - bus / 2, min(nets[net]) - 0.3, x + bus / 2, pin_y)
             for y in nets[net]:
-                c.via_row(2, x, y, 4)
-                c.centred("metal3", x, y, 4 * (VIA + VIA_SPACE) - VIA_SPACE + 0.2, 0.30)
-                c.via_row(3, x, y, 4)
-            c.pin("metal4", net, x - BUS / 2, pin_y - 1.0, x + BUS / 2, pin_y)
+                c.via_row(2, x, y, count)
+                c.centred("metal3", x, y, count * (VIA + VIA_SPACE) - VIA_SPACE + 0.2, 0.30)
+                c.via_row(3, x, y, count)
+            c.pin("metal4", net, x - bus / 2, pin_y - 1.0, x + bus / 2, pin_y)
 
-        # Tie the substrate right of the units
-        x_tap = unit.length + 0.6
+        # Tie the body of the units on their right
+        body = self.devices[order[0]]["b"]
+        tap = self.ntap if body == "vdd" else self.ptap
         for name in order[::2]:
-            self.cell.insert(pya.DCellInstArray(self.ptap.cell_index(), pya.DTrans(pya.DVector(x_tap, self.origin[name]))))
+            self.cell.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(x_tap, self.origin[name]))))
         low_tap = self.origin[order[-1 if len(order) % 2 else -2]]
         c.box("metal1", x_tap + 0.14, low_tap + 0.09, x_tap + 0.64, top_y + 0.3)
-        c.box("metal1", x_vss - PAD_M1 / 2, top_y, x_tap + 0.64, top_y + 0.3)
-        c.stack(x_vss, top_y + 0.15, 1, 3)
-        reach("vss", top_y + 0.15)
+        c.box("metal1", lines[body] - PAD_M1 / 2, top_y, x_tap + 0.64, top_y + 0.3)
+        c.stack(lines[body], top_y + 0.15, 1, 3)
+        reach(body, top_y + 0.15)
 
         # Run the supply and gate lines on metal3 to the top pins
-        for net, x in self.columns.items():
-            low, high = ends[net]
+        for net, x in lines.items():
+            low, _ = ends[net]
             c.box("metal3", x - LINE / 2, low - 0.19, x + LINE / 2, pin_y)
             c.pin("metal3", net, x - LINE / 2, pin_y - 0.6, x + LINE / 2, pin_y)
         return self.cell
 
-    def inverter(self, n_left, p_left, rail, x_vss, x_vg):
+    def source_net(self, kind):
+        """Return the one net that every driver of a kind has its source on."""
+        nets = {d["s"] for d in self.report["devices"] if d["role"] == "driver" and d["model"].endswith(f"_{kind}mos")}
+        if len(nets) != 1:
+            raise TilerError(f"the {kind}mos drivers have their sources on {sorted(nets)}, not on one net")
+        return nets.pop()
+
+    def inverter(self, rail):
         """Draw one driver inverter whose output rail is at height rail; return its gate link height."""
         c = self.canvas
         nmos, pmos = self.nmos, self.pmos
+        n_left, p_left = self.n_left, self.p_left
         base = rail + RAIL / 2 + 0.25
         tall = max(nmos.width, pmos.width)
         link = base + tall + 0.20 + 0.15
@@ -346,16 +373,17 @@ class Tiler:
         # Join the gates and the drains
         x_n = n_left + nmos.gates[0].center().x
         x_p = p_left + pmos.gates[0].center().x
+        x_p_source = self.lines[self.source_net("p")]
         c.box("metal1", x_n - 0.15, link - RAIL / 2, x_p + 0.15, link + RAIL / 2)
         drain_n = nmos.strips[1]
         drain_p = pmos.strips[0]
         c.box("metal1", n_left + drain_n.left, rail, n_left + drain_n.right, base + 0.1)
         c.box("metal1", p_left + drain_p.left, rail, p_left + drain_p.right, base + 0.1)
-        c.box("metal1", n_left + drain_n.left, rail - RAIL / 2, x_vg, rail + RAIL / 2)
+        c.box("metal1", n_left + drain_n.left, rail - RAIL / 2, x_p_source, rail + RAIL / 2)
 
         # Take the sources to their lines
-        c.stack(x_vss, base + nmos.width / 2, 1, 3)
-        c.stack(x_vg, base + pmos.width / 2, 1, 3)
+        c.stack(self.lines[self.source_net("n")], base + nmos.width / 2, 1, 3)
+        c.stack(x_p_source, base + pmos.width / 2, 1, 3)
         return link
 
 

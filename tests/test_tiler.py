@@ -1,6 +1,7 @@
 """Ladder tiler tests."""
 
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -89,15 +90,33 @@ def devices_of(netlist):
     return circuit, list(groups.values())
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tiler")
+@pytest.fixture(scope="module", params=["nmos", "pmos", "resized"])
+def built(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(f"tiler_{request.param}")
+
+    # Turn the committed design to the asked variant
+    text = DESIGN.read_text()
+    if request.param == "pmos":
+        text = re.sub(r'(?m)^polarity = "nmos"', 'polarity = "pmos"', text)
+        text = re.sub(r"(?m)^v_hold = [0-9.]+", "v_hold = 0.9", text)
+    if request.param == "resized":
+        text = re.sub(r"(?m)^unit_w_um = [0-9.]+", "unit_w_um = 8.0", text)
+        text = re.sub(r"(?m)^unit_l_um = [0-9.]+", "unit_l_um = 3.0", text)
+        text = re.sub(r"(?m)^fingers = [0-9]+", "fingers = 2", text)
+    design = folder / "rung_ladder8.toml"
+    design.write_text(text)
+
     report = folder / "rung_ladder8.json"
     gds = folder / "rung_ladder8.gds"
-    assert main(["size", str(DESIGN), "-o", str(report)]) == 0
+    assert main(["size", str(design), "-o", str(report)]) == 0
+    data = json.loads(report.read_text())
+    assert data["polarity"] == ("pmos" if request.param == "pmos" else "nmos")
+    if request.param == "resized":
+        assert (data["unit"]["w_um"], data["unit"]["l_um"], data["unit"]["fingers"]) == (8.0, 3.0, 2)
     layout.run(report, gds)
-    print(f"tiler: built {gds.name} from {DESIGN.name}")
-    return json.loads(report.read_text()), gds
+    unit = data["unit"]
+    print(f"tiler: built {gds.name}, {data['polarity']} units of {unit['w_um']} um by {unit['l_um']} um in {unit['fingers']} fingers")
+    return data, gds
 
 
 @pytest.fixture(scope="module")
@@ -115,6 +134,8 @@ def test_unit_and_dummy_counts(built, extracted):
     unit = report["unit"]
     units = [d for d in devices if d["l"] == unit["l_um"] and d["w"] == unit["w_um"]]
     dummies = [d for d in units if len(d["nets"]) == 1]
+    kind = report["polarity"].upper()
+    assert all(d["kind"] == kind for d in units)
     active = [d for d in units if d not in dummies]
     expected_dummies = 2 * report["layout"]["dummies_per_end"] * report["layout"]["rows"]
     assert len(active) == 4 * report["bits"] + 1
