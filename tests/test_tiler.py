@@ -127,37 +127,40 @@ def extracted(built):
     return source, top, netlist, l2n
 
 
-def test_unit_and_dummy_counts(built, extracted):
+@pytest.fixture(scope="module")
+def placed(built, extracted):
+    """Split the extracted devices into units, top first, and drivers."""
     report, _ = built
-    netlist = extracted[2]
-    circuit, devices = devices_of(netlist)
+    _, devices = devices_of(extracted[2])
     unit = report["unit"]
     units = [d for d in devices if d["l"] == unit["l_um"] and d["w"] == unit["w_um"]]
+    drivers = [d for d in devices if d not in units]
+    return sorted(units, key=lambda d: -d["y"]), drivers
+
+
+def test_unit_and_dummy_counts(built, placed):
+    report, _ = built
+    units, drivers = placed
     dummies = [d for d in units if len(d["nets"]) == 1]
+    active = [d for d in units if d not in dummies]
     kind = report["polarity"].upper()
     assert all(d["kind"] == kind for d in units)
-    active = [d for d in units if d not in dummies]
-    expected_dummies = 2 * report["layout"]["dummies_per_end"] * report["layout"]["rows"]
     assert len(active) == 4 * report["bits"] + 1
-    assert len(dummies) == expected_dummies
+    assert len(dummies) == 2 * report["layout"]["dummies_per_end"] * report["layout"]["rows"]
     assert all(d["nets"] == {report["off_rail"]} for d in dummies)
     print(f"tiler: {len(active)} active units and {len(dummies)} dummies in the layout")
 
     # Count drivers by their size
     driver = report["driver"]
-    drivers = [d for d in devices if d not in units]
     assert sorted((d["kind"], d["w"], d["l"]) for d in drivers) == sorted(
         [("NMOS", driver["nmos"]["w_um"], driver["nmos"]["l_um"])] * (2 * report["bits"])
         + [("PMOS", driver["pmos"]["w_um"], driver["pmos"]["l_um"])] * (2 * report["bits"]))
     print(f"tiler: {len(drivers)} driver devices of the report's sizes")
 
 
-def test_dummies_close_both_ends(built, extracted):
+def test_dummies_close_both_ends(built, placed):
     report, _ = built
-    netlist = extracted[2]
-    _, devices = devices_of(netlist)
-    unit = report["unit"]
-    units = sorted((d for d in devices if d["l"] == unit["l_um"] and d["w"] == unit["w_um"]), key=lambda d: -d["y"])
+    units, _ = placed
     ends = report["layout"]["dummies_per_end"]
     is_dummy = [len(d["nets"]) == 1 for d in units]
     assert is_dummy[:ends] == [True] * ends
@@ -166,12 +169,9 @@ def test_dummies_close_both_ends(built, extracted):
     print(f"tiler: {ends} dummies at each end of the row, none between")
 
 
-def test_gates_follow_the_report(built, extracted):
+def test_gates_follow_the_report(built, placed):
     report, _ = built
-    netlist = extracted[2]
-    _, devices = devices_of(netlist)
-    unit = report["unit"]
-    units = [d for d in devices if d["l"] == unit["l_um"] and d["w"] == unit["w_um"]]
+    units, _ = placed
     on_line = [d for d in units if d["gates"] == {"vg"}]
     roles = [d for d in report["devices"] if d["role"] in ("series", "leg", "term")]
     assert len(on_line) == len(roles)
@@ -206,23 +206,30 @@ def test_garbled_report_writes_nothing(tmp_path):
     print("tiler: a garbled report fails and writes no GDS")
 
 
+def refused(tmp_path, report, message):
+    """Run the layout step on a report that it must refuse, and check that it writes nothing."""
+    path = tmp_path / "changed.json"
+    path.write_text(json.dumps(report))
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.run(path, tmp_path / "changed.gds")
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["changed.json"]
+
+
 def test_unsupported_arrangement_fails(built, tmp_path):
     report, _ = built
-    changed = dict(report, layout=dict(report["layout"], rows=2))
-    path = tmp_path / "two_rows.json"
-    path.write_text(json.dumps(changed))
-    with pytest.raises(layout.LayoutError, match="one row"):
-        layout.run(path, tmp_path / "two_rows.gds")
-    assert not (tmp_path / "two_rows.gds").exists()
+    refused(tmp_path, dict(report, layout=dict(report["layout"], rows=2)), "one row")
     print("tiler: a report that asks for two rows fails with a message")
+
+
+def test_narrow_finger_fails(built, tmp_path):
+    report, _ = built
+    fingers = int(report["unit"]["w_um"] / 0.85) + 1
+    refused(tmp_path, dict(report, unit=dict(report["unit"], fingers=fingers)), "finger width")
+    print("tiler: a unit finger below the routing's 0.9 um fails with a message")
 
 
 def test_missing_klayout_fails(built, tmp_path, monkeypatch):
     report, _ = built
-    path = tmp_path / "ladder.json"
-    path.write_text(json.dumps(report))
     monkeypatch.setattr(shutil, "which", lambda name: None)
-    with pytest.raises(layout.LayoutError, match="klayout"):
-        layout.run(path, tmp_path / "ladder.gds")
-    assert not (tmp_path / "ladder.gds").exists()
+    refused(tmp_path, report, "klayout")
     print("tiler: a missing klayout fails")
