@@ -178,9 +178,10 @@ class Tiler:
         p_left = -1.8
         n_left = p_left - 1.1 - self.nmos.length
         self.p_left, self.n_left = p_left, n_left
+        self.sources = {kind: self.source_net(kind) for kind in ("n", "p")}
         lines = {
-            self.source_net("p"): p_left + self.pmos.strips[1].center().x,
-            self.source_net("n"): n_left + self.nmos.strips[0].center().x,
+            self.sources["p"]: p_left + self.pmos.strips[1].center().x,
+            self.sources["n"]: n_left + self.nmos.strips[0].center().x,
         }
         if "vdd" not in lines:
             lines["vdd"] = p_left
@@ -236,7 +237,7 @@ class Tiler:
             elif gate in lines:
                 rail_to(gate, rail_y)
             else:
-                c.box("metal1", lines[self.source_net("p")], rail_y - RAIL / 2, gate_right, rail_y + RAIL / 2)
+                c.box("metal1", lines[self.sources["p"]], rail_y - RAIL / 2, gate_right, rail_y + RAIL / 2)
 
         # Place drivers beside their switches
         well_top, well_bottom = None, None
@@ -249,7 +250,7 @@ class Tiler:
             second_rail = self.origin[other] + width + 0.38
             first_link = self.inverter(first_rail)
             second_link = self.inverter(second_rail)
-            for net in (self.source_net("n"), self.source_net("p")):
+            for net in self.sources.values():
                 reach(net, min(first_rail, second_rail))
 
             # Join the first output to the second input
@@ -373,7 +374,7 @@ class Tiler:
         # Join the gates and the drains
         x_n = n_left + nmos.gates[0].center().x
         x_p = p_left + pmos.gates[0].center().x
-        x_p_source = self.lines[self.source_net("p")]
+        x_p_source = self.lines[self.sources["p"]]
         c.box("metal1", x_n - 0.15, link - RAIL / 2, x_p + 0.15, link + RAIL / 2)
         drain_n = nmos.strips[1]
         drain_p = pmos.strips[0]
@@ -382,7 +383,7 @@ class Tiler:
         c.box("metal1", n_left + drain_n.left, rail - RAIL / 2, x_p_source, rail + RAIL / 2)
 
         # Take the sources to their lines
-        c.stack(self.lines[self.source_net("n")], base + nmos.width / 2, 1, 3)
+        c.stack(self.lines[self.sources["n"]], base + nmos.width / 2, 1, 3)
         c.stack(x_p_source, base + pmos.width / 2, 1, 3)
         return link
 

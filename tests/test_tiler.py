@@ -221,11 +221,25 @@ def test_unsupported_arrangement_fails(built, tmp_path):
     print("tiler: a report that asks for two rows fails with a message")
 
 
-def test_narrow_finger_fails(built, tmp_path):
+def with_unit_width(report, w_um):
+    """Copy a report with every unit widened or narrowed to w_um."""
+    devices = [dict(d, w_um=w_um) if d["role"] != "driver" else d for d in report["devices"]]
+    return dict(report, unit=dict(report["unit"], w_um=w_um), devices=devices)
+
+
+def test_finger_width_limit(built, tmp_path):
     report, _ = built
-    fingers = int(report["unit"]["w_um"] / 0.85) + 1
-    refused(tmp_path, dict(report, unit=dict(report["unit"], fingers=fingers)), "finger width")
-    print("tiler: a unit finger below the routing's 0.9 um fails with a message")
+    fingers = report["unit"]["fingers"]
+
+    # Refuse a finger just under 0.9 um
+    refused(tmp_path, with_unit_width(report, round(0.89 * fingers, 3)), "finger width")
+
+    # Draw a finger of exactly 0.9 um
+    path = tmp_path / "wide.json"
+    path.write_text(json.dumps(with_unit_width(report, round(0.90 * fingers, 3))))
+    layout.run(path, tmp_path / "wide.gds")
+    assert (tmp_path / "wide.gds").is_file()
+    print("tiler: a unit finger of 0.89 um fails with a message and one of 0.90 um is drawn")
 
 
 def test_missing_klayout_fails(built, tmp_path, monkeypatch):
