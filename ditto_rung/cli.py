@@ -3,33 +3,70 @@
 from __future__ import annotations
 
 import argparse
+import contextlib
 import os
 import sys
 import tempfile
 from pathlib import Path
 
 from .design import DesignError
+from .kit import KitError
 
-__all__ = ["main", "write_atomic", "OutputError"]
+__all__ = ["main", "write_atomic", "make_folders", "remove_folders", "ArgumentError", "OutputError"]
+
+
+class ArgumentError(Exception):
+    """A command line argument is refused."""
 
 
 class OutputError(Exception):
     """An output file could not be written."""
 
 
+def make_folders(folder: str | Path) -> list[Path]:
+    """Create a folder and its missing parents, and return the ones created, outermost first."""
+    folder = Path(folder)
+
+    # Find the missing folders
+    missing = []
+    for candidate in (folder, *folder.parents):
+        if candidate.exists():
+            break
+        missing.append(candidate)
+
+    # Create them from the outside in
+    created: list[Path] = []
+    try:
+        for candidate in reversed(missing):
+            # Leave a folder that another process made meanwhile to that process
+            try:
+                candidate.mkdir()
+            except FileExistsError:
+                continue
+            created.append(candidate)
+    except OSError:
+        remove_folders(created)
+        raise
+    return created
+
+
+def remove_folders(created: list[Path]) -> None:
+    """Remove the folders that make_folders created, innermost first, where they are still empty."""
+    for folder in reversed(created):
+        with contextlib.suppress(OSError):
+            folder.rmdir()
+
+
 def write_atomic(path: str | Path, text: str) -> None:
     """Write text to path through a temporary file and a rename."""
     path = Path(path)
-    folder = path.parent
-
-    # Open a temporary file beside the output
+    created: list[Path] = []
+    temporary = None
     try:
-        folder.mkdir(parents=True, exist_ok=True)
-        fd, temporary = tempfile.mkstemp(dir=folder, prefix=f".{path.name}.", suffix=".tmp")
-    except OSError as e:
-        raise OutputError(f"cannot write {path}: {e.strerror or e}") from None
+        # Open a temporary file beside the output
+        created = make_folders(path.parent)
+        fd, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
 
-    try:
         # Write the text
         with os.fdopen(fd, "w", encoding="utf-8", newline="\n") as f:
             f.write(text)
@@ -42,19 +79,39 @@ def write_atomic(path: str | Path, text: str) -> None:
         # Rename over the output
         os.replace(temporary, path)
     except BaseException as e:
-        # Remove the temporary file on any failure
-        try:
-            os.unlink(temporary)
-        except OSError:
-            pass
+        # Remove the temporary file and the new folders on any failure
+        if temporary is not None:
+            with contextlib.suppress(OSError):
+                os.unlink(temporary)
+        remove_folders(created)
         if isinstance(e, OSError):
             raise OutputError(f"cannot write {path}: {e.strerror or e}") from None
         raise
 
 
+def same_file(first: str | Path, second: str | Path) -> bool:
+    """Whether two paths name one file, through symbolic and hard links too."""
+    if Path(first).resolve() == Path(second).resolve():
+        return True
+    try:
+        return os.path.samefile(first, second)
+    except OSError:
+        return False
+
+
+def check_output(output: str, inputs: list[str]) -> None:
+    """Refuse an output that is a folder or one of the inputs."""
+    for source in inputs:
+        if same_file(output, source):
+            raise ArgumentError(f"the output {output} would overwrite the input {source}")
+    if output.endswith(("/", os.sep)) or Path(output).is_dir():
+        raise ArgumentError(f"the output {output} names a folder, not a file")
+
+
 def _size(args: argparse.Namespace) -> int:
     from . import design, sizing
 
+    check_output(args.output, [args.design])
     loaded = design.load(args.design)
     report = sizing.size(loaded, args.design)
     write_atomic(args.output, sizing.to_json(report))
@@ -64,37 +121,33 @@ def _size(args: argparse.Namespace) -> int:
 def _netlist(args: argparse.Namespace) -> int:
     from . import netlist
 
+    check_output(args.output, [args.report])
     text = netlist.netlist_from_report(args.report)
     write_atomic(args.output, text)
     return 0
 
 
 def _layout(args: argparse.Namespace) -> int:
-    from . import sizing
+    from . import layout
 
-    # Check the report first, so that a bad one exits 2 as for netlist
-    sizing.load_report(args.sizing)
+    # Refuse a target that KLayout would not write as a layout
+    check_output(args.output, [args.sizing])
+    if layout.layout_suffix(args.output) is None:
+        raise ArgumentError(f"the layout {args.output} does not end in "
+                            f"{', '.join(layout.SUFFIXES[:-1])} or {layout.SUFFIXES[-1]}")
 
-    # Import the layout step
+    # Draw it, reporting a tool fault on one line
     try:
-        from . import layout
-    except ModuleNotFoundError as e:
-        if e.name != f"{__package__}.layout":
-            raise
-        print("ditto-rung layout: the layout module (ditto_rung.layout) is not installed",
-              file=sys.stderr)
+        layout.run(args.sizing, args.output)
+    except layout.LayoutError as e:
+        _complain(args.command, str(e))
         return 1
+    return 0
 
-    # Run it, turning its own failures into one line
-    failure = getattr(layout, "LayoutError", None)
-    try:
-        status = layout.run(args.sizing, args.output)
-    except Exception as e:
-        if failure is None or not isinstance(e, failure) or isinstance(e, DesignError):
-            raise
-        print(f"ditto-rung layout: {' '.join(str(e).split())}", file=sys.stderr)
-        return 1
-    return status if isinstance(status, int) else 0
+
+def _complain(command: str, message: str) -> None:
+    """Print a message on one line of stderr."""
+    print(f"ditto-rung {command}: {' '.join(message.split())}", file=sys.stderr)
 
 
 def _parser() -> argparse.ArgumentParser:
@@ -117,9 +170,10 @@ def _parser() -> argparse.ArgumentParser:
     netlist.set_defaults(func=_netlist)
 
     # Add the layout command
-    layout = commands.add_parser("layout", help="write the GDS of a sizing report")
+    layout = commands.add_parser("layout", help="write the layout of a sizing report")
     layout.add_argument("sizing", help="sizing report (JSON) written by `ditto-rung size`")
-    layout.add_argument("-o", "--output", required=True, help="GDS file to write")
+    layout.add_argument("-o", "--output", required=True,
+                        help="layout file to write (.gds, .gds2 or .oas, each also with .gz)")
     layout.set_defaults(func=_layout)
 
     return parser
@@ -130,18 +184,17 @@ def main(argv: list[str] | None = None) -> int:
     args = _parser().parse_args(argv)
     try:
         return args.func(args)
-    except DesignError as e:
-        # Report an input fault on one line and exit 2
-        message = " ".join(str(e).split())
-        print(f"ditto-rung {args.command}: {message}", file=sys.stderr)
+    except (ArgumentError, DesignError) as e:
+        # Report an argument or input fault and exit 2
+        _complain(args.command, str(e))
         return 2
-    except OutputError as e:
-        # Report an output or system fault and exit 1
-        print(f"ditto-rung {args.command}: {e}", file=sys.stderr)
+    except (KitError, OutputError) as e:
+        # Report a kit, output or system fault and exit 1
+        _complain(args.command, str(e))
         return 1
     except OSError as e:
         where = f"{e.filename}: " if e.filename else ""
-        print(f"ditto-rung {args.command}: {where}{e.strerror or e}", file=sys.stderr)
+        _complain(args.command, f"{where}{e.strerror or e}")
         return 1
 
 

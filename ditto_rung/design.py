@@ -9,17 +9,21 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import kit
+from .kit import KitError
+
 __all__ = [
     "DesignError",
-    "Kit",
-    "KITS",
+    "KitError",
     "Design",
     "Ladder",
     "Driver",
     "Layout",
     "POLARITIES",
+    "TILER",
     "load",
     "show",
+    "size_fault",
 ]
 
 
@@ -27,39 +31,24 @@ class DesignError(Exception):
     """An input file (design file or sizing report) is missing, unreadable or wrong."""
 
 
-@dataclass(frozen=True)
-class Kit:
-    """What the tool knows about a process kit."""
-
-    name: str
-    nmos: str  # model (subcircuit) name of the NMOS device
-    pmos: str  # model (subcircuit) name of the PMOS device
-    w_min_um: float  # smallest width of one finger
-    l_min_um: float  # smallest gate length
-    vdd_max: float  # highest supply of the devices, V
-
-    def model(self, polarity: str) -> str:
-        return self.nmos if polarity == "nmos" else self.pmos
-
-    @property
-    def models(self) -> tuple[str, str]:
-        return (self.nmos, self.pmos)
-
-
-KITS: dict[str, Kit] = {
-    "ihp-sg13g2": Kit(
-        name="ihp-sg13g2",
-        nmos="sg13_lv_nmos",
-        pmos="sg13_lv_pmos",
-        w_min_um=0.15,
-        l_min_um=0.13,
-        vdd_max=1.32,
-    ),
-}
-
 POLARITIES = ("nmos", "pmos")
 
-# Compare sizes with the kit's limits to within float noise only
+
+@dataclass(frozen=True)
+class TilerBounds:
+    """What the ladder tiler draws."""
+
+    rows: int
+    finger_width_min_um: float
+    fingers_max: int
+    dummies_per_end_max: int
+
+
+# Keep unit fingers at 0.9 um or wider so that the Metal2 bars clear the finger
+# contacts, and bound the counts at the largest drawn clean through the kit's DRC
+TILER = TilerBounds(rows=1, finger_width_min_um=0.9, fingers_max=32, dummies_per_end_max=4)
+
+# Compare sizes with the limits to within float noise only
 _EPS = 1e-9
 
 _IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
@@ -97,10 +86,6 @@ class Design:
     ladder: Ladder
     driver: Driver
     layout: Layout
-
-    @property
-    def kit_info(self) -> Kit:
-        return KITS[self.kit]
 
 
 # Kind of each key, by table
@@ -200,6 +185,49 @@ def _parse(path: str) -> dict:
     except tomllib.TOMLDecodeError as e:
         message = " ".join(str(e).split())
         raise DesignError(f"{path}: not valid TOML: {message}") from None
+    except RecursionError:
+        raise DesignError(f"{path}: not valid TOML: nested too deeply") from None
+
+
+def _on_grid(value: float, grid: float) -> bool:
+    return abs(value / grid - round(value / grid)) < 1e-6
+
+
+def size_fault(model: str, w_um: float, l_um: float, fingers: int,
+               unit: bool) -> tuple[str, str] | None:
+    """The field (w, l or fingers) that the kit's PCell or the tiler cannot draw, and why."""
+    limits = kit.limits(model)
+
+    # Check the finger count
+    fingers_max = min(limits.fingers_max, TILER.fingers_max) if unit else 1
+    if not 1 <= fingers <= fingers_max:
+        return "fingers", f"{fingers} is out of range (1 to {fingers_max})"
+
+    # Check positive sizes before their ratios
+    if w_um <= 0 or l_um <= 0:
+        return ("w" if w_um <= 0 else "l"), "must be positive"
+
+    # Check the finger width against the kit and the tiler
+    finger_width = w_um / fingers
+    width_min = max(limits.finger_width_min, TILER.finger_width_min_um) if unit else limits.finger_width_min
+    source = "tiler" if unit and TILER.finger_width_min_um > limits.finger_width_min else "kit"
+    if finger_width < width_min - _EPS:
+        return "w", (f"finger width {_number(finger_width)} um is below the {source} minimum of "
+                     f"{_number(width_min)} um")
+    if finger_width > limits.finger_width_max + _EPS:
+        return "w", (f"finger width {_number(finger_width)} um is above the kit maximum of "
+                     f"{_number(limits.finger_width_max)} um")
+
+    # Check the length
+    if not limits.length_min - _EPS <= l_um <= limits.length_max + _EPS:
+        return "l", (f"{_number(l_um)} um is out of the kit range "
+                     f"({_number(limits.length_min)} to {_number(limits.length_max)} um)")
+
+    # Check the drawing grid
+    for field, what, value in (("w", "finger width ", finger_width), ("l", "", l_um)):
+        if not _on_grid(value, limits.grid):
+            return field, f"{what}{_number(value)} um is not on the {_number(limits.grid)} um grid"
+    return None
 
 
 def load(path: str | Path) -> Design:
@@ -238,11 +266,10 @@ def load(path: str | Path) -> Design:
         )
 
     # Check the kit name
-    if design["kit"] not in KITS:
+    if design["kit"] != kit.NAME:
         raise reader.error(
-            "[design] ", f"kit {show(design['kit'])} is not supported (known: {', '.join(KITS)})"
+            "[design] ", f"kit {show(design['kit'])} is not supported (known: {kit.NAME})"
         )
-    kit = KITS[design["kit"]]
 
     # Check the bit count
     if not BITS_MIN <= design["bits"] <= BITS_MAX:
@@ -255,60 +282,37 @@ def load(path: str | Path) -> Design:
             f"polarity {show(ladder['polarity'])} is not supported (known: {', '.join(POLARITIES)})",
         )
 
-    # Check the ladder current and sizes
-    for key in ("ir_ua", "unit_w_um", "unit_l_um"):
-        if ladder[key] <= 0:
-            raise reader.error("[ladder] ", f"{key}: must be positive, got {show(ladder[key])}")
-
-    # Check the hold potential
-    if not 0.0 <= ladder["v_hold"] <= kit.vdd_max:
+    # Check the ladder current and hold potential
+    if ladder["ir_ua"] <= 0:
+        raise reader.error("[ladder] ", f"ir_ua: must be positive, got {show(ladder['ir_ua'])}")
+    if not 0.0 <= ladder["v_hold"] <= kit.VDD_MAX:
         raise reader.error(
             "[ladder] ",
-            f"v_hold: {show(ladder['v_hold'])} V is out of range (0 to {_number(kit.vdd_max)} V)",
+            f"v_hold: {show(ladder['v_hold'])} V is out of range (0 to {_number(kit.VDD_MAX)} V)",
         )
 
-    # Check the finger width
-    if ladder["fingers"] < 1:
-        raise reader.error("[ladder] ", f"fingers: must be at least 1, got {ladder['fingers']}")
-    finger_width = ladder["unit_w_um"] / ladder["fingers"]
-    if finger_width < kit.w_min_um - _EPS:
-        raise reader.error(
-            "[ladder] ",
-            f"fingers: unit_w_um / fingers = {_number(finger_width)} um per finger is below the "
-            f"kit minimum of {_number(kit.w_min_um)} um",
-        )
-
-    # Check the unit length
-    if ladder["unit_l_um"] < kit.l_min_um - _EPS:
-        raise reader.error(
-            "[ladder] ",
-            f"unit_l_um: {_number(ladder['unit_l_um'])} um is below the kit minimum of "
-            f"{_number(kit.l_min_um)} um",
-        )
+    # Check the unit size against the kit and the tiler
+    fault = size_fault(kit.model(ladder["polarity"]), ladder["unit_w_um"], ladder["unit_l_um"],
+                       ladder["fingers"], unit=True)
+    if fault:
+        field, why = fault
+        key = {"w": "unit_w_um", "l": "unit_l_um", "fingers": "fingers"}[field]
+        raise reader.error("[ladder] ", f"{key}: {why}")
 
     # Check the driver sizes, one finger each
-    for key in ("nmos_w_um", "pmos_w_um", "l_um"):
-        if driver[key] <= 0:
-            raise reader.error("[driver] ", f"{key}: must be positive, got {show(driver[key])}")
-    for key in ("nmos_w_um", "pmos_w_um"):
-        if driver[key] < kit.w_min_um - _EPS:
-            raise reader.error(
-                "[driver] ",
-                f"{key}: {_number(driver[key])} um is below the kit minimum width of "
-                f"{_number(kit.w_min_um)} um",
-            )
-    if driver["l_um"] < kit.l_min_um - _EPS:
-        raise reader.error(
-            "[driver] ",
-            f"l_um: {_number(driver['l_um'])} um is below the kit minimum of {_number(kit.l_min_um)} um",
-        )
+    for key, polarity in (("nmos_w_um", "nmos"), ("pmos_w_um", "pmos")):
+        fault = size_fault(kit.model(polarity), driver[key], driver["l_um"], 1, unit=False)
+        if fault:
+            field, why = fault
+            raise reader.error("[driver] ", f"{'l_um' if field == 'l' else key}: {why}")
 
     # Check the layout counts
-    if layout["rows"] < 1:
-        raise reader.error("[layout] ", f"rows: must be at least 1, got {layout['rows']}")
-    if layout["dummies_per_end"] < 0:
+    if layout["rows"] != TILER.rows:
+        raise reader.error("[layout] ", f"rows: the tiler draws {TILER.rows} row, got {layout['rows']}")
+    if not 0 <= layout["dummies_per_end"] <= TILER.dummies_per_end_max:
         raise reader.error(
-            "[layout] ", f"dummies_per_end: must be 0 or more, got {layout['dummies_per_end']}"
+            "[layout] ",
+            f"dummies_per_end: must be 0 to {TILER.dummies_per_end_max}, got {layout['dummies_per_end']}",
         )
 
     return Design(

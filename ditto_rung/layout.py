@@ -1,51 +1,112 @@
 # Layout step
 
+import contextlib
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
+from . import kit
+from .cli import OutputError, make_folders, remove_folders
 from .sizing import ReportError, load_report
 
 TILER = Path(__file__).with_name("tiler.py")
 
+# File name endings that KLayout writes as a layout
+SUFFIXES = (".gds", ".gds2", ".oas", ".gds.gz", ".gds2.gz", ".oas.gz")
+
+# Exit status of the tiler when it refuses a report
+REFUSED = 2
+
 
 class LayoutError(Exception):
-    pass
+    """KLayout or the kit is missing, or KLayout failed."""
+
+
+def layout_suffix(path):
+    """Return the layout suffix that a file name ends in, or None."""
+    name = Path(path).name
+    for suffix in SUFFIXES:
+        if name.endswith(suffix) and len(name) > len(suffix):
+            return suffix
+    return None
+
+
+def _said(result):
+    """Return KLayout's own account of a failure on one line."""
+    lines = [line.strip() for line in (result.stderr + "\n" + result.stdout).splitlines() if line.strip()]
+
+    # Prefer the ERROR lines over the backtrace below them
+    errors = [line for line in lines if line.startswith("ERROR:")]
+    if errors:
+        return " ".join(errors)
+    return lines[-1] if lines else "no output"
 
 
 def run(sizing_path, gds_path, timeout=600):
-    """Draw the ladder from a sizing report into a GDS file with KLayout."""
+    """Draw the ladder from a sizing report into a layout file with KLayout."""
     sizing = Path(sizing_path)
     gds = Path(gds_path)
-    try:
-        load_report(sizing)
-    except ReportError as error:
-        raise LayoutError(str(error)) from None
+
+    # Check the report and the tools
+    load_report(sizing)
     klayout = shutil.which("klayout")
     if klayout is None:
         raise LayoutError("klayout is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise LayoutError("PDK_ROOT is not set")
-    technology = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    technology = kit.klayout_folder()
     if not technology.is_dir():
         raise LayoutError(f"{technology}: the kit's KLayout folder is missing")
 
-    # Write beside the target, then rename, so a failed run leaves nothing
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    partial = gds.with_name(gds.stem + ".partial" + gds.suffix)
-    environment = dict(os.environ, KLAYOUT_PATH=str(technology), PYTHONPYCACHEPREFIX=str(gds.parent / "pycache"))
-    command = [klayout, "-zz", "-r", str(TILER), "-rd", f"report={sizing}", "-rd", f"output={partial}"]
+    # Keep KLayout's Python from writing bytecode into the kit, the package or the build
+    environment = dict(os.environ, KLAYOUT_PATH=str(technology), PYTHONDONTWRITEBYTECODE="1")
+
+    created = []
+    partial = None
     try:
-        result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        partial.unlink(missing_ok=True)
-        raise LayoutError(f"klayout did not finish in {timeout} s") from error
-    if result.returncode != 0 or not partial.is_file():
-        partial.unlink(missing_ok=True)
-        message = (result.stderr.strip() or result.stdout.strip() or "no output").splitlines()[-1]
-        raise LayoutError(f"the tiler failed: {message}")
-    partial.replace(gds)
-    print(result.stdout.strip().replace(str(partial), str(gds)))
+        # Open a temporary file beside the target, with the target's suffix so that KLayout picks its format
+        try:
+            created = make_folders(gds.parent)
+            handle, partial = tempfile.mkstemp(dir=gds.parent, prefix=f".{gds.name}.",
+                                               suffix=layout_suffix(gds) or gds.suffix)
+            os.close(handle)
+        except OSError as error:
+            raise OutputError(f"cannot write {gds}: {error.strerror or error}") from None
+
+        # Run the tiler
+        command = [klayout, "-zz", "-r", str(TILER), "-rd", f"report={sizing}", "-rd", f"output={partial}"]
+        try:
+            result = subprocess.run(command, env=environment, capture_output=True, text=True,
+                                    timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise LayoutError(f"klayout did not finish in {timeout} s") from None
+
+        # Tell a refused report from a tool fault
+        refusals = [line.strip() for line in result.stderr.splitlines() if line.startswith("tiler: ")]
+        if result.returncode == REFUSED and refusals:
+            raise ReportError(f"{sizing}: {refusals[-1]}")
+        if result.returncode != 0:
+            raise LayoutError(f"klayout failed with status {result.returncode}: {_said(result)}")
+        if os.path.getsize(partial) == 0:
+            raise LayoutError(f"klayout wrote no layout: {_said(result)}")
+
+        # Set the usual mode, since mkstemp makes the file private
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(partial, 0o666 & ~umask)
+
+        # Rename over the target
+        try:
+            os.replace(partial, gds)
+        except OSError as error:
+            raise OutputError(f"cannot write {gds}: {error.strerror or error}") from None
+    except BaseException:
+        # Remove the temporary file and the new folders on any failure
+        if partial is not None:
+            with contextlib.suppress(OSError):
+                os.unlink(partial)
+        remove_folders(created)
+        raise
+
+    print(result.stdout.strip().replace(partial, str(gds)))
     return gds

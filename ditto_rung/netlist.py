@@ -2,9 +2,9 @@
 
 from __future__ import annotations
 
-from .sizing import ROLES, TERMINALS, ReportError, load_report
+from .sizing import ROLES, TERMINALS, load_report
 
-__all__ = ["GROUPS", "fmt_um", "render", "netlist_from_report"]
+__all__ = ["GROUPS", "microns", "render", "netlist_from_report"]
 
 # Order and label of each group of devices in the subcircuit
 GROUPS = (
@@ -20,22 +20,16 @@ GROUPS = (
 assert tuple(r for r, _ in GROUPS) == ROLES
 
 
-def fmt_um(value: float) -> str:
+def microns(value: float) -> str:
     """A size in um without float noise, to 1 pm."""
     text = f"{value:.6f}".rstrip("0").rstrip(".")
     return "0" if text in ("", "-0") else text
 
 
-def _instance(device: dict, where: str) -> str:
-    """The instance line of one device."""
-    # Reject a size that rounds to nothing
-    w, l = fmt_um(device["w_um"]), fmt_um(device["l_um"])
-    for key, text in (("w_um", w), ("l_um", l)):
-        if text == "0":
-            raise ReportError(f"{where}: {key} {device[key]!r} rounds to 0 um")
-
-    # Give w as the total width of all fingers, as the report does
+def _instance(device: dict) -> str:
+    """The instance line of one device, with w the total width of all fingers."""
     nets = " ".join(device[t] for t in TERMINALS)
+    w, l = microns(device["w_um"]), microns(device["l_um"])
     return f"X{device['name']} {nets} {device['model']} w={w}u l={l}u ng={device['fingers']}"
 
 
@@ -54,7 +48,7 @@ def render(report: dict, source: str) -> str:
         if not devices:
             continue
         lines.append(f"* {label}")
-        lines += [_instance(device, f"{source}: device {device['name']}") for device in devices]
+        lines += [_instance(device) for device in devices]
 
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"

@@ -7,7 +7,8 @@ import math
 import re
 from pathlib import Path
 
-from .design import KITS, POLARITIES, Design, DesignError, show
+from . import kit
+from .design import BITS_MAX, BITS_MIN, POLARITIES, TILER, Design, DesignError, show, size_fault
 
 __all__ = [
     "GENERATOR",
@@ -19,6 +20,7 @@ __all__ = [
     "size",
     "to_json",
     "load_report",
+    "roles_by_name",
 ]
 
 GENERATOR = "ditto-rung size"
@@ -66,12 +68,12 @@ def _device(name, role, bit, model, w_um, l_um, fingers, d, g, s, b) -> dict:
 
 def size(design: Design, design_path: str | None = None) -> dict:
     """The sizing report of a design, as a JSON-ready dict."""
-    kit = KITS[design.kit]
     n = design.bits
     ladder, driver, layout = design.ladder, design.driver, design.layout
     polarity = ladder.polarity
     rail = off_rail(polarity)
     unit_model = kit.model(polarity)
+    nmos_model, pmos_model = kit.model("nmos"), kit.model("pmos")
 
     # Put NMOS units in the substrate (vss) and PMOS units in the well (vdd)
     bulk = rail
@@ -96,16 +98,15 @@ def size(design: Design, design_path: str | None = None) -> dict:
                                ladder.unit_l_um, ladder.fingers, rail, rail, rail, rail))
 
     def pmos_driver(name, i, d, g, s):
-        return _device(name, "driver", i, kit.pmos, driver.pmos_w_um, driver.l_um, 1, d, g, s,
+        return _device(name, "driver", i, pmos_model, driver.pmos_w_um, driver.l_um, 1, d, g, s,
                        "vdd")
 
     def nmos_driver(name, i, d, g, s):
-        return _device(name, "driver", i, kit.nmos, driver.nmos_w_um, driver.l_um, 1, d, g, s,
+        return _device(name, "driver", i, nmos_model, driver.nmos_w_um, driver.l_um, 1, d, g, s,
                        "vss")
 
-    # Add two inverters per bit. They swing between vg and the off rail, so that
-    # vg at the off rail turns every ladder device off. Cell 1 is the MSB, so
-    # cell i takes its input from d{n-i}.
+    # Add two inverters per bit, swinging between vg and the off rail so that vg
+    # at the off rail turns every ladder device off. Cell i, MSB first, takes d{n-i}.
     for i in range(1, n + 1):
         data, g, gb = f"d{n - i}", f"g{i}", f"gb{i}"
         if polarity == "nmos":
@@ -138,8 +139,8 @@ def size(design: Design, design_path: str | None = None) -> dict:
         "unit": {"model": unit_model, "w_um": ladder.unit_w_um, "l_um": ladder.unit_l_um,
                  "fingers": ladder.fingers},
         "driver": {
-            "nmos": {"model": kit.nmos, "w_um": driver.nmos_w_um, "l_um": driver.l_um, "fingers": 1},
-            "pmos": {"model": kit.pmos, "w_um": driver.pmos_w_um, "l_um": driver.l_um, "fingers": 1},
+            "nmos": {"model": nmos_model, "w_um": driver.nmos_w_um, "l_um": driver.l_um, "fingers": 1},
+            "pmos": {"model": pmos_model, "w_um": driver.pmos_w_um, "l_um": driver.l_um, "fingers": 1},
         },
         "layout": {"rows": layout.rows, "dummies_per_end": layout.dummies_per_end},
         "ports": ports(n),
@@ -205,6 +206,24 @@ class _Check:
         return value
 
 
+def roles_by_name(bits: int, dummies: int) -> dict[str, tuple[str, int | None]]:
+    """Role and bit of every device that a ladder of this size holds, by name."""
+    names: dict[str, tuple[str, int | None]] = {}
+    for i in range(1, bits + 1):
+        names[f"series{i}"] = ("series", i)
+        names[f"leg{i}"] = ("leg", i)
+        names[f"out{i}"] = ("switch", i)
+        names[f"outb{i}"] = ("switch", i)
+    names["term"] = ("term", bits)
+    for k in range(1, dummies + 1):
+        names[f"dummy{k}"] = ("dummy", None)
+    for i in range(1, bits + 1):
+        for stage in ("first", "second"):
+            for kind in ("p", "n"):
+                names[f"{stage}{i}_{kind}"] = ("driver", i)
+    return names
+
+
 def load_report(path: str | Path) -> dict:
     """Read a sizing report and check everything the netlister and tiler use."""
     path = str(path)
@@ -222,65 +241,80 @@ def load_report(path: str | Path) -> dict:
         report = json.loads(text)
     except json.JSONDecodeError as e:
         raise ReportError(f"{path}: not valid JSON: {e.msg} (line {e.lineno}, column {e.colno})") from None
+    except RecursionError:
+        raise ReportError(f"{path}: not valid JSON: nested too deeply") from None
     check = _Check(path)
     if not isinstance(report, dict):
         raise check.fail("", f"not a sizing report: expected a JSON object, got {show(report)}")
 
-    # Check the header. Keys not checked here are allowed, so that a report
-    # with added fields still reads.
+    # Check the header, allowing keys that are not read here
     generator = check.text(report, "generator", "")
     if generator != GENERATOR:
         raise check.fail("", f"generator: expected {show(GENERATOR)}, got {show(generator)}")
     check.text(report, "design", "")
     check.text(report, "cell", "", token=True)
     kit_name = check.text(report, "kit", "")
-    if kit_name not in KITS:
-        raise check.fail("", f"kit {show(kit_name)} is not supported (known: {', '.join(KITS)})")
-    kit = KITS[kit_name]
-    bits = check.whole(report, "bits", "", 1)
+    if kit_name != kit.NAME:
+        raise check.fail("", f"kit {show(kit_name)} is not supported (known: {kit.NAME})")
+    bits = check.whole(report, "bits", "", BITS_MIN)
+    if bits > BITS_MAX:
+        raise check.fail("", f"bits: {bits} is out of range ({BITS_MIN} to {BITS_MAX})")
     polarity = check.text(report, "polarity", "")
     if polarity not in POLARITIES:
         raise check.fail("", f"polarity {show(polarity)} is not supported "
                              f"(known: {', '.join(POLARITIES)})")
     check.number(report, "ir_ua", "")
-    check.number(report, "v_hold", "", positive=False)
+    v_hold = check.number(report, "v_hold", "", positive=False)
+    if not 0.0 <= v_hold <= kit.VDD_MAX:
+        raise check.fail("", f"v_hold: {show(v_hold)} V is out of range (0 to {kit.VDD_MAX} V)")
     rail = check.text(report, "off_rail", "")
     if rail != off_rail(polarity):
         raise check.fail("", f"off_rail: expected {show(off_rail(polarity))} for {polarity} units, "
                              f"got {show(rail)}")
 
-    def size_entry(obj, where, models):
+    def size_entry(obj, where, model_name, unit) -> tuple:
+        """Check one size against its model, the kit and the tiler; return it."""
         model = check.text(obj, "model", where)
-        if model not in models:
-            raise check.fail(where, f"model {show(model)} is not a device of {kit_name} "
-                                    f"(known: {', '.join(models)})")
-        check.number(obj, "w_um", where)
-        check.number(obj, "l_um", where)
-        check.whole(obj, "fingers", where, 1)
+        if model != model_name:
+            raise check.fail(where, f"model {show(model)}: expected {show(model_name)}")
+        w_um = check.number(obj, "w_um", where)
+        l_um = check.number(obj, "l_um", where)
+        fingers = check.whole(obj, "fingers", where, 1)
+        fault = size_fault(model, w_um, l_um, fingers, unit=unit)
+        if fault:
+            field, why = fault
+            raise check.fail(where, f"{field if field == 'fingers' else field + '_um'}: {why}")
+        return model, w_um, l_um, fingers
 
     # Check the unit, driver and layout entries
-    size_entry(check.table(report, "unit", ""), "unit", (kit.model(polarity),))
+    unit = size_entry(check.table(report, "unit", ""), "unit", kit.model(polarity), True)
     driver = check.table(report, "driver", "")
-    size_entry(check.table(driver, "nmos", "driver"), "driver.nmos", (kit.nmos,))
-    size_entry(check.table(driver, "pmos", "driver"), "driver.pmos", (kit.pmos,))
+    drivers = {
+        kind: size_entry(check.table(driver, kind, "driver"), f"driver.{kind}", kit.model(kind), False)
+        for kind in ("nmos", "pmos")
+    }
+    if drivers["nmos"][2] != drivers["pmos"][2]:
+        raise check.fail("driver", "l_um: the nmos and pmos drivers must share one length")
     layout = check.table(report, "layout", "")
-    check.whole(layout, "rows", "layout", 1)
-    check.whole(layout, "dummies_per_end", "layout", 0)
+    rows = check.whole(layout, "rows", "layout", 1)
+    if rows != TILER.rows:
+        raise check.fail("layout", f"rows: the tiler draws {TILER.rows} row, got {rows}")
+    ends = check.whole(layout, "dummies_per_end", "layout", 0)
+    if ends > TILER.dummies_per_end_max:
+        raise check.fail("layout", f"dummies_per_end: must be 0 to {TILER.dummies_per_end_max}, "
+                                   f"got {ends}")
 
     # Check the ports
     port_list = check.get(report, "ports", "")
-    if not isinstance(port_list, list) or not port_list:
-        raise check.fail("", f"ports: expected a list of net names, got {show(port_list)}")
-    for k, port in enumerate(port_list):
-        if not isinstance(port, str) or not _TOKEN.match(port):
-            raise check.fail("", f"ports[{k}]: {show(port)} is not a valid net name")
-    if len(set(port_list)) != len(port_list):
-        raise check.fail("", "ports: a port is listed twice")
+    if port_list != ports(bits):
+        raise check.fail("", f"ports: expected {' '.join(ports(bits))} for {bits} bits, "
+                             f"got {show(port_list) if not isinstance(port_list, list) else port_list}")
 
     # Check each device
     devices = check.get(report, "devices", "")
     if not isinstance(devices, list) or not devices:
         raise check.fail("", f"devices: expected a list of devices, got {show(devices)}")
+    expected = roles_by_name(bits, 2 * ends * rows)
     names: set[str] = set()
     used: set[str] = set()
     for k, device in enumerate(devices):
@@ -288,29 +322,47 @@ def load_report(path: str | Path) -> dict:
         if not isinstance(device, dict):
             raise check.fail(where, f"expected an object, got {show(device)}")
 
-        # Check the instance name
+        # Check the instance name against the bit count
         name = check.text(device, "name", where)
         if not _TOKEN.match(name):
             raise check.fail(where, f"name {show(name)} is not a valid instance name")
         where = f"devices[{k}] ({name})"
         if name in names:
             raise check.fail(where, "the name is used twice")
+        if name not in expected:
+            raise check.fail(where, f"no device of that name belongs to a {bits}-bit ladder "
+                                    f"with {ends} dummies at each end")
         names.add(name)
 
         # Check the role and bit
-        role = check.text(device, "role", where)
-        if role not in ROLES:
-            raise check.fail(where, f"role {show(role)} is not known (known: {', '.join(ROLES)})")
-        bit = check.get(device, "bit", where)
-        if bit is not None and (isinstance(bit, bool) or not isinstance(bit, int)
-                                or not 1 <= bit <= bits):
-            raise check.fail(where, f"bit: expected null or a whole number 1 to {bits}, "
-                                    f"got {show(bit)}")
+        role, bit = expected[name]
+        if check.text(device, "role", where) != role:
+            raise check.fail(where, f"role: expected {show(role)}, got {show(device['role'])}")
+        found_bit = check.get(device, "bit", where)
+        if found_bit != bit or isinstance(found_bit, bool):
+            raise check.fail(where, f"bit: expected {show(bit) if bit else 'null'}, got {show(found_bit)}")
 
-        # Check the size and nets
-        size_entry(device, where, kit.models)
+        # Check the size against its entry
+        if role == "driver":
+            kind = "pmos" if name.endswith("_p") else "nmos"
+            if size_entry(device, where, kit.model(kind), False) != drivers[kind]:
+                raise check.fail(where, f"size differs from the driver.{kind} entry")
+        else:
+            model, w_um, _, fingers = size_entry(device, where, kit.model(polarity), True)
+            if (w_um, fingers) != unit[1:4:2]:
+                raise check.fail(where, f"w_um {show(w_um)} in {fingers} fingers differs from the unit "
+                                        f"entry's {show(unit[1])} in {unit[3]}, and only a unit's "
+                                        f"length may differ")
+
+        # Check the nets
         for terminal in TERMINALS:
             used.add(check.text(device, terminal, where, token=True))
+
+    # Check that every device is there
+    missing = [name for name in expected if name not in names]
+    if missing:
+        raise check.fail("", f"devices: {len(missing)} devices of a {bits}-bit ladder are missing, "
+                             f"first {missing[0]}")
 
     # Check that every port reaches a device
     for port in port_list:

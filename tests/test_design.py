@@ -81,7 +81,7 @@ def test_report_takes_every_value_from_the_design(tmp_path):
     # Size a design with every value changed
     source = variant(tmp_path, cell='"other_ladder"', bits=5, polarity='"pmos"', ir_ua=45,
                      v_hold=0.85, unit_w_um=6.3, unit_l_um=5.5, fingers=3, nmos_w_um=0.7,
-                     pmos_w_um=1.4, l_um=0.18, rows=2, dummies_per_end=3)
+                     pmos_w_um=1.4, l_um=0.18, dummies_per_end=3)
     out = tmp_path / "build" / "report.json"
     assert main(["size", str(source), "-o", str(out)]) == 0
     report = json.loads(out.read_text())
@@ -98,14 +98,14 @@ def test_report_takes_every_value_from_the_design(tmp_path):
         "nmos": {"model": "sg13_lv_nmos", "w_um": 0.7, "l_um": 0.18, "fingers": 1},
         "pmos": {"model": "sg13_lv_pmos", "w_um": 1.4, "l_um": 0.18, "fingers": 1},
     }
-    assert report["layout"] == {"rows": 2, "dummies_per_end": 3}
+    assert report["layout"] == {"rows": 1, "dummies_per_end": 3}
     assert report["ports"] == ["iref", "iout", "ioutb", "vg", "d0", "d1", "d2", "d3", "d4",
                                "vdd", "vss"]
 
     # Check the device counts and sizes
     roles = [device["role"] for device in report["devices"]]
-    assert roles.count("dummy") == 12
-    assert len(report["devices"]) == 4 * 5 + 1 + 12 + 4 * 5
+    assert roles.count("dummy") == 6
+    assert len(report["devices"]) == 4 * 5 + 1 + 6 + 4 * 5
     for device in report["devices"]:
         if device["role"] == "driver":
             assert device["fingers"] == 1 and device["l_um"] == 0.18
@@ -237,32 +237,46 @@ def test_table_faults(tmp_path, capsys, change, fragment):
 LIMITS = [
     ("bits low", {"bits": 1}, {"bits": 2}, "[design] bits: 1 is out of range (2 to 12)"),
     ("bits high", {"bits": 13}, {"bits": 12}, "[design] bits: 13 is out of range (2 to 12)"),
-    ("w per finger", {"unit_w_um": 0.56, "fingers": 4}, {"unit_w_um": 0.6, "fingers": 4},
-     "[ladder] fingers: unit_w_um / fingers = 0.14 um per finger is below the kit minimum "
-     "of 0.15 um"),
-    ("w per finger, 3", {"unit_w_um": 0.44, "fingers": 3}, {"unit_w_um": 0.45, "fingers": 3},
-     "[ladder] fingers: unit_w_um / fingers"),
-    ("fingers zero", {"fingers": 0}, {"fingers": 1}, "[ladder] fingers: must be at least 1, got 0"),
+    ("w per finger", {"unit_w_um": 3.56, "fingers": 4}, {"unit_w_um": 3.6, "fingers": 4},
+     "[ladder] unit_w_um: finger width 0.89 um is below the tiler minimum of 0.9 um"),
+    ("w per finger, 3", {"unit_w_um": 2.69, "fingers": 3}, {"unit_w_um": 2.7, "fingers": 3},
+     "[ladder] unit_w_um: finger width 0.896667 um is below the tiler minimum"),
+    ("w per finger high", {"unit_w_um": 40.02, "fingers": 4}, {"unit_w_um": 40.0, "fingers": 4},
+     "[ladder] unit_w_um: finger width 10.005 um is above the kit maximum of 10 um"),
+    ("w per finger grid", {"unit_w_um": 4.004}, {"unit_w_um": 4.02},
+     "[ladder] unit_w_um: finger width 1.001 um is not on the 0.005 um grid"),
+    ("fingers zero", {"fingers": 0}, {"fingers": 1}, "[ladder] fingers: 0 is out of range (1 to 32)"),
+    ("fingers high", {"unit_w_um": 33.0, "fingers": 33}, {"unit_w_um": 32.0, "fingers": 32},
+     "[ladder] fingers: 33 is out of range (1 to 32)"),
     ("unit l", {"unit_l_um": 0.12}, {"unit_l_um": 0.13},
-     "[ladder] unit_l_um: 0.12 um is below the kit minimum of 0.13 um"),
-    ("unit w", {"unit_w_um": 0}, {"unit_w_um": 0.6}, "[ladder] unit_w_um: must be positive, got 0"),
+     "[ladder] unit_l_um: 0.12 um is out of the kit range (0.13 to 10 um)"),
+    ("unit l high", {"unit_l_um": 10.005}, {"unit_l_um": 10.0},
+     "[ladder] unit_l_um: 10.005 um is out of the kit range (0.13 to 10 um)"),
+    ("unit l grid", {"unit_l_um": 4.002}, {"unit_l_um": 4.005},
+     "[ladder] unit_l_um: 4.002 um is not on the 0.005 um grid"),
+    ("unit w", {"unit_w_um": 0}, {"unit_w_um": 3.6}, "[ladder] unit_w_um: must be positive"),
     ("ir zero", {"ir_ua": 0.0}, {"ir_ua": 0.001}, "[ladder] ir_ua: must be positive, got 0.0"),
     ("ir negative", {"ir_ua": -60}, {"ir_ua": 1}, "[ladder] ir_ua: must be positive, got -60"),
     ("v_hold low", {"v_hold": -0.01}, {"v_hold": 0.0},
      "[ladder] v_hold: -0.01 V is out of range (0 to 1.32 V)"),
     ("v_hold high", {"v_hold": 1.33}, {"v_hold": 1.32},
      "[ladder] v_hold: 1.33 V is out of range (0 to 1.32 V)"),
-    ("driver nmos w", {"nmos_w_um": 0.14}, {"nmos_w_um": 0.15},
-     "[driver] nmos_w_um: 0.14 um is below the kit minimum width of 0.15 um"),
-    ("driver pmos w", {"pmos_w_um": 0.14}, {"pmos_w_um": 0.15},
-     "[driver] pmos_w_um: 0.14 um is below the kit minimum width of 0.15 um"),
+    ("driver nmos w", {"nmos_w_um": 0.145}, {"nmos_w_um": 0.15},
+     "[driver] nmos_w_um: finger width 0.145 um is below the kit minimum of 0.15 um"),
+    ("driver pmos w", {"pmos_w_um": 0.145}, {"pmos_w_um": 0.15},
+     "[driver] pmos_w_um: finger width 0.145 um is below the kit minimum of 0.15 um"),
+    ("driver pmos w high", {"pmos_w_um": 10.005}, {"pmos_w_um": 10.0},
+     "[driver] pmos_w_um: finger width 10.005 um is above the kit maximum of 10 um"),
     ("driver pmos w zero", {"pmos_w_um": 0}, {"pmos_w_um": 0.15},
-     "[driver] pmos_w_um: must be positive, got 0"),
-    ("driver l", {"l_um": 0.12}, {"l_um": 0.13},
-     "[driver] l_um: 0.12 um is below the kit minimum of 0.13 um"),
-    ("rows", {"rows": 0}, {"rows": 1}, "[layout] rows: must be at least 1, got 0"),
+     "[driver] pmos_w_um: must be positive"),
+    ("driver l", {"l_um": 0.125}, {"l_um": 0.13},
+     "[driver] l_um: 0.125 um is out of the kit range (0.13 to 10 um)"),
+    ("rows low", {"rows": 0}, {"rows": 1}, "[layout] rows: the tiler draws 1 row, got 0"),
+    ("rows high", {"rows": 2}, {"rows": 1}, "[layout] rows: the tiler draws 1 row, got 2"),
     ("dummies", {"dummies_per_end": -1}, {"dummies_per_end": 0},
-     "[layout] dummies_per_end: must be 0 or more, got -1"),
+     "[layout] dummies_per_end: must be 0 to 4, got -1"),
+    ("dummies high", {"dummies_per_end": 5}, {"dummies_per_end": 4},
+     "[layout] dummies_per_end: must be 0 to 4, got 5"),
 ]
 
 

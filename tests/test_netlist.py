@@ -11,11 +11,12 @@ from pathlib import Path
 
 import pytest
 
+from ditto_rung import kit
 from ditto_rung.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "rung_ladder8.toml"
-KIT_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+KIT_MODELS = kit.MODELS
 
 
 def variant(folder: Path, name: str = "design.toml", **edits) -> Path:
@@ -161,8 +162,8 @@ def drive(instances: dict, net: str, inputs: dict[str, int], polarity: str) -> s
 VARIANTS = [
     ("nmos", 8, 1, 2),
     ("pmos", 8, 1, 2),
-    ("nmos", 2, 2, 1),
-    ("pmos", 12, 3, 0),
+    ("nmos", 2, 1, 1),
+    ("pmos", 12, 1, 0),
 ]
 
 
@@ -380,7 +381,7 @@ def test_netlist_faults(tmp_path, capsys):
     edited = json.loads(report_path.read_text())
     edited["devices"][0]["model"] = "nfet_01v8"
     bad_model.write_text(json.dumps(edited))
-    cases.append(("bad model", bad_model, 'model "nfet_01v8" is not a device of ihp-sg13g2'))
+    cases.append(("bad model", bad_model, 'model "nfet_01v8": expected "sg13_lv_nmos"'))
 
     # Break a net name
     bad_net = tmp_path / "badnet.json"
@@ -394,7 +395,16 @@ def test_netlist_faults(tmp_path, capsys):
     edited = json.loads(report_path.read_text())
     edited["ports"].append("extra")
     dangling.write_text(json.dumps(edited))
-    cases.append(("dangling port", dangling, "port extra is not connected to any device"))
+    cases.append(("extra port", dangling, "ports: expected iref iout ioutb vg d0"))
+
+    # Leave a port unconnected
+    unconnected = tmp_path / "unconnected.json"
+    edited = json.loads(report_path.read_text())
+    for device in edited["devices"]:
+        if device["g"] == "d0":
+            device["g"] = "dx"
+    unconnected.write_text(json.dumps(edited))
+    cases.append(("unconnected port", unconnected, "port d0 is not connected to any device"))
 
     # Use a name twice
     twice = tmp_path / "twice.json"

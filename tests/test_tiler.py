@@ -2,23 +2,22 @@
 
 import json
 import re
-import shutil
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from ditto_rung import layout
+from ditto_rung import kit
 from ditto_rung.cli import main
 
 DESIGN = Path(__file__).resolve().parents[1] / "designs" / "rung_ladder8.toml"
 
-# GDS layers read back from the layout
-ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0)]
-VIAS = [(19, 0), (29, 0), (49, 0)]
-LABELS = [(8, 25), (10, 25), (30, 25), (50, 25)]
-PINS = [(8, 2), (10, 2), (30, 2), (50, 2)]
+# Kit layers read back from the layout
+ACTIV, GATPOLY, CONT, PSD = (kit.layer(name) for name in ("Activ", "GatPoly", "Cont", "pSD"))
+METALS = [kit.layer(f"Metal{k}") for k in range(1, 5)]
+VIAS = [kit.layer(f"Via{k}") for k in range(1, 4)]
+LABELS = [kit.layer(f"Metal{k}", "text") for k in range(1, 5)]
+PINS = [kit.layer(f"Metal{k}", "pin") for k in range(1, 5)]
 
 
 def extract(gds):
@@ -113,7 +112,7 @@ def built(request, tmp_path_factory):
     assert data["polarity"] == ("pmos" if request.param == "pmos" else "nmos")
     if request.param == "resized":
         assert (data["unit"]["w_um"], data["unit"]["l_um"], data["unit"]["fingers"]) == (8.0, 3.0, 2)
-    layout.run(report, gds)
+    assert main(["layout", str(report), "-o", str(gds)]) == 0
     unit = data["unit"]
     print(f"tiler: built {gds.name}, {data['polarity']} units of {unit['w_um']} um by {unit['l_um']} um in {unit['fingers']} fingers")
     return data, gds
@@ -196,29 +195,27 @@ def test_every_port_labelled_on_metal(built, extracted):
     print(f"tiler: all {len(report['ports'])} ports labelled on metal pins in the top cell")
 
 
-def test_garbled_report_writes_nothing(tmp_path):
-    report = tmp_path / "broken.json"
-    report.write_text('{"cell": "rung_ladder8", "devices": [')
-    gds = tmp_path / "broken.gds"
-    with pytest.raises(layout.LayoutError):
-        layout.run(report, gds)
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["broken.json"]
+def refused(tmp_path, capsys, report, message):
+    """Run the layout step on a report that it must refuse, and check that it writes nothing."""
+    path = tmp_path / "changed.json"
+    path.write_text(report if isinstance(report, str) else json.dumps(report))
+    status = main(["layout", str(path), "-o", str(tmp_path / "changed.gds")])
+    stderr = capsys.readouterr().err
+    assert status == 2, stderr
+    assert re.search(message, stderr), stderr
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["changed.json"]
+    return stderr.strip()
+
+
+def test_garbled_report_writes_nothing(tmp_path, capsys):
+    refused(tmp_path, capsys, '{"cell": "rung_ladder8", "devices": [', "not valid JSON")
     print("tiler: a garbled report fails and writes no GDS")
 
 
-def refused(tmp_path, report, message):
-    """Run the layout step on a report that it must refuse, and check that it writes nothing."""
-    path = tmp_path / "changed.json"
-    path.write_text(json.dumps(report))
-    with pytest.raises(layout.LayoutError, match=message):
-        layout.run(path, tmp_path / "changed.gds")
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["changed.json"]
-
-
-def test_unsupported_arrangement_fails(built, tmp_path):
+def test_unsupported_arrangement_fails(built, tmp_path, capsys):
     report, _ = built
-    refused(tmp_path, dict(report, layout=dict(report["layout"], rows=2)), "one row")
-    print("tiler: a report that asks for two rows fails with a message")
+    line = refused(tmp_path, capsys, dict(report, layout=dict(report["layout"], rows=2)), "1 row")
+    print(f"tiler: a report that asks for two rows fails: {line}")
 
 
 def with_unit_width(report, w_um):
@@ -227,23 +224,100 @@ def with_unit_width(report, w_um):
     return dict(report, unit=dict(report["unit"], w_um=w_um), devices=devices)
 
 
-def test_finger_width_limit(built, tmp_path):
+def test_finger_width_limit(built, tmp_path, capsys):
     report, _ = built
     fingers = report["unit"]["fingers"]
 
     # Refuse a finger just under 0.9 um
-    refused(tmp_path, with_unit_width(report, round(0.89 * fingers, 3)), "finger width")
+    refused(tmp_path, capsys, with_unit_width(report, round(0.89 * fingers, 3)),
+            "finger width 0.89 um is below the tiler minimum")
 
     # Draw a finger of exactly 0.9 um
     path = tmp_path / "wide.json"
     path.write_text(json.dumps(with_unit_width(report, round(0.90 * fingers, 3))))
-    layout.run(path, tmp_path / "wide.gds")
+    assert main(["layout", str(path), "-o", str(tmp_path / "wide.gds")]) == 0
     assert (tmp_path / "wide.gds").is_file()
     print("tiler: a unit finger of 0.89 um fails with a message and one of 0.90 um is drawn")
 
 
-def test_missing_klayout_fails(built, tmp_path, monkeypatch):
-    report, _ = built
-    monkeypatch.setattr(shutil, "which", lambda name: None)
-    refused(tmp_path, report, "klayout")
-    print("tiler: a missing klayout fails")
+def sized(folder, **edits):
+    """Size a copy of the committed design with `key = value` lines replaced."""
+    text = DESIGN.read_text()
+    for key, value in edits.items():
+        text, count = re.subn(rf"(?m)^{key} = .*$", f"{key} = {value}", text)
+        assert count == 1, key
+    design = folder / "design.toml"
+    design.write_text(text)
+    report = folder / "ladder.json"
+    assert main(["size", str(design), "-o", str(report)]) == 0
+    return report
+
+
+def test_long_msb_unit_reaches_netlist_and_layout(tmp_path):
+    report_path = sized(tmp_path)
+    report = json.loads(report_path.read_text())
+    unit_l = report["unit"]["l_um"]
+    long_l = round(unit_l * 1.1, 3)
+
+    # Lengthen the MSB leg by 10 % in the sizing alone
+    for device in report["devices"]:
+        if device["name"] == "leg1":
+            device["l_um"] = long_l
+    report_path.write_text(json.dumps(report))
+    print(f"tiler: leg1 lengthened from {unit_l} um to {long_l} um in the sizing report")
+
+    # Check the netlist
+    spice = tmp_path / "ladder.spice"
+    assert main(["netlist", str(report_path), "-o", str(spice)]) == 0
+    long_lines = [line for line in spice.read_text().splitlines() if f" l={long_l:g}u " in line]
+    assert [line.split()[0] for line in long_lines] == ["Xleg1"]
+    print(f"tiler: the netlist carries l={long_l:g}u on Xleg1 alone")
+
+    # Check the layout, where leg1 is the second unit below the top dummies
+    gds = tmp_path / "ladder.gds"
+    assert main(["layout", str(report_path), "-o", str(gds)]) == 0
+    extracted = extract(gds)
+    _, devices = devices_of(extracted[2])
+    units = sorted((d for d in devices if d["l"] != report["driver"]["nmos"]["l_um"]), key=lambda d: -d["y"])
+    lengths = [d["l"] for d in units]
+    slot = report["layout"]["dummies_per_end"] + 1
+    assert lengths[slot] == long_l
+    assert lengths[:slot] + lengths[slot + 1:] == [unit_l] * (len(units) - 1)
+    assert len(units) == 4 * report["bits"] + 1 + 2 * report["layout"]["dummies_per_end"]
+    print(f"tiler: the layout draws L = {long_l} um on the leg1 slot alone, {unit_l} um on the "
+          f"other {len(units) - 1} units")
+
+
+def test_bound_counts_are_drawn(tmp_path):
+    report_path = sized(tmp_path, unit_w_um="32.0", unit_l_um="0.14", fingers=32, dummies_per_end=4)
+    report = json.loads(report_path.read_text())
+    gds = tmp_path / "ladder.gds"
+    assert main(["layout", str(report_path), "-o", str(gds)]) == 0
+
+    # Count whole units of the bound size
+    extracted = extract(gds)
+    _, devices = devices_of(extracted[2])
+    units = [d for d in devices if d["l"] == 0.14]
+    assert all(d["w"] == 32.0 for d in units)
+    dummies = [d for d in units if d["nets"] == {report["off_rail"]}]
+    assert len(units) == 4 * report["bits"] + 1 + 8
+    assert len(dummies) == 8
+    print(f"tiler: 32 fingers a unit and 4 dummies at each end are drawn, {len(units)} units in all")
+
+
+@pytest.mark.parametrize("polarity", ["nmos", "pmos"])
+def test_latch_up_reach(tmp_path, capsys, polarity):
+    # Stretch every unit until a corner is just within 20 um of the body ties, and just past
+    rule = "LU.b" if polarity == "nmos" else "LU.a"
+    v_hold = "0.2" if polarity == "nmos" else "0.9"
+    inside = sized(tmp_path, polarity=f'"{polarity}"', v_hold=v_hold, unit_l_um="4.37")
+    assert main(["layout", str(inside), "-o", str(tmp_path / "inside.gds")]) == 0
+    outside = tmp_path / "outside"
+    outside.mkdir()
+    report = sized(outside, polarity=f'"{polarity}"', v_hold=v_hold, unit_l_um="4.375")
+    status = main(["layout", str(report), "-o", str(outside / "ladder.gds")])
+    stderr = capsys.readouterr().err
+    assert status == 2, stderr
+    assert f"reaches 20.003 um from the nearest body tie, past the 20 um of rule {rule}" in stderr
+    assert not (outside / "ladder.gds").exists()
+    print(f"tiler: {polarity} units of L = 4.37 um are drawn and of 4.375 um refused by {rule}")

@@ -1,0 +1,149 @@
+"""Edited sizing report tests."""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from ditto_rung.cli import main
+
+DESIGN = Path(__file__).resolve().parents[1] / "designs" / "rung_ladder8.toml"
+
+
+@pytest.fixture(scope="module")
+def committed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("report")
+    path = folder / "rung_ladder8.json"
+    assert main(["size", str(DESIGN), "-o", str(path)]) == 0
+    return json.loads(path.read_text())
+
+
+def set_device(report, name, **values):
+    for device in report["devices"]:
+        if device["name"] == name:
+            device.update(values)
+            return
+    raise KeyError(name)
+
+
+def series_width(report):
+    set_device(report, "series3", w_um=8.0)
+
+
+def wrong_polarity(report):
+    set_device(report, "series3", model="sg13_lv_pmos")
+
+
+def narrow_driver(report):
+    report["driver"]["nmos"]["w_um"] = 0.01
+    for device in report["devices"]:
+        if device["name"].endswith("_n"):
+            device["w_um"] = 0.01
+
+
+def fewer_bits(report):
+    report["bits"] = 7
+
+
+def missing_leg(report):
+    report["devices"] = [d for d in report["devices"] if d["name"] != "leg8"]
+
+
+def vanishing_width(report):
+    set_device(report, "first1_n", w_um=1e-7)
+
+
+def too_many_fingers(report):
+    fingers(report, 33)
+
+
+def fingers(report, count):
+    report["unit"].update(w_um=float(count), fingers=count)
+    for device in report["devices"]:
+        if device["role"] != "driver":
+            device.update(w_um=float(count), fingers=count)
+
+
+def too_many_dummies(report):
+    dummies(report, 5)
+
+
+def dummies(report, per_end):
+    report["layout"]["dummies_per_end"] = per_end
+    template = next(d for d in report["devices"] if d["role"] == "dummy")
+    kept = [d for d in report["devices"] if d["role"] != "dummy"]
+    added = [dict(template, name=f"dummy{k}") for k in range(1, 2 * per_end + 1)]
+    report["devices"] = kept + added
+
+
+def long_unit(report):
+    set_device(report, "leg1", l_um=10.005)
+
+
+def off_grid_unit(report):
+    set_device(report, "leg1", l_um=4.002)
+
+
+def wrong_role(report):
+    set_device(report, "leg2", role="series")
+
+
+# Edits that both netlist and layout must refuse: id, edit, fragment of the message
+REFUSED = [
+    ("series width", series_width, "(series3): w_um 8.0 in 4 fingers differs from the unit entry's 4.0"),
+    ("wrong polarity", wrong_polarity, '(series3): model "sg13_lv_pmos": expected "sg13_lv_nmos"'),
+    ("narrow driver", narrow_driver, "driver.nmos: w_um: finger width 0.01 um is below the kit minimum of 0.15 um"),
+    ("fewer bits", fewer_bits, "ports: expected iref iout ioutb vg d0 d1 d2 d3 d4 d5 d6 vdd vss for 7 bits"),
+    ("missing leg", missing_leg, "devices: 1 devices of a 8-bit ladder are missing, first leg8"),
+    ("vanishing width", vanishing_width, "(first1_n): w_um: finger width 0 um is below the kit minimum"),
+    ("fingers past bound", too_many_fingers, "unit: fingers: 33 is out of range (1 to 32)"),
+    ("dummies past bound", too_many_dummies, "layout: dummies_per_end: must be 0 to 4, got 5"),
+    ("unit too long", long_unit, "(leg1): l_um: 10.005 um is out of the kit range (0.13 to 10 um)"),
+    ("unit off grid", off_grid_unit, "(leg1): l_um: 4.002 um is not on the 0.005 um grid"),
+    ("wrong role", wrong_role, '(leg2): role: expected "leg", got "series"'),
+]
+
+
+@pytest.mark.parametrize("command", ["netlist", "layout"])
+@pytest.mark.parametrize("edit,fragment", [r[1:] for r in REFUSED], ids=[r[0] for r in REFUSED])
+def test_edited_report_refused(committed, tmp_path, capsys, command, edit, fragment):
+    # Write the edited report
+    report = json.loads(json.dumps(committed))
+    edit(report)
+    source = tmp_path / "edited.json"
+    source.write_text(json.dumps(report))
+    before = source.read_bytes()
+
+    # Run the step and expect one line and exit 2
+    output = tmp_path / "out" / ("ladder.spice" if command == "netlist" else "ladder.gds")
+    status = main([command, str(source), "-o", str(output)])
+    stderr = capsys.readouterr().err
+    assert status == 2, stderr
+    lines = stderr.strip().splitlines()
+    assert len(lines) == 1, stderr
+    assert fragment in lines[0], lines[0]
+
+    # Check that nothing was written
+    assert source.read_bytes() == before
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["edited.json"]
+    print(f"report: {command} refuses it: {lines[0].split(': ', 2)[-1]}")
+
+
+# Edits at a bound, which both steps accept
+ACCEPTED = [
+    ("fingers at bound", lambda report: fingers(report, 32)),
+    ("dummies at bound", lambda report: dummies(report, 4)),
+    ("unit at longest", lambda report: set_device(report, "leg1", l_um=10.0)),
+]
+
+
+@pytest.mark.parametrize("edit", [a[1] for a in ACCEPTED], ids=[a[0] for a in ACCEPTED])
+def test_report_at_bound_accepted(committed, tmp_path, capsys, edit):
+    report = json.loads(json.dumps(committed))
+    edit(report)
+    source = tmp_path / "edited.json"
+    source.write_text(json.dumps(report))
+    output = tmp_path / "ladder.spice"
+    assert main(["netlist", str(source), "-o", str(output)]) == 0, capsys.readouterr().err
+    assert output.is_file()
+    print("report: the netlister accepts the report at its bound")

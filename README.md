@@ -4,14 +4,14 @@ ditto-rung sizes, netlists, lays out and signs off MOS-only current-mode R-2R la
 
 ## Set-up and use
 
-You need the tools that ship with the chip machine: KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. You also need `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need the tools that ship with the chip machine: KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. You also need `signoff`, the project's sign-off command. The last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 like a pass, but it means that checks failed and that each failure stands as a row in signoff/pending.
 
 Two commands do all the set-up and the work on a fresh machine:
 
     bash .ci/run     # installs the packages and runs make test
     make             # design file to layout, netlist and signoff run
 
-`make test` builds every netlist and layout from source, runs pytest, runs `signoff run signoff/rung_dac8.toml` whole and prints signoff/pending. It fails when signoff fails.
+`make test` builds every netlist and layout from source, runs pytest and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
 
 ## The flow
 
@@ -23,7 +23,27 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 | netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS |
 | layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells |
 
-The design file holds the choices of the design: bits, Ir, v_hold, unit polarity, unit W and L, fingers, driver sizes and the row arrangement. The netlister and the tiler take every size from the sizing report, so a change in the design file reaches both the schematic and the layout.
+Each command writes its output through a temporary file beside it and renames that file into place. A step that fails leaves no partial or temporary file, and removes the folders it created for the output. A command refuses an output that is one of its inputs, also through a symbolic or hard link, and an output that is a folder. The layout command writes the formats that KLayout writes as a layout, so the output must end in .gds, .gds2 or .oas, each also with .gz.
+
+The exit status tells you what kind of fault stopped a step. A command reports the fault in one line on stderr, except that a command line it cannot parse gets the usage message.
+
+| exit status | meaning |
+|---|---|
+| 0 | the step is done |
+| 1 | a tool, system or output fault, such as KLayout missing, crashing or timing out, PDK_ROOT unset, or an output that cannot be written |
+| 2 | an input fault, such as a design file or sizing report that is missing or wrong, a report that the tiler cannot draw, or a bad argument |
+
+The design file holds the choices of the design: bits, Ir, v_hold, unit polarity, unit W and L, fingers, driver sizes and the row arrangement. The sizing report lists every device once, and the netlister and the tiler both draw from that list, so a size changed in the design file or planted in the report reaches the schematic and the layout alike. Every ladder unit shares the unit width and finger count of the report's unit entry, and only a unit's length may differ from it. Every driver matches its driver entry.
+
+The design reader and the report reader refuse what the kit or the tiler cannot draw:
+
+| limit | source |
+|---|---|
+| finger width, length and finger count within the PCell limits, on the 5 nm grid | the kit's SG13_dev tech file |
+| unit finger width of at least 0.9 µm | the tiler, whose Metal2 bars must clear the finger contacts |
+| at most 32 fingers a unit and 4 dummies at each end, in one row | the tiler, at the counts that it has drawn clean through the kit's DRC |
+
+The kit's layers, device models and rule values come from `ditto_rung/kit.py`, which reads them by name from the kit's layer properties and the SG13_dev tech file under `$PDK_ROOT`.
 
 ## The ladder cell
 
@@ -39,8 +59,20 @@ The design file holds the choices of the design: bits, Ir, v_hold, unit polarity
 
 Bit cell i holds a series unit, a leg unit and two switch units, and the termination adds one unit, so the 8-bit ladder has 33 active units. Each switch gate is driven by an inverter pair that swings between vg and the off rail (vss for NMOS units, vdd for PMOS units). Pulling vg to the off rail therefore turns every ladder device off. Two dummy units close each end of the row, with every terminal on the off rail.
 
-The tiler stacks the units in one column with the MSB at the top. The drivers sit in a column on the left, the output buses run on Metal4 over the units and leave at the top, where the iout, ioutb, iref, vg, vdd and vss pins are. The code inputs d0 to d7 are Metal2 pins on the left edge. The tiler draws units of either polarity. PMOS units share one n-well with the drivers' PMOS devices. The tiler stops with a message for more than one row, for a unit finger narrower than 0.9 µm, and for a unit too short to carry the node tracks and the output buses.
+The tiler stacks the units in one column with the MSB at the top. The drivers sit in a column on the left, the output buses run on Metal4 over the units and leave at the top, where the iout, ioutb, iref, vg, vdd and vss pins are. The code inputs d0 to d7 are Metal2 pins on the left edge. The tiler draws units of either polarity. PMOS units share one n-well with the drivers' PMOS devices. A body tie sits just right of every other unit, and a Metal1 strap on the right joins them. The tiler refuses, with exit status 2, a unit too short to carry the node tracks and the output buses, and a unit with any part farther from a body tie than the kit's latch-up reach (rule LU.a for PMOS units, LU.b for NMOS units). With 4 fingers of 1 µm, that reach ends the unit length at 4.37 µm.
 
 ## Sign-off
 
-signoff/rung_dac8.toml includes the locked specification in signoff/rung_dac8.limits.toml and lists each drawn cell. To refresh the locked files from the specification, run `rsync -rl --exclude pending ../shared/lock/ .` from the project root. signoff/pending lists every row that is not met yet and every cell, view and fault that is not built yet, each with its reason.
+signoff/rung_dac8.toml includes the locked specification in signoff/rung_dac8.limits.toml and lists each drawn cell. Run `make signoff`, or `signoff run signoff/rung_dac8.toml` from the project root. The last line of signoff's output is its verdict:
+
+| verdict | exit status | meaning |
+|---|---|---|
+| SIGNOFF PASS | 0 | every check passed or had nothing to judge |
+| SIGNOFF OPEN | 0 | checks failed, and each failure stands as a row in signoff/pending |
+| SIGNOFF PARTIAL | 0 | --only or --early left checks out |
+| SIGNOFF FAIL | 1 | a check failed that no row in signoff/pending covers |
+| SIGNOFF ERROR | 2 | the configuration cannot be read |
+
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 as well, so a zero exit status alone does not mean that the design is signed off. signoff/pending lists every row that is not met yet and every cell, view and fault that is not built yet, each with its reason.
+
+The lock check compares the project's copies of the locked files with the specification's lock folder beside the project, and checks that signoff/rung_dac8.toml includes the locked limits. It compares only where that folder is there. In a checkout without it the check has nothing to judge, and a SIGNOFF PASS there says nothing about the lock. To refresh the locked files from the specification, run `rsync -rl --exclude pending ../shared/lock/ .` from the project root.
