@@ -1,14 +1,12 @@
 # Layout step
 
-import contextlib
 import os
 import shutil
 import subprocess
-import tempfile
 from pathlib import Path
 
 from . import kit
-from .cli import OutputError, make_folders, remove_folders
+from .output import staged
 from .sizing import ReportError, load_report
 
 TILER = Path(__file__).with_name("tiler.py")
@@ -61,19 +59,8 @@ def run(sizing_path, gds_path, timeout=600):
     # Keep KLayout's Python from writing bytecode into the kit, the package or the build
     environment = dict(os.environ, KLAYOUT_PATH=str(technology), PYTHONDONTWRITEBYTECODE="1")
 
-    created = []
-    partial = None
-    try:
-        # Open a temporary file beside the target, with the target's suffix so that KLayout picks its format
-        try:
-            created = make_folders(gds.parent)
-            handle, partial = tempfile.mkstemp(dir=gds.parent, prefix=f".{gds.name}.",
-                                               suffix=layout_suffix(gds) or gds.suffix)
-            os.close(handle)
-        except OSError as error:
-            raise OutputError(f"cannot write {gds}: {error.strerror or error}") from None
-
-        # Run the tiler
+    # Run the tiler into a temporary file with the target's suffix, so that KLayout picks its format
+    with staged(gds, layout_suffix(gds) or gds.suffix) as partial:
         command = [klayout, "-zz", "-r", str(TILER), "-rd", f"report={sizing}", "-rd", f"output={partial}"]
         try:
             result = subprocess.run(command, env=environment, capture_output=True, text=True,
@@ -89,24 +76,6 @@ def run(sizing_path, gds_path, timeout=600):
             raise LayoutError(f"klayout failed with status {result.returncode}: {_said(result)}")
         if os.path.getsize(partial) == 0:
             raise LayoutError(f"klayout wrote no layout: {_said(result)}")
-
-        # Set the usual mode, since mkstemp makes the file private
-        umask = os.umask(0)
-        os.umask(umask)
-        os.chmod(partial, 0o666 & ~umask)
-
-        # Rename over the target
-        try:
-            os.replace(partial, gds)
-        except OSError as error:
-            raise OutputError(f"cannot write {gds}: {error.strerror or error}") from None
-    except BaseException:
-        # Remove the temporary file and the new folders on any failure
-        if partial is not None:
-            with contextlib.suppress(OSError):
-                os.unlink(partial)
-        remove_folders(created)
-        raise
 
     print(result.stdout.strip().replace(partial, str(gds)))
     return gds

@@ -411,14 +411,15 @@ class Tiler:
         # Tie the body of the units just right of each unit, strapped on the right
         body = self.devices[order[0]]["b"]
         tap = self.ntap if body == "vdd" else self.ptap
-        tapped = order[::2]
-        for name in tapped:
+        ties = []
+        for name in order[::2]:
             x = self.drawn[name].length + BODY_TAP_GAP
             self.place(tap, x, self.origin[name])
+            ties.append((x, self.origin[name]))
             if x < x_tap:
                 low = self.origin[name] + BODY_STRAP[0]
                 canvas.box("metal1", x + BODY_STRAP[0], low, x_tap + BODY_STRAP[0], low + BODY_STRAP[1] - BODY_STRAP[0])
-        self.check_latch_up(order, tapped, tap)
+        self.check_latch_up(order, ties, tap)
         low_tap = self.origin[order[-1 if len(order) % 2 else -2]]
         strap_left, strap_right = x_tap + BODY_STRAP[0], x_tap + BODY_STRAP[1]
         canvas.box("metal1", strap_left, low_tap + BODY_STRAP_LOW, strap_right, top_y + BAR)
@@ -433,12 +434,12 @@ class Tiler:
             canvas.pin("metal3", net, x - LINE / 2, pin_y - PIN, x + LINE / 2, pin_y)
         return self.cell
 
-    def check_latch_up(self, order, tapped, tap):
+    def check_latch_up(self, order, places, tap):
         """Refuse a unit with any part farther than LU.a (PMOS) or LU.b (NMOS) from a body tie."""
         rule = "LU_a" if self.report["polarity"] == "pmos" else "LU_b"
         reach = kit.rule(rule)
         tie = tap.dbbox(self.layout.layer(*LAYERS["activ"]))
-        ties = [tie.moved(self.drawn[name].length + BODY_TAP_GAP, self.origin[name]) for name in tapped]
+        ties = [tie.moved(x, y) for x, y in places]
 
         # Sample the far edge of each unit, since every tie lies to its right
         for name in order:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ditto_rung import cli, layout
+from ditto_rung import layout, output
 from ditto_rung.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -212,9 +212,9 @@ def test_failed_write_removes_new_folders(tmp_path, monkeypatch):
     # Fail the rename, the last step of the write
     def refuse(source, destination):
         raise PermissionError(13, "Permission denied", str(destination))
-    monkeypatch.setattr(cli.os, "replace", refuse)
-    with pytest.raises(cli.OutputError, match="Permission denied"):
-        cli.write_atomic(target, "* netlist\n")
+    monkeypatch.setattr(output.os, "replace", refuse)
+    with pytest.raises(output.OutputError, match="Permission denied"):
+        output.write_atomic(target, "* netlist\n")
     assert listing(tmp_path) == ["build"]
     print("cli: a failed write removes its temporary file and the folders it made, and keeps the rest")
 
