@@ -10,17 +10,20 @@ SOURCES := $(wildcard ditto_rung/*.py)
 SIZING := $(CELLS:%=$(BUILD)/sizing/%.json)
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 SIGNOFF_LOG := $(BUILD)/signoff.log
+LIMITS := signoff/rung_dac8.limits.toml
 
-.PHONY: all views sizing netlists layouts signoff pytest test clean
+.PHONY: all views sizing netlists layouts lefs ladder-sweep signoff pytest test clean
 .DELETE_ON_ERROR:
 
 all: signoff
 
-views: netlists layouts
+views: netlists layouts lefs
 sizing: $(SIZING)
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
+lefs: $(LEFS)
 
 # Size each cell from its design file
 $(BUILD)/sizing/%.json: designs/%.toml $(SOURCES)
@@ -33,6 +36,18 @@ $(BUILD)/netlist/%.spice: $(BUILD)/sizing/%.json $(SOURCES)
 # Draw each layout in KLayout
 $(BUILD)/gds/%.gds: $(BUILD)/sizing/%.json $(SOURCES)
 	$(DITTO) layout $< -o $@
+
+# Abstract each layout into its LEF
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/sizing/%.json $(SOURCES)
+	$(DITTO) lef $< --report $(BUILD)/sizing/$*.json -o $@
+
+# Extract each cell as signoff does
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlist/%.spice
+	signoff extract signoff/rung_dac8.toml $*
+
+# Sweep every code of the extracted ladder at each corner
+ladder-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice
+	$(DITTO) sweep $< --netlist $(BUILD)/extracted/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep
 
 # Run the sign-off whole, show what stays open and repeat the verdict last
 signoff: views
@@ -52,6 +67,7 @@ pytest: views
 	$(PYTHON) -m pytest -s tests
 
 test: pytest
+	$(MAKE) --no-print-directory ladder-sweep
 	$(MAKE) --no-print-directory signoff
 
 clean:

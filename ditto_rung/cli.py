@@ -9,6 +9,7 @@ from pathlib import Path
 
 from .design import DesignError
 from .kit import KitError
+from .linearity import SweepError
 from .output import OutputError, write_atomic
 
 __all__ = ["main", "ArgumentError", "check_output"]
@@ -74,6 +75,32 @@ def _layout(args: argparse.Namespace) -> int:
     return 0
 
 
+def _sweep(args: argparse.Namespace) -> int:
+    from . import sweep
+
+    # Sweep each corner, then list the results together
+    specification = sweep.read_specification(args.limits)
+    results = sweep.run(args.report, args.netlist, specification, args.runs, args.corner)
+    print(f"sweep: {args.netlist}, INL against the end-point line and DNL, in LSB")
+    for result in results:
+        print(sweep.summary_line(result, specification))
+    return 0
+
+
+def _lef(args: argparse.Namespace) -> int:
+    from . import lef
+
+    # Abstract the layout, reporting a missing klayout.db as a tool fault
+    check_output(args.output, [args.gds, args.report])
+    try:
+        text = lef.abstract(args.gds, args.report)
+    except lef.LefError as e:
+        _complain(args.command, str(e))
+        return 1
+    write_atomic(args.output, text)
+    return 0
+
+
 def _complain(command: str, message: str) -> None:
     """Print a message on one line of stderr."""
     print(f"ditto-rung {command}: {' '.join(message.split())}", file=sys.stderr)
@@ -82,7 +109,7 @@ def _complain(command: str, message: str) -> None:
 def _parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(
         prog="ditto-rung",
-        description="Size, netlist and lay out a MOS-only current-mode R-2R ladder DAC.",
+        description="Size, netlist, lay out, abstract and sweep a MOS-only current-mode R-2R ladder DAC.",
     )
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
@@ -105,6 +132,25 @@ def _parser() -> argparse.ArgumentParser:
                         help="layout file to write (.gds, .gds2 or .oas, each also with .gz)")
     layout.set_defaults(func=_layout)
 
+    # Add the lef command
+    lef = commands.add_parser("lef", help="write the LEF abstract of a layout")
+    lef.add_argument("gds", help="layout written by `ditto-rung layout`")
+    lef.add_argument("--report", required=True, help="sizing report (JSON) that names the cell and its ports")
+    lef.add_argument("-o", "--output", required=True, help="LEF file to write")
+    lef.set_defaults(func=_lef)
+
+    # Add the sweep command
+    sweep = commands.add_parser("sweep", help="sweep every code of a ladder netlist at the specification's corners")
+    sweep.add_argument("report", help="sizing report (JSON) written by `ditto-rung size`")
+    sweep.add_argument("--netlist", required=True,
+                       help="netlist holding the ladder subcircuit, e.g. from `signoff extract`")
+    sweep.add_argument("--limits", required=True,
+                       help="specification limits with the corners and the inl and dnl rows (TOML)")
+    sweep.add_argument("--runs", required=True, help="folder that gets one run folder a corner")
+    sweep.add_argument("--corner", action="append",
+                       help="corner to sweep, repeatable (default: every corner of the limits)")
+    sweep.set_defaults(func=_sweep)
+
     return parser
 
 
@@ -117,7 +163,7 @@ def main(argv: list[str] | None = None) -> int:
         # Report an argument or input fault and exit 2
         _complain(args.command, str(e))
         return 2
-    except (KitError, OutputError) as e:
+    except (KitError, OutputError, SweepError) as e:
         # Report a kit, output or system fault and exit 1
         _complain(args.command, str(e))
         return 1

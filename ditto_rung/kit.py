@@ -20,8 +20,14 @@ __all__ = [
     "Limits",
     "root",
     "klayout_folder",
+    "ngspice_folder",
+    "corner_library",
+    "osdi_models",
     "tech_file",
     "layer_file",
+    "tech_lef",
+    "lef_layers",
+    "routing_layers",
     "rule",
     "layer",
     "limits",
@@ -39,6 +45,10 @@ NAME = "ihp-sg13g2"
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 PCELL_LIBRARY = "SG13_dev"
+
+# Name the kit's ngspice corner libraries and the compiled models that they need
+CORNER_LIBRARIES = {"mos": "cornerMOSlv.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib"}
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 # Highest supply of the 1.2 V devices, the top of the specification's supply range
 VDD_MAX = 1.32
@@ -58,6 +68,30 @@ def root() -> Path:
 def klayout_folder() -> Path:
     """The kit's KLayout folder, which KLAYOUT_PATH must name for the PCells to load."""
     return root() / "libs.tech" / "klayout"
+
+
+def ngspice_folder() -> Path:
+    """The kit's ngspice folder, with the corner libraries under models/ and OSDI under osdi/."""
+    return root() / "libs.tech" / "ngspice"
+
+
+def corner_library(kind: str) -> Path:
+    """The corner library of one kind of device: mos, res or cap."""
+    if kind not in CORNER_LIBRARIES:
+        raise KitError(f"no corner library of kind {kind} (known: {', '.join(CORNER_LIBRARIES)})")
+    path = ngspice_folder() / "models" / CORNER_LIBRARIES[kind]
+    if not path.is_file():
+        raise KitError(f"{path}: the kit's {kind} corner library is missing")
+    return path
+
+
+def osdi_models() -> list[Path]:
+    """The compiled device models that the corner libraries use."""
+    paths = [ngspice_folder() / "osdi" / name for name in OSDI_MODELS]
+    for path in paths:
+        if not path.is_file():
+            raise KitError(f"{path}: the kit's compiled model is missing")
+    return paths
 
 
 def tech_file() -> Path:
@@ -139,6 +173,51 @@ def layer(name: str, purpose: str = "drawing", path: Path | str | None = None) -
     if key not in layers:
         raise KitError(f"{path}: the kit's layer properties have no layer {key}")
     return layers[key]
+
+
+def tech_lef() -> Path:
+    """The kit's technology LEF, the one *_tech.lef under libs.ref."""
+    found = sorted(root().glob("libs.ref/*/lef/*_tech.lef"))
+    if len(found) != 1:
+        where = root() / "libs.ref" / "*" / "lef"
+        raise KitError(f"{where}: expected one technology LEF, found {len(found)}")
+    return found[0]
+
+
+@lru_cache(maxsize=None)
+def _lef_layers(path: str) -> tuple[tuple[str, str], ...]:
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as e:
+        raise KitError(f"{path}: cannot read the kit's technology LEF: {getattr(e, 'strerror', None) or e}") from None
+
+    # Read each top-level LAYER block, whose name line has no semicolon unlike a via's LAYER line
+    found: list[tuple[str, str]] = []
+    name, kind = None, None
+    for line in text.splitlines():
+        words = line.split("#", 1)[0].split()
+        if name is None and len(words) == 2 and words[0] == "LAYER":
+            name, kind = words[1], None
+        elif name is not None and len(words) >= 2 and words[0] == "TYPE":
+            kind = words[1].rstrip(";")
+        elif name is not None and words == ["END", name]:
+            if kind is None:
+                raise KitError(f"{path}: layer {name} of the technology LEF has no TYPE")
+            found.append((name, kind))
+            name = None
+    if not any(kind == "ROUTING" for _, kind in found):
+        raise KitError(f"{path}: the technology LEF names no routing layer")
+    return tuple(found)
+
+
+def lef_layers(path: Path | str | None = None) -> tuple[tuple[str, str], ...]:
+    """Name and TYPE of each layer of the technology LEF, bottom up, e.g. ("Via1", "CUT")."""
+    return _lef_layers(str(path or tech_lef()))
+
+
+def routing_layers(path: Path | str | None = None) -> list[str]:
+    """The routing metals of the technology LEF, bottom up."""
+    return [name for name, kind in lef_layers(path) if kind == "ROUTING"]
 
 
 @dataclass(frozen=True)

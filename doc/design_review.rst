@@ -3,6 +3,66 @@ Design review record
 
 This page keeps the project's record of the reviews of the plan. For each case it gives what fails, what the design does about it, and which test or run shows it closed. A case whose part is not built yet stands on signoff/pending with the rule that the part must follow.
 
+First review of the plan
+------------------------
+
+The first review worked cases with the kit's models on the schematic ladder and with linear network models, before any design work. Its nine findings and their fixes are in the Design review of the architecture. The table gives each finding's failing case in short, what the design does about it, and the test or run that covers it. Where that test comes with a later part, the row names the part, and the item stands on signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR-1
+     - critical
+     - Gate current of units with their gates at vdd gives DNL of 5.6 LSB at ff_hot with perfect matching.
+     - Gate current is a budget of the sizing, beside mismatch. The unit study picks polarity, size, gate line, Ir and v_hold.
+     - ``make ladder-sweep`` shows the case on the extracted ladder, with DNL -1.853 LSB at ff_hot (see The 8-bit ladder). The sizing study's sweeps come with the sizing study part, and the linearity rows with the top block, under ``rung_dac8:spec:inl*`` and ``rung_dac8:spec:dnl*``.
+   * - DR-2
+     - critical
+     - With pd asserted at ff_hot, 25 units with gates on vdd draw 1.37 µA against 0.5 µA.
+     - pd drives the gate line and every switch gate to the off rail.
+     - tests/test_netlist.py checks that every switch gate swings between vg and the off rail, so pulling vg to the off rail turns the ladder off. The pd path and the idd_pd row come with the reference and the supply bench, under ``rung_dac8:spec:idd_pd*``.
+   * - DR-3
+     - high
+     - DNL at the major carry is 2^n epsilon_1, not 2^(n-1) epsilon_1, so epsilon_1 = 0.35 % gives about 0.9 LSB.
+     - The sizing bounds epsilon_1 below 0.195 %.
+     - tests/test_sweep.py sweeps a resistor ladder with epsilon_1 = 0.99 % and gets DNL -2.525 LSB at the major carry, both swept and in closed form, which is 2^n epsilon_1 within 0.5 %. The test of the equations against the network model comes with the design equations part.
+   * - DR-4
+     - high
+     - Resistance in the iout exit gives about 124 R_out / R_unit LSB of INL, not 64.
+     - The wiring budget is about 2 ohm an output at the lowest R_unit, with equal via stacks in every leg.
+     - The wire term's test against the network model comes with the design equations part, and the buses' extracted resistance with the own extractor part.
+   * - DR-5
+     - high
+     - A 2 mV difference between the held outputs gives INL of 3.3 LSB, and diode-connected receivers give 66 LSB.
+     - The receiver must be a regulated virtual ground. The tool computes the allowed output difference for each corner.
+     - The linearity bench of the top block sweeps with the outputs apart by the allowed difference, under ``rung_dac8:spec:inl*``. The sizing report does not give that difference yet.
+   * - DR-6
+     - medium
+     - A wake figure measured against the run's own final current passes a reference that never starts.
+     - The target is the .op mid-scale current, the transient lasts at least 10 µs, and a run that never settles prints the window length.
+     - The start-up open fault, caught by the start and wake rows, comes with the reference, under ``unbuilt:fault:startup_open``.
+   * - DR-7
+     - medium
+     - A lumped model of the output bus predicts 6 LSB for the iout narrow fault where the distributed bus gives 1.1 LSB.
+     - The model treats the bus as distributed, and the fault narrows the exit trace, below the rule minimum if it must.
+     - The distributed bus test comes with the network model part, and the iout narrow fault with the top block's linearity bench, under ``unbuilt:fault:iout_narrow``.
+   * - DR-8
+     - medium
+     - The planned reference runs 15 to 17.5 µA a branch, and the supply reaches 160 µA at ss, 85 °C with bcs passives.
+     - The hand model is fitted at the operating point, the resistor is sized from it, and the supply budget takes the worst crossing's factor of 1.41.
+     - The ref_hand and idd_active rows and the ss, 85 °C, bcs crossing come with the reference, under ``rung_dac8:spec:ref_hand*``, ``rung_dac8:spec:idd_active*`` and ``unbuilt:corners:crossings``.
+   * - DR-9
+     - low
+     - The INL peak from resistance in the iout wire falls near code 213, which may not be the paper's shift toward the LSB.
+     - The test first states the sense from the text of Fig. 5(c), then checks the shift against the resistor-mismatch profile.
+     - The INL profile shape test comes with the network model part, under ``unbuilt:model:inl_profiles``.
+
 Second review of the plan
 -------------------------
 

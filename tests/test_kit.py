@@ -53,36 +53,6 @@ def test_device_limits():
     print(f"kit: sg13_lv_nmos PCell limits {limits}")
 
 
-@pytest.mark.parametrize("content,message", [
-    (None, "cannot read the kit's tech file"),
-    ("", "not a PCell tech file"),
-    ('{"techParams": {"V1_a": "0.1x9"}}', "rule V1_a is not a number"),
-    ('{"techParams": {"V1_a": true}}', "rule V1_a is not a number"),
-    ('{"other": {}}', "not a PCell tech file"),
-], ids=["missing", "empty", "garbled", "boolean", "no table"])
-def test_bad_tech_file_fails(tmp_path, content, message):
-    path = tmp_path / "tech.json"
-    if content is not None:
-        path.write_text(content)
-    with pytest.raises(kit.KitError, match=message):
-        kit.rule("V1_a", path)
-    print(f"kit: a {'missing' if content is None else 'bad'} tech file fails: {message}")
-
-
-@pytest.mark.parametrize("content,message", [
-    (None, "cannot read the kit's layer properties"),
-    ("<layer-properties>", "not a layer properties file"),
-    ("<layer-properties></layer-properties>", "name no layers"),
-], ids=["missing", "garbled", "empty"])
-def test_bad_layer_file_fails(tmp_path, content, message):
-    path = tmp_path / "layers.lyp"
-    if content is not None:
-        path.write_text(content)
-    with pytest.raises(kit.KitError, match=message):
-        kit.layer("Metal1", path=path)
-    print(f"kit: a bad layer file fails: {message}")
-
-
 def test_missing_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
@@ -91,3 +61,44 @@ def test_missing_kit_fails(monkeypatch):
     with pytest.raises(kit.KitError, match="kit is not installed under PDK_ROOT"):
         kit.root()
     print("kit: an unset PDK_ROOT and a missing kit each fail")
+
+
+def test_routing_layers_of_the_tech_lef():
+    assert kit.tech_lef().name == "sg13g2_tech.lef"
+    assert kit.routing_layers() == ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+    assert ("TopVia1", "CUT") in kit.lef_layers()
+    print(f"kit: routing layers {' '.join(kit.routing_layers())} read from {kit.tech_lef().name}")
+
+
+# Read each kind of kit file through its own reader
+READERS = {
+    "tech file": ("tech.json", lambda path: kit.rule("V1_a", path)),
+    "layer file": ("layers.lyp", lambda path: kit.layer("Metal1", path=path)),
+    "technology LEF": ("tech.lef", kit.routing_layers),
+}
+
+
+@pytest.mark.parametrize("kind,content,message", [
+    ("tech file", None, "cannot read the kit's tech file"),
+    ("tech file", "", "not a PCell tech file"),
+    ("tech file", '{"techParams": {"V1_a": "0.1x9"}}', "rule V1_a is not a number"),
+    ("tech file", '{"techParams": {"V1_a": true}}', "rule V1_a is not a number"),
+    ("tech file", '{"other": {}}', "not a PCell tech file"),
+    ("layer file", None, "cannot read the kit's layer properties"),
+    ("layer file", "<layer-properties>", "not a layer properties file"),
+    ("layer file", "<layer-properties></layer-properties>", "name no layers"),
+    ("technology LEF", None, "cannot read the kit's technology LEF"),
+    ("technology LEF", "LAYER Via1\n  TYPE CUT ;\nEND Via1\n", "names no routing layer"),
+    ("technology LEF", "LAYER Metal1\n  WIDTH 0.16 ;\nEND Metal1\n",
+     "layer Metal1 of the technology LEF has no TYPE"),
+], ids=["tech missing", "tech empty", "tech garbled", "tech boolean", "tech no table",
+        "layers missing", "layers garbled", "layers empty",
+        "lef missing", "lef no routing", "lef no type"])
+def test_bad_kit_file_fails(tmp_path, kind, content, message):
+    name, reader = READERS[kind]
+    path = tmp_path / name
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(kit.KitError, match=message):
+        reader(path)
+    print(f"kit: a {'missing' if content is None else 'bad'} {kind} fails: {message}")

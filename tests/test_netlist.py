@@ -12,27 +12,10 @@ from pathlib import Path
 import pytest
 
 from ditto_rung import kit
+from designs import variant
 from ditto_rung.cli import main
 
-ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "designs" / "rung_ladder8.toml"
 KIT_MODELS = kit.MODELS
-
-
-def variant(folder: Path, name: str = "design.toml", **edits) -> Path:
-    """A copy of the design file with `key = value` lines replaced."""
-    text = DESIGN.read_text()
-
-    # Replace each key's line
-    for key, value in edits.items():
-        pattern = re.compile(rf"^{re.escape(key)}\s*=.*$", re.M)
-        assert len(pattern.findall(text)) == 1, key
-        text = pattern.sub(f"{key} = {value}", text)
-
-    # Write the copy
-    path = folder / name
-    path.write_text(text)
-    return path
 
 
 def snapshot(folder: Path) -> dict[str, bytes]:

@@ -2,15 +2,13 @@
 
 import json
 import re
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from ditto_rung import kit
+from designs import POLARITY, variant
 from ditto_rung.cli import main
-
-DESIGN = Path(__file__).resolve().parents[1] / "designs" / "rung_ladder8.toml"
 
 # Kit layers read back from the layout
 ACTIV, GATPOLY, CONT, PSD = (kit.layer(name) for name in ("Activ", "GatPoly", "Cont", "pSD"))
@@ -94,16 +92,8 @@ def built(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(f"tiler_{request.param}")
 
     # Turn the committed design to the asked variant
-    text = DESIGN.read_text()
-    if request.param == "pmos":
-        text = re.sub(r'(?m)^polarity = "nmos"', 'polarity = "pmos"', text)
-        text = re.sub(r"(?m)^v_hold = [0-9.]+", "v_hold = 0.9", text)
-    if request.param == "resized":
-        text = re.sub(r"(?m)^unit_w_um = [0-9.]+", "unit_w_um = 8.0", text)
-        text = re.sub(r"(?m)^unit_l_um = [0-9.]+", "unit_l_um = 3.0", text)
-        text = re.sub(r"(?m)^fingers = [0-9]+", "fingers = 2", text)
-    design = folder / "rung_ladder8.toml"
-    design.write_text(text)
+    edits = {"resized": {"unit_w_um": 8.0, "unit_l_um": 3.0, "fingers": 2}}.get(request.param, {})
+    design = variant(folder, "rung_ladder8.toml", **POLARITY.get(request.param, {}), **edits)
 
     report = folder / "rung_ladder8.json"
     gds = folder / "rung_ladder8.gds"
@@ -242,12 +232,7 @@ def test_finger_width_limit(built, tmp_path, capsys):
 
 def sized(folder, **edits):
     """Size a copy of the committed design with `key = value` lines replaced."""
-    text = DESIGN.read_text()
-    for key, value in edits.items():
-        text, count = re.subn(rf"(?m)^{key} = .*$", f"{key} = {value}", text)
-        assert count == 1, key
-    design = folder / "design.toml"
-    design.write_text(text)
+    design = variant(folder, **edits)
     report = folder / "ladder.json"
     assert main(["size", str(design), "-o", str(report)]) == 0
     return report

@@ -1,0 +1,217 @@
+"""Code sweep tests."""
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from ditto_rung import design, sizing, sweep
+from ditto_rung.linearity import SweepError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "rung_dac8.limits.toml"
+
+# Size the resistor ladder of the closed-form calculation
+UNIT_OHM = 1000.0
+MISMATCH = 0.02
+
+
+@pytest.fixture(scope="module")
+def report_path(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("report")
+    path = folder / "rung_ladder8.json"
+    path.write_text(sizing.to_json(sizing.size(design.load(ROOT / "designs" / "rung_ladder8.toml"))))
+    return path
+
+
+def resistor_ladder(bits, mismatch):
+    """An R-2R ladder of plain resistors with ideal switches, the MSB leg off by mismatch."""
+    ports = " ".join(sizing.ports(bits))
+    lines = [f".subckt rung_ladder8 {ports}", ".model steer sw vt=0.6 vh=0 ron=1m roff=1e12"]
+    for i in range(1, bits + 1):
+        here, code = sizing.node(i), f"d{bits - i}"
+        leg = 2 * UNIT_OHM * (1 + mismatch if i == 1 else 1)
+        lines.append(f"Rleg{i} {here} a{i} {leg:g}")
+        lines.append(f"Son{i} a{i} iout {code} vss steer")
+        lines.append(f"Soff{i} a{i} ioutb vg {code} steer")
+        if i < bits:
+            lines.append(f"Rseries{i} {here} {sizing.node(i + 1)} {UNIT_OHM:g}")
+    lines += [f"Rterm {sizing.node(bits)} ioutb {2 * UNIT_OHM:g}", ".ends rung_ladder8"]
+    return "\n".join(lines) + "\n"
+
+
+def test_project_specification():
+    specification = sweep.read_specification(LIMITS)
+    names = [corner.name for corner in specification.corners]
+    assert names == ["tt", "ss_cold", "ff_hot"]
+    hot = specification.corners[2]
+    assert (hot.process, hot.vdd, hot.temp, hot.res, hot.cap) == ("ff", 1.32, 85.0, "bcs", "bcs")
+    assert specification.corners[0].res == "typ"
+    assert (specification.inl_max, specification.dnl_max) == (1.0, 0.5)
+    print(f"sweep: the limits give corners {names}, INL {specification.inl_max} and DNL "
+          f"{specification.dnl_max} LSB")
+
+
+@pytest.mark.parametrize("edit,message", [
+    ("missing", "no such file"),
+    ("garbled", "not valid TOML"),
+    ("no corners", "no \\[\\[corner\\]\\] entries"),
+    ("unknown process", "process 'nokit' is not one of"),
+    ("text supply", "vdd is not a number"),
+    ("supply too high", "vdd 1.5 V is out of range"),
+    ("unknown passives", "res 'worst' is not one of"),
+    ("no dnl row", "no \\[\\[spec\\]\\] row named dnl"),
+    ("negative limit", "row inl: max -1.0 is not positive"),
+    ("shared name", "two corners share a name"),
+])
+def test_bad_specification_fails(tmp_path, edit, message):
+    text = LIMITS.read_text()
+    replacements = {
+        "garbled": ("[[corner]]", "[[corner]"),
+        "unknown process": ('process = "ff"', 'process = "nokit"'),
+        "text supply": ("vdd = 1.32", 'vdd = "1.32"'),
+        "supply too high": ("vdd = 1.32", "vdd = 1.5"),
+        "unknown passives": ('res = "bcs"', 'res = "worst"'),
+        "no dnl row": ('name = "dnl"', 'name = "dnl_schematic"'),
+        "negative limit": ("max = 1.0", "max = -1.0"),
+        "shared name": ('name = "ss_cold"', 'name = "tt"'),
+    }
+    if edit == "no corners":
+        text = re.sub(r"\[\[corner\]\]", "[[unused]]", text)
+    elif edit in replacements:
+        old, new = replacements[edit]
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "limits.toml"
+    if edit != "missing":
+        path.write_text(text)
+    with pytest.raises(sweep.SpecificationError, match=message):
+        sweep.read_specification(path)
+    print(f"sweep: a limits file with {edit} fails: {message}")
+
+
+def test_deck_of_the_hot_corner(report_path, tmp_path):
+    report = sizing.load_report(report_path)
+    hot = sweep.read_specification(LIMITS).corners[2]
+    text = sweep.deck(report, tmp_path / "ladder.spice", hot)
+
+    # Check the corner, the bench sources and the bit sources
+    assert re.search(r"^\.lib \S+cornerMOSlv\.lib mos_ff$", text, re.M)
+    assert re.search(r"^\.lib \S+cornerRES\.lib res_bcs$", text, re.M)
+    assert re.search(r"^\.lib \S+cornerCAP\.lib cap_bcs$", text, re.M)
+    assert ".temp 85\n" in text and "Vdd vdd 0 1.32\n" in text
+    assert "Vvg vg vdd 0\n" in text and "Iref 0 iref 6e-05\n" in text
+    assert "Viout iout 0 0.2\n" in text and "Vioutb ioutb 0 0.2\n" in text
+    assert len(re.findall(r"^Bd\d ", text, re.M)) == 8
+    assert "X1 iref iout ioutb vg d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 rung_ladder8\n" in text
+    assert "dc vcode 0 255 1\n" in text
+    print("sweep: the ff_hot deck takes the corner's libraries, 1.32 V, 85 C, Ir and v_hold")
+
+
+def hand_currents(bits, mismatch, ir):
+    """Leg currents of the ladder with the MSB leg's 2R larger by mismatch, MSB first.
+
+    The ladder to the right of node 1 is 2R whatever the code, so node 1 splits Ir between
+    2R(1 + mismatch) and 2R, and every later node halves what reaches it.
+    """
+    msb = ir / (2 + mismatch)
+    rest = ir * (1 + mismatch) / (2 + mismatch)
+    return [msb] + [rest / 2 ** i for i in range(1, bits)]
+
+
+def test_resistor_ladder_against_hand_calculation(report_path, tmp_path):
+    report = sizing.load_report(report_path)
+    bits, ir = report["bits"], report["ir_ua"] * 1e-6
+    netlist = tmp_path / "resistor_ladder.spice"
+    netlist.write_text(resistor_ladder(bits, MISMATCH))
+    specification = sweep.read_specification(LIMITS)
+
+    # Sweep it at tt
+    [result] = sweep.run(report_path, netlist, specification, tmp_path / "runs", ["tt"])
+    linearity = result.linearity
+
+    # Work out full scale, the LSB, and INL and DNL at the major carry in closed form
+    legs = hand_currents(bits, MISMATCH, ir)
+    full_scale = sum(legs)
+    lsb = full_scale / (2 ** bits - 1)
+    carry = 2 ** (bits - 1)
+    inl_carry = legs[0] / lsb - carry
+    dnl_carry = (legs[0] - sum(legs[1:])) / lsb - 1
+    assert inl_carry < -1.2 and dnl_carry < -2.5
+
+    print(f"sweep: resistor ladder, MSB leg {MISMATCH:.0%} long: INL at code {carry} "
+          f"{linearity.inl[carry]:+.5f} LSB swept, {inl_carry:+.5f} in closed form")
+    print(f"sweep: DNL at code {carry} {linearity.dnl[carry - 1]:+.5f} LSB swept, {dnl_carry:+.5f} in closed form")
+    print(f"sweep: full scale {linearity.full_scale * 1e6:.5f} uA swept, {full_scale * 1e6:.5f} uA in closed form")
+    assert math.isclose(linearity.full_scale, full_scale, rel_tol=1e-5)
+    assert abs(linearity.inl[carry] - inl_carry) < 1e-3
+    assert abs(linearity.dnl[carry - 1] - dnl_carry) < 1e-3
+    assert (linearity.inl_code, linearity.dnl_code) == (carry, carry)
+
+    # Check the outputs add up to Ir at every code
+    assert max(abs(a + b - ir) for a, b in zip(result.iout, result.ioutb)) < 1e-6 * ir
+    csv = (tmp_path / "runs" / "tt" / "linearity.csv").read_text().splitlines()
+    assert len(csv) == 2 ** bits + 1 and csv[0] == "code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb"
+
+
+@pytest.mark.parametrize("body,message", [
+    ("Xmissing iref vss no_such_cell", "Error: unknown subckt"),
+    ("Copen iref vss 1p", "the sweep has no LSB"),
+], ids=["ngspice error", "open node 1"])
+def test_failed_simulation_fails(report_path, tmp_path, body, message):
+    netlist = tmp_path / "broken_ladder.spice"
+    netlist.write_text(f".subckt rung_ladder8 {' '.join(sizing.ports(8))}\n{body}\n.ends rung_ladder8\n")
+    specification = sweep.read_specification(LIMITS)
+    with pytest.raises(SweepError, match=f"tt: .*{message}"):
+        sweep.run(report_path, netlist, specification, tmp_path / "runs", ["tt"])
+    print(f"sweep: a ladder that cannot be swept fails the run: {message}")
+
+
+def test_missing_ngspice_fails(report_path, tmp_path, monkeypatch):
+    netlist = tmp_path / "ladder.spice"
+    netlist.write_text(resistor_ladder(8, 0.0))
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(sweep.kit.KitError, match="ngspice is not on PATH"):
+        sweep.run(report_path, netlist, sweep.read_specification(LIMITS), tmp_path / "runs", ["tt"])
+    print("sweep: no ngspice on PATH fails")
+
+
+@pytest.mark.parametrize("case,error,message", [
+    ("no netlist", design.DesignError, "the netlist to sweep is missing"),
+    ("other cell", design.DesignError, "no subcircuit rung_ladder8"),
+    ("unknown corner", sweep.SpecificationError, "corner hot is not in the specification"),
+])
+def test_bad_run_inputs_fail(report_path, tmp_path, case, error, message):
+    netlist = tmp_path / "ladder.spice"
+    if case != "no netlist":
+        cell = "other" if case == "other cell" else "rung_ladder8"
+        netlist.write_text(f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n")
+    specification = sweep.read_specification(LIMITS)
+    with pytest.raises(error, match=message):
+        sweep.run(report_path, netlist, specification, tmp_path / "runs", ["hot"])
+    print(f"sweep: {case} fails: {message}")
+
+
+def test_command_line(report_path, tmp_path, capsys):
+    from ditto_rung.cli import main
+
+    netlist = tmp_path / "resistor_ladder.spice"
+    netlist.write_text(resistor_ladder(8, MISMATCH))
+    arguments = ["sweep", str(report_path), "--netlist", str(netlist), "--runs", str(tmp_path / "runs")]
+
+    # Sweep one corner and print its line
+    assert main(arguments + ["--limits", str(LIMITS), "--corner", "ss_cold"]) == 0
+    output = capsys.readouterr().out
+    assert re.search(r"^ss_cold +INL -1\.262 LSB at code 128 +DNL -2\.525 LSB at code 128 .*misses INL",
+                     output, re.M), output
+
+    # Refuse missing limits with exit 2, and a failed simulation with exit 1
+    assert main(arguments + ["--limits", str(tmp_path / "none.toml")]) == 2
+    netlist.write_text(f".subckt rung_ladder8 {' '.join(sizing.ports(8))}\nXmissing iref vss no_such_cell\n"
+                       ".ends rung_ladder8\n")
+    assert main(arguments + ["--limits", str(LIMITS), "--corner", "tt"]) == 1
+    errors = capsys.readouterr().err
+    assert "no such file" in errors and "unknown subckt" in errors
+    with capsys.disabled():
+        print("sweep: the command prints a line a corner, and exits 2 on bad limits and 1 on a failed run")

@@ -11,7 +11,7 @@ Two commands do all the set-up and the work on a fresh machine:
     bash .ci/run     # installs the packages and runs make test
     make             # design file to layout, netlist and signoff run
 
-`make test` builds every netlist and layout from source, runs pytest and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
+`make test` builds every netlist and layout from source, runs pytest, runs the ladder's linearity sweep and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
 
 ## The flow
 
@@ -22,8 +22,11 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 | size | `ditto-rung size designs/rung_ladder8.toml -o build/sizing/rung_ladder8.json` | sizing report with every device, its kind, W, L, fingers and nets |
 | netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS |
 | layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells |
+| lef | `ditto-rung lef build/gds/rung_ladder8.gds --report build/sizing/rung_ladder8.json -o build/lef/rung_ladder8.lef` | LEF abstract with a pin on the metal of each labelled port and the rest of the metal as obstructions |
 
 Each command writes its output through a temporary file beside it and renames that file into place. A step that fails leaves no partial or temporary file, and removes the folders it created for the output. A command refuses an output that is one of its inputs, also through a symbolic or hard link, and an output that is a folder. The layout command writes the formats that KLayout writes as a layout, so the output must end in .gds, .gds2 or .oas, each also with .gz.
+
+The LEF abstract is the one view that you commit. lef/rung_ladder8.lef must equal the one that `make views` builds, and signoff's rebuilt check holds it to that. After a change that moves the layout, copy build/lef/rung_ladder8.lef over it and commit it with the change.
 
 The exit status tells you what kind of fault stopped a step. A command reports the fault in one line on stderr, except that a command line it cannot parse gets the usage message.
 
@@ -31,7 +34,7 @@ The exit status tells you what kind of fault stopped a step. A command reports t
 |---|---|
 | 0 | the step is done |
 | 1 | a tool, system or output fault, such as KLayout missing, crashing or timing out, PDK_ROOT unset, or an output that cannot be written |
-| 2 | an input fault, such as a design file or sizing report that is missing or wrong, a report that the tiler cannot draw, or a bad argument |
+| 2 | an input fault, such as a design file, sizing report or layout that is missing or wrong, a report that the tiler cannot draw, a port that the lef step finds on no metal or on another port's net, or a bad argument |
 
 The design file holds the choices of the design: bits, Ir, v_hold, unit polarity, unit W and L, fingers, driver sizes and the row arrangement. The sizing report lists every device once, and the netlister and the tiler both draw from that list, so a size changed in the design file or planted in the report reaches the schematic and the layout alike. Every ladder unit shares the unit width and finger count of the report's unit entry, and only a unit's length may differ from it. Every driver matches its driver entry.
 
@@ -60,6 +63,10 @@ The kit's layers, device models and rule values come from `ditto_rung/kit.py`, w
 Bit cell i holds a series unit, a leg unit and two switch units, and the termination adds one unit, so the 8-bit ladder has 33 active units. Each switch gate is driven by an inverter pair that swings between vg and the off rail (vss for NMOS units, vdd for PMOS units). Pulling vg to the off rail therefore turns every ladder device off. Two dummy units close each end of the row, with every terminal on the off rail.
 
 The tiler stacks the units in one column with the MSB at the top. The drivers sit in a column on the left, the output buses run on Metal4 over the units and leave at the top, where the iout, ioutb, iref, vg, vdd and vss pins are. The code inputs d0 to d7 are Metal2 pins on the left edge. The tiler draws units of either polarity. PMOS units share one n-well with the drivers' PMOS devices. A body tie sits just right of every other unit, and a Metal1 strap on the right joins them. The tiler refuses, with exit status 2, a unit too short to carry the node tracks and the output buses, and a unit with any part farther from a body tie than the kit's latch-up reach (rule LU.a for PMOS units, LU.b for NMOS units). With 4 fingers of 1 µm, that reach ends the unit length at 4.37 µm.
+
+## Linearity sweep
+
+`make ladder-sweep` extracts the ladder with `signoff extract` and runs all 256 codes of the extracted netlist at each corner of the specification, with an ideal Ir into iref, vg at vdd and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench, the command and the latest results.
 
 ## Sign-off
 
