@@ -229,7 +229,8 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
         if name not in known:
             raise SpecificationError(f"corner {name} is not in the specification "
                                      f"(known: {', '.join(known)})")
-    corners = [known[name] for name in names] if names else list(specification.corners)
+    # Run a corner named twice once, since both would share its folder
+    corners = [known[name] for name in dict.fromkeys(names)] if names else list(specification.corners)
 
     # Start one ngspice a corner, each in a fresh folder
     started = []

@@ -200,9 +200,10 @@ def test_command_line(report_path, tmp_path, capsys):
     netlist.write_text(resistor_ladder(8, MISMATCH))
     arguments = ["sweep", str(report_path), "--netlist", str(netlist), "--runs", str(tmp_path / "runs")]
 
-    # Sweep one corner and print its line
-    assert main(arguments + ["--limits", str(LIMITS), "--corner", "ss_cold"]) == 0
+    # Sweep one corner, named twice, and print its line once
+    assert main(arguments + ["--limits", str(LIMITS), "--corner", "ss_cold", "--corner", "ss_cold"]) == 0
     output = capsys.readouterr().out
+    assert output.count("ss_cold: running") == 1 and len(re.findall(r"^ss_cold ", output, re.M)) == 1
     assert re.search(r"^ss_cold +INL -1\.262 LSB at code 128 +DNL -2\.525 LSB at code 128 .*misses INL",
                      output, re.M), output
 
