@@ -3,19 +3,17 @@
 from __future__ import annotations
 
 import json
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from ditto_rung import kit
+from ditto_rung import kit, sweep
 from designs import variant
 from ditto_rung.cli import main
 
 KIT_MODELS = kit.MODELS
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "rung_dac8.limits.toml"
 
 
 def snapshot(folder: Path) -> dict[str, bytes]:
@@ -428,66 +426,23 @@ def test_rerun_replaces_output_atomically(tmp_path):
     print("netlist: a rerun replaces the output and leaves no temporary file")
 
 
-def _kit_paths():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not shutil.which("ngspice"):
-        return None
-    base = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    lib, osdi = base / "models" / "cornerMOSlv.lib", base / "osdi" / "psp103.osdi"
-    return (lib, osdi) if lib.is_file() and osdi.is_file() else None
-
-
 @pytest.mark.parametrize("polarity", ["nmos", "pmos"])
 def test_ngspice_code_steering(tmp_path, polarity):
     """Smoke test at tt: each code's share of the current in iout is about code/256."""
-    kit = _kit_paths()
-    assert kit is not None, "ngspice or the IHP kit models under $PDK_ROOT are missing"
-    lib, osdi = kit
-    report, _, _, _, spice = build(tmp_path, polarity)
-    n = report["bits"]
+    # Use a small Ir that the PMOS units carry too, and leave the linearity to signoff
+    _, _, _, report_path, spice = build(tmp_path, polarity, ir_ua=5.0)
 
-    # Put the gate line at the on rail and use a small Ir that these units carry.
-    # The levels are this test's own, and the linearity is left to signoff.
-    if polarity == "nmos":
-        vg, hold, iref = 1.2, 0.2, "Iref 0 iref 5u"
-    else:
-        vg, hold, iref = 0.0, 0.9, "Iref iref 0 5u"
+    # Sweep the schematic at tt with the project's sweep
+    specification = sweep.read_specification(LIMITS)
+    [result] = sweep.run(report_path, spice, specification, tmp_path / "runs", ["tt"])
 
-    # Write the bench
+    # Check the sense of the currents and each code's share
     codes = [0, 64, 128, 192, 255]
-    deck = [
-        "* ladder smoke test",
-        f".lib {lib} mos_tt",
-        f".include {spice}",
-        "Vdd vdd 0 1.2",
-        f"Vvg vg 0 {vg}",
-        iref,
-        f"Vout iout 0 {hold}",
-        f"Voutb ioutb 0 {hold}",
-        *(f"Vd{k} d{k} 0 0" for k in range(n)),
-        f"X1 iref iout ioutb vg {' '.join(f'd{k}' for k in range(n))} vdd 0 {report['cell']}",
-        ".control",
-    ]
-    for code in codes:
-        for k in range(n):
-            deck.append(f"alter vd{k} dc={1.2 if code >> k & 1 else 0}")
-        deck += ["op", f"echo code {code} $&i(vout) $&i(voutb)"]
-    deck += [".endc", ".end"]
-    (tmp_path / "bench.cir").write_text("\n".join(deck) + "\n")
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-
-    # Run ngspice
-    result = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    found = dict((int(c), (float(a), float(b))) for c, a, b in
-                 re.findall(r"^code (\d+) (\S+) (\S+)\s*$", result.stdout, re.M))
-    assert sorted(found) == codes, result.stdout[-2000:] + result.stderr[-2000:]
-
-    # Check each code's share of the current
+    sense = 1 if polarity == "nmos" else -1
+    assert sense * result.iout[255] > 0 and sense * result.ioutb[0] > 0
     shares = []
     for code in codes:
-        a, b = found[code]
-        share = a / (a + b)
+        share = result.iout[code] / (result.iout[code] + result.ioutb[code])
         shares.append(round(share, 4))
         assert abs(share - code / 256) < 0.02, (code, share)
 

@@ -4,7 +4,7 @@
 
 ## Views
 
-You build every view from the design file with `make views`.
+You build every view but the extracted netlist from the design file with `make views`. `make ladder-sweep` makes the extracted netlist.
 
 | view | file | made by |
 |---|---|---|
