@@ -14,7 +14,7 @@ LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 SIGNOFF_LOG := $(BUILD)/signoff.log
 LIMITS := signoff/rung_dac8.limits.toml
 
-.PHONY: all views sizing netlists layouts lefs ladder-sweep signoff pytest test clean
+.PHONY: all views sizing netlists layouts lefs ladder-sweep profiles signoff pytest test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -49,6 +49,12 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlist/%.spice
 ladder-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice
 	$(DITTO) sweep $< --netlist $(BUILD)/extracted/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep
 
+# Model the INL profiles of the paper's Fig. 5
+profiles: $(BUILD)/profiles/fig5_profiles.png
+
+$(BUILD)/profiles/fig5_profiles.png: designs/paper_fig5.toml $(SOURCES)
+	$(DITTO) profiles $< -o $(BUILD)/profiles
+
 # Run the sign-off whole, show what stays open and repeat the verdict last
 signoff: views
 	@mkdir -p $(BUILD)
@@ -67,6 +73,7 @@ pytest: views
 	$(PYTHON) -m pytest -s tests
 
 test: pytest
+	$(MAKE) --no-print-directory profiles
 	$(MAKE) --no-print-directory ladder-sweep
 	$(MAKE) --no-print-directory signoff
 

@@ -101,6 +101,17 @@ def _lef(args: argparse.Namespace) -> int:
     return 0
 
 
+def _profiles(args: argparse.Namespace) -> int:
+    from . import profiles
+
+    # Refuse a folder that is the case file
+    if Path(args.output).is_file():
+        raise ArgumentError(f"the output {args.output} is a file, not a folder")
+    for line in profiles.write(args.case, args.output):
+        print(f"profiles: {line}")
+    return 0
+
+
 def _complain(command: str, message: str) -> None:
     """Print a message on one line of stderr."""
     print(f"ditto-rung {command}: {' '.join(message.split())}", file=sys.stderr)
@@ -109,7 +120,7 @@ def _complain(command: str, message: str) -> None:
 def _parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(
         prog="ditto-rung",
-        description="Size, netlist, lay out, abstract and sweep a MOS-only current-mode R-2R ladder DAC.",
+        description="Size, netlist, lay out, abstract, sweep and model a MOS-only current-mode R-2R ladder DAC.",
     )
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
@@ -150,6 +161,13 @@ def _parser() -> argparse.ArgumentParser:
     sweep.add_argument("--corner", action="append",
                        help="corner to sweep, repeatable (default: every corner of the limits)")
     sweep.set_defaults(func=_sweep)
+
+    # Add the profiles command
+    profiles = commands.add_parser("profiles", help="write the INL profiles of Fig. 5 of the characterisation paper")
+    profiles.add_argument("case", help="profile case file (TOML), e.g. designs/paper_fig5.toml")
+    profiles.add_argument("-o", "--output", required=True,
+                          help="folder that gets fig5_profiles.csv and fig5_profiles.png")
+    profiles.set_defaults(func=_profiles)
 
     return parser
 

@@ -31,12 +31,12 @@ The first review worked cases with the kit's models on the schematic ladder and 
      - high
      - DNL at the major carry is 2^n epsilon_1, not 2^(n-1) epsilon_1, so epsilon_1 = 0.35 % gives about 0.9 LSB.
      - The sizing bounds epsilon_1 below 0.195 %.
-     - tests/test_sweep.py sweeps a resistor ladder with epsilon_1 = 0.99 % and gets DNL -2.525 LSB at the major carry, both swept and in closed form, which is 2^n epsilon_1 within 0.5 %. The test of the equations against the network model comes with the design equations part.
+     - tests/test_equations.py checks ``dnl_major_carry`` against the network model at epsilon_1 = 0.35 %, where both give -0.8925 LSB, and shows that 2^(n-1) epsilon_1 would be off by a factor of 2. tests/test_sweep.py sweeps a resistor ladder with epsilon_1 = 0.99 % in ngspice and gets DNL -2.525 LSB at the major carry, which is 2^n epsilon_1 within 0.5 %.
    * - DR-4
      - high
      - Resistance in the iout exit gives about 124 R_out / R_unit LSB of INL, not 64.
      - The wiring budget is about 2 ohm an output at the lowest R_unit, with equal via stacks in every leg.
-     - The wire term's test against the network model comes with the design equations part, and the buses' extracted resistance with the own extractor part.
+     - tests/test_equations.py checks ``wire_inl`` against the network model with 7 ohm in the iout exit of 4 kohm units, 0.218 LSB against 0.217 LSB, close enough to refuse a coefficient of 64. The buses' extracted resistance comes with the own extractor, under ``unbuilt:extractor:own_rc``.
    * - DR-5
      - high
      - A 2 mV difference between the held outputs gives INL of 3.3 LSB, and diode-connected receivers give 66 LSB.
@@ -51,7 +51,7 @@ The first review worked cases with the kit's models on the schematic ladder and 
      - medium
      - A lumped model of the output bus predicts 6 LSB for the iout narrow fault where the distributed bus gives 1.1 LSB.
      - The model treats the bus as distributed, and the fault narrows the exit trace, below the rule minimum if it must.
-     - The distributed bus test comes with the network model part, and the iout narrow fault with the top block's linearity bench, under ``unbuilt:fault:iout_narrow``.
+     - tests/test_network.py spreads a bus resistance along the taps and lumps the same resistance at the exit. The distributed bus gives less INL (0.161 LSB against 1.233 LSB for 40 ohm on 4 kohm units), and the lumped figure matches ``wire_inl``. The iout narrow fault comes with the top block's linearity bench, under ``unbuilt:fault:iout_narrow``.
    * - DR-8
      - medium
      - The planned reference runs 15 to 17.5 µA a branch, and the supply reaches 160 µA at ss, 85 °C with bcs passives.
@@ -61,7 +61,7 @@ The first review worked cases with the kit's models on the schematic ladder and 
      - low
      - The INL peak from resistance in the iout wire falls near code 213, which may not be the paper's shift toward the LSB.
      - The test first states the sense from the text of Fig. 5(c), then checks the shift against the resistor-mismatch profile.
-     - The INL profile shape test comes with the network model part, under ``unbuilt:model:inl_profiles``.
+     - tests/test_profiles.py finds the peak at code 213 for 30 ohm in the iout wire, as the review's models did. The 8-bit ladder states the paper's sense as toward code 0, so the model disagrees with the paper's sentence. The test keeps that as a listed miss, and the case stands under ``unbuilt:model:inl_profiles``.
 
 Second review of the plan
 -------------------------

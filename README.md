@@ -4,14 +4,14 @@ ditto-rung sizes, netlists, lays out and signs off MOS-only current-mode R-2R la
 
 ## Set-up and use
 
-You need the tools that ship with the chip machine: KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. You also need `signoff`, the project's sign-off command. The last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 like a pass, but it means that checks failed and that each failure stands as a row in signoff/pending.
+You need the tools that ship with the chip machine: KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The package installs numpy and matplotlib from PyPI. You also need `signoff`, the project's sign-off command. The last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 like a pass, but it means that checks failed and that each failure stands as a row in signoff/pending.
 
 Two commands do all the set-up and the work on a fresh machine:
 
     bash .ci/run     # installs the packages and runs make test
     make             # design file to layout, netlist and signoff run
 
-`make test` builds every netlist and layout from source, runs pytest, runs the ladder's linearity sweep and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
+`make test` builds every netlist and layout from source, runs pytest, models the INL profiles, runs the ladder's linearity sweep and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
 
 ## The flow
 
@@ -23,6 +23,7 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 | netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS |
 | layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells |
 | lef | `ditto-rung lef build/gds/rung_ladder8.gds --report build/sizing/rung_ladder8.json -o build/lef/rung_ladder8.lef` | LEF abstract with a pin on the metal of each labelled port and the rest of the metal as obstructions |
+| profiles | `ditto-rung profiles designs/paper_fig5.toml -o build/profiles` | the INL profiles of the characterisation paper's Fig. 5 from the network model, as a CSV table and a PNG plot |
 
 Each command writes its output through a temporary file beside it and renames that file into place. A step that fails leaves no partial or temporary file, and removes the folders it created for the output. A command refuses an output that is one of its inputs, also through a symbolic or hard link, and an output that is a folder. The layout command writes the formats that KLayout writes as a layout, so the output must end in .gds, .gds2 or .oas, each also with .gz.
 
@@ -67,6 +68,10 @@ The tiler stacks the units in one column with the MSB at the top. The drivers si
 ## Linearity sweep
 
 `make ladder-sweep` extracts the ladder with `signoff extract` and runs all 256 codes of the extracted netlist at each corner of the specification, with an ideal Ir into iref, vg at vdd and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench, the command and the latest results.
+
+## Design equations and network model
+
+The sizing step draws on two models of the ladder. ditto_rung/equations.py holds the characterisation paper's design equations and the design review's corrections to them, and ditto_rung/network.py solves the ladder as a resistor network for all codes at once, with mismatch, switch on-resistance, gate current, distributed output buses and exit wires. `make profiles` uses the network model to draw the paper's three INL profiles of Fig. 5 and prints the shape of each. doc/ladder.md gives the equations, the checks that tie the two models together and to ngspice, and the profiles.
 
 ## Sign-off
 

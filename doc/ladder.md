@@ -64,3 +64,87 @@ The sweep runs without mismatch, with an ideal reference current and with both o
 ## Checks of the sweep
 
 tests/test_sweep.py runs the same sweep on an 8-bit ladder of plain resistors with ideal switches, whose MSB leg is 2 % long, and compares it with a closed-form calculation. The ladder right of node 1 is 2R at every code, so node 1 splits Ir between 2R(1.02) and 2R, and each later node halves what reaches it. At the major carry the closed form gives INL -1.26241 LSB and DNL -2.52481 LSB, and the sweep gives -1.26243 LSB and -2.52485 LSB. The full scale agrees within 1 ppm. tests/test_linearity.py checks the INL and DNL arithmetic on its own.
+
+## Design equations
+
+ditto_rung/equations.py holds the characterisation paper's equations for a ladder of n bits, and the two corrections that the design review found. Each function names its equation or gives its derivation in its docstring. Currents are in amperes and resistances in ohms, and every list runs from the MSB cell to the LSB cell.
+
+| functions | source | what they give |
+|---|---|---|
+| `ideal_leg_currents` | equations 7 and 8 | Ir / 2^i in leg i of a matched ladder |
+| `leg_currents`, `termination_current` | equation 10 | the leg currents with a mismatch epsilon_i at each node, exactly |
+| `weights`, `epsilons` | equations 11 to 13 | the weights w_i, and the mismatches back from measured weights |
+| `right_resistances`, `mismatch_from_resistances`, `legs_for_mismatch` | equations 9 and 16 | epsilon_i from the resistances, and the legs that give chosen mismatches |
+| `epsilon_bound`, `meets_bound` | text after equation 19 | the bound epsilon below 2^-n |
+| `error_current`, `max_error_current` | equation 19 | the first-order error current of a code, and its major-carry maximum epsilon_1 Ir / 2 |
+| `dnl_major_carry`, `epsilon_for_dnl` | design review DR-3 | DNL at the major carry of -(2^n - 1) epsilon_1, and the epsilon_1 of a DNL budget |
+| `drain_current_linear`, `max_drain_current`, `wl_limit`, `in_linear_region` | equations 20 to 23 | the unit's linear-region current and the least W/L that carries the MSB current |
+| `wire_conductance`, `wire_inl_profile`, `wire_inl_coefficient`, `wire_inl` | design review DR-4 | the INL of a resistance R_out in the iout exit, about 124 R_out / R_unit LSB at 8 bits |
+
+The paper prints two equations with slips, and the functions follow the derivation instead. Equation 12 reads (1 - epsilon_1) and a product up to i, which contradicts equations 10 and 13. The first inner sum of equation 19 starts at k = 1 and its last term lacks d_n, which the derivation from equation 10 does not give.
+
+With the paper's process values (µnCox 40 µA/V², VT 0.8 V, Vg 2.5 V and 128 µA in the MSB unit), `wl_limit` gives W/L of 2.2145, which the paper rounds to 2.2. A unit of W/L 2.21 leaves the linear region at that current.
+
+The wire term comes from a first-order argument. The exit lifts iout by R_out I(D), which drives R_out I(D) G_S(D) back out through the legs that code D sets, where G_S(D) is the conductance into those legs with the others at ground. `wire_conductance` finds G_S(D) by a Thevenin sweep along the ladder, without a nodal matrix. Against the end-point line, the largest error is 124.47 R_out / R_unit LSB at code 213 for 8 bits. R_unit is the series unit, half a leg. Take it at the corner where it is lowest.
+
+## Network model
+
+ditto_rung/network.py solves the ladder as a linear resistor network for every code at once. You give it a resistance for each series, leg and termination unit, separate on-resistances for the d and d̄ switches of each cell, a gate current for each cell's conducting units, the tap position of each cell on the two output buses, each bus's distributed resistance, the exit resistance from each bus to its pin, and the potentials at which the pins are held. It returns the iout and ioutb currents of every code, and the INL and DNL of iout against the end-point line.
+
+A conducting unit's gate current enters its channel, and the model takes half of it at each terminal. That is exact for a uniform resistive channel. Switches that are off carry no current and inject nothing. The buses start at their exit end, at position 0, and each cell taps them at its own position, so a bus resistance spread along the taps is distributed, while an exit resistance is lumped. The model solves the codes in batches of nodal solutions, and all 256 codes of an 8-bit ladder take a few milliseconds. tests/test_network.py prints the time of each run.
+
+These checks tie the model to the equations and to ngspice:
+
+| check | model | reference |
+|---|---|---|
+| DNL at the major carry, epsilon_1 = 0.35 % (DR-3) | -0.89250 LSB | `dnl_major_carry`: -0.8925 LSB |
+| INL from 7 Ω in the iout exit of 4 kΩ units (DR-4) | -0.2175 LSB at code 213 | `wire_inl`: 0.2178 LSB |
+| 40 Ω lumped at the iout exit against spread along the iout bus (DR-7) | -1.233 LSB lumped, -0.161 LSB distributed | `wire_inl`: 1.245 LSB lumped |
+| all 256 codes of 1 kΩ units, MSB leg 1 % long, 20 Ω in the iout exit, against ngspice | INL within 4.4e-7 LSB of ngspice | plain resistors and ideal switches in ngspice |
+| the same with unequal switches, both buses, both exits, gate current from cell to cell and pins 0.5 mV apart | INL within 2.3e-7 LSB of ngspice | the same |
+
+The figures come from `python3 -m pytest -s tests/test_equations.py tests/test_network.py tests/test_network_spice.py`, which prints each one. The ngspice test also gives ngspice an MSB leg 2 % long while the model keeps 1 %, and shows that the comparison then fails by 0.316 LSB.
+
+## INL profiles of Fig. 5
+
+`make profiles` runs the following command, which models the three INL profiles of the characterisation paper's Fig. 5:
+
+    ditto-rung profiles designs/paper_fig5.toml -o build/profiles
+
+It writes build/profiles/fig5_profiles.csv, with the INL of every code in each profile, and build/profiles/fig5_profiles.png. The case file holds the paper's 8-bit case. R = Rs = Rp / 2 = 203 Ω, and each node has a mismatch epsilon of 0.4 %, set by lengthening its leg. Each profile adds one error source to the one before, as the paper's text does:
+
+| profile | adds |
+|---|---|
+| (a) resistor mismatch | epsilon = 0.4 % at every node, switches of 0 Ω |
+| (b) plus switch on-resistance | 11 Ω on the d switches, 0 Ω on the d̄ switches |
+| (c) plus output wire | 30 Ω from the ladder to the iout pin, 0 Ω to the ioutb pin |
+
+The command prints one line on the shape of each profile. A profile is symmetric about the major carry when at least 80 % of its energy lies in the part that is even under mirroring code D onto 255 - D, and asymmetric when at most 20 % does. It is concave up when a least-squares parabola sags below the mean of its ends by at least a quarter of the profile's peak, and concave down when it rises as far. The peak is the code of the largest INL magnitude. The command printed this for the case as committed:
+
+    profiles: (a) resistor mismatch: peak -0.496 LSB at code 128, asymmetric about the major carry (even share 0.00)
+    profiles: (b) plus switch on-resistance: peak -2.147 LSB at code 128; the switches' own part is symmetric (even share 0.92), concave up (sag -1.240 LSB)
+    profiles: (c) plus output wire: peak -17.155 LSB at code 213, moved 85 codes toward full scale from (a)
+
+![INL profiles of the Fig. 5 case](fig5_profiles.png)
+
+The plot above is a copy of build/profiles/fig5_profiles.png from that run. Run `make profiles` again after a change to the model or the case, and copy the plot here.
+
+The first two shapes match the paper's text. Resistor mismatch gives a profile with local maxima at the minor carries and its largest step at the major carry, and it is antisymmetric about the major carry rather than symmetric. The switches' own part, (b) minus (a), is symmetric and concave up when the d switches are the higher ones. With the 11 Ω moved to the d̄ switches it turns concave down.
+
+### The sense of Fig. 5(c)
+
+The text of Fig. 5(c) says that the wire resistance "shifts the maximum INL toward LSB if R_out > R_out-bar and vice versa". It does not define the LSB side further. This project reads the LSB side as the low end of the code axis, toward code 0, and the MSB side as the full-scale end.
+
+The model disagrees with the paper's sentence in that reading. For 30 Ω in the iout wire, the peak moves from code 128 in (a) to code 213, 85 codes toward full scale. For 30 Ω in the ioutb wire instead, it moves to code 43, toward code 0. tests/test_profiles.py keeps both directions of the paper's sentence as listed misses, and checks separately that the peak stays within 4 codes of 213, where both models of the design review put it (DR-9).
+
+The first-order wire term explains the model's sense. The error at code D is -R_out I(D) G_S(D), and both factors grow with the code. I(D) grows in proportion to D, and G_S(D) grows with the number of set legs. Against the end-point line, the error is therefore deepest in the upper half of the range. A resistance in the ioutb wire acts on the clear legs and mirrors the profile onto the lower half. If the paper's "maximum INL" meant the most positive value rather than the largest magnitude, profile (c) would have it at code 1, at +0.007 LSB, which is no peak that a figure would show. The model's sense follows from the circuit, so the misses stay listed until the paper's figure itself is read.
+
+## Listed misses
+
+These test cases fail and stay in as expected failures, so that a change which mends them makes the tests fail until the case is moved to the passing tests:
+
+| test | what fails | where it stands |
+|---|---|---|
+| tests/test_profiles.py, `test_iout_wire_moves_the_peak_toward_lsb` | the model moves the INL peak toward full scale for a resistance in the iout wire | `unbuilt:model:inl_profiles` on signoff/pending |
+| tests/test_profiles.py, `test_ioutb_wire_moves_the_peak_toward_msb` | the model moves the INL peak toward code 0 for a resistance in the ioutb wire | `unbuilt:model:inl_profiles` on signoff/pending |
+| tests/test_equations.py, `test_epsilon_for_half_lsb_dnl` | `epsilon_for_dnl(0.5, 8)` gives 0.5 / 2^8 = 0.19531 %, which is not below the 0.195 % that the architecture's DNL budget states. The network model still gives 0.498 LSB of DNL at that mismatch | this page only, since signoff/pending takes no new rows but tool rows |
