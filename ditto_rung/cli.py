@@ -104,7 +104,7 @@ def _lef(args: argparse.Namespace) -> int:
 def _profiles(args: argparse.Namespace) -> int:
     from . import profiles
 
-    # Refuse a folder that is the case file
+    # Refuse an output that is a file
     if Path(args.output).is_file():
         raise ArgumentError(f"the output {args.output} is a file, not a folder")
     for line in profiles.write(args.case, args.output):

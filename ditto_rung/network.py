@@ -189,7 +189,7 @@ def _bus(nodes: _Nodes, positions: list[float], resistance: float, exit_resistan
 
 
 def solve(ladder: Ladder) -> Solution:
-    """Both output currents of every code, by nodal analysis of all codes at once.
+    """Both output currents of every code, by nodal analysis of the codes in batches.
 
     Ir enters node 1, and the pins sit at v_iout and v_ioutb. A conducting unit's gate current
     enters its channel and is taken as half at each terminal, which is exact for a uniform
