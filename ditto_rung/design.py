@@ -22,6 +22,7 @@ __all__ = [
     "POLARITIES",
     "TILER",
     "load",
+    "read_toml",
     "show",
     "size_fault",
 ]
@@ -164,14 +165,15 @@ class _Reader:
         raise AssertionError(kind)
 
 
-def _parse(path: str) -> dict:
+def read_toml(path: str | Path, kind: str = "design file") -> dict:
+    """The tables of a TOML input file, or a DesignError that names the fault."""
     # Read the bytes
     try:
         data = Path(path).read_bytes()
     except FileNotFoundError:
-        raise DesignError(f"{path}: cannot read the design file: no such file") from None
+        raise DesignError(f"{path}: cannot read the {kind}: no such file") from None
     except OSError as e:
-        raise DesignError(f"{path}: cannot read the design file: {e.strerror or e}") from None
+        raise DesignError(f"{path}: cannot read the {kind}: {e.strerror or e}") from None
 
     # Decode the text
     try:
@@ -233,7 +235,7 @@ def size_fault(model: str, w_um: float, l_um: float, fingers: int,
 def load(path: str | Path) -> Design:
     """Read and check a design file, raising DesignError on any fault."""
     path = str(path)
-    raw = _parse(path)
+    raw = read_toml(path)
     reader = _Reader(path)
 
     # Reject unknown tables

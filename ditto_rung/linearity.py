@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-__all__ = ["SweepError", "Linearity", "read_sweep", "measure", "misses"]
+__all__ = ["SweepError", "Linearity", "read_sweep", "measure", "misses", "largest"]
 
 
 class SweepError(Exception):
@@ -27,7 +27,7 @@ class Linearity:
     dnl_code: int
 
 
-def _worst(values, first_code: int) -> tuple[float, int]:
+def largest(values, first_code: int = 0) -> tuple[float, int]:
     """The value of largest magnitude and its code; the first one wins a tie."""
     best, where = 0.0, first_code
     for offset, value in enumerate(values):
@@ -54,8 +54,8 @@ def measure(currents: list[float]) -> Linearity:
     inl = tuple((current - currents[0]) / lsb - code for code, current in enumerate(currents))
     dnl = tuple((currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, count))
 
-    inl_worst, inl_code = _worst(inl, 0)
-    dnl_worst, dnl_code = _worst(dnl, 1)
+    inl_worst, inl_code = largest(inl, 0)
+    dnl_worst, dnl_code = largest(dnl, 1)
     return Linearity(lsb, currents[-1] - currents[0], inl, dnl, inl_worst, inl_code, dnl_worst, dnl_code)
 
 

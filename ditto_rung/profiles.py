@@ -4,14 +4,14 @@ from __future__ import annotations
 
 import io
 import math
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from . import equations, network
-from .design import DesignError
+from .design import DesignError, read_toml
+from .linearity import largest
 from .output import staged, write_atomic
 
 __all__ = [
@@ -114,13 +114,9 @@ def read_case(path: str | Path) -> Case:
     """Read the [case] table of a profile case file."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise CaseError(f"{path}: no such file") from None
-    except OSError as e:
-        raise CaseError(f"{path}: {e.strerror or e}") from None
-    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
-        raise CaseError(f"{path}: not valid TOML ({e})") from None
+        data = read_toml(path, "profile case file")
+    except DesignError as e:
+        raise CaseError(str(e)) from None
 
     # Take exactly the known keys
     table = data.get("case")
@@ -211,9 +207,8 @@ def sag(inl) -> float:
 
 def peak(inl) -> tuple[float, int]:
     """The value of largest magnitude and its code, the lower code winning a tie."""
-    values = _profile(inl)
-    code = int(np.argmax(np.abs(values)))
-    return float(values[code]), code
+    value, code = largest(_profile(inl))
+    return float(value), code
 
 
 def shape(inl) -> Shape:

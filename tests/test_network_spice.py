@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from ditto_rung import network
-from ditto_rung.linearity import SweepError, measure, read_sweep
+from ditto_rung.linearity import SweepError, largest, measure, read_sweep
 from ditto_rung.sweep import _bit_source
 
 BITS = 8
@@ -204,11 +204,8 @@ def run_ngspice(text: str, folder, bits: int = BITS) -> tuple[np.ndarray, np.nda
 
 def largest_difference(first, second) -> tuple[float, int]:
     """The largest INL difference of two sweeps in LSB, and its code; the first code wins a tie."""
-    worst, where = 0.0, 0
-    for code, (a, b) in enumerate(zip(first.inl, second.inl, strict=True)):
-        if abs(a - b) > worst:
-            worst, where = abs(a - b), code
-    return worst, where
+    difference, where = largest([a - b for a, b in zip(first.inl, second.inl, strict=True)])
+    return abs(difference), where
 
 
 def check_agreement(spice, model) -> float:
