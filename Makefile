@@ -13,8 +13,9 @@ LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 SIGNOFF_LOG := $(BUILD)/signoff.log
 LIMITS := signoff/rung_dac8.limits.toml
+FIT := designs/process_fit.csv
 
-.PHONY: all views sizing netlists layouts lefs ladder-sweep profiles signoff pytest test clean
+.PHONY: all views sizing netlists layouts lefs ladder-sweep profiles fit study signoff pytest test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -25,8 +26,8 @@ netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 lefs: $(LEFS)
 
-# Size each cell from its design file
-$(BUILD)/sizing/%.json: designs/%.toml $(SOURCES)
+# Size each cell from its design file, the process fit and the corners
+$(BUILD)/sizing/%.json: designs/%.toml $(FIT) $(LIMITS) $(SOURCES)
 	$(DITTO) size $< -o $@
 
 # Write each schematic netlist
@@ -54,6 +55,14 @@ profiles: $(BUILD)/profiles/fig5_profiles.png
 
 $(BUILD)/profiles/fig5_profiles.png: designs/paper_fig5.toml $(SOURCES)
 	$(DITTO) profiles $< -o $(BUILD)/profiles
+
+# Refit the kit's MOS models into the committed table
+fit:
+	$(DITTO) fit --limits $(LIMITS) --runs $(BUILD)/fit -o $(FIT)
+
+# Predict and sweep every candidate of the sizing study
+study: designs/sizing_study.toml $(FIT) $(LIMITS) $(SOURCES)
+	$(DITTO) study $< -o $(BUILD)/study
 
 # Run the sign-off whole, show what stays open and repeat the verdict last
 signoff: views

@@ -112,6 +112,35 @@ def _profiles(args: argparse.Namespace) -> int:
     return 0
 
 
+def _fit(args: argparse.Namespace) -> int:
+    from . import fit
+
+    # Run the characterisation deck at every corner and write the table
+    check_output(args.output, [args.limits])
+    fit.run(args.limits, args.runs, args.output)
+    return 0
+
+
+def _study(args: argparse.Namespace) -> int:
+    from . import study
+
+    # Refuse an output that is a file
+    if Path(args.output).is_file():
+        raise ArgumentError(f"the output {args.output} is a file, not a folder")
+    found = study.read_study(args.study)
+    runs = study.run(found, args.output, simulate=not args.predict_only)
+
+    # Write the runs as CSV and Markdown, naming the command that made them
+    command = "ditto-rung study " + " ".join(args.argv)
+    folder = Path(args.output)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_atomic(str(folder / "study.csv"), study.table(found, runs))
+    text = study.markdown(found, runs, command)
+    write_atomic(str(folder / "study.md"), text)
+    print(text, end="")
+    return 0
+
+
 def _complain(command: str, message: str) -> None:
     """Print a message on one line of stderr."""
     print(f"ditto-rung {command}: {' '.join(message.split())}", file=sys.stderr)
@@ -162,6 +191,23 @@ def _parser() -> argparse.ArgumentParser:
                        help="corner to sweep, repeatable (default: every corner of the limits)")
     sweep.set_defaults(func=_sweep)
 
+    # Add the fit command
+    fit = commands.add_parser("fit", help="fit the kit's MOS models at the specification's corners")
+    fit.add_argument("--limits", required=True,
+                     help="specification limits with the corners (TOML)")
+    fit.add_argument("--runs", required=True, help="folder that gets one run folder a corner")
+    fit.add_argument("-o", "--output", required=True, help="process fit table to write (CSV)")
+    fit.set_defaults(func=_fit)
+
+    # Add the study command
+    study = commands.add_parser("study", help="predict and sweep each candidate of a sizing study")
+    study.add_argument("study", help="study file (TOML), e.g. designs/sizing_study.toml")
+    study.add_argument("-o", "--output", required=True,
+                       help="folder that gets a run folder a candidate, study.csv and study.md")
+    study.add_argument("--predict-only", action="store_true",
+                       help="predict every candidate without sweeping its schematic")
+    study.set_defaults(func=_study)
+
     # Add the profiles command
     profiles = commands.add_parser("profiles", help="write the INL profiles of Fig. 5 of the characterisation paper")
     profiles.add_argument("case", help="profile case file (TOML), e.g. designs/paper_fig5.toml")
@@ -175,6 +221,7 @@ def _parser() -> argparse.ArgumentParser:
 def main(argv: list[str] | None = None) -> int:
     """Run one command and return its exit status."""
     args = _parser().parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)[1:]
     try:
         return args.func(args)
     except (ArgumentError, DesignError) as e:

@@ -19,7 +19,9 @@ __all__ = [
     "Ladder",
     "Driver",
     "Layout",
+    "Budget",
     "POLARITIES",
+    "GATE_LINES",
     "TILER",
     "load",
     "read_toml",
@@ -33,6 +35,9 @@ class DesignError(Exception):
 
 
 POLARITIES = ("nmos", "pmos")
+
+# Drive the gates from the on rail, or from a line that tracks VT (NMOS units only)
+GATE_LINES = ("rail", "tracking")
 
 
 @dataclass(frozen=True)
@@ -63,6 +68,8 @@ class Ladder:
     unit_w_um: float  # total width of one unit, all fingers
     unit_l_um: float
     fingers: int
+    gate_line: str
+    overdrive_v: float  # gate line above v_hold + VT, tracking lines only
 
 
 @dataclass(frozen=True)
@@ -79,19 +86,32 @@ class Layout:
 
 
 @dataclass(frozen=True)
+class Budget:
+    active_ua: float
+    reference_ua: float
+    sigma: float
+    output_wiring_ohm: float
+    headroom_v: float
+    hold_cost_lsb: float
+
+
+@dataclass(frozen=True)
 class Design:
     path: str
     cell: str
     kit: str
     bits: int
+    fit: str  # process fit table, resolved against the design file's folder
+    limits: str  # specification's limits file, resolved likewise
     ladder: Ladder
     driver: Driver
     layout: Layout
+    budget: Budget
 
 
 # Kind of each key, by table
 SCHEMA: dict[str, dict[str, str]] = {
-    "design": {"cell": "str", "kit": "str", "bits": "int"},
+    "design": {"cell": "str", "kit": "str", "bits": "int", "fit": "str", "limits": "str"},
     "ladder": {
         "polarity": "str",
         "ir_ua": "float",
@@ -99,9 +119,19 @@ SCHEMA: dict[str, dict[str, str]] = {
         "unit_w_um": "float",
         "unit_l_um": "float",
         "fingers": "int",
+        "gate_line": "str",
+        "overdrive_v": "float",
     },
     "driver": {"nmos_w_um": "float", "pmos_w_um": "float", "l_um": "float"},
     "layout": {"rows": "int", "dummies_per_end": "int"},
+    "budget": {
+        "active_ua": "float",
+        "reference_ua": "float",
+        "sigma": "float",
+        "output_wiring_ohm": "float",
+        "headroom_v": "float",
+        "hold_cost_lsb": "float",
+    },
 }
 
 BITS_MIN = 2
@@ -258,6 +288,7 @@ def load(path: str | Path) -> Design:
         values[table] = {key: reader.value(table, entries, key, kind) for key, kind in keys.items()}
 
     design, ladder, driver, layout = values["design"], values["ladder"], values["driver"], values["layout"]
+    budget = values["budget"]
 
     # Check the cell name
     if not _IDENTIFIER.match(design["cell"]):
@@ -293,6 +324,22 @@ def load(path: str | Path) -> Design:
             f"v_hold: {show(ladder['v_hold'])} V is out of range (0 to {_number(kit.VDD_MAX)} V)",
         )
 
+    # Check the gate line against the polarity
+    if ladder["gate_line"] not in GATE_LINES:
+        raise reader.error(
+            "[ladder] ",
+            f"gate_line {show(ladder['gate_line'])} is not supported (known: {', '.join(GATE_LINES)})",
+        )
+    if ladder["polarity"] == "pmos" and ladder["gate_line"] != "rail":
+        raise reader.error("[ladder] ", "gate_line: pmos units take their gates from the vss rail, "
+                                        "so only \"rail\" is supported")
+    if not 0.0 < ladder["overdrive_v"] <= kit.VDD_MAX:
+        raise reader.error(
+            "[ladder] ",
+            f"overdrive_v: {show(ladder['overdrive_v'])} V is out of range "
+            f"(above 0 to {_number(kit.VDD_MAX)} V)",
+        )
+
     # Check the unit size against the kit and the tiler
     fault = size_fault(kit.model(ladder["polarity"]), ladder["unit_w_um"], ladder["unit_l_um"],
                        ladder["fingers"], unit=True)
@@ -317,12 +364,27 @@ def load(path: str | Path) -> Design:
             f"dummies_per_end: must be 0 to {TILER.dummies_per_end_max}, got {layout['dummies_per_end']}",
         )
 
+    # Check the budgets
+    for key in ("active_ua", "reference_ua", "sigma", "output_wiring_ohm", "headroom_v", "hold_cost_lsb"):
+        if budget[key] < 0 or (budget[key] == 0 and key in ("active_ua", "sigma", "hold_cost_lsb")):
+            raise reader.error("[budget] ", f"{key}: must be positive, got {show(budget[key])}")
+    if budget["reference_ua"] >= budget["active_ua"]:
+        raise reader.error("[budget] ", f"reference_ua: {show(budget['reference_ua'])} leaves no current "
+                                        f"for the ladder within active_ua {show(budget['active_ua'])}")
+
+    # Resolve the fit and limits files against the design file's folder
+    folder = Path(path).resolve().parent
+    files = {key: str(folder / design[key]) for key in ("fit", "limits")}
+
     return Design(
         path=path,
         cell=design["cell"],
         kit=design["kit"],
         bits=design["bits"],
+        fit=files["fit"],
+        limits=files["limits"],
         ladder=Ladder(**ladder),
         driver=Driver(**driver),
         layout=Layout(**layout),
+        budget=Budget(**budget),
     )

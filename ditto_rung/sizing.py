@@ -8,7 +8,7 @@ import re
 from pathlib import Path
 
 from . import kit
-from .design import BITS_MAX, BITS_MIN, POLARITIES, TILER, Design, DesignError, show, size_fault
+from .design import BITS_MAX, BITS_MIN, GATE_LINES, POLARITIES, TILER, Design, DesignError, show, size_fault
 
 __all__ = [
     "GENERATOR",
@@ -66,8 +66,55 @@ def _device(name, role, bit, model, w_um, l_um, fingers, d, g, s, b) -> dict:
     }
 
 
+def _figures(prediction) -> dict:
+    """The predicted figures of a candidate, as a JSON-ready dict."""
+    corners = {}
+    for found in prediction.corners:
+        corners[found.corner] = {
+            "gate_line_v": round(found.gate_line_v, 6),
+            "threshold_v": round(found.threshold_v, 6),
+            "overdrive_v": round(found.overdrive_v, 6),
+            "r_unit_ohm": round(found.r_unit, 3),
+            "node1_v": round(found.node1_v, 6),
+            "ir_over_pinch_off": round(found.linear_ratio, 6),
+            "gate_na": [round(current * 1e9, 6) for current in found.gate_current],
+            "dnl_lsb": round(found.dnl, 6),
+            "dnl_code": found.dnl_code,
+            "inl_lsb": round(found.inl, 6),
+            "inl_code": found.inl_code,
+            "sigma_r": round(found.sigma_r, 8),
+            "sigma_dnl_lsb": round(found.sigma_dnl, 6),
+            "sigma_inl_lsb": round(found.sigma_inl, 6),
+            "wiring_inl_lsb": round(found.wiring_inl, 6),
+            "hold_mv": round(found.hold_v * 1e3, 6),
+        }
+    spread = prediction.spread
+    return {
+        "corners": corners,
+        "spread": {
+            "corner": prediction.corners[0].corner,
+            "sigma_r": round(spread.sigma_r, 8),
+            "sigma_dnl_lsb": round(spread.sigma_dnl, 6),
+            "sigma_inl_lsb": round(spread.sigma_inl, 6),
+            **{f"worst_dnl_of_{count}_lsb": round(value, 6) for count, value in spread.worst.items()},
+        },
+        "hold_mv": round(min(found.hold_v for found in prediction.corners) * 1e3, 6),
+        "checks": [
+            {"name": check.name, "figure": round(check.figure, 6), "limit": check.limit,
+             "sense": "at most" if check.at_most else "at least", "margin": round(check.margin, 6)}
+            for check in prediction.checks
+        ],
+        "margin": round(prediction.margin, 6),
+        "meets_every_budget": prediction.met,
+        "least_margin": prediction.worst.name,
+    }
+
+
 def size(design: Design, design_path: str | None = None) -> dict:
     """The sizing report of a design, as a JSON-ready dict."""
+    from . import fit, predict
+    from .sweep import read_specification
+
     n = design.bits
     ladder, driver, layout = design.ladder, design.driver, design.layout
     polarity = ladder.polarity
@@ -126,6 +173,12 @@ def size(design: Design, design_path: str | None = None) -> dict:
                 nmos_driver(f"second{i}_n", i, gb, g, "vg"),
             ]
 
+    # Predict the candidate at every corner from the process fit
+    specification = read_specification(design.limits)
+    table = fit.load(design.fit)
+    prediction = predict.predict(predict.candidate_of(design), design, table, specification)
+    volts = {found.corner: round(found.gate_line_v, 6) for found in prediction.corners}
+
     return {
         "generator": GENERATOR,
         "design": design.path if design_path is None else str(design_path),
@@ -136,6 +189,7 @@ def size(design: Design, design_path: str | None = None) -> dict:
         "ir_ua": ladder.ir_ua,
         "v_hold": ladder.v_hold,
         "off_rail": rail,
+        "gate_line": {"kind": ladder.gate_line, "overdrive_v": ladder.overdrive_v, "volts": volts},
         "unit": {"model": unit_model, "w_um": ladder.unit_w_um, "l_um": ladder.unit_l_um,
                  "fingers": ladder.fingers},
         "driver": {
@@ -143,6 +197,9 @@ def size(design: Design, design_path: str | None = None) -> dict:
             "pmos": {"model": pmos_model, "w_um": driver.pmos_w_um, "l_um": driver.l_um, "fingers": 1},
         },
         "layout": {"rows": layout.rows, "dummies_per_end": layout.dummies_per_end},
+        "fit": design.fit,
+        "limits": design.limits,
+        "prediction": _figures(prediction),
         "ports": ports(n),
         "devices": devices,
     }
@@ -271,6 +328,21 @@ def load_report(path: str | Path) -> dict:
     if rail != off_rail(polarity):
         raise check.fail("", f"off_rail: expected {show(off_rail(polarity))} for {polarity} units, "
                              f"got {show(rail)}")
+
+    # Check the gate line and its potential at each corner
+    line = check.table(report, "gate_line", "")
+    kind = check.text(line, "kind", "gate_line")
+    if kind not in GATE_LINES:
+        raise check.fail("gate_line", f"kind {show(kind)} is not supported (known: {', '.join(GATE_LINES)})")
+    check.number(line, "overdrive_v", "gate_line")
+    volts = check.table(line, "volts", "gate_line")
+    if not volts:
+        raise check.fail("gate_line", "volts: no corner is given")
+    for name in volts:
+        value = check.number(volts, name, "gate_line.volts", positive=False)
+        if not 0.0 <= value <= kit.VDD_MAX:
+            raise check.fail("gate_line.volts", f"{name}: {show(value)} V is out of range "
+                                                f"(0 to {kit.VDD_MAX} V)")
 
     def size_entry(obj, where, model_name, unit) -> tuple:
         """Check one size against its model, the kit and the tiler; return it."""

@@ -152,11 +152,15 @@ def deck(report: dict, netlist: str | Path, corner: Corner) -> str:
     hold = report["v_hold"]
     last = (1 << bits) - 1
 
-    # Tie the gate line to the on rail, and feed Ir in the units' sense
-    if polarity == "nmos":
-        gate, reference = "Vvg vg vdd 0", f"Iref 0 iref {ir:.9g}"
-    else:
-        gate, reference = "Vvg vg 0 0", f"Iref iref 0 {ir:.9g}"
+    # Hold the gate line at the sizing's potential for this corner
+    volts = report["gate_line"]["volts"]
+    if corner.name not in volts:
+        raise SpecificationError(f"the sizing report gives no gate line potential at corner {corner.name} "
+                                 f"(it gives {', '.join(volts)})")
+    gate = f"Vvg vg 0 {volts[corner.name]:.6g}"
+
+    # Feed Ir in the units' sense
+    reference = f"Iref 0 iref {ir:.9g}" if polarity == "nmos" else f"Iref iref 0 {ir:.9g}"
     nets = ["0" if port == "vss" else port for port in report["ports"]]
 
     lines = [

@@ -83,6 +83,10 @@ BODY_STRAP = (0.14, 0.64)
 BODY_STRAP_LOW = 0.09
 DRIVER_WELL_TOP = 1.0
 
+# Tie the drivers again in the outb slot once a slot is this tall, since tall
+# units spread one bit cell's drivers past the latch-up reach of a single tie
+DRIVER_TIE_SLOT = 4.0
+
 # Reach the PMOS unit well 1 um past the ntaps' buried layer, since a wide
 # well grows its own and a notch between them breaks NBL.a
 UNIT_WELL_BOTTOM = 1.4
@@ -341,17 +345,20 @@ class Tiler:
             code = self.devices[f"first{i}_n"]["g"]
             canvas.pin("metal2", code, x_edge, first_link - BAR / 2, x_edge + BAR, first_link + BAR / 2)
 
-            # Tie well and substrate in the series slot
+            # Tie well and substrate in the series slot, and in the outb slot of tall units
+            tie_slots = [f"series{i}"] + ([f"outb{i}"] if width >= DRIVER_TIE_SLOT else [])
+            for slot in tie_slots:
+                slot_y = self.origin[slot]
+                tap_y = slot_y + TAP_OFFSET
+                self.place(self.ntap, p_left - TAP_OFFSET, slot_y)
+                if lines["vdd"] != p_left:
+                    canvas.box("metal1", p_left, tap_y - RAIL / 2, lines["vdd"], tap_y + RAIL / 2)
+                canvas.stack(lines["vdd"], tap_y, 1, 3)
+                reach("vdd", tap_y)
+                self.place(self.ptap, lines["vss"] - TAP_OFFSET, slot_y)
+                canvas.stack(lines["vss"], tap_y, 1, 3)
+                reach("vss", tap_y)
             series_y = self.origin[f"series{i}"]
-            tap_y = series_y + TAP_OFFSET
-            self.place(self.ntap, p_left - TAP_OFFSET, series_y)
-            if lines["vdd"] != p_left:
-                canvas.box("metal1", p_left, tap_y - RAIL / 2, lines["vdd"], tap_y + RAIL / 2)
-            canvas.stack(lines["vdd"], tap_y, 1, 3)
-            reach("vdd", tap_y)
-            self.place(self.ptap, lines["vss"] - TAP_OFFSET, series_y)
-            canvas.stack(lines["vss"], tap_y, 1, 3)
-            reach("vss", tap_y)
             top = series_y + width + DRIVER_WELL_TOP
             bottom = min(first_rail, second_rail) + RAIL / 2 + INVERTER_GAP - WELL_OVER_PMOS
             well_top = top if well_top is None else max(well_top, top)

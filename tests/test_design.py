@@ -28,6 +28,13 @@ def variant(tmp_path: Path, name: str = "variant.toml", **edits) -> Path:
         assert len(pattern.findall(text)) == 1, key
         text = pattern.sub("" if value is None else f"{key} = {value}", text)
 
+    # Point the copy at the committed fit and limits
+    for key in ("fit", "limits"):
+        if key not in edits:
+            pattern = re.compile(rf'^{key}\s*=\s*"([^"]*)"', re.M)
+            target = (DESIGN.parent / pattern.search(text).group(1)).resolve()
+            text = pattern.sub(f'{key} = "{target}"', text)
+
     # Write the copy
     path = tmp_path / name
     path.write_text(text)
