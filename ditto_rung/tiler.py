@@ -361,6 +361,10 @@ class Tiler:
             series_y = self.origin[f"series{i}"]
             top = series_y + width + DRIVER_WELL_TOP
             bottom = min(first_rail, second_rail) + RAIL / 2 + INVERTER_GAP - WELL_OVER_PMOS
+
+            # Carry the driver well over the lowest tie, which sits below the inverters
+            tie_bottom = min(self.origin[slot] for slot in tie_slots) + self.ntap.dbbox().bottom
+            bottom = min(bottom, tie_bottom - WELL_OVER_NTAP)
             well_top = top if well_top is None else max(well_top, top)
             well_bottom = bottom if well_bottom is None else min(well_bottom, bottom)
 
