@@ -15,7 +15,7 @@ SIGNOFF_LOG := $(BUILD)/signoff.log
 LIMITS := signoff/rung_dac8.limits.toml
 FIT := designs/process_fit.csv
 
-.PHONY: all views sizing netlists layouts lefs ladder-sweep profiles fit study signoff pytest test clean
+.PHONY: all views sizing netlists layouts lefs ladder-sweep ladder-wiring profiles fit study signoff pytest test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -49,6 +49,13 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlist/%.spice
 # Sweep every code of the extracted ladder at each corner
 ladder-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice
 	$(DITTO) sweep $< --netlist $(BUILD)/extracted/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep
+
+# Rank each net's wiring by the DNL it adds at the major carry, at tt and ss_cold
+ladder-wiring: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice
+	$(DITTO) wiring $< --netlist $(BUILD)/extracted/rung_ladder8.spice --limits $(LIMITS) \
+		--corner tt --runs $(BUILD)/wiring/tt -o $(BUILD)/wiring/tt.csv
+	$(DITTO) wiring $< --netlist $(BUILD)/extracted/rung_ladder8.spice --limits $(LIMITS) \
+		--corner ss_cold --runs $(BUILD)/wiring/ss_cold -o $(BUILD)/wiring/ss_cold.csv
 
 # Model the INL profiles of the paper's Fig. 5
 profiles: $(BUILD)/profiles/fig5_profiles.png

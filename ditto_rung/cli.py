@@ -87,6 +87,23 @@ def _sweep(args: argparse.Namespace) -> int:
     return 0
 
 
+def _wiring(args: argparse.Namespace) -> int:
+    from . import sweep, wiring
+
+    # Sweep the corner with each net's wiring alone, then rank the nets
+    if args.output:
+        check_output(args.output, [args.report, args.netlist, args.limits])
+    specification = sweep.read_specification(args.limits)
+    attribution = wiring.run(args.report, args.netlist, specification, args.runs, args.corner)
+    print(f"wiring: {args.netlist} at {attribution.corner}, DNL at the major carry and its shift "
+          f"from no wiring, in LSB")
+    for line in wiring.table(attribution):
+        print(line)
+    if args.output:
+        write_atomic(args.output, wiring.csv_text(attribution))
+    return 0
+
+
 def _lef(args: argparse.Namespace) -> int:
     from . import lef
 
@@ -122,13 +139,19 @@ def _fit(args: argparse.Namespace) -> int:
 
 
 def _study(args: argparse.Namespace) -> int:
-    from . import study
+    from . import layout, study
 
     # Refuse an output that is a file
     if Path(args.output).is_file():
         raise ArgumentError(f"the output {args.output} is a file, not a folder")
     found = study.read_study(args.study)
-    runs = study.run(found, args.output, simulate=not args.predict_only)
+
+    # Run it, reporting a tool fault of the tiler on one line
+    try:
+        runs = study.run(found, args.output, simulate=not args.predict_only)
+    except layout.LayoutError as e:
+        _complain(args.command, str(e))
+        return 1
 
     # Write the runs as CSV and Markdown, naming the command that made them
     command = "ditto-rung study " + " ".join(args.argv)
@@ -190,6 +213,17 @@ def _parser() -> argparse.ArgumentParser:
     sweep.add_argument("--corner", action="append",
                        help="corner to sweep, repeatable (default: every corner of the limits)")
     sweep.set_defaults(func=_sweep)
+
+    # Add the wiring command
+    wiring = commands.add_parser("wiring", help="attribute the extracted ladder's DNL to the wiring of each net")
+    wiring.add_argument("report", help="sizing report (JSON) written by `ditto-rung size`")
+    wiring.add_argument("--netlist", required=True,
+                        help="extracted netlist with wire resistors, from `signoff extract`")
+    wiring.add_argument("--limits", required=True, help="specification limits with the corners (TOML)")
+    wiring.add_argument("--corner", required=True, help="corner to sweep")
+    wiring.add_argument("--runs", required=True, help="folder that gets one run folder a case")
+    wiring.add_argument("-o", "--output", help="table to write (CSV)")
+    wiring.set_defaults(func=_wiring)
 
     # Add the fit command
     fit = commands.add_parser("fit", help="fit the kit's MOS models at the specification's corners")

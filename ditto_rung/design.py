@@ -365,9 +365,12 @@ def load(path: str | Path) -> Design:
         )
 
     # Check the budgets
-    for key in ("active_ua", "reference_ua", "sigma", "output_wiring_ohm", "headroom_v", "hold_cost_lsb"):
-        if budget[key] < 0 or (budget[key] == 0 and key in ("active_ua", "sigma", "hold_cost_lsb")):
+    for key in ("active_ua", "sigma", "hold_cost_lsb"):
+        if budget[key] <= 0:
             raise reader.error("[budget] ", f"{key}: must be positive, got {show(budget[key])}")
+    for key in ("reference_ua", "output_wiring_ohm", "headroom_v"):
+        if budget[key] < 0:
+            raise reader.error("[budget] ", f"{key}: must not be negative, got {show(budget[key])}")
     if budget["reference_ua"] >= budget["active_ua"]:
         raise reader.error("[budget] ", f"reference_ua: {show(budget['reference_ua'])} leaves no current "
                                         f"for the ladder within active_ua {show(budget['active_ua'])}")

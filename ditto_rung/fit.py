@@ -531,7 +531,7 @@ def load(path: str | Path = DEFAULT_TABLE) -> ProcessFit:
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
     except FileNotFoundError:
-        raise FitError(f"{path}: no process fit table: no such file") from None
+        raise FitError(f"{path}: cannot read the process fit table: no such file") from None
     except OSError as e:
         raise FitError(f"{path}: cannot read the process fit table: {e.strerror or e}") from None
     except UnicodeDecodeError:

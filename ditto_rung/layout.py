@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from . import kit
@@ -59,8 +60,11 @@ def run(sizing_path, gds_path, timeout=600):
     # Keep KLayout's Python from writing bytecode into the kit, the package or the build
     environment = dict(os.environ, KLAYOUT_PATH=str(technology), PYTHONDONTWRITEBYTECODE="1")
 
-    # Run the tiler into a temporary file with the target's suffix, so that KLayout picks its format
-    with staged(gds, layout_suffix(gds) or gds.suffix) as partial:
+    # Give each run its own temporary folder, since the kit's PCell library writes its
+    # preprocessed modules under fixed names there and two runs at once would collide
+    with tempfile.TemporaryDirectory(prefix="ditto-rung-klayout-") as scratch, \
+            staged(gds, layout_suffix(gds) or gds.suffix) as partial:
+        environment["TMPDIR"] = scratch
         command = [klayout, "-zz", "-r", str(TILER), "-rd", f"report={sizing}", "-rd", f"output={partial}"]
         try:
             result = subprocess.run(command, env=environment, capture_output=True, text=True,

@@ -255,6 +255,11 @@ def corner_figures(candidate: Candidate, corner: Corner, device: DeviceFit, desi
     squares = candidate.unit_l_um / candidate.unit_w_um
     label = f"{candidate.label} at {corner.name}"
 
+    # Keep the outputs between the rails
+    if not 0.0 <= candidate.v_hold <= corner.vdd:
+        raise PredictionError(f"{label}: the hold potential {candidate.v_hold:g} V is outside the rails "
+                              f"(0 to {corner.vdd:g} V)")
+
     # Find the units' bias at the output end
     gate, output = _frame(candidate, corner, device)
     threshold = device.threshold(output)

@@ -30,7 +30,7 @@ GRID_KEYS = {
 
 
 class StudyError(DesignError):
-    """A study file is missing, unreadable or wrong, or one of its runs failed."""
+    """A study file is missing, unreadable or wrong."""
 
 
 @dataclass(frozen=True)
@@ -66,12 +66,17 @@ def _list(entry: dict, key: str, where: str, path: str) -> list:
     return [value]
 
 
-def _number(value, key: str, where: str, path: str) -> float:
+def _number(value, key: str, where: str, path: str, zero: bool = False) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise StudyError(f"{path}: {where}: {key}: expected a number, got {show(value)}")
-    if value <= 0:
-        raise StudyError(f"{path}: {where}: {key}: must be positive, got {show(value)}")
+    if value < 0 or (value == 0 and not zero):
+        raise StudyError(f"{path}: {where}: {key}: must be {'zero or more' if zero else 'positive'}, "
+                         f"got {show(value)}")
     return float(value)
+
+
+def _unit_text(unit: list) -> str:
+    return "[" + ", ".join(show(value) for value in unit) + "]"
 
 
 def read_study(path: str | Path) -> Study:
@@ -106,20 +111,23 @@ def read_study(path: str | Path) -> Study:
             raise StudyError(f"{path}: {where}: polarity {show(polarity)} is not one of {', '.join(POLARITIES)}")
         if line not in GATE_LINES:
             raise StudyError(f"{path}: {where}: gate_line {show(line)} is not one of {', '.join(GATE_LINES)}")
+        if polarity == "pmos" and line != "rail":
+            raise StudyError(f"{path}: {where}: gate_line: pmos units take their gates from the vss rail, "
+                             "so only \"rail\" is supported")
         for unit, overdrive, hold, ir in itertools.product(values["units"], values["overdrive_v"],
                                                            values["v_hold"], values["ir_ua"]):
             if (not isinstance(unit, list) or len(unit) != 3 or isinstance(unit[2], bool)
                     or not isinstance(unit[2], int)):
                 raise StudyError(f"{path}: {where}: units: each unit is [w_um, l_um, fingers], "
-                                 f"got {show(unit)}")
+                                 f"got {_unit_text(unit) if isinstance(unit, list) else show(unit)}")
             w_um = _number(unit[0], "units", where, path)
             l_um = _number(unit[1], "units", where, path)
             fault = size_fault(design_module.kit.model(polarity), w_um, l_um, unit[2], unit=True)
             if fault:
-                raise StudyError(f"{path}: {where}: unit {show(unit)}: {fault[0]}: {fault[1]}")
+                raise StudyError(f"{path}: {where}: unit {_unit_text(unit)}: {fault[0]}: {fault[1]}")
             found.append(predict.Candidate(
                 polarity, w_um, l_um, unit[2], _number(ir, "ir_ua", where, path),
-                _number(hold, "v_hold", where, path), line, _number(overdrive, "overdrive_v", where, path)))
+                _number(hold, "v_hold", where, path, zero=True), line, _number(overdrive, "overdrive_v", where, path)))
     if len({candidate.label for candidate in found}) != len(found):
         raise StudyError(f"{path}: two grid points give the same candidate")
     return Study(path, base, tuple(found))
@@ -166,7 +174,7 @@ def run(study: Study, folder: str | Path, simulate: bool = True) -> list[Run]:
         try:
             results = sweep.run(report_path, netlist_path, specification, place / "sweep")
         except SweepError as e:
-            raise StudyError(f"candidate {number} ({candidate.label}): {e}") from None
+            raise SweepError(f"candidate {number} ({candidate.label}): {e}") from None
 
         # Draw it, keeping the tiler's refusal as a finding
         refusal = None
@@ -181,7 +189,7 @@ def run(study: Study, folder: str | Path, simulate: bool = True) -> list[Run]:
 
 COLUMNS = ("number", "candidate", "corner", "gate_line_v", "r_unit_ohm", "node1_v", "gate_na_msb",
            "dnl_predicted", "inl_predicted", "dnl_simulated", "inl_simulated", "simulated_over_predicted",
-           "sigma_dnl", "hold_mv", "margin", "meets_every_budget", "drawn")
+           "sigma_dnl", "hold_mv", "margin", "meets_every_budget", "drawn", "note")
 
 
 def _ratio(simulated: float | None, predicted: float) -> str:
@@ -197,7 +205,7 @@ def table(study: Study, runs: list[Run]) -> str:
     writer.writerow(COLUMNS)
     for number, (candidate, found) in enumerate(zip(study.candidates, runs), start=1):
         if found.prediction is None:
-            writer.writerow([number, candidate.label, "", *[""] * (len(COLUMNS) - 4), found.error])
+            writer.writerow([number, candidate.label, *[""] * (len(COLUMNS) - 3), f"not predicted: {found.error}"])
             continue
         prediction = found.prediction
         for figures in prediction.corners:
@@ -211,8 +219,17 @@ def table(study: Study, runs: list[Run]) -> str:
                 _ratio(dnl, figures.dnl), f"{figures.sigma_dnl:.4f}", f"{figures.hold_v * 1e3:.4f}",
                 f"{prediction.margin:.4f}", prediction.met,
                 "" if not found.simulated else ("no" if found.refusal else "yes"),
+                found.refusal or "",
             ])
     return out.getvalue()
+
+
+def _budget_text(check: predict.Check) -> str:
+    """A budget and its figure in words, such as 'dnl at ff_hot, 0.533 LSB against at most 0.5 LSB'."""
+    name, _, unit = check.name.partition(", ")
+    unit = f" {unit}" if unit else ""
+    sense = "at most" if check.at_most else "at least"
+    return f"{name}, {check.figure:.3f}{unit} against {sense} {check.limit:g}{unit}"
 
 
 def markdown(study: Study, runs: list[Run], command: str) -> str:
@@ -250,16 +267,23 @@ def markdown(study: Study, runs: list[Run], command: str) -> str:
         lines += ["", "The tiler refused to draw these candidates:", ""]
         lines += [f"- {number}: {refusal}" for number, refusal in refused]
 
-    # Name the pick among the drawn candidates, or the best figure when none meets every budget
+    # Name the candidates that meet on paper but that the tiler refused
     lines.append("")
+    for number, found in enumerate(runs, start=1):
+        if found.prediction is not None and found.prediction.met and found.refusal:
+            lines.append(f"Candidate {number} meets every budget with a margin of {found.prediction.margin:+.3f}, "
+                         "but the tiler cannot draw it.")
+
+    # Name the pick among the drawn candidates, or the best figure when none meets every budget
     predicted = [found.prediction for found in runs if found.eligible]
     chosen = predict.pick(predicted)
     if chosen is not None:
         lines.append(f"Pick: {chosen.candidate.label}, margin {chosen.margin:+.3f}.")
     elif predicted:
         best = min(predicted, key=lambda p: (-p.margin, p.candidate.label))
-        lines.append(f"No candidate meets every budget. The largest margin is {best.margin:+.3f}, "
-                     f"by {best.candidate.label}, limited by {best.worst.name}.")
+        which = "drawn candidate" if any(found.simulated for found in runs) else "candidate"
+        lines.append(f"No {which} meets every budget. The largest margin is {best.margin:+.3f}, "
+                     f"by {best.candidate.label}, limited by {_budget_text(best.worst)}.")
     else:
         lines.append("No candidate could be both predicted and drawn.")
     return "\n".join(lines) + "\n"

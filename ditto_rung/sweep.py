@@ -35,6 +35,12 @@ DATA = "sweep.txt"
 LOG = "ngspice.log"
 TABLE = "linearity.csv"
 
+# Refuse a sweep whose outputs lose more than this share of Ir at some code. When its
+# stepping fails, ngspice may settle a code on a wrong operating point through its
+# transient fallback and report no error, and the outputs then no longer add up to Ir.
+# Gate current adds well under 0.1 % in the committed ladder.
+LOST_SHARE = 0.01
+
 # Name the vectors that the deck writes after the sweep variable
 COLUMNS = ("i(viout)", "i(vioutb)")
 
@@ -190,6 +196,9 @@ def deck(report: dict, netlist: str | Path, corner: Corner) -> str:
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
+        # Shunt every node with 1 Tohm, since the extracted ladder's first operating point
+        # may defeat gmin and source stepping; the shunts draw below 0.01 LSB in all
+        "option rshunt=1e12",
         f"dc vcode 0 {last} 1",
         f"wrdata {DATA} {' '.join(COLUMNS)}",
         ".endc",
@@ -211,6 +220,15 @@ def _ngspice_fault(folder: Path, returncode: int) -> str | None:
     if returncode != 0:
         return f"ngspice exited with status {returncode}"
     return None
+
+
+def _check_current(report: dict, iout, ioutb, folder: Path) -> None:
+    """Refuse a sweep whose outputs miss Ir by more than LOST_SHARE at some code."""
+    ir = report["ir_ua"] * 1e-6
+    lost, code = max((abs(ir - a - b), code) for code, (a, b) in enumerate(zip(iout, ioutb)))
+    if lost > LOST_SHARE * ir:
+        raise SweepError(f"the outputs miss Ir {report['ir_ua']:g} uA by {lost * 1e6:.3f} uA at code {code}, "
+                         f"so ngspice settled on a wrong operating point (see {folder / LOG})")
 
 
 def run(report_path: str | Path, netlist: str | Path, specification: Specification,
@@ -236,14 +254,17 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
     # Run a corner named twice once, since both would share its folder
     corners = [known[name] for name in dict.fromkeys(names)] if names else list(specification.corners)
 
+    # Write every deck before any run starts, so that a fault leaves no ngspice running
+    decks = [(corner, deck(report, netlist, corner)) for corner in corners]
+
     # Start one ngspice a corner, each in a fresh folder
     started = []
-    for corner in corners:
+    for corner, text in decks:
         folder = Path(runs) / corner.name
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        (folder / DECK).write_text(deck(report, netlist, corner))
+        (folder / DECK).write_text(text)
         (folder / ".spiceinit").write_text(_spiceinit())
         print(f"sweep: {corner.name}: running {1 << report['bits']} codes in {folder}", flush=True)
         with open(folder / LOG, "w") as log:
@@ -262,6 +283,7 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
             table = read_sweep(folder / DATA, report["bits"], COLUMNS)
             iout = table[COLUMNS[0]]
             linearity = measure(iout)
+            _check_current(report, iout, table[COLUMNS[1]], folder)
         except SweepError as e:
             failures.append(f"{corner.name}: {e}")
             print(f"sweep: {corner.name}: failed: {e}", flush=True)

@@ -173,7 +173,7 @@ class Device:
         parameters = {"w": f"{w_um:g}u", "l": f"{l_um:g}u", "ng": str(fingers)}
         self.cell = layout.create_cell(kind, kit.PCELL_LIBRARY, parameters)
         if self.cell is None:
-            raise TilerError(f"the {kit.PCELL_LIBRARY} PCell library is not loaded (set KLAYOUT_PATH)")
+            raise kit.KitError(f"the {kit.PCELL_LIBRARY} PCell library is not loaded (set KLAYOUT_PATH)")
         self.kind = kind
         self.fingers = fingers
         unit = layout.dbu

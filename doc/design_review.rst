@@ -21,7 +21,7 @@ The first review worked cases with the kit's models on the schematic ladder and 
      - critical
      - Gate current of units with their gates at vdd gives DNL of 5.6 LSB at ff_hot with perfect matching.
      - Gate current is a budget of the sizing, beside mismatch. The unit study picks polarity, size, gate line, Ir and v_hold.
-     - ``make ladder-sweep`` shows the case on the extracted ladder, with DNL -1.853 LSB at ff_hot (see The 8-bit ladder). The sizing study's sweeps come with the sizing study part, and the linearity rows with the top block, under ``rung_dac8:spec:inl*`` and ``rung_dac8:spec:dnl*``.
+     - ``make study`` predicts each candidate of the sizing study and sweeps its schematic ladder with gate current at tt, ss_cold and ff_hot (see Sizing the ladder unit). tests/test_predict_spice.py compares the prediction's gate-current term with ngspice at ff_hot for codes 127 and 128, with ratios of 0.881 for NMOS units and 1.014 for PMOS units. No candidate that the tiler draws closes the DNL budget at ff_hot, and the best misses it by 0.033 LSB, so the DNL row stays open under ``rung_dac8:spec:dnl*``. The linearity rows come with the top block, under ``rung_dac8:spec:inl*`` and ``rung_dac8:spec:dnl*``.
    * - DR-2
      - critical
      - With pd asserted at ff_hot, 25 units with gates on vdd draw 1.37 µA against 0.5 µA.
@@ -31,17 +31,17 @@ The first review worked cases with the kit's models on the schematic ladder and 
      - high
      - DNL at the major carry is 2^n epsilon_1, not 2^(n-1) epsilon_1, so epsilon_1 = 0.35 % gives about 0.9 LSB.
      - The sizing bounds epsilon_1 below 0.195 %.
-     - tests/test_equations.py checks ``dnl_major_carry`` against the network model at epsilon_1 = 0.35 %, where both give -0.8925 LSB, and shows that 2^(n-1) epsilon_1 would be off by a factor of 2. tests/test_sweep.py sweeps a resistor ladder with epsilon_1 = 0.99 % in ngspice and gets DNL -2.525 LSB at the major carry, which is 2^n epsilon_1 within 0.5 %.
+     - tests/test_equations.py checks ``dnl_major_carry`` against the network model at epsilon_1 = 0.35 %, where both give -0.8925 LSB, and shows that 2^(n-1) epsilon_1 would be off by a factor of 2. tests/test_sweep.py sweeps a resistor ladder with epsilon_1 = 0.99 % in ngspice and gets DNL -2.525 LSB at the major carry, which is 2^n epsilon_1 within 0.5 %. The size step takes the mismatch spread from the same network model, and tests/test_predict.py checks that spread against 600 draws of the model.
    * - DR-4
      - high
      - Resistance in the iout exit gives about 124 R_out / R_unit LSB of INL, not 64.
      - The wiring budget is about 2 ohm an output at the lowest R_unit, with equal via stacks in every leg.
-     - tests/test_equations.py checks ``wire_inl`` against the network model with 7 ohm in the iout exit of 4 kohm units, 0.218 LSB against 0.217 LSB, close enough to refuse a coefficient of 64. The buses' extracted resistance comes with the own extractor, under ``unbuilt:extractor:own_rc``.
+     - tests/test_equations.py checks ``wire_inl`` against the network model with 7 ohm in the iout exit of 4 kohm units, 0.218 LSB against 0.217 LSB, close enough to refuse a coefficient of 64. ``make ladder-wiring`` attributes the extracted ladder's error to its nets (see Sizing the ladder unit). With units of 521 Ω at ss_cold, all its wiring moves the major carry by +0.73 LSB, of which the ioutb bus alone gives −0.38 LSB, so the wiring of the legs is not yet matched to that of the series steps. The buses' extracted resistance for the prediction comes with the own extractor, under ``unbuilt:extractor:own_rc``.
    * - DR-5
      - high
      - A 2 mV difference between the held outputs gives INL of 3.3 LSB, and diode-connected receivers give 66 LSB.
      - The receiver must be a regulated virtual ground. The tool computes the allowed output difference for each corner.
-     - The linearity bench of the top block sweeps with the outputs apart by the allowed difference, under ``rung_dac8:spec:inl*``. The sizing report does not give that difference yet.
+     - The size step gives the allowed difference at each corner in the sizing report, 0.097 mV at ss_cold for the chosen unit. tests/test_predict_spice.py sweeps the NMOS case at tt with the outputs apart by its predicted difference of 0.1788 mV, and ngspice gives 0.450 LSB of INL against the 0.5 LSB budget. Twice the difference costs 2.00 times as much. The linearity bench of the top block sweeps with the outputs apart by the allowed difference, under ``rung_dac8:spec:inl*``.
    * - DR-6
      - medium
      - A wake figure measured against the run's own final current passes a reference that never starts.
@@ -55,7 +55,7 @@ The first review worked cases with the kit's models on the schematic ladder and 
    * - DR-8
      - medium
      - The planned reference runs 15 to 17.5 µA a branch, and the supply reaches 160 µA at ss, 85 °C with bcs passives.
-     - The hand model is fitted at the operating point, the resistor is sized from it, and the supply budget takes the worst crossing's factor of 1.41.
+     - The hand model is fitted at the operating point, the resistor is sized from it, and the supply budget takes the worst crossing's factor of 1.41. The size step holds Ir and the reference to 105 µA at tt, 150 µA over 1.41.
      - The ref_hand and idd_active rows and the ss, 85 °C, bcs crossing come with the reference, under ``rung_dac8:spec:ref_hand*``, ``rung_dac8:spec:idd_active*`` and ``unbuilt:corners:crossings``.
    * - DR-9
      - low

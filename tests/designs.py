@@ -1,12 +1,13 @@
-"""Design file variants."""
+"""Design variants and hand calculations."""
 
 import re
 from pathlib import Path
 
 DESIGN = Path(__file__).resolve().parent.parent / "designs" / "rung_ladder8.toml"
 
-# Give each polarity the lines it changes
-POLARITY = {"nmos": {}, "pmos": {"polarity": '"pmos"', "v_hold": 0.9}}
+# Give each polarity the lines it changes. PMOS units take rail gates only, and a
+# lower Ir keeps them clear of pinch-off at every corner.
+POLARITY = {"nmos": {}, "pmos": {"polarity": '"pmos"', "v_hold": 0.9, "gate_line": '"rail"', "ir_ua": 60.0}}
 
 
 def variant(folder: Path, name: str = "design.toml", **edits) -> Path:
@@ -30,3 +31,14 @@ def variant(folder: Path, name: str = "design.toml", **edits) -> Path:
     path = folder / name
     path.write_text(text)
     return path
+
+
+def hand_currents(bits, mismatch, ir):
+    """Leg currents of the ladder with the MSB leg's 2R larger by mismatch, MSB first.
+
+    The ladder to the right of node 1 is 2R whatever the code, so node 1 splits Ir between
+    2R(1 + mismatch) and 2R, and every later node halves what reaches it.
+    """
+    msb = ir / (2 + mismatch)
+    rest = ir * (1 + mismatch) / (2 + mismatch)
+    return [msb] + [rest / 2 ** i for i in range(1, bits)]

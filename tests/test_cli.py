@@ -10,6 +10,7 @@ import pytest
 
 from ditto_rung import layout, output
 from ditto_rung.cli import main
+from designs import variant
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "rung_ladder8.toml"
@@ -34,12 +35,9 @@ def one_line(capsys):
     return lines[0]
 
 
-def short_unit(text):
-    """Turn the design to a minimum-length NMOS unit, which the tiler refuses."""
-    text = re.sub(r'(?m)^polarity = "[a-z]+"', 'polarity = "nmos"', text)
-    text = re.sub(r"(?m)^unit_w_um = [0-9.]+", "unit_w_um = 0.9", text)
-    text = re.sub(r"(?m)^unit_l_um = [0-9.]+", "unit_l_um = 0.13", text)
-    return re.sub(r"(?m)^fingers = [0-9]+", "fingers = 1", text)
+# Make a minimum-length NMOS unit, which the tiler refuses. Its Ir is lowered so that
+# sizing passes it on, since 85 uA pinches node 1 off at ff_hot.
+SHORT_UNIT = {"polarity": '"nmos"', "unit_w_um": 0.9, "unit_l_um": 0.13, "fingers": 1, "ir_ua": 60.0}
 
 
 @pytest.fixture
@@ -59,8 +57,7 @@ def report(tmp_path, capsys):
 
 @pytest.fixture
 def short_report(tmp_path, capsys):
-    design = tmp_path / "short.toml"
-    design.write_text(short_unit(DESIGN.read_text()))
+    design = variant(tmp_path, "short.toml", **SHORT_UNIT)
     path = tmp_path / "short.json"
     assert main(["size", str(design), "-o", str(path)]) == 0
     capsys.readouterr()

@@ -76,7 +76,7 @@ def test_committed_design_loads_as_written():
     assert loaded.kit == raw["design"]["kit"]
     assert loaded.bits == raw["design"]["bits"]
     for table, section in (("ladder", loaded.ladder), ("driver", loaded.driver),
-                           ("layout", loaded.layout)):
+                           ("layout", loaded.layout), ("budget", loaded.budget)):
         for key, value in raw[table].items():
             assert getattr(section, key) == value, (table, key)
 
@@ -86,9 +86,10 @@ def test_committed_design_loads_as_written():
 
 def test_report_takes_every_value_from_the_design(tmp_path):
     # Size a design with every value changed
-    source = variant(tmp_path, cell='"other_ladder"', bits=5, polarity='"pmos"', ir_ua=45,
+    source = variant(tmp_path, cell='"other_ladder"', bits=5, polarity='"pmos"', ir_ua=4.5,
                      v_hold=0.85, unit_w_um=6.3, unit_l_um=5.5, fingers=3, nmos_w_um=0.7,
-                     pmos_w_um=1.4, l_um=0.18, dummies_per_end=3)
+                     pmos_w_um=1.4, l_um=0.18, dummies_per_end=3, gate_line='"rail"',
+                     overdrive_v=0.25, active_ua=90.0, reference_ua=15.0)
     out = tmp_path / "build" / "report.json"
     assert main(["size", str(source), "-o", str(out)]) == 0
     report = json.loads(out.read_text())
@@ -98,7 +99,7 @@ def test_report_takes_every_value_from_the_design(tmp_path):
     assert report["design"] == str(source)
     assert (report["cell"], report["kit"], report["bits"], report["polarity"]) == (
         "other_ladder", "ihp-sg13g2", 5, "pmos")
-    assert (report["ir_ua"], report["v_hold"], report["off_rail"]) == (45.0, 0.85, "vdd")
+    assert (report["ir_ua"], report["v_hold"], report["off_rail"]) == (4.5, 0.85, "vdd")
     assert isinstance(report["ir_ua"], float)
     assert report["unit"] == {"model": "sg13_lv_pmos", "w_um": 6.3, "l_um": 5.5, "fingers": 3}
     assert report["driver"] == {
@@ -106,6 +107,18 @@ def test_report_takes_every_value_from_the_design(tmp_path):
         "pmos": {"model": "sg13_lv_pmos", "w_um": 1.4, "l_um": 0.18, "fingers": 1},
     }
     assert report["layout"] == {"rows": 1, "dummies_per_end": 3}
+    assert report["gate_line"] == {"kind": "rail", "overdrive_v": 0.25,
+                                   "volts": {"tt": 0.0, "ss_cold": 0.0, "ff_hot": 0.0}}
+    assert report["fit"] == str((ROOT / "designs" / "process_fit.csv").resolve())
+    assert report["limits"] == str((ROOT / "signoff" / "rung_dac8.limits.toml").resolve())
+
+    # Check that the budgets reach the prediction
+    checks = {check["name"]: check for check in report["prediction"]["checks"]}
+    assert checks["active current, uA"]["figure"] == 4.5 + 15.0
+    assert checks["active current, uA"]["limit"] == 90.0
+    assert "room below node 1 at ff_hot, V" in checks
+    assert sorted(report["prediction"]["corners"]) == ["ff_hot", "ss_cold", "tt"]
+    assert len(report["prediction"]["corners"]["tt"]["gate_na"]) == 5
     assert report["ports"] == ["iref", "iout", "ioutb", "vg", "d0", "d1", "d2", "d3", "d4",
                                "vdd", "vss"]
 
@@ -194,6 +207,22 @@ FAULTS = [
      ['[ladder] polarity "cmos" is not supported (known: nmos, pmos)']),
     ("unknown key", {"rows": "1\nspare = 3"}, ["[layout] unknown key spare"]),
     ("driver key missing", {"l_um": None}, ["[driver] l_um is missing"]),
+    ("gate line", {"gate_line": '"wire"'}, ['[ladder] gate_line "wire" is not supported (known: rail, tracking)']),
+    ("pmos tracking", {"polarity": '"pmos"', "v_hold": 0.9},
+     ['[ladder] gate_line: pmos units take their gates from the vss rail, so only "rail" is supported']),
+    ("overdrive zero", {"overdrive_v": 0.0}, ["[ladder] overdrive_v: 0.0 V is out of range (above 0 to 1.32 V)"]),
+    ("overdrive high", {"overdrive_v": 1.33}, ["[ladder] overdrive_v: 1.33 V is out of range"]),
+    ("overdrive missing", {"overdrive_v": None}, ["[ladder] overdrive_v is missing"]),
+    ("active zero", {"active_ua": 0.0}, ["[budget] active_ua: must be positive, got 0.0"]),
+    ("sigma zero", {"sigma": 0.0}, ["[budget] sigma: must be positive, got 0.0"]),
+    ("hold cost zero", {"hold_cost_lsb": 0.0}, ["[budget] hold_cost_lsb: must be positive, got 0.0"]),
+    ("reference negative", {"reference_ua": -0.5}, ["[budget] reference_ua: must not be negative, got -0.5"]),
+    ("headroom negative", {"headroom_v": -0.01}, ["[budget] headroom_v: must not be negative, got -0.01"]),
+    ("reference over active", {"reference_ua": 105.0},
+     ["[budget] reference_ua: 105.0 leaves no current for the ladder within active_ua 105.0"]),
+    ("budget key missing", {"sigma": None}, ["[budget] sigma is missing"]),
+    ("fit text", {"fit": "3"}, ["[design] fit: expected a text string, got 3"]),
+    ("fit missing", {"fit": None}, ["[design] fit is missing"]),
 ]
 
 
@@ -229,7 +258,7 @@ def _drop_layout(text: str) -> str:
 @pytest.mark.parametrize("change,fragment", [
     (_drop_layout, "table [layout] is missing"),
     (lambda t: t + "\n[extra]\nx = 1\n", "unknown table [extra] (known: [design], [ladder], "
-                                          "[driver], [layout])"),
+                                          "[driver], [layout], [budget])"),
     (lambda t: t.replace("[ladder]", "[[ladder]]"), "[ladder] must be a table, got an array"),
 ], ids=["missing table", "unknown table", "array table"])
 def test_table_faults(tmp_path, capsys, change, fragment):
@@ -244,30 +273,30 @@ def test_table_faults(tmp_path, capsys, change, fragment):
 LIMITS = [
     ("bits low", {"bits": 1}, {"bits": 2}, "[design] bits: 1 is out of range (2 to 12)"),
     ("bits high", {"bits": 13}, {"bits": 12}, "[design] bits: 13 is out of range (2 to 12)"),
-    ("w per finger", {"unit_w_um": 3.56, "fingers": 4}, {"unit_w_um": 3.6, "fingers": 4},
+    ("w per finger", {"unit_w_um": 3.56, "fingers": 4}, {"unit_w_um": 3.6, "fingers": 4, "ir_ua": 10.0},
      "[ladder] unit_w_um: finger width 0.89 um is below the tiler minimum of 0.9 um"),
-    ("w per finger, 3", {"unit_w_um": 2.69, "fingers": 3}, {"unit_w_um": 2.7, "fingers": 3},
+    ("w per finger, 3", {"unit_w_um": 2.69, "fingers": 3},
+     {"unit_w_um": 2.7, "fingers": 3, "ir_ua": 5.0},
      "[ladder] unit_w_um: finger width 0.896667 um is below the tiler minimum"),
     ("w per finger high", {"unit_w_um": 40.02, "fingers": 4}, {"unit_w_um": 40.0, "fingers": 4},
      "[ladder] unit_w_um: finger width 10.005 um is above the kit maximum of 10 um"),
-    ("w per finger grid", {"unit_w_um": 4.004}, {"unit_w_um": 4.02},
+    ("w per finger grid", {"unit_w_um": 4.004}, {"unit_w_um": 4.02, "ir_ua": 10.0},
      "[ladder] unit_w_um: finger width 1.001 um is not on the 0.005 um grid"),
-    ("fingers zero", {"fingers": 0}, {"fingers": 1}, "[ladder] fingers: 0 is out of range (1 to 32)"),
+    ("fingers zero", {"fingers": 0}, {"fingers": 1, "unit_w_um": 10.0, "ir_ua": 20.0},
+     "[ladder] fingers: 0 is out of range (1 to 32)"),
     ("fingers high", {"unit_w_um": 33.0, "fingers": 33}, {"unit_w_um": 32.0, "fingers": 32},
      "[ladder] fingers: 33 is out of range (1 to 32)"),
     ("unit l", {"unit_l_um": 0.12}, {"unit_l_um": 0.13},
      "[ladder] unit_l_um: 0.12 um is out of the kit range (0.13 to 10 um)"),
-    ("unit l high", {"unit_l_um": 10.005}, {"unit_l_um": 10.0},
+    ("unit l high", {"unit_l_um": 10.005}, {"unit_l_um": 10.0, "ir_ua": 20.0},
      "[ladder] unit_l_um: 10.005 um is out of the kit range (0.13 to 10 um)"),
     ("unit l grid", {"unit_l_um": 4.002}, {"unit_l_um": 4.005},
      "[ladder] unit_l_um: 4.002 um is not on the 0.005 um grid"),
-    ("unit w", {"unit_w_um": 0}, {"unit_w_um": 3.6}, "[ladder] unit_w_um: must be positive"),
+    ("unit w", {"unit_w_um": 0}, {"unit_w_um": 3.6, "ir_ua": 10.0}, "[ladder] unit_w_um: must be positive"),
     ("ir zero", {"ir_ua": 0.0}, {"ir_ua": 0.001}, "[ladder] ir_ua: must be positive, got 0.0"),
     ("ir negative", {"ir_ua": -60}, {"ir_ua": 1}, "[ladder] ir_ua: must be positive, got -60"),
     ("v_hold low", {"v_hold": -0.01}, {"v_hold": 0.0},
      "[ladder] v_hold: -0.01 V is out of range (0 to 1.32 V)"),
-    ("v_hold high", {"v_hold": 1.33}, {"v_hold": 1.32},
-     "[ladder] v_hold: 1.33 V is out of range (0 to 1.32 V)"),
     ("driver nmos w", {"nmos_w_um": 0.145}, {"nmos_w_um": 0.15},
      "[driver] nmos_w_um: finger width 0.145 um is below the kit minimum of 0.15 um"),
     ("driver pmos w", {"pmos_w_um": 0.145}, {"pmos_w_um": 0.15},
@@ -309,3 +338,29 @@ def test_range_limit(tmp_path, capsys, bad, good, fragment):
     assert leftovers == [], "temporary file left behind"
 
     print(f"design limit: {good} accepted; {line}")
+
+
+def test_hold_above_the_supply(tmp_path, capsys):
+    # Reject the value just past the reader's range
+    source = variant(tmp_path, "bad.toml", v_hold=1.33)
+    out = tmp_path / "build" / "report.json"
+    run_failing(capsys, ["size", str(source), "-o", str(out)], out,
+                "[ladder] v_hold: 1.33 V is out of range (0 to 1.32 V)")
+
+    # Read the range's top, then refuse it in sizing, since it lies above vdd at every corner
+    top = variant(tmp_path, "top.toml", polarity='"pmos"', gate_line='"rail"', v_hold=1.32)
+    design.load(top)
+    line = run_failing(capsys, ["size", str(top), "-o", str(out)], out,
+                       "the hold potential 1.32 V is outside the rails (0 to 1.2 V)")
+    print(f"design limit: v_hold 1.32 V read; {line}")
+
+
+@pytest.mark.parametrize("key,fragment", [("fit", "cannot read the process fit table: no such file"),
+                                          ("limits", "cannot read the limits: no such file")])
+def test_absent_fit_or_limits(tmp_path, capsys, key, fragment):
+    # Point the design at a file that is not there
+    source = variant(tmp_path, **{key: '"absent.file"'})
+    out = tmp_path / "build" / "report.json"
+    line = run_failing(capsys, ["size", str(source), "-o", str(out)], out, str(tmp_path / "absent.file"),
+                       fragment)
+    print(f"design fault: {line}")

@@ -163,7 +163,7 @@ def without(text, pattern):
 
 
 @pytest.mark.parametrize("fault,message", [
-    ("missing file", r"no process fit table: no such file"),
+    ("missing file", r"cannot read the process fit table: no such file"),
     ("empty table", r"the table has no data rows"),
     ("missing header", r"the header line quantity,polarity,corner,vsb_v,bias_v,value is missing"),
     ("garbled number", r"line 5: value '0\.4x2' is not a number"),

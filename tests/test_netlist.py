@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from ditto_rung import kit, sweep
-from designs import variant
+from designs import POLARITY, variant
 from ditto_rung.cli import main
 
 KIT_MODELS = kit.MODELS
@@ -91,11 +91,10 @@ def parse_spice(text: str) -> dict:
 
 
 def build(folder: Path, polarity="nmos", bits=8, rows=1, dummies_per_end=2, **more):
-    # Write a design variant
+    # Write a design variant, with the lines that its polarity changes
     folder.mkdir(parents=True, exist_ok=True)
-    v_hold = 0.2 if polarity == "nmos" else 0.9
-    source = variant(folder, polarity=f'"{polarity}"', bits=bits, rows=rows,
-                     dummies_per_end=dummies_per_end, v_hold=v_hold, **more)
+    edits = {**POLARITY[polarity], "bits": bits, "rows": rows, "dummies_per_end": dummies_per_end, **more}
+    source = variant(folder, **edits)
 
     # Size and netlist it
     report_path = folder / "build" / "ladder.json"

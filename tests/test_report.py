@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from ditto_rung import sizing
 from ditto_rung.cli import main
 
 DESIGN = Path(__file__).resolve().parents[1] / "designs" / "rung_ladder8.toml"
@@ -90,7 +91,7 @@ def wrong_role(report):
 
 # Edits that both netlist and layout must refuse: id, edit, fragment of the message
 REFUSED = [
-    ("series width", series_width, "(series3): w_um 8.0 in 4 fingers differs from the unit entry's 4.0"),
+    ("series width", series_width, "(series3): w_um 8.0 in 4 fingers differs from the unit entry's 36.0"),
     ("wrong polarity", wrong_polarity, '(series3): model "sg13_lv_pmos": expected "sg13_lv_nmos"'),
     ("narrow driver", narrow_driver, "driver.nmos: w_um: finger width 0.01 um is below the kit minimum of 0.15 um"),
     ("fewer bits", fewer_bits, "ports: expected iref iout ioutb vg d0 d1 d2 d3 d4 d5 d6 vdd vss for 7 bits"),
@@ -147,3 +148,76 @@ def test_report_at_bound_accepted(committed, tmp_path, capsys, edit):
     assert main(["netlist", str(source), "-o", str(output)]) == 0, capsys.readouterr().err
     assert output.is_file()
     print("report: the netlister accepts the report at its bound")
+
+
+def gate_line_of(report, **values):
+    """Replace the gate line's entries, dropping those given as None."""
+    line = dict(report["gate_line"], **values)
+    report["gate_line"] = {key: value for key, value in line.items() if value is not None}
+
+
+def volts_of(report, **volts):
+    gate_line_of(report, volts=dict(report["gate_line"]["volts"], **volts))
+
+
+# Gate lines that the report reader must refuse: id, edit, fragment of the message
+GATE_LINE_REFUSED = [
+    ("missing", lambda report: report.pop("gate_line"), ": gate_line is missing"),
+    ("not a table", lambda report: report.update(gate_line="tracking"),
+     'gate_line: expected an object, got "tracking"'),
+    ("kind missing", lambda report: gate_line_of(report, kind=None), "gate_line: kind is missing"),
+    ("unknown kind", lambda report: gate_line_of(report, kind="wire"),
+     'gate_line: kind "wire" is not supported (known: rail, tracking)'),
+    ("overdrive zero", lambda report: gate_line_of(report, overdrive_v=0.0),
+     "gate_line: overdrive_v: must be positive, got 0.0"),
+    ("volts missing", lambda report: gate_line_of(report, volts=None), "gate_line: volts is missing"),
+    ("volts a list", lambda report: gate_line_of(report, volts=[0.7]),
+     "gate_line: volts: expected an object, got an array"),
+    ("volts empty", lambda report: gate_line_of(report, volts={}), "gate_line: volts: no corner is given"),
+    ("volts text", lambda report: volts_of(report, ss_cold="0.8"),
+     'gate_line.volts: ss_cold: expected a number, got "0.8"'),
+    ("volts boolean", lambda report: volts_of(report, tt=True),
+     "gate_line.volts: tt: expected a number, got true"),
+    ("volts null", lambda report: volts_of(report, tt=None), "gate_line.volts: tt: expected a number, got None"),
+    ("volts below vss", lambda report: volts_of(report, ff_hot=-0.001),
+     "gate_line.volts: ff_hot: -0.001 V is out of range (0 to 1.32 V)"),
+    ("volts above the supply", lambda report: volts_of(report, tt=1.321),
+     "gate_line.volts: tt: 1.321 V is out of range (0 to 1.32 V)"),
+]
+
+
+@pytest.mark.parametrize("edit,fragment", [r[1:] for r in GATE_LINE_REFUSED], ids=[r[0] for r in GATE_LINE_REFUSED])
+def test_gate_line_refused(committed, tmp_path, edit, fragment):
+    # Write the edited report
+    report = json.loads(json.dumps(committed))
+    edit(report)
+    source = tmp_path / "edited.json"
+    source.write_text(json.dumps(report))
+
+    # Read it and expect the fault by name
+    with pytest.raises(sizing.ReportError) as caught:
+        sizing.load_report(source)
+    message = str(caught.value)
+    assert message.startswith(f"{source}: "), message
+    assert fragment in message, message
+    print(f"report: the reader refuses the gate line: {message.split(': ', 1)[-1]}")
+
+
+# Gate lines at the bounds, which the reader accepts
+GATE_LINE_ACCEPTED = [
+    ("committed", lambda report: None),
+    ("rail kind", lambda report: gate_line_of(report, kind="rail")),
+    ("volts at vss", lambda report: volts_of(report, ff_hot=0.0)),
+    ("volts at the supply's top", lambda report: volts_of(report, tt=1.32)),
+    ("volts of one corner", lambda report: gate_line_of(report, volts={"tt": 0.7})),
+]
+
+
+@pytest.mark.parametrize("edit", [a[1] for a in GATE_LINE_ACCEPTED], ids=[a[0] for a in GATE_LINE_ACCEPTED])
+def test_gate_line_accepted(committed, tmp_path, edit):
+    report = json.loads(json.dumps(committed))
+    edit(report)
+    source = tmp_path / "edited.json"
+    source.write_text(json.dumps(report))
+    assert sizing.load_report(source)["gate_line"] == report["gate_line"]
+    print(f"report: the reader accepts the gate line {report['gate_line']}")

@@ -8,6 +8,7 @@ import pytest
 
 from ditto_rung import design, sizing, sweep
 from ditto_rung.linearity import SweepError
+from designs import hand_currents
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "rung_dac8.limits.toml"
@@ -15,14 +16,6 @@ LIMITS = ROOT / "signoff" / "rung_dac8.limits.toml"
 # Size the resistor ladder of the closed-form calculation
 UNIT_OHM = 1000.0
 MISMATCH = 0.02
-
-
-@pytest.fixture(scope="module")
-def report_path(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("report")
-    path = folder / "rung_ladder8.json"
-    path.write_text(sizing.to_json(sizing.size(design.load(ROOT / "designs" / "rung_ladder8.toml"))))
-    return path
 
 
 def resistor_ladder(bits, mismatch):
@@ -101,23 +94,92 @@ def test_deck_of_the_hot_corner(report_path, tmp_path):
     assert re.search(r"^\.lib \S+cornerRES\.lib res_bcs$", text, re.M)
     assert re.search(r"^\.lib \S+cornerCAP\.lib cap_bcs$", text, re.M)
     assert ".temp 85\n" in text and "Vdd vdd 0 1.32\n" in text
-    assert "Vvg vg vdd 0\n" in text and "Iref 0 iref 6e-05\n" in text
+    assert "Iref 0 iref 8.5e-05\n" in text
     assert "Viout iout 0 0.2\n" in text and "Vioutb ioutb 0 0.2\n" in text
     assert len(re.findall(r"^Bd\d ", text, re.M)) == 8
     assert "X1 iref iout ioutb vg d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 rung_ladder8\n" in text
     assert "dc vcode 0 255 1\n" in text
     print("sweep: the ff_hot deck takes the corner's libraries, 1.32 V, 85 C, Ir and v_hold")
 
+    # Check the gate line against the report's potential at this corner alone
+    volts = report["gate_line"]["volts"]
+    assert len(set(volts.values())) == len(volts), volts
+    lines = [line for line in text.splitlines() if line.startswith("Vvg ")]
+    assert lines == [f"Vvg vg 0 {volts['ff_hot']:.6g}"]
+    assert float(lines[0].split()[-1]) == volts["ff_hot"]
+    print(f"sweep: the ff_hot deck holds vg at {lines[0].split()[-1]} V from the report")
 
-def hand_currents(bits, mismatch, ir):
-    """Leg currents of the ladder with the MSB leg's 2R larger by mismatch, MSB first.
 
-    The ladder to the right of node 1 is 2R whatever the code, so node 1 splits Ir between
-    2R(1 + mismatch) and 2R, and every later node halves what reaches it.
-    """
-    msb = ir / (2 + mismatch)
-    rest = ir * (1 + mismatch) / (2 + mismatch)
-    return [msb] + [rest / 2 ** i for i in range(1, bits)]
+@pytest.mark.parametrize("corner", [0, 1, 2])
+def test_deck_takes_each_corner_gate_line(report_path, tmp_path, corner):
+    report = sizing.load_report(report_path)
+    chosen = sweep.read_specification(LIMITS).corners[corner]
+
+    # Give every corner its own potential, so that a deck taking another corner's shows
+    report["gate_line"]["volts"] = {"tt": 0.71, "ss_cold": 0.805, "ff_hot": 0.6425}
+    text = sweep.deck(report, tmp_path / "ladder.spice", chosen)
+    expected = report["gate_line"]["volts"][chosen.name]
+    assert [line for line in text.splitlines() if line.startswith("Vvg ")] == [f"Vvg vg 0 {expected:g}"]
+    print(f"sweep: the {chosen.name} deck holds vg at {expected:g} V")
+
+
+def test_deck_without_the_corner_gate_line_fails(report_path, tmp_path):
+    report = sizing.load_report(report_path)
+    hot = sweep.read_specification(LIMITS).corners[2]
+
+    # Drop the hot corner's potential
+    del report["gate_line"]["volts"]["ff_hot"]
+    with pytest.raises(sweep.SpecificationError,
+                       match="the sizing report gives no gate line potential at corner ff_hot "
+                             "\\(it gives tt, ss_cold\\)"):
+        sweep.deck(report, tmp_path / "ladder.spice", hot)
+    print("sweep: a report without the corner's gate line potential fails the deck")
+
+
+def without_hot_gate_line(report_path, folder):
+    """A copy of the report whose gate line lacks ff_hot, which the reader still accepts, and a ladder."""
+    report = sizing.load_report(report_path)
+    del report["gate_line"]["volts"]["ff_hot"]
+    edited = folder / "edited.json"
+    edited.write_text(sizing.to_json(report))
+    netlist = folder / "resistor_ladder.spice"
+    netlist.write_text(resistor_ladder(8, 0.0))
+    return edited, netlist
+
+
+def test_run_without_the_corner_gate_line_fails(report_path, tmp_path):
+    # Write a report whose gate line lacks the hot corner
+    edited, netlist = without_hot_gate_line(report_path, tmp_path)
+
+    # Run the hot corner and expect the fault before ngspice starts
+    specification = sweep.read_specification(LIMITS)
+    with pytest.raises(sweep.SpecificationError, match="no gate line potential at corner ff_hot"):
+        sweep.run(edited, netlist, specification, tmp_path / "runs", ["ff_hot"])
+    assert not (tmp_path / "runs" / "ff_hot" / "ngspice.log").exists()
+    print("sweep: a run at a corner that the report's gate line lacks fails before ngspice")
+
+
+def test_run_of_every_corner_without_one_gate_line_starts_nothing(report_path, tmp_path, monkeypatch):
+    # Write a report whose gate line lacks the last corner
+    edited, netlist = without_hot_gate_line(report_path, tmp_path)
+
+    # Record each ngspice start instead of running it
+    started = []
+
+    class Started:
+        def __init__(self, command, **options):
+            started.append(options["cwd"].name)
+
+        def wait(self):
+            return 1
+    monkeypatch.setattr(sweep.subprocess, "Popen", Started)
+
+    # Run every corner and expect the fault before any ngspice starts
+    specification = sweep.read_specification(LIMITS)
+    with pytest.raises(sweep.SpecificationError, match="no gate line potential at corner ff_hot"):
+        sweep.run(edited, netlist, specification, tmp_path / "runs")
+    assert started == []
+    print("sweep: a run of every corner whose gate line lacks one starts no ngspice")
 
 
 def test_resistor_ladder_against_hand_calculation(report_path, tmp_path):
@@ -147,12 +209,39 @@ def test_resistor_ladder_against_hand_calculation(report_path, tmp_path):
     assert math.isclose(linearity.full_scale, full_scale, rel_tol=1e-5)
     assert abs(linearity.inl[carry] - inl_carry) < 1e-3
     assert abs(linearity.dnl[carry - 1] - dnl_carry) < 1e-3
-    assert (linearity.inl_code, linearity.dnl_code) == (carry, carry)
+    assert linearity.dnl_code == carry
+
+    # Find the INL peak beside the carry. With the end-point line, INL one code below the
+    # carry is exactly the negative of INL at the carry, so rounding picks the code.
+    assert abs(linearity.inl[carry - 1] + linearity.inl[carry]) < 1e-6
+    assert linearity.inl_code in (carry - 1, carry)
+    assert abs(abs(linearity.inl_worst) - abs(inl_carry)) < 1e-3
 
     # Check the outputs add up to Ir at every code
     assert max(abs(a + b - ir) for a, b in zip(result.iout, result.ioutb)) < 1e-6 * ir
     csv = (tmp_path / "runs" / "tt" / "linearity.csv").read_text().splitlines()
     assert len(csv) == 2 ** bits + 1 and csv[0] == "code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb"
+
+
+@pytest.mark.parametrize("share,fails", [(0.009, False), (0.011, True)], ids=["0.9 %", "1.1 %"])
+def test_lost_current_fails(report_path, tmp_path, share, fails):
+    # Leak a share of Ir from node 1, as a wrong operating point would lose it
+    report = sizing.load_report(report_path)
+    ir = report["ir_ua"] * 1e-6
+    netlist = tmp_path / "leaky_ladder.spice"
+    text = resistor_ladder(report["bits"], 0.0)
+    netlist.write_text(text.replace(".ends", f"Ileak iref vss {share * ir:.9g}\n.ends", 1))
+    specification = sweep.read_specification(LIMITS)
+
+    # Sweep it at tt
+    if fails:
+        with pytest.raises(SweepError, match=r"tt: the outputs miss Ir 85 uA by 0\.935 uA at code \d+, "
+                                             "so ngspice settled on a wrong operating point"):
+            sweep.run(report_path, netlist, specification, tmp_path / "runs", ["tt"])
+    else:
+        [result] = sweep.run(report_path, netlist, specification, tmp_path / "runs", ["tt"])
+        assert result.linearity.full_scale > 0
+    print(f"sweep: a ladder that loses {share:.1%} of Ir {'fails' if fails else 'passes'}")
 
 
 @pytest.mark.parametrize("body,message", [
@@ -204,8 +293,9 @@ def test_command_line(report_path, tmp_path, capsys):
     assert main(arguments + ["--limits", str(LIMITS), "--corner", "ss_cold", "--corner", "ss_cold"]) == 0
     output = capsys.readouterr().out
     assert output.count("ss_cold: running") == 1 and len(re.findall(r"^ss_cold ", output, re.M)) == 1
-    assert re.search(r"^ss_cold +INL -1\.262 LSB at code 128 +DNL -2\.525 LSB at code 128 .*misses INL",
-                     output, re.M), output
+    # Take either side of the INL peak, which is equal and opposite about the carry
+    assert re.search(r"^ss_cold +INL (\+1\.262 LSB at code 127|-1\.262 LSB at code 128) +DNL -2\.525 LSB "
+                     r"at code 128 .*misses INL", output, re.M), output
 
     # Refuse missing limits with exit 2, and a failed simulation with exit 1
     assert main(arguments + ["--limits", str(tmp_path / "none.toml")]) == 2

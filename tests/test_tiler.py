@@ -1,6 +1,7 @@
 """Ladder tiler tests."""
 
 import json
+import os
 import re
 
 import klayout.db as db
@@ -92,7 +93,8 @@ def built(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(f"tiler_{request.param}")
 
     # Turn the committed design to the asked variant
-    edits = {"resized": {"unit_w_um": 8.0, "unit_l_um": 3.0, "fingers": 2}}.get(request.param, {})
+    # Feed the narrow resized unit a lower Ir, so that node 1 stays clear of pinch-off
+    edits = {"resized": {"unit_w_um": 8.0, "unit_l_um": 3.0, "fingers": 2, "ir_ua": 20.0}}.get(request.param, {})
     design = variant(folder, "rung_ladder8.toml", **POLARITY.get(request.param, {}), **edits)
 
     report = folder / "rung_ladder8.json"
@@ -294,15 +296,45 @@ def test_bound_counts_are_drawn(tmp_path):
 def test_latch_up_reach(tmp_path, capsys, polarity):
     # Stretch every unit until a corner is just within 20 um of the body ties, and just past
     rule = "LU.b" if polarity == "nmos" else "LU.a"
-    v_hold = "0.2" if polarity == "nmos" else "0.9"
-    inside = sized(tmp_path, polarity=f'"{polarity}"', v_hold=v_hold, unit_l_um="4.37")
+    inside = sized(tmp_path, **POLARITY[polarity], unit_l_um="3.735")
     assert main(["layout", str(inside), "-o", str(tmp_path / "inside.gds")]) == 0
     outside = tmp_path / "outside"
     outside.mkdir()
-    report = sized(outside, polarity=f'"{polarity}"', v_hold=v_hold, unit_l_um="4.375")
+    report = sized(outside, **POLARITY[polarity], unit_l_um="3.74")
     status = main(["layout", str(report), "-o", str(outside / "ladder.gds")])
     stderr = capsys.readouterr().err
     assert status == 2, stderr
-    assert f"reaches 20.003 um from the nearest body tie, past the 20 um of rule {rule}" in stderr
+    assert f"reaches 20.002 um from the nearest body tie, past the 20 um of rule {rule}" in stderr
     assert not (outside / "ladder.gds").exists()
-    print(f"tiler: {polarity} units of L = 4.37 um are drawn and of 4.375 um refused by {rule}")
+    print(f"tiler: {polarity} units of L = 3.735 um are drawn and of 3.74 um refused by {rule}")
+
+
+def test_each_run_has_its_own_temporary_folder(tmp_path, monkeypatch):
+    # Record the temporary folder that KLayout gets on each run
+    import subprocess
+    import tempfile
+
+    from ditto_rung import layout
+
+    seen = []
+    original = subprocess.run
+
+    def recording(command, **options):
+        folder = options["env"]["TMPDIR"]
+        seen.append((folder, os.path.isdir(folder)))
+        return original(command, **options)
+
+    monkeypatch.setattr(layout.subprocess, "run", recording)
+
+    # Draw the committed design twice
+    report = sized(tmp_path)
+    for name in ("first.gds", "second.gds"):
+        layout.run(report, tmp_path / name)
+        assert (tmp_path / name).stat().st_size > 0
+
+    # Check that the folders differ, existed during the run and are gone after it
+    (first, first_existed), (second, second_existed) = seen
+    assert first != second and first_existed and second_existed
+    assert tempfile.gettempdir() not in (first, second)
+    assert not os.path.exists(first) and not os.path.exists(second)
+    print(f"tiler: KLayout ran in {first} and then {second}, both removed after the run")

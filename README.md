@@ -19,11 +19,13 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 
 | step | command | output |
 |---|---|---|
-| size | `ditto-rung size designs/rung_ladder8.toml -o build/sizing/rung_ladder8.json` | sizing report with every device, its kind, W, L, fingers and nets |
+| fit | `ditto-rung fit --limits signoff/rung_dac8.limits.toml --runs build/fit -o designs/process_fit.csv` | the process fit table of both device kinds at every corner, committed |
+| size | `ditto-rung size designs/rung_ladder8.toml -o build/sizing/rung_ladder8.json` | sizing report with every device, its kind, W, L, fingers and nets, the gate line of each corner, and the predicted linearity against the budgets |
 | netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS |
 | layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells |
 | lef | `ditto-rung lef build/gds/rung_ladder8.gds --report build/sizing/rung_ladder8.json -o build/lef/rung_ladder8.lef` | LEF abstract with a pin on the metal of each labelled port and the rest of the metal as obstructions |
 | profiles | `ditto-rung profiles designs/paper_fig5.toml -o build/profiles` | the INL profiles of the characterisation paper's Fig. 5 from the network model, as a CSV table and a PNG plot |
+| study | `ditto-rung study designs/sizing_study.toml -o build/study` | the sizing study, each candidate predicted, swept in ngspice and drawn, as a CSV table and a Markdown page |
 
 Each command writes its output through a temporary file beside it and renames that file into place. A step that fails leaves no partial or temporary file, and removes the folders it created for the output. A command refuses an output that is one of its inputs, also through a symbolic or hard link, and an output that is a folder. The layout command writes the formats that KLayout writes as a layout, so the output must end in .gds, .gds2 or .oas, each also with .gz.
 
@@ -37,7 +39,7 @@ The exit status tells you what kind of fault stopped a step. A command reports t
 | 1 | a tool, system or output fault, such as KLayout missing, crashing or timing out, PDK_ROOT unset, or an output that cannot be written |
 | 2 | an input fault, such as a design file, sizing report or layout that is missing or wrong, a report that the tiler cannot draw, a port that the lef step finds on no metal or on another port's net, or a bad argument |
 
-The design file holds the choices of the design: bits, Ir, v_hold, unit polarity, unit W and L, fingers, driver sizes and the row arrangement. The sizing report lists every device once, and the netlister and the tiler both draw from that list, so a size changed in the design file or planted in the report reaches the schematic and the layout alike. Every ladder unit shares the unit width and finger count of the report's unit entry, and only a unit's length may differ from it. Every driver matches its driver entry.
+The design file holds the choices of the design: bits, Ir, v_hold, unit polarity, unit W and L, fingers, the gate line, driver sizes and the row arrangement. It also names the process fit table and the specification's limits, and holds the budgets that the sizing checks. doc/sizing.md explains the sizing step, its keys and the study behind the committed choice. The sizing report lists every device once, and the netlister and the tiler both draw from that list, so a size changed in the design file or planted in the report reaches the schematic and the layout alike. Every ladder unit shares the unit width and finger count of the report's unit entry, and only a unit's length may differ from it. Every driver matches its driver entry.
 
 The design reader and the report reader refuse what the kit or the tiler cannot draw:
 
@@ -63,15 +65,19 @@ The kit's layers, device models and rule values come from `ditto_rung/kit.py`, w
 
 Bit cell i holds a series unit, a leg unit and two switch units, and the termination adds one unit, so the 8-bit ladder has 33 active units. Each switch gate is driven by an inverter pair that swings between vg and the off rail (vss for NMOS units, vdd for PMOS units). Pulling vg to the off rail therefore turns every ladder device off. Two dummy units close each end of the row, with every terminal on the off rail.
 
-The tiler stacks the units in one column with the MSB at the top. The drivers sit in a column on the left, the output buses run on Metal4 over the units and leave at the top, where the iout, ioutb, iref, vg, vdd and vss pins are. The code inputs d0 to d7 are Metal2 pins on the left edge. The tiler draws units of either polarity. PMOS units share one n-well with the drivers' PMOS devices. A body tie sits just right of every other unit, and a Metal1 strap on the right joins them. The tiler refuses, with exit status 2, a unit too short to carry the node tracks and the output buses, and a unit with any part farther from a body tie than the kit's latch-up reach (rule LU.a for PMOS units, LU.b for NMOS units). With 4 fingers of 1 µm, that reach ends the unit length at 4.37 µm.
+The tiler stacks the units in one column with the MSB at the top. The drivers sit in a column on the left, the output buses run on Metal4 over the units and leave at the top, where the iout, ioutb, iref, vg, vdd and vss pins are. The code inputs d0 to d7 are Metal2 pins on the left edge. The tiler draws units of either polarity. PMOS units share one n-well with the drivers' PMOS devices. A body tie sits just right of every other unit, and a Metal1 strap on the right joins them. The tiler refuses, with exit status 2, a unit too short to carry the node tracks and the output buses, and a unit with any part farther from a body tie than the kit's latch-up reach (rule LU.a for PMOS units, LU.b for NMOS units). With 4 fingers of 1 µm, that reach ends the unit length at 4.37 µm. The driver column has a well tie and a substrate tie beside each bit's series unit, and a second pair beside its outb unit once the fingers are 4 µm wide or more, since the tall units then spread one bit's drivers past the reach of one tie.
 
 ## Linearity sweep
 
-`make ladder-sweep` extracts the ladder with `signoff extract` and runs all 256 codes of the extracted netlist at each corner of the specification, with an ideal Ir into iref, vg at vdd and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench, the command and the latest results.
+`make ladder-sweep` extracts the ladder with `signoff extract` and runs all 256 codes of the extracted netlist at each corner of the specification, with an ideal Ir into iref, vg at the gate line that the sizing report gives for the corner and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench and the command. `make ladder-wiring` reruns the extracted sweep with the wiring of one net at a time, and doc/sizing.md gives the latest results of both.
 
 ## Design equations and network model
 
 The sizing step draws on two models of the ladder. ditto_rung/equations.py holds the characterisation paper's design equations and the design review's corrections to them, and ditto_rung/network.py solves the ladder as a resistor network for all codes at once, with mismatch, switch on-resistance, gate current, distributed output buses and exit wires. `make profiles` uses the network model to draw the paper's three INL profiles of Fig. 5 and prints the shape of each. doc/ladder.md gives the equations, the checks that tie the two models together and to ngspice, and the profiles.
+
+## Sizing
+
+The size step checks the design file's unit against the budgets of the design's [budget] table. It predicts the DNL and INL of the ladder at every corner from the network model, with each unit's gate current and resistance taken from the process fit table designs/process_fit.csv, and the spread at tt from the kit's mismatch coefficients. It also gives the largest difference between the two held outputs that the budget allows. `make study` runs a grid of candidates through the prediction, through ngspice on the schematic ladder with gate current, and through the tiler. doc/sizing.md gives the fit, the model, the checks against ngspice, the study and the choice, and says why the DNL row stays open.
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # The 8-bit ladder
 
-`rung_ladder8` is the 8-bit current-mode R-2R ladder with its switch drivers. Its 33 active units are sg13_lv_nmos devices of 4 fingers, each 1 µm wide and 4 µm long, and the gates of the series, leg and termination units share the gate line vg. The design file designs/rung_ladder8.toml sets Ir to 60 µA and v_hold to 0.2 V. The README gives the ports and the floorplan. The tiler draws the cell 23.99 µm wide and 86.68 µm tall.
+`rung_ladder8` is the 8-bit current-mode R-2R ladder with its switch drivers. Its 33 active units are sg13_lv_nmos devices of 4 fingers, each 9 µm wide and 3.7 µm long, and the gates of the series, leg and termination units share the gate line vg. The design file designs/rung_ladder8.toml sets Ir to 85 µA and v_hold to 0.2 V, and puts vg 0.3 V above the VT of a unit whose source sits at v_hold. doc/sizing.md explains that choice. The README gives the ports and the floorplan. The tiler draws the cell 22.79 µm wide and 382.68 µm tall.
 
 ## Views
 
@@ -25,7 +25,7 @@ The testbench feeds the ladder alone:
 | node | bench |
 |---|---|
 | iref | ideal current source of Ir from the sizing report, into node 1 |
-| vg | tied to vdd |
+| vg | voltage source at the sizing report's gate line for the corner |
 | iout, ioutb | voltage sources at v_hold from the sizing report |
 | d0 to d7 | the code, at vdd or 0 V |
 | vdd | the corner's supply |
@@ -36,26 +36,9 @@ The command exits 0 when every corner ran, whether or not a corner meets the lim
 
 ## Results
 
-These figures come from `make ladder-sweep` on the layout of the design file as committed beside this page.
+doc/sizing.md gives the sweep's latest figures on the chosen unit, for the extracted and the schematic netlist. The extracted ladder misses the DNL limit at ss_cold through the resistance of its wiring, while the schematic ladder meets both limits at every corner.
 
-| corner | INL, LSB | at code | DNL, LSB | at code | full scale, µA | limits |
-|---|---|---|---|---|---|---|
-| tt | +0.135 | 31 | -0.185 | 128 | 59.814 | met |
-| ss_cold | +0.050 | 127 | -0.093 | 128 | 59.766 | met |
-| ff_hot | +1.278 | 31 | -1.853 | 128 | 60.294 | INL and DNL missed |
-
-The hot corner fails, as the design review's finding DR-1 expects. The worst DNL sits at the major carry at every corner. The ideal full scale is 255/256 of Ir, 59.766 µA. At ss_cold the sweep gives exactly that. At tt and ff_hot, iout carries 0.05 µA and 0.53 µA more, which fits the gate current of the conducting units that leaves through iout. That excess and the DNL at the major carry both grow about tenfold from tt to ff_hot. The gate line at vdd gives the highest oxide voltage, which is the worst case for gate current. The sizing study weighs a lower, tracking gate line, the unit size and Ir against this error.
-
-The same command on the schematic netlist gives nearly the same picture, so the wiring of the layout is not what fails the hot corner:
-
-    ditto-rung sweep build/sizing/rung_ladder8.json --netlist build/netlist/rung_ladder8.spice \
-        --limits signoff/rung_dac8.limits.toml --runs build/sweep_schematic
-
-| corner | INL, LSB | at code | DNL, LSB | at code | full scale, µA |
-|---|---|---|---|---|---|
-| tt | +0.140 | 63 | -0.232 | 128 | 59.818 |
-| ss_cold | +0.072 | 127 | -0.144 | 128 | 59.769 |
-| ff_hot | +1.296 | 31 | -1.924 | 128 | 60.306 |
+The same command on an earlier design, with fingers 1 µm wide and 4 µm long, vg at vdd and Ir of 60 µA, showed the design review's finding DR-1 on the extracted ladder. Its DNL at the major carry was −1.853 LSB at ff_hot, against −0.185 LSB at tt, and the schematic sweep of that design gave nearly the same figures. That error is the gate current of the conducting units, and it grows about tenfold from tt to ff_hot.
 
 ## What the sweep leaves out
 
