@@ -35,11 +35,15 @@ DATA = "sweep.txt"
 LOG = "ngspice.log"
 TABLE = "linearity.csv"
 
-# Refuse a sweep whose outputs lose more than this share of Ir at some code. When its
-# stepping fails, ngspice may settle a code on a wrong operating point through its
-# transient fallback and report no error, and the outputs then no longer add up to Ir.
-# Gate current adds well under 0.1 % in the committed ladder.
-LOST_SHARE = 0.01
+# Refuse a sweep whose outputs' sum moves by more than this share of Ir across the codes.
+# When its stepping fails, ngspice may settle a code on a wrong operating point through
+# its transient fallback and report no error, and that code's outputs then lose current.
+# Gate current adds to the sum but hardly moves with the code, since the nodes stay put.
+MOVED_SHARE = 0.01
+
+# Refuse a sweep whose outputs' mean sum misses Ir by more than this share, which no
+# ladder's gate current comes near
+MISSED_SHARE = 0.1
 
 # Name the vectors that the deck writes after the sweep variable
 COLUMNS = ("i(viout)", "i(vioutb)")
@@ -223,12 +227,24 @@ def _ngspice_fault(folder: Path, returncode: int) -> str | None:
 
 
 def _check_current(report: dict, iout, ioutb, folder: Path) -> None:
-    """Refuse a sweep whose outputs miss Ir by more than LOST_SHARE at some code."""
+    """Refuse a sweep whose outputs do not add up to Ir at every code."""
     ir = report["ir_ua"] * 1e-6
-    lost, code = max((abs(ir - a - b), code) for code, (a, b) in enumerate(zip(iout, ioutb)))
-    if lost > LOST_SHARE * ir:
-        raise SweepError(f"the outputs miss Ir {report['ir_ua']:g} uA by {lost * 1e6:.3f} uA at code {code}, "
-                         f"so ngspice settled on a wrong operating point (see {folder / LOG})")
+    sense = -1.0 if report["polarity"] == "pmos" else 1.0
+    sums = [sense * (a + b) for a, b in zip(iout, ioutb)]
+
+    # Find the code farthest from the others
+    middle = (max(sums) + min(sums)) / 2
+    code = max(range(len(sums)), key=lambda k: abs(sums[k] - middle))
+    moved = max(sums) - min(sums)
+    if moved > MOVED_SHARE * ir:
+        raise SweepError(f"the outputs' sum moves by {moved * 1e6:.3f} uA across the codes, farthest at "
+                         f"code {code}, so ngspice settled on a wrong operating point (see {folder / LOG})")
+
+    # Check the mean against Ir
+    missed = sum(sums) / len(sums) - ir
+    if abs(missed) > MISSED_SHARE * ir:
+        raise SweepError(f"the outputs miss Ir {report['ir_ua']:g} uA by {missed * 1e6:+.3f} uA on average, "
+                         f"so the ladder or the bench is wrong (see {folder / LOG})")
 
 
 def run(report_path: str | Path, netlist: str | Path, specification: Specification,

@@ -223,25 +223,37 @@ def test_resistor_ladder_against_hand_calculation(report_path, tmp_path):
     assert len(csv) == 2 ** bits + 1 and csv[0] == "code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb"
 
 
-@pytest.mark.parametrize("share,fails", [(0.009, False), (0.011, True)], ids=["0.9 %", "1.1 %"])
-def test_lost_current_fails(report_path, tmp_path, share, fails):
-    # Leak a share of Ir from node 1, as a wrong operating point would lose it
+# Leaks from node 1: id, leak element, whether the sweep refuses it, fragment of the refusal
+LEAKS = [
+    ("moves 0.9 %", "Bleak iref vss I = {current} * v(d0) / v(vdd)", 0.009, None),
+    ("moves 1.1 %", "Bleak iref vss I = {current} * v(d0) / v(vdd)", 0.011,
+     r"tt: the outputs' sum moves by 0\.935 uA across the codes, farthest at code \d+, "
+     "so ngspice settled on a wrong operating point"),
+    ("misses 9.9 %", "Ileak iref vss {current}", 0.099, None),
+    ("misses 10.1 %", "Ileak iref vss {current}", 0.101,
+     r"tt: the outputs miss Ir 85 uA by -8\.585 uA on average, so the ladder or the bench is wrong"),
+]
+
+
+@pytest.mark.parametrize("leak,share,message", [x[1:] for x in LEAKS], ids=[x[0] for x in LEAKS])
+def test_lost_current_fails(report_path, tmp_path, leak, share, message):
+    # Leak a share of Ir from node 1, at odd codes only or at every code
     report = sizing.load_report(report_path)
     ir = report["ir_ua"] * 1e-6
     netlist = tmp_path / "leaky_ladder.spice"
-    text = resistor_ladder(report["bits"], 0.0)
-    netlist.write_text(text.replace(".ends", f"Ileak iref vss {share * ir:.9g}\n.ends", 1))
+    element = leak.format(current=f"{share * ir:.9g}")
+    netlist.write_text(resistor_ladder(report["bits"], 0.0).replace(".ends", f"{element}\n.ends", 1))
     specification = sweep.read_specification(LIMITS)
 
     # Sweep it at tt
-    if fails:
-        with pytest.raises(SweepError, match=r"tt: the outputs miss Ir 85 uA by 0\.935 uA at code \d+, "
-                                             "so ngspice settled on a wrong operating point"):
+    if message:
+        with pytest.raises(SweepError, match=message):
             sweep.run(report_path, netlist, specification, tmp_path / "runs", ["tt"])
     else:
         [result] = sweep.run(report_path, netlist, specification, tmp_path / "runs", ["tt"])
         assert result.linearity.full_scale > 0
-    print(f"sweep: a ladder that loses {share:.1%} of Ir {'fails' if fails else 'passes'}")
+    print(f"sweep: a ladder with a leak {leak.split()[0]} of {share:.1%} of Ir "
+          f"{'fails' if message else 'passes'}")
 
 
 @pytest.mark.parametrize("body,message", [
@@ -306,3 +318,24 @@ def test_command_line(report_path, tmp_path, capsys):
     assert "no such file" in errors and "unknown subckt" in errors
     with capsys.disabled():
         print("sweep: the command prints a line a corner, and exits 2 on bad limits and 1 on a failed run")
+
+
+def test_pmos_ladder_passes_the_current_check(tmp_path):
+    # Size and netlist a PMOS ladder, whose outputs carry Ir in the other sense
+    from designs import POLARITY, variant
+
+    from ditto_rung import netlist
+
+    source = variant(tmp_path, **POLARITY["pmos"])
+    report_file = tmp_path / "pmos.json"
+    report = sizing.size(design.load(source), str(source))
+    report_file.write_text(sizing.to_json(report))
+    spice = tmp_path / "pmos.spice"
+    spice.write_text(netlist.render(report, str(report_file)))
+
+    # Sweep it at tt and check the outputs against Ir, which they miss by the gate current alone
+    [result] = sweep.run(report_file, spice, sweep.read_specification(LIMITS), tmp_path / "runs", ["tt"])
+    ir = report["ir_ua"] * 1e-6
+    worst = max(abs(a + b + ir) for a, b in zip(result.iout, result.ioutb))
+    assert worst < 5e-3 * ir
+    print(f"sweep: the pmos outputs add up to -Ir within {worst * 1e9:.3f} nA at every code")

@@ -12,7 +12,7 @@ from designs import hand_currents
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "rung_dac8.limits.toml"
-EXCERPT = ROOT / "tests" / "cases" / "wiring" / "excerpt.spice"
+EXCERPT = ROOT / "tests" / "fixtures" / "wiring" / "excerpt.spice"
 
 # Size the resistor ladder of the closed-form calculation
 UNIT_OHM = 1000.0
@@ -261,20 +261,24 @@ def test_command_line(report_path, tmp_path, capsys):
 
 @pytest.mark.parametrize("share,fails", [(0.009, False), (0.011, True)], ids=["0.9 %", "1.1 %"])
 def test_lost_current_fails(report_path, tmp_path, share, fails):
+    # Leak a share of Ir from node 1 at odd codes, as a wrong operating point would lose it
     report = sizing.load_report(report_path)
     ir = report["ir_ua"] * 1e-6
     netlist = tmp_path / "leaky_ladder.spice"
     text = wired_ladder(8, LEG_WIRE_OHM, SERIES_WIRE_OHM)
-    netlist.write_text(text.replace("Rw1 ", f"Ileak iref vss {share * ir:.9g}\nRw1 "))
+    netlist.write_text(text.replace("Rw1 ", f"Bleak iref vss I = {share * ir:.9g} * v(d0) / v(vdd)\nRw1 "))
     arguments = (report_path, netlist, sweep.read_specification(LIMITS), tmp_path / "runs", "tt")
+
+    # Run the attribution, which names the case that failed
     if fails:
-        with pytest.raises(SweepError, match=r"^all wiring: tt: the outputs miss Ir 85 uA by 0\.935 uA at code \d+, "
-                                             "so ngspice settled on a wrong operating point"):
+        with pytest.raises(SweepError, match=r"^all wiring: tt: the outputs' sum moves by 0\.935 uA across the "
+                                             "codes, farthest at code \\d+, so ngspice settled on a wrong "
+                                             "operating point"):
             wiring.run(*arguments)
     else:
         attribution = wiring.run(*arguments)
         assert len(attribution.cases) == 4
-    print(f"wiring: a ladder that loses {share:.1%} of Ir {'fails' if fails else 'passes'}")
+    print(f"wiring: a ladder that loses {share:.1%} of Ir at odd codes {'fails' if fails else 'passes'}")
 
 
 def test_failed_simulation_names_the_run(report_path, tmp_path):

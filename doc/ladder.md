@@ -32,7 +32,7 @@ The testbench feeds the ladder alone:
 
 The corners, their kit model sections and the INL and DNL limits come from signoff/rung_dac8.limits.toml. INL is taken against the end-point line of the iout current, and DNL from adjacent codes, both in LSB of that line. A DNL code names the upper code of its step, so the major carry is code 128. The sweep reports the worst value of each by magnitude, with its sign and its code. Each run folder keeps the deck, the ngspice log, the raw sweep and linearity.csv with every code's currents, INL and DNL.
 
-The command exits 0 when every corner ran, whether or not a corner meets the limits. It exits 1 when ngspice fails or writes a sweep that is short, garbled or flat, and 2 when an input is missing or wrong.
+The command exits 0 when every corner ran, whether or not a corner meets the limits. It exits 1 when ngspice fails, writes a sweep that is short, garbled or flat, or gives outputs that do not add up to Ir at every code, and 2 when an input is missing or wrong.
 
 ## Results
 

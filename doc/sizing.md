@@ -117,7 +117,7 @@ Made by `ditto-rung study designs/sizing_study.toml -o build/study`.
 | 7 | nmos 20x4 um, ov 0.35 V, Ir 60 uA, hold 0.2 V | -0.044 / -0.046 | -0.012 / -0.023 | -0.154 / -0.136 | +0.030 / +0.031 | -0.008 / +0.012 | +0.104 / +0.102 | 0.153 | 0.348 / 0.466 | 0.114 | -0.225 | dnl at ff_hot, LSB |
 | 8 | nmos 20x4 um, ov 0.35 V, Ir 80 uA, hold 0.2 V | -0.033 / -0.033 | -0.009 / -0.028 | -0.113 / -0.094 | -0.022 / +0.023 | -0.006 / +0.014 | +0.077 / +0.072 | 0.153 | 0.348 / 0.466 | 0.152 | -0.144 | dnl at ff_hot, LSB |
 | 9 | nmos 20x4 um, ov 0.35 V, Ir 85 uA, hold 0.2 V | not predicted: nmos 20x4 um, ov 0.35 V, Ir 85 uA, hold 0.2 V at ff_hot: 85.000 uA is more than the ladder carries before node 1 pinches off (83.396 uA) | | | | | | | | | | |
-| 10 | nmos 32x4 um, ov 0.25 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.030 / -0.026 | -0.008 / -0.016 | -0.102 / -0.083 | -0.020 / +0.020 | -0.006 / -0.008 | +0.068 / +0.064 | 0.160 | 0.364 / 0.488 | 0.100 | -0.163 | dnl at ff_hot, LSB |
+| 10 | nmos 32x4 um, ov 0.25 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.030 / -0.026 | -0.008 / -0.016 | -0.102 / -0.083 | -0.020 / +0.020 | -0.006 / +0.008 | +0.068 / +0.064 | 0.160 | 0.364 / 0.488 | 0.100 | -0.163 | dnl at ff_hot, LSB |
 | 11 | nmos 32x4 um, ov 0.25 V, Ir 80 uA, hold 0.2 V | not predicted: nmos 32x4 um, ov 0.25 V, Ir 80 uA, hold 0.2 V at ff_hot: 80.000 uA is more than the ladder carries before node 1 pinches off (68.348 uA) | | | | | | | | | | |
 | 12 | nmos 32x4 um, ov 0.25 V, Ir 85 uA, hold 0.2 V | not predicted: nmos 32x4 um, ov 0.25 V, Ir 85 uA, hold 0.2 V at ff_hot: 85.000 uA is more than the ladder carries before node 1 pinches off (68.348 uA) | | | | | | | | | | |
 | 13 | nmos 32x4 um, ov 0.3 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.047 / -0.048 | -0.013 / -0.019 | -0.162 / -0.152 | -0.031 / +0.033 | -0.009 / +0.011 | +0.109 / +0.108 | 0.139 | 0.316 / 0.424 | 0.083 | -0.158 | dnl at ff_hot, LSB |
@@ -125,8 +125,8 @@ Made by `ditto-rung study designs/sizing_study.toml -o build/study`.
 | 15 | nmos 32x4 um, ov 0.3 V, Ir 85 uA, hold 0.2 V (not drawn) | -0.033 / -0.032 | -0.009 / -0.020 | -0.112 / -0.094 | -0.022 / +0.023 | -0.006 / +0.010 | -0.076 / +0.073 | 0.139 | 0.316 / 0.424 | 0.118 | -0.059 | dnl at ff_hot, LSB |
 | 16 | nmos 32x4 um, ov 0.35 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.072 / -0.076 | -0.019 / -0.024 | -0.252 / -0.252 | +0.048 / +0.051 | +0.013 / +0.015 | +0.168 / +0.171 | 0.125 | 0.284 / 0.380 | 0.071 | -0.250 | dnl at ff_hot, LSB |
 | 17 | nmos 32x4 um, ov 0.35 V, Ir 80 uA, hold 0.2 V (not drawn) | -0.053 / -0.057 | -0.014 / -0.022 | -0.187 / -0.180 | +0.036 / +0.038 | -0.009 / +0.012 | +0.125 / +0.126 | 0.125 | 0.284 / 0.380 | 0.095 | -0.120 | dnl at ff_hot, LSB |
-| 18 | nmos 32x4 um, ov 0.35 V, Ir 85 uA, hold 0.2 V (not drawn) | -0.050 / -0.054 | -0.013 / -0.022 | -0.175 / -0.166 | +0.033 / +0.036 | -0.009 / +0.012 | +0.118 / +0.118 | 0.125 | 0.284 / 0.380 | 0.101 | -0.097 | dnl at ff_hot, LSB |
-| 19 | nmos 36x3.7 um, ov 0.25 V, Ir 60 uA, hold 0.2 V | -0.031 / -0.030 | -0.009 / -0.015 | -0.107 / -0.089 | +0.021 / +0.021 | -0.006 / -0.008 | -0.071 / +0.069 | 0.159 | 0.361 / 0.483 | 0.082 | -0.165 | dnl at ff_hot, LSB |
+| 18 | nmos 32x4 um, ov 0.35 V, Ir 85 uA, hold 0.2 V (not drawn) | -0.050 / -0.053 | -0.013 / -0.022 | -0.175 / -0.166 | +0.033 / +0.036 | -0.009 / +0.012 | +0.118 / +0.118 | 0.125 | 0.284 / 0.380 | 0.101 | -0.097 | dnl at ff_hot, LSB |
+| 19 | nmos 36x3.7 um, ov 0.25 V, Ir 60 uA, hold 0.2 V | -0.031 / -0.030 | -0.009 / -0.015 | -0.107 / -0.089 | +0.021 / +0.021 | -0.006 / +0.008 | -0.071 / +0.069 | 0.159 | 0.361 / 0.483 | 0.082 | -0.165 | dnl at ff_hot, LSB |
 | 20 | nmos 36x3.7 um, ov 0.25 V, Ir 80 uA, hold 0.2 V | -0.023 / -0.020 | -0.007 / -0.016 | -0.079 / -0.064 | -0.015 / +0.015 | -0.004 / +0.008 | -0.053 / +0.048 | 0.159 | 0.361 / 0.483 | 0.110 | -0.109 | dnl at ff_hot, LSB |
 | 21 | nmos 36x3.7 um, ov 0.25 V, Ir 85 uA, hold 0.2 V | not predicted: nmos 36x3.7 um, ov 0.25 V, Ir 85 uA, hold 0.2 V at ff_hot: 85.000 uA is more than the ladder carries before node 1 pinches off (83.126 uA) | | | | | | | | | | |
 | 22 | nmos 36x3.7 um, ov 0.3 V, Ir 60 uA, hold 0.2 V | -0.049 / -0.052 | -0.013 / -0.018 | -0.170 / -0.166 | -0.033 / +0.035 | +0.009 / +0.011 | +0.114 / +0.115 | 0.138 | 0.315 / 0.421 | 0.068 | -0.169 | dnl at ff_hot, LSB |
@@ -135,8 +135,8 @@ Made by `ditto-rung study designs/sizing_study.toml -o build/study`.
 | 25 | nmos 36x3.7 um, ov 0.35 V, Ir 60 uA, hold 0.2 V | -0.075 / -0.080 | -0.020 / -0.024 | -0.263 / -0.268 | +0.050 / +0.053 | -0.013 / +0.015 | -0.176 / +0.180 | 0.124 | 0.283 / 0.379 | 0.058 | -0.272 | dnl at ff_hot, LSB |
 | 26 | nmos 36x3.7 um, ov 0.35 V, Ir 80 uA, hold 0.2 V | -0.056 / -0.060 | -0.015 / -0.021 | -0.196 / -0.195 | +0.037 / +0.040 | +0.010 / +0.012 | -0.131 / +0.134 | 0.124 | 0.283 / 0.379 | 0.078 | -0.137 | dnl at ff_hot, LSB |
 | 27 | nmos 36x3.7 um, ov 0.35 V, Ir 85 uA, hold 0.2 V | -0.052 / -0.057 | -0.014 / -0.020 | -0.184 / -0.182 | -0.035 / +0.038 | -0.009 / +0.012 | -0.123 / +0.126 | 0.124 | 0.283 / 0.379 | 0.083 | -0.113 | dnl at ff_hot, LSB |
-| 28 | nmos 48x5 um, ov 0.25 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.056 / -0.054 | -0.016 / -0.022 | -0.192 / -0.169 | +0.037 / +0.037 | +0.010 / -0.013 | +0.129 / +0.124 | 0.118 | 0.269 / 0.360 | 0.083 | -0.092 | dnl at ff_hot, LSB |
-| 29 | nmos 48x5 um, ov 0.25 V, Ir 80 uA, hold 0.2 V (not drawn) | -0.041 / -0.036 | -0.012 / -0.022 | -0.142 / -0.114 | +0.028 / +0.027 | -0.008 / -0.011 | -0.096 / +0.088 | 0.118 | 0.269 / 0.360 | 0.111 | +0.008 | dnl at ff_hot, LSB |
+| 28 | nmos 48x5 um, ov 0.25 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.056 / -0.054 | -0.016 / -0.022 | -0.192 / -0.169 | +0.037 / +0.037 | +0.010 / +0.013 | +0.129 / +0.123 | 0.118 | 0.269 / 0.360 | 0.083 | -0.092 | dnl at ff_hot, LSB |
+| 29 | nmos 48x5 um, ov 0.25 V, Ir 80 uA, hold 0.2 V (not drawn) | -0.041 / -0.036 | -0.012 / -0.022 | -0.142 / -0.114 | +0.028 / +0.027 | -0.008 / +0.011 | -0.096 / +0.088 | 0.118 | 0.269 / 0.360 | 0.111 | +0.008 | dnl at ff_hot, LSB |
 | 30 | nmos 48x5 um, ov 0.25 V, Ir 85 uA, hold 0.2 V | not predicted: nmos 48x5 um, ov 0.25 V, Ir 85 uA, hold 0.2 V at ff_hot: 85.000 uA is more than the ladder carries before node 1 pinches off (82.017 uA) | | | | | | | | | | |
 | 31 | nmos 48x5 um, ov 0.3 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.088 / -0.091 | -0.024 / -0.029 | -0.306 / -0.298 | +0.059 / +0.061 | -0.016 / +0.018 | -0.205 / +0.203 | 0.103 | 0.234 / 0.313 | 0.069 | -0.229 | dnl at ff_hot, LSB |
 | 32 | nmos 48x5 um, ov 0.3 V, Ir 80 uA, hold 0.2 V (not drawn) | -0.065 / -0.067 | -0.018 / -0.025 | -0.227 / -0.211 | -0.044 / +0.045 | -0.012 / +0.015 | -0.152 / +0.150 | 0.103 | 0.234 / 0.313 | 0.092 | -0.071 | dnl at ff_hot, LSB |
@@ -146,7 +146,7 @@ Made by `ditto-rung study designs/sizing_study.toml -o build/study`.
 | 36 | nmos 48x5 um, ov 0.35 V, Ir 85 uA, hold 0.2 V (not drawn) | -0.094 / -0.099 | -0.025 / -0.032 | -0.331 / -0.326 | -0.063 / +0.066 | -0.017 / +0.019 | +0.221 / +0.222 | 0.092 | 0.210 / 0.282 | 0.084 | -0.216 | dnl at ff_hot, LSB |
 | 37 | pmos 20x2 um, rail gates, Ir 60 uA, hold 0.85 V | -0.054 / -0.082 | -0.014 / -0.065 | -0.201 / -0.224 | -0.036 / -0.045 | -0.009 / +0.032 | +0.135 / -0.139 | 0.145 | 0.329 / 0.441 | 0.291 | -0.270 | dnl at ff_hot, LSB |
 | 38 | pmos 20x2 um, rail gates, Ir 85 uA, hold 0.85 V | not predicted: pmos 20x2 um, rail gates, Ir 85 uA, hold 0.85 V at tt: 85.000 uA is more than the ladder carries before node 1 pinches off (73.411 uA) | | | | | | | | | | |
-| 39 | pmos 20x2 um, rail gates, Ir 60 uA, hold 0.95 V | -0.086 / -0.108 | -0.021 / -0.051 | -0.315 / -0.338 | +0.057 / -0.064 | +0.014 / +0.026 | +0.211 / -0.217 | 0.136 | 0.309 / 0.414 | 0.223 | -0.445 | dnl at ff_hot, LSB |
+| 39 | pmos 20x2 um, rail gates, Ir 60 uA, hold 0.95 V | -0.086 / -0.108 | -0.021 / -0.051 | -0.315 / -0.339 | +0.057 / -0.064 | +0.014 / +0.026 | +0.211 / -0.217 | 0.136 | 0.309 / 0.414 | 0.223 | -0.445 | dnl at ff_hot, LSB |
 | 40 | pmos 20x2 um, rail gates, Ir 85 uA, hold 0.95 V | -0.060 / -0.099 | -0.015 / -0.075 | -0.220 / -0.264 | -0.040 / -0.053 | -0.010 / +0.037 | -0.147 / -0.161 | 0.136 | 0.309 / 0.414 | 0.316 | -0.254 | dnl at ff_hot, LSB |
 | 41 | pmos 30x2 um, rail gates, Ir 60 uA, hold 0.85 V | -0.082 / -0.096 | -0.021 / -0.043 | -0.306 / -0.311 | +0.055 / -0.059 | +0.014 / -0.022 | -0.205 / -0.202 | 0.132 | 0.301 / 0.403 | 0.194 | -0.406 | dnl at ff_hot, LSB |
 | 42 | pmos 30x2 um, rail gates, Ir 85 uA, hold 0.85 V | -0.057 / -0.084 | -0.015 / -0.062 | -0.214 / -0.235 | -0.038 / -0.047 | -0.010 / +0.031 | +0.143 / -0.147 | 0.132 | 0.301 / 0.403 | 0.275 | -0.220 | dnl at ff_hot, LSB |
@@ -154,7 +154,7 @@ Made by `ditto-rung study designs/sizing_study.toml -o build/study`.
 | 44 | pmos 30x2 um, rail gates, Ir 85 uA, hold 0.95 V | -0.091 / -0.112 | -0.023 / -0.051 | -0.334 / -0.358 | +0.061 / -0.068 | -0.015 / +0.025 | +0.223 / -0.230 | 0.126 | 0.286 / 0.383 | 0.210 | -0.423 | dnl at ff_hot, LSB |
 | 45 | pmos 40x2 um, rail gates, Ir 60 uA, hold 0.85 V | -0.111 / -0.118 | -0.028 / -0.040 | -0.411 / -0.406 | +0.074 / -0.076 | +0.019 / -0.022 | +0.274 / -0.268 | 0.126 | 0.286 / 0.383 | 0.145 | -0.576 | dnl at ff_hot, LSB |
 | 46 | pmos 40x2 um, rail gates, Ir 85 uA, hold 0.85 V | -0.077 / -0.093 | -0.020 / -0.046 | -0.288 / -0.296 | +0.052 / -0.056 | -0.013 / -0.023 | -0.192 / -0.191 | 0.126 | 0.286 / 0.383 | 0.206 | -0.329 | dnl at ff_hot, LSB |
-| 47 | pmos 40x2 um, rail gates, Ir 60 uA, hold 0.95 V | -0.174 / -0.182 | -0.043 / -0.051 | -0.640 / -0.648 | +0.116 / -0.119 | +0.029 / +0.031 | +0.426 / -0.429 | 0.121 | 0.274 / 0.367 | 0.111 | -1.003 | dnl at ff_hot, LSB |
+| 47 | pmos 40x2 um, rail gates, Ir 60 uA, hold 0.95 V | -0.174 / -0.182 | -0.043 / -0.052 | -0.640 / -0.648 | +0.116 / -0.119 | +0.029 / +0.031 | +0.426 / -0.429 | 0.121 | 0.274 / 0.367 | 0.111 | -1.003 | dnl at ff_hot, LSB |
 | 48 | pmos 40x2 um, rail gates, Ir 85 uA, hold 0.95 V | -0.122 / -0.135 | -0.031 / -0.047 | -0.449 / -0.464 | -0.081 / -0.086 | -0.020 / +0.025 | +0.299 / -0.304 | 0.121 | 0.274 / 0.367 | 0.157 | -0.621 | dnl at ff_hot, LSB |
 | 49 | pmos 30x3 um, rail gates, Ir 60 uA, hold 0.85 V | -0.122 / -0.147 | -0.031 / -0.086 | -0.452 / -0.459 | -0.082 / -0.088 | +0.021 / +0.043 | -0.303 / -0.297 | 0.096 | 0.219 / 0.294 | 0.291 | -0.483 | dnl at ff_hot, LSB |
 | 50 | pmos 30x3 um, rail gates, Ir 85 uA, hold 0.85 V | not predicted: pmos 30x3 um, rail gates, Ir 85 uA, hold 0.85 V at tt: 85.000 uA is more than the ladder carries before node 1 pinches off (73.411 uA) | | | | | | | | | | |
@@ -182,7 +182,7 @@ The tiler refused to draw these candidates:
 Candidate 29 meets every budget with a margin of +0.008, but the tiler cannot draw it.
 No drawn candidate meets every budget. The largest margin is -0.066, by nmos 36x3.7 um, ov 0.3 V, Ir 85 uA, hold 0.2 V, limited by dnl at ff_hot, 0.533 LSB against at most 0.5 LSB.
 
-The prediction follows ngspice closely where the gate current matters. At ff_hot, ngspice gives 0.81 to 1.02 times the predicted DNL for the NMOS candidates and 0.99 to 1.20 times for the PMOS candidates. At tt the NMOS ratios are 0.86 to 1.08. At ss_cold the gate current is small, both figures stay below 0.1 LSB, and ngspice gives up to 3.2 times the prediction for NMOS and up to 5.0 times for PMOS. The ratios come from the simulated_over_predicted column of build/study/study.csv. Where the INL changes sign between prediction and ngspice, its profile has two near-equal peaks of opposite sign, and the magnitudes still agree.
+The prediction follows ngspice closely where the gate current matters. At ff_hot, ngspice gives 0.81 to 1.02 times the predicted DNL for the NMOS candidates and 0.99 to 1.20 times for the PMOS candidates. At tt the ratios are 0.86 to 1.08 for NMOS and 1.05 to 1.66 for PMOS. At ss_cold the gate current is small, both figures stay below 0.1 LSB, and ngspice gives up to 3.2 times the prediction for NMOS and up to 5.0 times for PMOS. The ratios come from the simulated_over_predicted column of build/study/study.csv. Where the INL changes sign between prediction and ngspice, its profile has two near-equal peaks of opposite sign, and the magnitudes still agree.
 
 The study shows these trends:
 
@@ -205,7 +205,7 @@ The design file takes candidate 24, NMOS 36 µm by 3.7 µm in 4 fingers, overdri
 | ss_cold | 0.798 | 521 | 0.249 | −0.009 | 0.424 | 0.711 | 0.097 |
 | ff_hot | 0.649 | 1152 | 0.329 | −0.118 | 0.533 | 0.523 | 0.215 |
 
-These figures come from the sizing report of `ditto-rung size designs/rung_ladder8.toml`. The spread at tt is 0.138 LSB of DNL at one sigma, and the median worst of 30 and 300 samples is 0.315 LSB and 0.421 LSB. The specification's DNL row judges 30 samples, so the candidate would meet it with a median draw at every corner, but not at 3 sigma, which the architecture's DNL budget asks for. The tiler draws the cell 22.79 µm wide and 382.68 µm tall, and signoff's drc, lvs, pex, lef and rebuilt items pass on it.
+These figures come from the sizing report of `ditto-rung size designs/rung_ladder8.toml`. The spread at tt is 0.138 LSB of DNL at one sigma, and the median worst of 30 and 300 samples is 0.315 LSB and 0.421 LSB. The specification's DNL row judges 30 samples, so the candidate would meet it with a median draw at every corner, but not at 3 sigma, which the architecture's DNL budget asks for. The tiler draws the cell 22.79 µm wide and 382.68 µm tall, and `signoff run signoff/rung_dac8.toml` passes its drc, lvs, pex, lef and rebuilt items on it.
 
 ## After extraction
 
@@ -221,7 +221,7 @@ The extracted ladder misses the DNL limit at ss_cold without any mismatch, and t
 
 ### Where the wiring error comes from
 
-`make ladder-wiring` attributes the extracted error to the nets. For each corner it runs the extracted sweep with all wiring, with none, and with the wire resistors of one net alone, setting every other wire resistor to 1 mΩ. It prints the DNL at the major carry of each case and its shift from the case without wiring, and writes build/wiring/tt.csv and build/wiring/ss_cold.csv. The run named here took about 8 minutes for both corners and gave these shifts, in LSB:
+`make ladder-wiring` attributes the extracted error to the nets. For each corner it runs the extracted sweep with all wiring, with none, and with the wire resistors of one net alone, setting every other wire resistor to 1 mΩ. It prints the DNL at the major carry of each case and its shift from the case without wiring, and writes build/wiring/tt.csv and build/wiring/ss_cold.csv. It takes 8 to 20 minutes for both corners, by the load of the machine. Its run on the chosen ladder gave these shifts, in LSB:
 
 | nets | shift at tt | shift at ss_cold |
 |---|---|---|
@@ -240,7 +240,7 @@ The shifts add up, as first-order errors should. The wiring of the MSB leg and o
 
 tests/test_wiring.py checks the attribution against a hand calculation. With 5 Ω in the leg node a1 of an ideal 8-bit ladder of plain resistors, the sweep gives −0.31833 LSB at the major carry and the closed form −0.31835 LSB. A resistance of twice or half that value misses by more than 0.15 LSB.
 
-The sweep refuses a run whose outputs miss Ir by more than 1 % at some code. An earlier extraction of the same layout, with its nodes numbered differently, sent code 0 at ss_cold through ngspice's transient fallback to a wrong operating point, with iout at −3.8 µA. That run reported 11 LSB of DNL without an error. The sweep now shunts every node with 1 TΩ, which lets gmin stepping converge on that netlist and gives the figures above unchanged.
+The sweep refuses a run whose outputs' sum moves by more than 1 % of Ir across the codes, or misses Ir by more than 10 % on average. Gate current adds to the sum, up to 0.38 % of Ir in the study run above, but hardly moves with the code. An earlier extraction of the same layout, with its nodes numbered differently, sent code 0 at ss_cold through ngspice's transient fallback to a wrong operating point, with iout at −3.8 µA. That run reported 11 LSB of DNL without an error. The sweep now shunts every node with 1 TΩ, which lets gmin stepping converge on that netlist and gives the figures above unchanged.
 
 ## Findings
 
