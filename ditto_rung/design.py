@@ -24,6 +24,7 @@ __all__ = [
     "GATE_LINES",
     "TILER",
     "load",
+    "read_text",
     "read_toml",
     "show",
     "size_fault",
@@ -193,6 +194,20 @@ class _Reader:
             return float(value)
 
         raise AssertionError(kind)
+
+
+def read_text(path: str | Path, kind: str, error: type[DesignError] = DesignError) -> str:
+    """The UTF-8 text of an input file, or an error of the given class that names the fault."""
+    try:
+        data = Path(path).read_bytes()
+    except FileNotFoundError:
+        raise error(f"{path}: cannot read the {kind}: no such file") from None
+    except OSError as e:
+        raise error(f"{path}: cannot read the {kind}: {e.strerror or e}") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as e:
+        raise error(f"{path}: the {kind} is not UTF-8 text ({e.reason} at byte {e.start})") from None
 
 
 def read_toml(path: str | Path, kind: str = "design file") -> dict:

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, sweep
-from .design import POLARITIES, DesignError
+from .design import POLARITIES, DesignError, read_text
 from .output import write_atomic
 
 __all__ = [
@@ -171,14 +171,7 @@ class Curves:
 
 def _read_wrdata(path: Path, columns: tuple[str, ...], rows: int) -> list[list[float]]:
     """The rows of a wrdata file whose header names columns, all of them numbers."""
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise FitError(f"{path}: the deck output is missing") from None
-    except OSError as e:
-        raise FitError(f"{path}: cannot read the deck output: {e.strerror or e}") from None
-    except UnicodeDecodeError:
-        raise FitError(f"{path}: the deck output is not text") from None
+    text = read_text(path, "deck output", FitError)
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if not lines:
         raise FitError(f"{path}: the deck output is empty")
@@ -527,15 +520,7 @@ def _field_number(text: str, name: str, where: str) -> float:
 def load(path: str | Path = DEFAULT_TABLE) -> ProcessFit:
     """Read a process fit table written by run."""
     path = str(path)
-    try:
-        with open(path, encoding="utf-8") as handle:
-            text = handle.read()
-    except FileNotFoundError:
-        raise FitError(f"{path}: cannot read the process fit table: no such file") from None
-    except OSError as e:
-        raise FitError(f"{path}: cannot read the process fit table: {e.strerror or e}") from None
-    except UnicodeDecodeError:
-        raise FitError(f"{path}: the process fit table is not UTF-8 text") from None
+    text = read_text(path, "process fit table", FitError)
 
     # Skip the comments, then expect the header
     lines = [(number, line.strip()) for number, line in enumerate(text.splitlines(), start=1)
@@ -630,13 +615,7 @@ _SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n":
 
 def _parameters(path: Path, names: Sequence[str]) -> dict[str, float]:
     """The named .param values of a SPICE library."""
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise FitError(f"{path}: the kit's mismatch parameters are missing") from None
-    except (OSError, UnicodeDecodeError) as e:
-        raise FitError(f"{path}: cannot read the kit's mismatch parameters: "
-                       f"{getattr(e, 'strerror', None) or e}") from None
+    text = read_text(path, "kit's mismatch parameters", FitError)
 
     # Collect each named parameter's text
     texts: dict[str, str] = {}
@@ -666,13 +645,7 @@ def _parameters(path: Path, names: Sequence[str]) -> dict[str, float]:
 
 def _check_area_law(path: Path, polarity: str) -> None:
     """Refuse a model file that does not spread the device's VT and factor over the root of its area."""
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise FitError(f"{path}: the kit's mismatch model is missing") from None
-    except (OSError, UnicodeDecodeError) as e:
-        raise FitError(f"{path}: cannot read the kit's mismatch model: "
-                       f"{getattr(e, 'strerror', None) or e}") from None
+    text = read_text(path, "kit's mismatch model", FitError)
     model = kit.model(polarity)
     block = re.search(rf"^\s*\.subckt\s+{model}\s.*?^\s*\.ends\b", text, re.I | re.M | re.S)
     if block is None:

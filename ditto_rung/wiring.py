@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import sweep
-from .design import DesignError
+from .design import DesignError, read_text
 from .linearity import SweepError
 from .sizing import load_report
 
@@ -138,14 +138,7 @@ def net_of(node: str) -> str:
 def read_wiring(path: str | Path, cell: str) -> Wiring:
     """Read the wire resistors of a cell's subcircuit in an extracted netlist."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise WiringError(f"{path}: cannot read the extracted netlist: no such file") from None
-    except OSError as e:
-        raise WiringError(f"{path}: cannot read the extracted netlist: {e.strerror or e}") from None
-    except UnicodeDecodeError as e:
-        raise WiringError(f"{path}: the extracted netlist is not text: {e}") from None
+    text = read_text(path, "extracted netlist", WiringError)
     lines = text.split("\n")
 
     # Find the cell's subcircuit

@@ -364,3 +364,33 @@ def test_absent_fit_or_limits(tmp_path, capsys, key, fragment):
     line = run_failing(capsys, ["size", str(source), "-o", str(out)], out, str(tmp_path / "absent.file"),
                        fragment)
     print(f"design fault: {line}")
+
+
+@pytest.mark.parametrize("case,fragment", [
+    ("missing", "cannot read the table: no such file"),
+    ("folder", "cannot read the table: Is a directory"),
+    ("garbled", "the table is not UTF-8 text (invalid start byte at byte 1)"),
+], ids=["missing", "folder", "garbled"])
+def test_read_text_faults(tmp_path, case, fragment):
+    # Make the faulty input
+    class TableError(design.DesignError):
+        pass
+
+    path = tmp_path / "table.txt"
+    if case == "folder":
+        path.mkdir()
+    elif case == "garbled":
+        path.write_bytes(b"a\xff")
+
+    # Expect the chosen error class with the fault named
+    with pytest.raises(TableError) as caught:
+        design.read_text(path, "table", TableError)
+    assert str(caught.value) == f"{path}: {fragment}"
+    print(f"design: read_text refuses a {case} input: {caught.value}")
+
+
+def test_read_text_reads_utf8(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("µCox\n", encoding="utf-8")
+    assert design.read_text(path, "table") == "µCox\n"
+    print("design: read_text reads UTF-8 text")

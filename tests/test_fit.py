@@ -63,7 +63,7 @@ def edit_line(path, number, change):
 
 @pytest.mark.parametrize("fault,message", [
     ("missing corner", r"ff_hot: no deck output for corner ff_hot"),
-    ("missing file", r"ss_cold/nmos_gate\.txt: the deck output is missing"),
+    ("missing file", r"ss_cold/nmos_gate\.txt: cannot read the deck output: no such file"),
     ("garbled number", r"tt/nmos_linear\.txt: line 10 holds a garbled number"),
     ("empty table", r"tt/pmos_gate\.txt: the deck output is empty"),
     ("header only", r"tt/pmos_gate\.txt: the deck output has a header and no rows"),
@@ -307,7 +307,7 @@ def kit_copy(tmp_path):
     ("negative value", r"parameter sg13g2_lv_pmos_dw_mm is negative"),
     ("parameter set twice", r"parameter sg13g2_lv_pmos_dl_mm is set twice"),
     ("other area law", r"sg13_lv_pmos does not scale delvto by sg13g2_lv_pmos_delvto_mm/sqrt"),
-    ("no model file", r"the kit's mismatch model is missing"),
+    ("no model file", r"cannot read the kit's mismatch model: no such file"),
 ])
 def test_bad_mismatch_fails(tmp_path, fault, message):
     print(f"fit: reading a copy of the kit's mismatch files with this fault: {fault}", flush=True)
