@@ -9,13 +9,15 @@ SOURCES := $(wildcard ditto_rung/*.py)
 
 SIZING := $(CELLS:%=$(BUILD)/sizing/%.json)
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+KIT_VIEWS := $(CELLS:%=$(BUILD)/netlist/%.cdl)
+EXTRACTIONS := $(CELLS:%=$(BUILD)/rc/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 SIGNOFF_LOG := $(BUILD)/signoff.log
 LIMITS := signoff/rung_dac8.limits.toml
 FIT := designs/process_fit.csv
 
-.PHONY: all views sizing netlists layouts lefs ladder-sweep ladder-wiring profiles fit study signoff pytest test clean
+.PHONY: all views sizing netlists layouts lefs extractions kit-lvs extraction-agreement ladder-sweep ladder-wiring profiles fit study signoff pytest test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -25,6 +27,7 @@ sizing: $(SIZING)
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 lefs: $(LEFS)
+extractions: $(EXTRACTIONS)
 
 # Size each cell from its design file, the process fit and the corners
 $(BUILD)/sizing/%.json: designs/%.toml $(FIT) $(LIMITS) $(SOURCES)
@@ -34,6 +37,10 @@ $(BUILD)/sizing/%.json: designs/%.toml $(FIT) $(LIMITS) $(SOURCES)
 $(BUILD)/netlist/%.spice: $(BUILD)/sizing/%.json $(SOURCES)
 	$(DITTO) netlist $< -o $@
 
+# Write each netlist as the kit's KLayout LVS reads it
+$(BUILD)/netlist/%.cdl: $(BUILD)/sizing/%.json $(SOURCES)
+	$(DITTO) netlist $< --view kit-lvs -o $@
+
 # Draw each layout in KLayout
 $(BUILD)/gds/%.gds: $(BUILD)/sizing/%.json $(SOURCES)
 	$(DITTO) layout $< -o $@
@@ -42,13 +49,43 @@ $(BUILD)/gds/%.gds: $(BUILD)/sizing/%.json $(SOURCES)
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/sizing/%.json $(SOURCES)
 	$(DITTO) lef $< --report $(BUILD)/sizing/$*.json -o $@
 
-# Extract each cell as signoff does
-$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlist/%.spice
-	signoff extract signoff/rung_dac8.toml $*
+# Extract each cell with the own RC extractor, the netlist that signoff signs off on
+$(BUILD)/rc/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlist/%.spice $(SOURCES)
+	$(DITTO) extract $(BUILD)/gds/$*.gds $(BUILD)/netlist/$*.spice -o $@
 
-# Sweep every code of the extracted ladder at each corner
-ladder-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice
-	$(DITTO) sweep $< --netlist $(BUILD)/extracted/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep
+# Extract each cell with Magic through a copy of the configuration without the own netlists,
+# since signoff extract hands back the own netlist of a cell that names one
+MAGIC_CONFIG := $(BUILD)/magic.toml
+
+$(MAGIC_CONFIG): signoff/rung_dac8.toml
+	@mkdir -p $(BUILD)
+	sed '/^extracted *=/d' $< > $@
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlist/%.spice $(MAGIC_CONFIG)
+	signoff extract $(MAGIC_CONFIG) $*
+
+# Set the own extractor beside hand figures and Magic, and time both on the ladder
+extraction-agreement: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/rc/rung_ladder8.spice $(BUILD)/extracted/rung_ladder8.spice $(MAGIC_CONFIG)
+	$(DITTO) agreement --report $< --gds $(BUILD)/gds/rung_ladder8.gds --schematic $(BUILD)/netlist/rung_ladder8.spice \
+		--own $(BUILD)/rc/rung_ladder8.spice --magic $(BUILD)/extracted/rung_ladder8.spice \
+		--config $(MAGIC_CONFIG) -o $(BUILD)/agreement.md
+
+# Run the kit's KLayout LVS on each cell, failing on a mismatch that signoff/pending does not hold
+kit-lvs: $(LAYOUTS) $(KIT_VIEWS)
+	@for cell in $(CELLS); do \
+		$(DITTO) kit-lvs $(BUILD)/gds/$$cell.gds --schematic $(BUILD)/netlist/$$cell.cdl \
+			--cell $$cell --runs $(BUILD)/kitlvs/$$cell; status=$$?; \
+		if [ $$status -eq 3 ] && grep -q '^unbuilt:lvs:kit_klayout' signoff/pending; then \
+			echo "kit-lvs: the mismatch of $$cell is held open in signoff/pending"; \
+		elif [ $$status -ne 0 ]; then \
+			exit $$status; \
+		fi; \
+	done
+
+# Sweep every code of the ladder at each corner, extracted by Magic and by the own extractor
+ladder-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice $(BUILD)/rc/rung_ladder8.spice
+	$(DITTO) sweep $< --netlist $(BUILD)/extracted/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep/magic
+	$(DITTO) sweep $< --netlist $(BUILD)/rc/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep/own
 
 # Rank each net's wiring by the DNL it adds at the major carry, at tt and ss_cold
 ladder-wiring: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice
@@ -72,7 +109,7 @@ study: designs/sizing_study.toml $(FIT) $(LIMITS) $(SOURCES)
 	$(DITTO) study $< -o $(BUILD)/study
 
 # Run the sign-off whole, show what stays open and repeat the verdict last
-signoff: views
+signoff: views extractions
 	@mkdir -p $(BUILD)
 	@signoff run signoff/rung_dac8.toml | tee $(SIGNOFF_LOG); status=$${PIPESTATUS[0]}; \
 	echo; echo "Open items in signoff/pending:"; cat signoff/pending; \
@@ -89,6 +126,7 @@ pytest: views
 	$(PYTHON) -m pytest -s tests
 
 test: pytest
+	$(MAKE) --no-print-directory kit-lvs
 	$(MAKE) --no-print-directory profiles
 	$(MAKE) --no-print-directory ladder-sweep
 	$(MAKE) --no-print-directory signoff

@@ -15,6 +15,10 @@ from .output import OutputError, write_atomic
 __all__ = ["main", "ArgumentError", "check_output"]
 
 
+# Exit status of a kit LVS run that finds a mismatch
+NOT_CLEAN = 3
+
+
 class ArgumentError(Exception):
     """A command line argument is refused."""
 
@@ -52,7 +56,7 @@ def _netlist(args: argparse.Namespace) -> int:
     from . import netlist
 
     check_output(args.output, [args.report])
-    text = netlist.netlist_from_report(args.report)
+    text = netlist.netlist_from_report(args.report, args.view)
     write_atomic(args.output, text)
     return 0
 
@@ -73,6 +77,81 @@ def _layout(args: argparse.Namespace) -> int:
         _complain(args.command, str(e))
         return 1
     return 0
+
+
+def _extract(args: argparse.Namespace) -> int:
+    import time
+
+    from . import extract
+
+    check_output(args.output, [args.gds, args.schematic])
+    start = time.perf_counter()
+    found = extract.extract(args.gds, args.schematic)
+    command = "ditto-rung extract " + " ".join(args.argv)
+    write_atomic(args.output, extract.render(found, command))
+    print(f"extract: wrote {found.cell} to {args.output}, {len(found.fingers)} fingers, "
+          f"{len(found.resistors)} resistors and {len(found.capacitors)} capacitors in "
+          f"{time.perf_counter() - start:.2f} s")
+    return 0
+
+
+def _agreement(args: argparse.Namespace) -> int:
+    import tempfile
+
+    from . import agreement, kit
+    from .sizing import load_report
+
+    report = load_report(args.report)
+    stack = kit.stack()
+
+    # Set the hand cases beside the own extractor
+    width = agreement.bus_width(args.gds, report["cell"])
+    with tempfile.TemporaryDirectory(prefix="ditto-rung-probe-") as scratch:
+        hand = [agreement.wire(stack), agreement.bus(stack, width), agreement.via_stack(stack),
+                agreement.plate(stack, scratch)]
+    lines = ["| case | hand | own | difference |", "|---|---|---|---|"]
+    lines += [f"| {f.label} | {f.reference:.4g} {f.unit} | {f.own:.4g} {f.unit} | {100 * f.error:+.2f} % |"
+              for f in hand]
+
+    # Time both extractors on the ladder, then set Magic's netlist beside the own one
+    try:
+        magic_time, own_time = agreement.timing(args.config, report["cell"], args.gds, args.schematic, args.own)
+    except agreement.ToolError as e:
+        _complain(args.command, str(e))
+        return 1
+    ladder = agreement.ladder_figures(args.own, args.magic, report["cell"], report["bits"])
+    lines += ["", "| figure | Magic | own | difference |", "|---|---|---|---|"]
+    lines += [f"| {f.label} | {f.reference:.4g} {f.unit} | {f.own:.4g} {f.unit} | {100 * f.error:+.1f} % |"
+              for f in ladder]
+    lines += ["", f"signoff extract took {magic_time:.2f} s and ditto-rung extract {own_time:.2f} s, "
+                  f"the median of 3 runs each, a ratio of {magic_time / own_time:.2f}."]
+    text = "\n".join(lines) + "\n"
+    if args.output:
+        write_atomic(args.output, text)
+    print(text, end="")
+    return 0
+
+
+def _kit_lvs(args: argparse.Namespace) -> int:
+    from . import kitlvs
+
+    # Refuse a run folder that is a file, since the run empties it first
+    if Path(args.runs).exists() and not Path(args.runs).is_dir():
+        raise ArgumentError(f"the run folder {args.runs} is a file")
+    try:
+        found = kitlvs.run(args.gds, args.schematic, args.cell, args.runs)
+    except kitlvs.KitLvsError as e:
+        _complain(args.command, str(e))
+        return 1
+    if found.clean:
+        print(f"kit-lvs: {args.cell} matches its kit LVS view in the kit's KLayout LVS")
+        return 0
+
+    # List the mismatches and exit 3, which tells a finding from a fault
+    print(f"kit-lvs: {args.cell} does not match its kit LVS view, {len(found.mismatches)} items:")
+    for line in found.mismatches:
+        print(f"  {line}")
+    return NOT_CLEAN
 
 
 def _sweep(args: argparse.Namespace) -> int:
@@ -186,6 +265,8 @@ def _parser() -> argparse.ArgumentParser:
     netlist = commands.add_parser("netlist", help="write the SPICE subcircuit of a sizing report")
     netlist.add_argument("report", help="sizing report (JSON) written by `ditto-rung size`")
     netlist.add_argument("-o", "--output", required=True, help="SPICE file to write")
+    netlist.add_argument("--view", choices=("spice", "kit-lvs"), default="spice",
+                         help="spice for simulation and signoff (default), or kit-lvs for the kit's KLayout LVS")
     netlist.set_defaults(func=_netlist)
 
     # Add the layout command
@@ -201,6 +282,33 @@ def _parser() -> argparse.ArgumentParser:
     lef.add_argument("--report", required=True, help="sizing report (JSON) that names the cell and its ports")
     lef.add_argument("-o", "--output", required=True, help="LEF file to write")
     lef.set_defaults(func=_lef)
+
+    # Add the extract command
+    extract = commands.add_parser("extract", help="extract a layout's devices, wire R and C into a flat netlist")
+    extract.add_argument("gds", help="layout written by `ditto-rung layout`")
+    extract.add_argument("schematic", help="SPICE schematic that names the cell, its ports and its nets")
+    extract.add_argument("-o", "--output", required=True, help="extracted SPICE netlist to write")
+    extract.set_defaults(func=_extract)
+
+    # Add the agreement command
+    agreement = commands.add_parser("agreement", help="set the own extractor beside hand figures and Magic")
+    agreement.add_argument("--report", required=True, help="sizing report (JSON) written by `ditto-rung size`")
+    agreement.add_argument("--gds", required=True, help="the cell's layout")
+    agreement.add_argument("--schematic", required=True, help="the cell's SPICE schematic")
+    agreement.add_argument("--own", required=True, help="the own extracted netlist, rewritten by the timed runs")
+    agreement.add_argument("--magic", required=True, help="the netlist that `signoff extract` writes")
+    agreement.add_argument("--config", required=True, help="signoff configuration that lists the cell")
+    agreement.add_argument("-o", "--output", help="Markdown tables to write")
+    agreement.set_defaults(func=_agreement)
+
+    # Add the kit-lvs command
+    kit_lvs = commands.add_parser("kit-lvs", help="run the kit's KLayout LVS on a layout against its kit LVS view")
+    kit_lvs.add_argument("gds", help="layout written by `ditto-rung layout`")
+    kit_lvs.add_argument("--schematic", required=True,
+                         help="kit LVS view written by `ditto-rung netlist --view kit-lvs`")
+    kit_lvs.add_argument("--cell", required=True, help="top cell to compare")
+    kit_lvs.add_argument("--runs", required=True, help="run folder, emptied before the run")
+    kit_lvs.set_defaults(func=_kit_lvs)
 
     # Add the sweep command
     sweep = commands.add_parser("sweep", help="sweep every code of a ladder netlist at the specification's corners")

@@ -5,6 +5,7 @@ from __future__ import annotations
 import json
 import math
 import os
+import re
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from functools import lru_cache
@@ -32,6 +33,12 @@ __all__ = [
     "layer",
     "limits",
     "model",
+    "Dielectric",
+    "Conductor",
+    "Via",
+    "Stack",
+    "parasitic_file",
+    "stack",
 ]
 
 
@@ -255,3 +262,186 @@ def limits(model_name: str) -> Limits:
 def model(polarity: str) -> str:
     """The device model of a polarity, nmos or pmos."""
     return MODELS[polarity]
+
+
+def parasitic_file() -> Path:
+    """The kit's parasitic layer stack (ITF), the typical one and the only one that it ships."""
+    return root() / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+
+
+@dataclass(frozen=True)
+class Dielectric:
+    """A dielectric layer of the parasitic stack, its bottom in um above the base of the stack."""
+
+    name: str
+    thickness: float
+    permittivity: float
+    bottom: float
+
+
+@dataclass(frozen=True)
+class Conductor:
+    """A conductor of the parasitic stack, lengths in um and sheet resistance in ohm per square.
+
+    permittivity_below is the relative permittivity of the dielectrics under the conductor taken
+    in series, its bottom over the sum of thickness over permittivity.
+    """
+
+    name: str
+    thickness: float
+    sheet_resistance: float
+    bottom: float
+    permittivity_below: float
+
+
+@dataclass(frozen=True)
+class Via:
+    """A via of the parasitic stack between two conductors, with its cut area in um^2 and ohm per cut."""
+
+    name: str
+    lower: str
+    upper: str
+    area: float
+    resistance: float
+
+
+@dataclass(frozen=True)
+class Stack:
+    """The parasitic layer stack of an ITF file, dielectrics bottom up and conductors and vias by name."""
+
+    path: Path
+    dielectrics: tuple[Dielectric, ...]
+    conductors: dict[str, Conductor]
+    vias: dict[str, Via]
+
+    def conductor(self, name: str) -> Conductor:
+        """A conductor by its ITF name, e.g. Metal2."""
+        if name not in self.conductors:
+            raise KitError(f"{self.path}: the kit's parasitic file has no conductor {name}")
+        return self.conductors[name]
+
+    def via(self, name: str) -> Via:
+        """A via by its ITF name, e.g. Via1."""
+        if name not in self.vias:
+            raise KitError(f"{self.path}: the kit's parasitic file has no via {name}")
+        return self.vias[name]
+
+    def via_between(self, lower: str, upper: str) -> Via:
+        """The one via that joins two conductors, named in either order."""
+        # Check both names first, so that a misspelt layer is reported as such
+        self.conductor(lower)
+        self.conductor(upper)
+
+        # Find the via
+        found = [via for via in self.vias.values() if {via.lower, via.upper} == {lower, upper}]
+        if not found:
+            raise KitError(f"{self.path}: the kit's parasitic file has no via between {lower} and {upper}")
+        if len(found) > 1:
+            names = " ".join(via.name for via in found)
+            raise KitError(f"{self.path}: the kit's parasitic file has {len(found)} vias between "
+                           f"{lower} and {upper}: {names}")
+        return found[0]
+
+
+# Match the ITF lines that the reader accepts, and the keys that each kind of layer needs
+_ITF_TECHNOLOGY = re.compile(r"\s*TECHNOLOGY\s*=\s*\S+\s*")
+_ITF_LAYER = re.compile(r"\s*(DIELECTRIC|CONDUCTOR|VIA)\s+([^\s{}=]+)\s*\{([^{}]*)\}\s*")
+_ITF_SETTINGS = re.compile(r"\s*(?:\w+\s*=\s*[^\s{}=]+\s*)*")
+_ITF_SETTING = re.compile(r"(\w+)\s*=\s*([^\s{}=]+)")
+_ITF_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+_ITF_KEYS = {
+    "DIELECTRIC": ("THICKNESS", "ER"),
+    "CONDUCTOR": ("THICKNESS", "RPSQ"),
+    "VIA": ("FROM", "TO", "AREA", "RPV"),
+}
+
+
+def _itf_number(settings: dict[str, str], key: str, layer_name: str, where: str) -> float:
+    """A finite positive number of an ITF layer; float() alone would take nan, inf and 1_0."""
+    text = settings[key]
+    value = float(text) if _ITF_NUMBER.fullmatch(text) else math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise KitError(f"{where}: {key} of {layer_name} is not a positive number: {text!r}")
+    return value
+
+
+@lru_cache(maxsize=None)
+def _stack(path: str) -> Stack:
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise KitError(f"{path}: cannot read the kit's parasitic file: no such file") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise KitError(f"{path}: cannot read the kit's parasitic file: {getattr(e, 'strerror', None) or e}") from None
+
+    # Read the layers in file order, top first, and the vias
+    layers: list[tuple[int, str, str, float, float]] = []
+    vias: list[tuple[int, Via]] = []
+    lines_of: dict[tuple[str, str], int] = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        where = f"{path}:{number}"
+
+        # Skip blanks, comments and the technology name
+        if not line.strip() or line.lstrip().startswith("$") or _ITF_TECHNOLOGY.fullmatch(line):
+            continue
+
+        # Split the layer line into its kind, name and settings
+        match = _ITF_LAYER.fullmatch(line)
+        if match is None or not _ITF_SETTINGS.fullmatch(match[3]):
+            raise KitError(f"{where}: not an ITF layer line: {line.strip()!r}")
+        kind, name = match[1], match[2]
+        layer_name = f"{kind.lower()} {name}"
+        settings: dict[str, str] = {}
+        for key, value in _ITF_SETTING.findall(match[3]):
+            if key in settings:
+                raise KitError(f"{where}: {layer_name} gives {key} twice")
+            settings[key] = value
+        for key in _ITF_KEYS[kind]:
+            if key not in settings:
+                raise KitError(f"{where}: {layer_name} has no {key}")
+
+        # Refuse a repeated conductor or via; dielectrics are positional and may repeat
+        if kind != "DIELECTRIC":
+            if (kind, name) in lines_of:
+                raise KitError(f"{where}: {layer_name} is listed again (first on line {lines_of[kind, name]})")
+            lines_of[kind, name] = number
+
+        # Keep the numbers
+        if kind == "VIA":
+            area = _itf_number(settings, "AREA", layer_name, where)
+            resistance = _itf_number(settings, "RPV", layer_name, where)
+            vias.append((number, Via(name, settings["FROM"], settings["TO"], area, resistance)))
+        else:
+            thickness = _itf_number(settings, "THICKNESS", layer_name, where)
+            value = _itf_number(settings, "ER" if kind == "DIELECTRIC" else "RPSQ", layer_name, where)
+            layers.append((number, kind, name, thickness, value))
+    if not any(kind == "CONDUCTOR" for _, kind, *_ in layers):
+        raise KitError(f"{path}: the kit's parasitic file names no conductor")
+
+    # Walk the layers bottom up; a conductor sits on the dielectric below it and adds no height
+    height = 0.0
+    thickness_over_permittivity = 0.0
+    dielectrics: list[Dielectric] = []
+    conductors: dict[str, Conductor] = {}
+    for number, kind, name, thickness, value in reversed(layers):
+        if kind == "DIELECTRIC":
+            dielectrics.append(Dielectric(name, thickness, value, height))
+            height += thickness
+            thickness_over_permittivity += thickness / value
+        elif not dielectrics:
+            raise KitError(f"{path}:{number}: conductor {name} has no dielectric below it")
+        else:
+            permittivity = height / thickness_over_permittivity
+            conductors[name] = Conductor(name, thickness, value, height, permittivity)
+
+    # Check that each via joins two conductors of the file
+    for number, via in vias:
+        for end in (via.lower, via.upper):
+            if end not in conductors:
+                raise KitError(f"{path}:{number}: via {via.name} joins {end}, which is no conductor of the file")
+    return Stack(Path(path), tuple(dielectrics), conductors, {via.name: via for _, via in vias})
+
+
+def stack(path: Path | str | None = None) -> Stack:
+    """The parasitic layer stack of the kit's ITF, with heights in um above the base of its lowest dielectric."""
+    return _stack(str(path or parasitic_file()))

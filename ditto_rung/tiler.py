@@ -9,7 +9,7 @@ import pya
 
 # Import the package's kit facts from beside this script
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ditto_rung import kit  # noqa: E402
+from ditto_rung import floorplan, kit  # noqa: E402
 
 # Kit layers
 LAYERS = {
@@ -82,10 +82,6 @@ BODY_TAP_GAP = 0.6
 BODY_STRAP = (0.14, 0.64)
 BODY_STRAP_LOW = 0.09
 DRIVER_WELL_TOP = 1.0
-
-# Tie the drivers again in the outb slot once a slot is this tall, since tall
-# units spread one bit cell's drivers past the latch-up reach of a single tie
-DRIVER_TIE_SLOT = 4.0
 
 # Reach the PMOS unit well 1 um past the ntaps' buried layer, since a wide
 # well grows its own and a notch between them breaks NBL.a
@@ -221,20 +217,13 @@ class Tiler:
             self.variants[key] = Device(self.layout, *key)
         return self.variants[key]
 
-    def slots(self):
-        """Unit names from the top of the column down, MSB first."""
-        ends = self.report["layout"]["dummies_per_end"]
-        dummies = [d["name"] for d in self.report["devices"] if d["role"] == "dummy"]
-        order = dummies[:ends]
-        for i in range(1, self.bits + 1):
-            order += [f"series{i}", f"leg{i}", f"out{i}", f"outb{i}"]
-        return order + ["term"] + dummies[ends:]
-
     def build(self):
         canvas = self.canvas
-        order = self.slots()
+        order = floorplan.slots(self.report)
         units = [self.drawn[name] for name in order]
         width = units[0].width
+        if abs(width - floorplan.unit_height(self.report)) > GRID / 2:
+            raise TilerError(f"the units are drawn {width:.3f} um tall, not one finger width")
         drivers = {kind: [self.drawn[d["name"]] for d in self.report["devices"]
                           if d["role"] == "driver" and d["model"] == kit.model(kind)]
                    for kind in ("nmos", "pmos")}
@@ -346,7 +335,7 @@ class Tiler:
             canvas.pin("metal2", code, x_edge, first_link - BAR / 2, x_edge + BAR, first_link + BAR / 2)
 
             # Tie well and substrate in the series slot, and in the outb slot of tall units
-            tie_slots = [f"series{i}"] + ([f"outb{i}"] if width >= DRIVER_TIE_SLOT else [])
+            tie_slots = floorplan.driver_tie_slots(self.report, i)
             for slot in tie_slots:
                 slot_y = self.origin[slot]
                 tap_y = slot_y + TAP_OFFSET
@@ -421,9 +410,9 @@ class Tiler:
 
         # Tie the body of the units just right of each unit, strapped on the right
         body = self.devices[order[0]]["b"]
-        tap = self.ntap if body == "vdd" else self.ptap
+        tap = {"ntap1": self.ntap, "ptap1": self.ptap}[floorplan.body_tie_kind(self.report)]
         ties = []
-        for name in order[::2]:
+        for name in floorplan.body_tie_slots(self.report):
             x = self.drawn[name].length + BODY_TAP_GAP
             self.place(tap, x, self.origin[name])
             ties.append((x, self.origin[name]))

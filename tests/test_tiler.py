@@ -338,3 +338,17 @@ def test_each_run_has_its_own_temporary_folder(tmp_path, monkeypatch):
     assert tempfile.gettempdir() not in (first, second)
     assert not os.path.exists(first) and not os.path.exists(second)
     print(f"tiler: KLayout ran in {first} and then {second}, both removed after the run")
+
+
+def test_kit_lvs_is_clean(built, tmp_path):
+    # Compare each drawn variant with its kit LVS view in the kit's own KLayout LVS
+    report, gds = built
+    report_path = tmp_path / "report.json"
+    report_path.write_text(json.dumps(report))
+    view = tmp_path / "ladder.cdl"
+    assert main(["netlist", str(report_path), "--view", "kit-lvs", "-o", str(view)]) == 0
+    status = main(["kit-lvs", str(gds), "--schematic", str(view), "--cell", report["cell"],
+                   "--runs", str(tmp_path / "kitlvs")])
+    assert status == 0
+    print(f"tiler: the kit's KLayout LVS finds the {report['polarity']} ladder of "
+          f"{report['unit']['fingers']} fingers clean")

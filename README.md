@@ -4,14 +4,14 @@ ditto-rung sizes, netlists, lays out and signs off MOS-only current-mode R-2R la
 
 ## Set-up and use
 
-You need the tools that ship with the chip machine: KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The package installs numpy and matplotlib from PyPI. You also need `signoff`, the project's sign-off command. The last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 like a pass, but it means that checks failed and that each failure stands as a row in signoff/pending.
+You need the tools that ship with the chip machine: KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The package installs numpy, matplotlib and klayout from PyPI. You also need `signoff`, the project's sign-off command. The last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 like a pass, but it means that checks failed and that each failure stands as a row in signoff/pending.
 
 Two commands do all the set-up and the work on a fresh machine:
 
     bash .ci/run     # installs the packages and runs make test
     make             # design file to layout, netlist and signoff run
 
-`make test` builds every netlist and layout from source, runs pytest, models the INL profiles, runs the ladder's linearity sweep and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
+`make test` builds every netlist and layout from source, runs pytest, runs the kit's KLayout LVS on the ladder, models the INL profiles, runs the ladder's linearity sweep on both extractions and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
 
 ## The flow
 
@@ -21,8 +21,11 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 |---|---|---|
 | fit | `ditto-rung fit --limits signoff/rung_dac8.limits.toml --runs build/fit -o designs/process_fit.csv` | the process fit table of both device kinds at every corner, committed |
 | size | `ditto-rung size designs/rung_ladder8.toml -o build/sizing/rung_ladder8.json` | sizing report with every device, its kind, W, L, fingers and nets, the gate line of each corner, and the predicted linearity against the budgets |
-| netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS |
+| netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS; with `--view kit-lvs`, the view that the kit's KLayout LVS reads |
 | layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells |
+| extract | `ditto-rung extract build/gds/rung_ladder8.gds build/netlist/rung_ladder8.spice -o build/rc/rung_ladder8.spice` | flat netlist with the devices, wire resistance and capacitance to the substrate, which signoff signs off on |
+| kit-lvs | `ditto-rung kit-lvs build/gds/rung_ladder8.gds --schematic build/netlist/rung_ladder8.cdl --cell rung_ladder8 --runs build/kitlvs/rung_ladder8` | the kit's own KLayout LVS of the layout against the kit LVS view |
+| agreement | `make extraction-agreement` | the own extractor against hand figures and Magic, and the time of both |
 | lef | `ditto-rung lef build/gds/rung_ladder8.gds --report build/sizing/rung_ladder8.json -o build/lef/rung_ladder8.lef` | LEF abstract with a pin on the metal of each labelled port and the rest of the metal as obstructions |
 | profiles | `ditto-rung profiles designs/paper_fig5.toml -o build/profiles` | the INL profiles of the characterisation paper's Fig. 5 from the network model, as a CSV table and a PNG plot |
 | study | `ditto-rung study designs/sizing_study.toml -o build/study` | the sizing study, each candidate predicted, swept in ngspice and drawn, as a CSV table and a Markdown page |
@@ -37,7 +40,8 @@ The exit status tells you what kind of fault stopped a step. A command reports t
 |---|---|
 | 0 | the step is done |
 | 1 | a tool, system or output fault, such as KLayout missing, crashing or timing out, PDK_ROOT unset, or an output that cannot be written |
-| 2 | an input fault, such as a design file, sizing report or layout that is missing or wrong, a report that the tiler cannot draw, a port that the lef step finds on no metal or on another port's net, or a bad argument |
+| 2 | an input fault, such as a design file, sizing report or layout that is missing or wrong, a report that the tiler cannot draw, a port that the lef step finds on no metal or on another port's net, a layout that the extractor finds shorted, open or unlike its schematic, or a bad argument |
+| 3 | kit-lvs only: the kit's LVS ran and found a mismatch, which it lists |
 
 The design file holds the choices of the design: bits, Ir, v_hold, unit polarity, unit W and L, fingers, the gate line, driver sizes and the row arrangement. It also names the process fit table and the specification's limits, and holds the budgets that the sizing checks. doc/sizing.md explains the sizing step, its keys and the study behind the committed choice. The sizing report lists every device once, and the netlister and the tiler both draw from that list, so a size changed in the design file or planted in the report reaches the schematic and the layout alike. Every ladder unit shares the unit width and finger count of the report's unit entry, and only a unit's length may differ from it. Every driver matches its driver entry.
 
@@ -69,7 +73,7 @@ The tiler stacks the units in one column with the MSB at the top. The drivers si
 
 ## Linearity sweep
 
-`make ladder-sweep` extracts the ladder with `signoff extract` and runs all 256 codes of the extracted netlist at each corner of the specification, with an ideal Ir into iref, vg at the gate line that the sizing report gives for the corner and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench and the command. `make ladder-wiring` reruns the extracted sweep with the wiring of one net at a time, and doc/sizing.md gives the latest results of both.
+`make ladder-sweep` extracts the ladder with `signoff extract` and with the own extractor, and runs all 256 codes of each extracted netlist at each corner of the specification, with an ideal Ir into iref, vg at the gate line that the sizing report gives for the corner and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench and the command. `make ladder-wiring` reruns the extracted sweep with the wiring of one net at a time, and doc/sizing.md gives the latest results of both.
 
 ## Design equations and network model
 
@@ -81,7 +85,7 @@ The size step checks the design file's unit against the budgets of the design's 
 
 ## Sign-off
 
-signoff/rung_dac8.toml includes the locked specification in signoff/rung_dac8.limits.toml and lists each drawn cell. Run `make signoff`, or `signoff run signoff/rung_dac8.toml` from the project root. The last line of signoff's output is its verdict:
+signoff/rung_dac8.toml includes the locked specification in signoff/rung_dac8.limits.toml and lists each drawn cell. It points the ladder at the own extracted netlist, build/rc/rung_ladder8.spice, so that signoff's pex check and its benches use it. doc/extraction.md describes the extractor and compares it with Magic. Run `make signoff`, or `signoff run signoff/rung_dac8.toml` from the project root. The last line of signoff's output is its verdict:
 
 | verdict | exit status | meaning |
 |---|---|---|

@@ -4,7 +4,7 @@
 
 ## Views
 
-You build every view but the extracted netlist from the design file with `make views`. `make ladder-sweep` makes the extracted netlist.
+You build the sizing report, the schematic, the layout and the LEF from the design file with `make views`. `make extractions` writes the own extracted netlist, which signoff signs the ladder off on. `make ladder-sweep` also makes Magic's.
 
 | view | file | made by |
 |---|---|---|
@@ -12,13 +12,15 @@ You build every view but the extracted netlist from the design file with `make v
 | schematic netlist | build/netlist/rung_ladder8.spice | `ditto-rung netlist` |
 | layout | build/gds/rung_ladder8.gds | `ditto-rung layout` |
 | LEF abstract | lef/rung_ladder8.lef, rebuilt as build/lef/rung_ladder8.lef | `ditto-rung lef` |
-| extracted netlist | build/extracted/rung_ladder8.spice | `signoff extract signoff/rung_dac8.toml rung_ladder8` |
+| kit LVS view | build/netlist/rung_ladder8.cdl | `ditto-rung netlist --view kit-lvs` |
+| extracted netlist, own | build/rc/rung_ladder8.spice | `ditto-rung extract` |
+| extracted netlist, Magic | build/extracted/rung_ladder8.spice | `signoff extract build/magic.toml rung_ladder8` |
 
 Only the LEF is committed, and the README says how to refresh it after a layout change.
 
 ## Linearity sweep
 
-`make ladder-sweep` is a design aid for a first look at the ladder's linearity after extraction. It is not a row of the specification. It extracts the ladder as signoff does and runs `ditto-rung sweep`, which steps all 256 codes as DC points in one ngspice process a corner. The three corners run side by side, each with one thread, in their own folders under build/sweep/.
+`make ladder-sweep` is a design aid for a first look at the ladder's linearity after extraction. It is not a row of the specification. It extracts the ladder with Magic, as `signoff extract` does, and with the own extractor, and runs `ditto-rung sweep` on each netlist. The sweep steps all 256 codes as DC points in one ngspice process a corner. The three corners run side by side, each with one thread, in their own folders under build/sweep/magic/ and build/sweep/own/.
 
 The testbench feeds the ladder alone:
 
@@ -36,7 +38,15 @@ The command exits 0 when every corner ran, whether or not a corner meets the lim
 
 ## Results
 
-doc/sizing.md gives the sweep's latest figures on the chosen unit, for the extracted and the schematic netlist. The extracted ladder misses the DNL limit at ss_cold through the resistance of its wiring, while the schematic ladder meets both limits at every corner.
+`make ladder-sweep` on the committed design gave these worst figures, in LSB, with their codes:
+
+| corner | Magic DNL | own DNL | Magic INL | own INL | limits |
+|---|---|---|---|---|---|
+| tt | +0.452 at 128 | +0.455 at 128 | +0.476 at 131 | +0.477 at 131 | met by both |
+| ss_cold | +0.713 at 128 | +0.717 at 128 | +0.720 at 131 | +0.720 at 131 | DNL missed by both |
+| ff_hot | +0.256 at 128 | +0.259 at 128 | +0.370 at 11 | +0.369 at 11 | met by both |
+
+The two extractions agree within 0.004 LSB at every corner. The full-scale current at tt, ss_cold and ff_hot is 84.603, 84.553 and 84.656 µA on Magic's netlist, and 84.603, 84.553 and 84.655 µA on the own one. doc/extraction.md compares the two netlists net by net. doc/sizing.md gives the schematic sweep beside them. The extracted ladder misses the DNL limit at ss_cold through the resistance of its wiring, while the schematic ladder meets both limits at every corner.
 
 The same command on an earlier design, with fingers 1 µm wide and 4 µm long, vg at vdd and Ir of 60 µA, showed the design review's finding DR-1 on the extracted ladder. Its DNL at the major carry was −1.853 LSB at ff_hot, against −0.185 LSB at tt, and the schematic sweep of that design gave nearly the same figures. That error is the gate current of the conducting units, and it grows about tenfold from tt to ff_hot.
 
