@@ -32,15 +32,9 @@ FRINGE = (1.40, 0.222)
 CONDUCTORS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 METALS = CONDUCTORS[2:]
 
-# Cut layers and the conductors they join; Cont joins Activ or GatPoly to Metal1
-CUTS = {
-    "Via1": ("Metal1", "Metal2"),
-    "Via2": ("Metal2", "Metal3"),
-    "Via3": ("Metal3", "Metal4"),
-    "Via4": ("Metal4", "Metal5"),
-    "TopVia1": ("Metal5", "TopMetal1"),
-    "TopVia2": ("TopMetal1", "TopMetal2"),
-}
+# Cut layers between metals, named alike in both files, whose ends the ITF gives. The one
+# Cont layer stands for two ITF vias, from Activ and from GatPoly to Metal1.
+CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
 # Layers that shape devices or mark kit cells and carry no wire of their own
 MARKERS = ("NWell", "pSD", "nSD", "nBuLay", "Substrate", "HeatTrans", "TEXT")
@@ -190,7 +184,8 @@ class _Deck:
         self.activ_flat = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))
         nwell, psd = drawn("NWell"), drawn("pSD")
         self.metals = {name: drawn(name) for name in METALS}
-        self.vias = {name: drawn(name) for name in CUTS}
+        self.vias = {name: drawn(name) for name in CUTS if not top.bbox_per_layer(
+            layout.layer(*kit.layer(name))).empty()}
         self.labels = {}
         for name in METALS:
             index = layout.find_layer(*kit.layer(name, "text"))
@@ -246,9 +241,10 @@ class _Deck:
         l2n.connect(poly, self.contacts["GatPoly"])
         for region in self.contacts.values():
             l2n.connect(region, self.metals["Metal1"])
-        for name, (lower, upper) in CUTS.items():
-            l2n.connect(self.metals[lower], self.vias[name])
-            l2n.connect(self.vias[name], self.metals[upper])
+        for name, region in self.vias.items():
+            via = stack.via(name)
+            l2n.connect(self.metals[via.lower], region)
+            l2n.connect(region, self.metals[via.upper])
         for name, text in self.labels.items():
             l2n.connect(self.metals[name], text)
         l2n.extract_netlist()
@@ -256,7 +252,7 @@ class _Deck:
     def _check_layers(self):
         """Refuse a layer that the deck does not know, and a wiring layer that the ITF lacks."""
         known = {}
-        for name in CONDUCTORS + tuple(CUTS) + ("Cont",) + MARKERS:
+        for name in CONDUCTORS + CUTS + ("Cont",) + MARKERS:
             for purpose in ("drawing", "pin", "text"):
                 try:
                     known[kit.layer(name, purpose)] = name
