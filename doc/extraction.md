@@ -105,7 +105,7 @@ The DNL and INL sweeps of the two netlists agree within 0.004 LSB at every corne
 
 ### Speed
 
-The same agreement run timed `signoff extract build/magic.toml rung_ladder8` and `ditto-rung extract` on the same GDS, three times each in turn, from the command line. signoff extract took 2.18 s and the own extractor 1.24 s, as medians, so the own extractor is 1.75 times as fast. The own netlist holds 8730 resistors against Magic's 684, since it keeps every cut of a via array, and one run of `ditto-rung sweep` on it here took 8.0 s of wall time for 256 codes at three corners.
+The agreement run times `signoff extract build/magic.toml rung_ladder8` and `ditto-rung extract` on the same GDS, three times each in turn, from the command line. Its last run here took 2.71 s for signoff extract and 1.33 s for the own extractor, as medians, so the own extractor was 2.04 times as fast. An earlier run of the same command gave 2.18 s and 1.24 s, a ratio of 1.75, so the ratio moves with the load of the machine. The own netlist holds 8730 resistors against Magic's 684, since it keeps every cut of a via array, and one run of `ditto-rung sweep` on it here took 8.0 s of wall time for 256 codes at three corners.
 
 ## Kit LVS
 
