@@ -135,30 +135,12 @@ def resistor_network(stack: kit.Stack, shapes: dict, cuts: dict, vertex_ports: d
 
 
 def resistance_between(network, first, second) -> float:
-    """Effective resistance between two nodes of a klayout.pex network, by nodal analysis."""
-    import numpy
+    """Effective resistance between two nodes of a klayout.pex network."""
+    from .parasitics import effective_resistance
 
-    nodes = {node.object_id(): k for k, node in enumerate(network.each_node())}
-    size = len(nodes)
-    conductance = numpy.zeros((size, size))
-    for element in network.each_element():
-        a, b = nodes[element.a().object_id()], nodes[element.b().object_id()]
-        g = 1.0 / element.resistance() if element.resistance() > 0 else 1e12
-        conductance[a, a] += g
-        conductance[b, b] += g
-        conductance[a, b] -= g
-        conductance[b, a] -= g
-
-    # Drive 1 A into the first node with the second grounded
-    i, j = nodes[first.object_id()], nodes[second.object_id()]
-    keep = [k for k in range(size) if k != j]
-    current = numpy.zeros(size)
-    current[i] = 1.0
-    try:
-        voltage = numpy.linalg.solve(conductance[numpy.ix_(keep, keep)], current[keep])
-    except numpy.linalg.LinAlgError:
-        raise ExtractError("the two nodes are not joined by the network") from None
-    return float(voltage[keep.index(i)])
+    wires = [(element.a().object_id(), element.b().object_id(), element.resistance())
+             for element in network.each_element()]
+    return effective_resistance(wires, {first.object_id()}, second.object_id(), "the first node")
 
 
 class _Deck:

@@ -13,7 +13,7 @@ from .design import DesignError, read_text
 from .wiring import net_of
 
 __all__ = ["ParasiticsError", "Device", "Parasitics", "spice_number", "read", "switch_resistance",
-           "net_capacitance"]
+           "effective_resistance", "net_capacitance"]
 
 # SPICE scale suffixes, longest first so that meg is not read as m
 SCALES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
@@ -125,14 +125,23 @@ def switch_resistance(parasitics: Parasitics, gate: str, output: str) -> float:
     if not any(output in (a, b) for a, b, _ in wires):
         raise ParasiticsError(f"{parasitics.path}: no resistor reaches the pin node {output}")
 
-    # A finger on the pin node itself leaves no resistance
-    if output in ends:
+    return effective_resistance(wires, ends, output, f"{parasitics.path}: the fingers gated by {gate}")
+
+
+def effective_resistance(wires, ends, pin, what: str) -> float:
+    """Resistance from a set of nodes tied together to one pin node, through (node, node, ohm) wires.
+
+    `what` names the tied nodes in the message when no chain of wires joins them to the pin.
+    """
+    # A tied node on the pin itself leaves no resistance
+    ends = set(ends)
+    if pin in ends:
         return 0.0
 
     def merged(node):
         return "ends" if node in ends else node
 
-    # Refuse fingers that no chain of resistors joins to the pin
+    # Refuse tied nodes that no chain of resistors joins to the pin
     neighbours = {}
     for a, b, _ in wires:
         neighbours.setdefault(merged(a), set()).add(merged(b))
@@ -143,10 +152,10 @@ def switch_resistance(parasitics: Parasitics, gate: str, output: str) -> float:
             if node not in reached:
                 reached.add(node)
                 frontier.append(node)
-    if output not in reached:
-        raise ParasiticsError(f"{parasitics.path}: the fingers gated by {gate} are not joined to {output} "
-                              f"by resistors")
+    if pin not in reached:
+        raise ParasiticsError(f"{what} are not joined to {pin} by resistors")
 
+    # Build the conductance matrix of the joined part
     index = {}
     for a, b, _ in wires:
         for node in (merged(a), merged(b)):
@@ -156,6 +165,8 @@ def switch_resistance(parasitics: Parasitics, gate: str, output: str) -> float:
     for a, b, ohm in wires:
         if merged(a) not in reached:
             continue
+        if not ohm > 0:
+            raise ParasiticsError(f"{what}: a wire between {a} and {b} has no positive resistance: {ohm}")
         i, j = index[merged(a)], index[merged(b)]
         if i == j:
             continue
@@ -164,8 +175,8 @@ def switch_resistance(parasitics: Parasitics, gate: str, output: str) -> float:
         matrix[i, j] -= 1 / ohm
         matrix[j, i] -= 1 / ohm
 
-    # Ground the pin and drive 1 A into the tied fingers
-    keep = [k for k in range(len(index)) if k != index[output]]
+    # Ground the pin and drive 1 A into the tied nodes
+    keep = [k for k in range(len(index)) if k != index[pin]]
     current = numpy.zeros(len(index))
     current[index["ends"]] = 1.0
     voltage = numpy.linalg.solve(matrix[numpy.ix_(keep, keep)], current[keep])
