@@ -5,6 +5,8 @@ PYTHON ?= python3
 DITTO := $(PYTHON) -m ditto_rung.cli
 BUILD := build
 CELLS := rung_ladder8
+REFERENCE := rung_bias
+REPORT := $(BUILD)/sizing/rung_ladder8.json
 SOURCES := $(wildcard ditto_rung/*.py)
 
 SIZING := $(CELLS:%=$(BUILD)/sizing/%.json)
@@ -16,22 +18,31 @@ LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 SIGNOFF_LOG := $(BUILD)/signoff.log
 LIMITS := signoff/rung_dac8.limits.toml
 FIT := designs/process_fit.csv
+REFERENCE_FIT := designs/reference_fit.csv
+STUDY_CONFIG := signoff/reference_study.toml
 
-.PHONY: all views sizing netlists layouts lefs extractions kit-lvs extraction-agreement ladder-sweep ladder-wiring profiles fit study signoff pytest test clean
+.PHONY: all views sizing netlists layouts lefs extractions kit-lvs resistors extraction-agreement ladder-sweep ladder-wiring profiles fit reference-fit study signoff pytest test clean
 .DELETE_ON_ERROR:
 
 all: signoff
 
 views: netlists layouts lefs
 sizing: $(SIZING)
-netlists: $(NETLISTS)
-layouts: $(LAYOUTS)
+netlists: $(NETLISTS) $(BUILD)/netlist/$(REFERENCE).spice
+layouts: $(LAYOUTS) $(BUILD)/gds/$(REFERENCE).gds
 lefs: $(LEFS)
 extractions: $(EXTRACTIONS)
 
 # Size each cell from its design file, the process fit and the corners
-$(BUILD)/sizing/%.json: designs/%.toml $(FIT) $(LIMITS) $(SOURCES)
+$(BUILD)/sizing/%.json: designs/%.toml $(FIT) $(REFERENCE_FIT) $(LIMITS) $(SOURCES)
 	$(DITTO) size $< -o $@
+
+# Write and draw the reference from the ladder's report, which sizes both
+$(BUILD)/netlist/$(REFERENCE).spice: $(REPORT) $(SOURCES)
+	$(DITTO) netlist $< --cell $(REFERENCE) -o $@
+
+$(BUILD)/gds/$(REFERENCE).gds: $(REPORT) $(SOURCES)
+	$(DITTO) layout $< --cell $(REFERENCE) -o $@
 
 # Write each schematic netlist
 $(BUILD)/netlist/%.spice: $(BUILD)/sizing/%.json $(SOURCES)
@@ -82,6 +93,10 @@ kit-lvs: $(LAYOUTS) $(KIT_VIEWS)
 		fi; \
 	done
 
+# Hold each drawn rppd body to the length and width of the sizing report
+resistors: $(BUILD)/gds/$(REFERENCE).gds $(REPORT)
+	$(DITTO) resistors $< --report $(REPORT) --cell $(REFERENCE)
+
 # Sweep every code of the ladder at each corner, extracted by Magic and by the own extractor
 ladder-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice $(BUILD)/rc/rung_ladder8.spice
 	$(DITTO) sweep $< --netlist $(BUILD)/extracted/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep/magic
@@ -103,6 +118,10 @@ $(BUILD)/profiles/fig5_profiles.png: designs/paper_fig5.toml $(SOURCES)
 # Refit the kit's MOS models into the committed table
 fit:
 	$(DITTO) fit --limits $(LIMITS) --runs $(BUILD)/fit -o $(FIT)
+
+# Refit the reference's single devices at the specification's corners and the crossings
+reference-fit:
+	$(DITTO) reference-fit designs/rung_ladder8.toml --corners $(STUDY_CONFIG) --runs $(BUILD)/reference_fit -o $(REFERENCE_FIT)
 
 # Predict and sweep every candidate of the sizing study
 study: designs/sizing_study.toml $(FIT) $(LIMITS) $(SOURCES)
@@ -127,6 +146,7 @@ pytest: views
 
 test: pytest
 	$(MAKE) --no-print-directory kit-lvs
+	$(MAKE) --no-print-directory resistors
 	$(MAKE) --no-print-directory profiles
 	$(MAKE) --no-print-directory ladder-sweep
 	$(MAKE) --no-print-directory signoff

@@ -56,8 +56,27 @@ def _netlist(args: argparse.Namespace) -> int:
     from . import netlist
 
     check_output(args.output, [args.report])
-    text = netlist.netlist_from_report(args.report, args.view)
+    text = netlist.netlist_from_report(args.report, args.view, args.cell)
     write_atomic(args.output, text)
+    return 0
+
+
+def _reference_fit(args: argparse.Namespace) -> int:
+    from . import design, reference, reference_fit, sweep
+
+    check_output(args.output, [args.design, *args.corners])
+    loaded = design.load(args.design)
+    if loaded.reference is None:
+        raise ArgumentError(f"{args.design} has no [reference] table to fit")
+
+    # Gather the specification's corners, then the extra ones, each name once
+    corners = list(sweep.read_specification(loaded.limits).corners)
+    for path in args.corners:
+        for corner in sweep.read_corners(path):
+            if any(corner.name == known.name for known in corners):
+                raise ArgumentError(f"{path}: corner {corner.name} is already a corner of the fit")
+            corners.append(corner)
+    reference_fit.run(corners, reference.geometry_of(loaded.reference), args.runs, args.output)
     return 0
 
 
@@ -72,7 +91,7 @@ def _layout(args: argparse.Namespace) -> int:
 
     # Draw it, reporting a tool fault on one line
     try:
-        layout.run(args.sizing, args.output)
+        layout.run(args.sizing, args.output, cell=args.cell)
     except layout.LayoutError as e:
         _complain(args.command, str(e))
         return 1
@@ -152,6 +171,18 @@ def _kit_lvs(args: argparse.Namespace) -> int:
     for line in found.mismatches:
         print(f"  {line}")
     return NOT_CLEAN
+
+
+def _resistors(args: argparse.Namespace) -> int:
+    from . import resistors
+
+    # Match the drawn rppd bodies with the report's resistors
+    pairs = resistors.check(args.gds, args.report, args.cell)
+    if not pairs:
+        print(f"resistors: {args.cell} has no rppd resistor, in the report or in the layout")
+    for entry, body in pairs:
+        print(f"resistors: {resistors.describe(entry, body)}")
+    return 0
 
 
 def _sweep(args: argparse.Namespace) -> int:
@@ -267,6 +298,7 @@ def _parser() -> argparse.ArgumentParser:
     netlist.add_argument("-o", "--output", required=True, help="SPICE file to write")
     netlist.add_argument("--view", choices=("spice", "kit-lvs"), default="spice",
                          help="spice for simulation and signoff (default), or kit-lvs for the kit's KLayout LVS")
+    netlist.add_argument("--cell", help="cell of the report to write (default: the ladder)")
     netlist.set_defaults(func=_netlist)
 
     # Add the layout command
@@ -274,6 +306,7 @@ def _parser() -> argparse.ArgumentParser:
     layout.add_argument("sizing", help="sizing report (JSON) written by `ditto-rung size`")
     layout.add_argument("-o", "--output", required=True,
                         help="layout file to write (.gds, .gds2 or .oas, each also with .gz)")
+    layout.add_argument("--cell", help="cell of the report to draw (default: the ladder)")
     layout.set_defaults(func=_layout)
 
     # Add the lef command
@@ -310,6 +343,13 @@ def _parser() -> argparse.ArgumentParser:
     kit_lvs.add_argument("--runs", required=True, help="run folder, emptied before the run")
     kit_lvs.set_defaults(func=_kit_lvs)
 
+    # Add the resistors command
+    resistors = commands.add_parser("resistors", help="check the drawn rppd bodies against a sizing report")
+    resistors.add_argument("gds", help="layout that holds the cell")
+    resistors.add_argument("--report", required=True, help="sizing report (JSON) written by `ditto-rung size`")
+    resistors.add_argument("--cell", required=True, help="cell of the report and the layout, e.g. rung_bias")
+    resistors.set_defaults(func=_resistors)
+
     # Add the sweep command
     sweep = commands.add_parser("sweep", help="sweep every code of a ladder netlist at the specification's corners")
     sweep.add_argument("report", help="sizing report (JSON) written by `ditto-rung size`")
@@ -340,6 +380,16 @@ def _parser() -> argparse.ArgumentParser:
     fit.add_argument("--runs", required=True, help="folder that gets one run folder a corner")
     fit.add_argument("-o", "--output", required=True, help="process fit table to write (CSV)")
     fit.set_defaults(func=_fit)
+
+    # Add the reference fit command
+    reference_fit = commands.add_parser("reference-fit",
+                                        help="fit the reference's devices alone at every corner of a design")
+    reference_fit.add_argument("design", help="design file (TOML) with a [reference] table")
+    reference_fit.add_argument("--corners", action="append", default=[],
+                               help="more corners to fit, from a signoff configuration (TOML); may repeat")
+    reference_fit.add_argument("--runs", required=True, help="folder that gets one run folder a corner")
+    reference_fit.add_argument("-o", "--output", required=True, help="reference fit table to write (CSV)")
+    reference_fit.set_defaults(func=_reference_fit)
 
     # Add the study command
     study = commands.add_parser("study", help="predict and sweep each candidate of a sizing study")

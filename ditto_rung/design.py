@@ -20,6 +20,9 @@ __all__ = [
     "Driver",
     "Layout",
     "Budget",
+    "Size",
+    "Reference",
+    "REFERENCE_SIZES",
     "POLARITIES",
     "GATE_LINES",
     "TILER",
@@ -97,6 +100,39 @@ class Budget:
 
 
 @dataclass(frozen=True)
+class Size:
+    w_um: float  # total width of all fingers
+    l_um: float
+    fingers: int
+
+
+# Sized devices of the reference and their polarity
+REFERENCE_SIZES = {
+    "pair": "nmos",
+    "mirror": "pmos",
+    "cascode": "pmos",
+    "bias_nmos": "nmos",
+    "bias_pmos": "pmos",
+    "load": "nmos",
+    "inject": "pmos",
+    "header": "pmos",
+    "clamp": "nmos",
+    "gate_off": "nmos",
+}
+
+
+@dataclass(frozen=True)
+class Reference:
+    device_fit: str  # reference device fit table, resolved against the design file's folder
+    pair_ratio: int
+    mirror_ratio: int
+    load_stack: int
+    dummies: int
+    resistor_w_um: float
+    sizes: dict[str, Size]
+
+
+@dataclass(frozen=True)
 class Design:
     path: str
     cell: str
@@ -108,6 +144,7 @@ class Design:
     driver: Driver
     layout: Layout
     budget: Budget
+    reference: Reference | None = None
 
 
 # Kind of each key, by table
@@ -133,7 +170,22 @@ SCHEMA: dict[str, dict[str, str]] = {
         "headroom_v": "float",
         "hold_cost_lsb": "float",
     },
+    "reference": {
+        "device_fit": "str",
+        "pair_ratio": "int",
+        "mirror_ratio": "int",
+        "load_stack": "int",
+        "dummies": "int",
+        "resistor_w_um": "float",
+        **{name: "size" for name in REFERENCE_SIZES},
+    },
 }
+
+# Tables that a design may leave out
+OPTIONAL_TABLES = ("reference",)
+
+# Bound the reference's counts at what its placement draws
+REFERENCE_RATIOS = {"pair_ratio": (2, 8), "mirror_ratio": (1, 16), "load_stack": (1, 4), "dummies": (0, 2)}
 
 BITS_MIN = 2
 BITS_MAX = 12
@@ -184,6 +236,17 @@ class _Reader:
             if isinstance(value, bool) or not isinstance(value, int):
                 raise self.error(where, f"{key}: expected a whole number, got {show(value)}")
             return value
+
+        # Check a device size, an inline table of width, length and fingers
+        if kind == "size":
+            if not isinstance(value, dict):
+                raise self.error(where, f"{key}: expected a table {{w_um, l_um, fingers}}, got {show(value)}")
+            fields = {"w_um": "float", "l_um": "float", "fingers": "int"}
+            for field in value:
+                if field not in fields:
+                    raise self.error(where, f"{key}: unknown field {field} (known: w_um, l_um, fingers)")
+            found = {field: self.value(f"{table}.{key}", value, field, sort) for field, sort in fields.items()}
+            return Size(**found)
 
         # Check a finite number
         if kind == "float":
@@ -241,12 +304,13 @@ def _on_grid(value: float, grid: float) -> bool:
 
 
 def size_fault(model: str, w_um: float, l_um: float, fingers: int,
-               unit: bool) -> tuple[str, str] | None:
+               unit: bool, fingers_max: int | None = None) -> tuple[str, str] | None:
     """The field (w, l or fingers) that the kit's PCell or the tiler cannot draw, and why."""
     limits = kit.limits(model)
 
-    # Check the finger count
-    fingers_max = min(limits.fingers_max, TILER.fingers_max) if unit else 1
+    # Check the finger count, one for a driver unless told otherwise
+    if fingers_max is None:
+        fingers_max = min(limits.fingers_max, TILER.fingers_max) if unit else 1
     if not 1 <= fingers <= fingers_max:
         return "fingers", f"{fingers} is out of range (1 to {fingers_max})"
 
@@ -292,6 +356,8 @@ def load(path: str | Path) -> Design:
     # Read every key of every table
     values: dict[str, dict] = {}
     for table, keys in SCHEMA.items():
+        if table not in raw and table in OPTIONAL_TABLES:
+            continue
         if table not in raw:
             raise reader.error("", f"table [{table}] is missing")
         entries = raw[table]
@@ -393,6 +459,7 @@ def load(path: str | Path) -> Design:
     # Resolve the fit and limits files against the design file's folder
     folder = Path(path).resolve().parent
     files = {key: str(folder / design[key]) for key in ("fit", "limits")}
+    reference = _reference(reader, values.get("reference"), ladder, folder)
 
     return Design(
         path=path,
@@ -405,4 +472,53 @@ def load(path: str | Path) -> Design:
         driver=Driver(**driver),
         layout=Layout(**layout),
         budget=Budget(**budget),
+        reference=reference,
+    )
+
+
+def _reference(reader: _Reader, values: dict | None, ladder: dict, folder: Path) -> Reference | None:
+    """The checked [reference] table, or None where the design has none."""
+    if values is None:
+        return None
+
+    # Build the reference of NMOS units only, the one polarity it is drawn for
+    if ladder["polarity"] != "nmos":
+        raise reader.error("[reference] ", "the reference sources Ir for nmos units only; "
+                                           "leave the table out for pmos units")
+
+    # Check the counts
+    for key, (low, high) in REFERENCE_RATIOS.items():
+        if not low <= values[key] <= high:
+            raise reader.error("[reference] ", f"{key}: {values[key]} is out of range ({low} to {high})")
+
+    # Check each size against the kit, one row of fingers each
+    sizes = {}
+    for name, polarity in REFERENCE_SIZES.items():
+        size = values[name]
+        fault = size_fault(kit.model(polarity), size.w_um, size.l_um, size.fingers, unit=False,
+                           fingers_max=kit.limits(kit.model(polarity)).fingers_max)
+        if fault:
+            field, why = fault
+            raise reader.error("[reference] ", f"{name}.{field if field == 'fingers' else field + '_um'}: {why}")
+        sizes[name] = size
+
+    # Keep the cascode as wide as the mirror unit, so that both rows share one pitch
+    if (sizes["cascode"].w_um, sizes["cascode"].fingers) != (sizes["mirror"].w_um, sizes["mirror"].fingers):
+        raise reader.error("[reference] ", "cascode: w_um and fingers must equal the mirror's")
+
+    # Check the resistor width against the kit
+    width_min = kit.rule("rppd_minW")
+    width = values["resistor_w_um"]
+    if width < width_min - _EPS or not _on_grid(width, kit.rule("grid")):
+        raise reader.error("[reference] ", f"resistor_w_um: {show(width)} um is below the kit minimum of "
+                                           f"{_number(width_min)} um or off the grid")
+
+    return Reference(
+        device_fit=str(folder / values["device_fit"]),
+        pair_ratio=values["pair_ratio"],
+        mirror_ratio=values["mirror_ratio"],
+        load_stack=values["load_stack"],
+        dummies=values["dummies"],
+        resistor_w_um=width,
+        sizes=sizes,
     )

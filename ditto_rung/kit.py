@@ -39,6 +39,8 @@ __all__ = [
     "Stack",
     "parasitic_file",
     "stack",
+    "ResistorSheet",
+    "resistor_sheet",
 ]
 
 
@@ -257,6 +259,28 @@ def limits(model_name: str) -> Limits:
         fingers_max=int(fingers_max),
         grid=rule("grid"),
     )
+
+
+@dataclass(frozen=True)
+class ResistorSheet:
+    """The rppd figures that the PCell computes its resistance from."""
+
+    sheet_ohm: float  # per square of the body
+    end_ohm_um: float  # each end, times the width in um
+    width_delta_um: float  # electrical width over the drawn one
+    length_min_um: float
+    width_min_um: float
+
+
+def resistor_sheet(path: Path | str | None = None) -> ResistorSheet:
+    """The rppd sheet and end resistance as the SG13G2 PCell reads them from the tech file."""
+    # Read the end resistance in ohm m, which the file gives without a unit suffix
+    end = rule("rppd_rzspec", path) * 1e6
+    sheet = ResistorSheet(rule("rppdG2_rspec", path), end, rule("rppdG2_lwd", path),
+                          rule("rppd_minL", path), rule("rppd_minW", path))
+    if not (sheet.sheet_ohm > 0 and sheet.end_ohm_um >= 0 and sheet.length_min_um > 0):
+        raise KitError(f"{path or tech_file()}: the rppd sheet figures are not positive: {sheet}")
+    return sheet
 
 
 def model(polarity: str) -> str:

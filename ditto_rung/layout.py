@@ -43,8 +43,8 @@ def _said(result):
     return lines[-1] if lines else "no output"
 
 
-def run(sizing_path, gds_path, timeout=600):
-    """Draw the ladder from a sizing report into a layout file with KLayout."""
+def run(sizing_path, gds_path, timeout=600, cell=None):
+    """Draw a cell from a sizing report into a layout file with KLayout, the report's own cell by default."""
     sizing = Path(sizing_path)
     gds = Path(gds_path)
 
@@ -66,6 +66,8 @@ def run(sizing_path, gds_path, timeout=600):
             staged(gds, layout_suffix(gds) or gds.suffix) as partial:
         environment["TMPDIR"] = scratch
         command = [klayout, "-zz", "-r", str(TILER), "-rd", f"report={sizing}", "-rd", f"output={partial}"]
+        if cell is not None:
+            command += ["-rd", f"cell={cell}"]
         try:
             result = subprocess.run(command, env=environment, capture_output=True, text=True,
                                     timeout=timeout)

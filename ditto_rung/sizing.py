@@ -179,7 +179,12 @@ def size(design: Design, design_path: str | None = None) -> dict:
     prediction = predict.predict(predict.candidate_of(design), design, table, specification)
     volts = {found.corner: round(found.gate_line_v, 6) for found in prediction.corners}
 
-    return {
+    # Size the reference against the ladder's node 1 at each corner
+    reference = None
+    if design.reference is not None:
+        reference = _reference_section(design, prediction, specification)
+
+    report = {
         "generator": GENERATOR,
         "design": design.path if design_path is None else str(design_path),
         "cell": design.cell,
@@ -203,18 +208,97 @@ def size(design: Design, design_path: str | None = None) -> dict:
         "ports": ports(n),
         "devices": devices,
     }
+    if reference is not None:
+        report["reference"] = reference
+    return report
+
+
+def _point(point) -> dict:
+    """The hand model's figures at one corner, in uA and V."""
+    core = point.core
+    return {
+        "vdd": point.vdd,
+        "core_ua": round(core.branch1 * 1e6, 4),
+        "branch_ua": round(core.branch2 * 1e6, 4),
+        "ir_ua": round(point.ir * 1e6, 4),
+        "bias_ua": round(point.bias * 1e6, 4),
+        "resistor_ohm": round(point.resistance, 2),
+        "gate_v": round(core.gate_v, 5),
+        "mirror_vsg_v": round(core.mirror_vsg, 5),
+        "resistor_v": round(core.resistor_v, 5),
+        "cascode_gate_v": round(point.cascode_gate_v, 5),
+        "output_drain_v": round(point.output_drain_v, 5),
+        "iref_v": round(point.iref_v, 5),
+        "rooms_v": {name: round(room, 5) for name, room in point.rooms.items()},
+    }
+
+
+def _reference_section(design: Design, prediction, specification) -> dict:
+    """The reference's devices, resistor, hand model and budgets for the report."""
+    from . import reference as bias
+
+    node1 = {found.corner: found.node1_v for found in prediction.corners}
+    pinch = {found.corner: found.linear_ratio for found in prediction.corners}
+    sized = bias.size(design, node1, specification.corners)
+    length, table = sized["length_um"], sized["table"]
+    target = design.ladder.ir_ua
+
+    # Check the budgets that the reference's Ir sets at each corner
+    checks = []
+    typical = sized["hand"][specification.corners[0].name]
+    core = (typical.core.branch1 + typical.core.branch2 + typical.bias) * 1e6
+    checks.append({"name": f"reference core at {typical.corner}, uA", "figure": round(core, 4),
+                   "limit": design.budget.reference_ua, "sense": "at most"})
+    checks.append({"name": f"Ir plus the reference core at {typical.corner}, uA",
+                   "figure": round(core + typical.ir * 1e6, 4), "limit": design.budget.active_ua,
+                   "sense": "at most"})
+    for name, point in sized["hand"].items():
+        ratio = pinch[name] * point.ir * 1e6 / target
+        checks.append({"name": f"ladder linear region at the reference's Ir at {name}", "figure": round(ratio, 6),
+                       "limit": 1.0, "sense": "at most"})
+    for check in checks:
+        room = check["limit"] - check["figure"]
+        check["margin"] = round(room / abs(check["limit"]), 6)
+
+    # Give the hand model at the benches' iref potential too, at every corner of the fit
+    benches = bias.bench_points(design.reference, length, table)
+
+    return {
+        "cell": bias.CELL,
+        "ports": list(bias.PORTS),
+        "pair_ratio": design.reference.pair_ratio,
+        "mirror_ratio": design.reference.mirror_ratio,
+        "device_fit": table.path,
+        "resistor": {"model": "rppd", "w_um": design.reference.resistor_w_um, "l_um": length,
+                     "ohm": round(sized["ohm"], 2), "kit_ohm": round(sized["kit_ohm"], 2)},
+        "hand": {name: _point(point) for name, point in sized["hand"].items()},
+        "bench_iref_v": bias.BENCH_IREF_V,
+        "bench": {name: _point(point) for name, point in benches.items()},
+        "checks": checks,
+        "meets_every_budget": all(check["margin"] >= 0 for check in checks),
+        "devices": bias.devices(design.reference, length),
+    }
 
 
 def to_json(report: dict) -> str:
     """Report text, indented, with one device to a line."""
     # Indent everything but the devices
-    head = {k: v for k, v in report.items() if k != "devices"}
+    head = {k: v for k, v in report.items() if k not in ("devices", "reference")}
     text = json.dumps(head, indent=2)
     assert text.endswith("\n}")
 
     # Append the devices, one to a line
     devices = ",\n".join("    " + json.dumps(device) for device in report.get("devices", []))
-    return text[:-2] + ',\n  "devices": [\n' + devices + "\n  ]\n}\n"
+    text = text[:-2] + ',\n  "devices": [\n' + devices + "\n  ]"
+
+    # Append the reference the same way, its devices one to a line
+    if "reference" in report:
+        section = {k: v for k, v in report["reference"].items() if k != "devices"}
+        inner = json.dumps(section, indent=2).replace("\n", "\n  ")
+        assert inner.endswith("\n  }")
+        devices = ",\n".join("      " + json.dumps(device) for device in report["reference"]["devices"])
+        text += ',\n  "reference": ' + inner[:-4] + ',\n    "devices": [\n' + devices + "\n    ]\n  }"
+    return text + "\n}\n"
 
 
 _TOKEN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
@@ -441,4 +525,71 @@ def load_report(path: str | Path) -> dict:
         if port not in used:
             raise check.fail("", f"port {port} is not connected to any device")
 
+    # Check the reference, where the design sized one
+    if "reference" in report:
+        _check_reference(check, check.table(report, "reference", ""))
     return report
+
+
+REFERENCE_ROLES = ("pair", "mirror", "output", "cascode", "bias", "startup", "powerdown", "dummy", "resistor")
+RESISTOR_TERMINALS = ("p", "n", "b")
+
+
+def _check_reference(check: _Check, section: dict) -> None:
+    """Check the reference's cell, ports and devices, as the netlister and the tiler read them."""
+    where = "reference"
+    check.text(section, "cell", where, token=True)
+    port_list = check.get(section, "ports", where)
+    if not isinstance(port_list, list) or not port_list or not all(isinstance(p, str) for p in port_list):
+        raise check.fail(where, f"ports: expected a list of net names, got {show(port_list)}")
+    devices = check.get(section, "devices", where)
+    if not isinstance(devices, list) or not devices:
+        raise check.fail(where, f"devices: expected a list of devices, got {show(devices)}")
+    names: set[str] = set()
+    used: set[str] = set()
+    for k, device in enumerate(devices):
+        place = f"reference.devices[{k}]"
+        if not isinstance(device, dict):
+            raise check.fail(place, f"expected an object, got {show(device)}")
+        name = check.text(device, "name", place, token=True)
+        place = f"{place} ({name})"
+        if name in names:
+            raise check.fail(place, "the name is used twice")
+        names.add(name)
+        role = check.text(device, "role", place)
+        if role not in REFERENCE_ROLES:
+            raise check.fail(place, f"role {show(role)} is not one of {', '.join(REFERENCE_ROLES)}")
+        model = check.text(device, "model", place)
+
+        # Check a resistor against the kit's rppd minimum and grid
+        if role == "resistor":
+            if model != "rppd":
+                raise check.fail(place, f"model {show(model)}: expected \"rppd\"")
+            sheet = kit.resistor_sheet()
+            grid = kit.rule("grid")
+            for field, least in (("w_um", sheet.width_min_um), ("l_um", sheet.length_min_um)):
+                value = check.number(device, field, place)
+                if value < least - 1e-9 or abs(value / grid - round(value / grid)) > 1e-6:
+                    raise check.fail(place, f"{field}: {show(value)} um is below the kit minimum of {least:g} um "
+                                            f"or off the {grid:g} um grid")
+            for terminal in RESISTOR_TERMINALS:
+                used.add(check.text(device, terminal, place, token=True))
+            continue
+
+        # Check a transistor against its PCell
+        if model not in kit.PCELLS:
+            raise check.fail(place, f"model {show(model)} is not one of {', '.join(kit.PCELLS)}")
+        w_um = check.number(device, "w_um", place)
+        l_um = check.number(device, "l_um", place)
+        fingers = check.whole(device, "fingers", place, 1)
+        fault = size_fault(model, w_um, l_um, fingers, unit=False, fingers_max=kit.limits(model).fingers_max)
+        if fault:
+            field, why = fault
+            raise check.fail(place, f"{field if field == 'fingers' else field + '_um'}: {why}")
+        for terminal in TERMINALS:
+            used.add(check.text(device, terminal, place, token=True))
+
+    # Check that every port reaches a device
+    for port in port_list:
+        if port not in used:
+            raise check.fail(where, f"port {port} is not connected to any device")

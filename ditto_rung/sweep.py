@@ -91,18 +91,23 @@ def _number(table: dict, key: str, where: str, path: str) -> float:
     return float(value)
 
 
-def read_specification(path: str | Path) -> Specification:
-    """Read the corners and the inl and dnl rows of a signoff limits file."""
-    path = str(path)
+def _read_toml(path: str) -> dict:
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
         raise SpecificationError(f"{path}: cannot read the limits: no such file") from None
     except OSError as e:
         raise SpecificationError(f"{path}: cannot read the limits: {e.strerror or e}") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
         raise SpecificationError(f"{path}: not valid TOML: {e}") from None
+
+
+def read_corners(path: str | Path, data: dict | None = None) -> tuple[Corner, ...]:
+    """Read the [[corner]] entries of a signoff limits or configuration file."""
+    path = str(path)
+    if data is None:
+        data = _read_toml(path)
 
     # Read the corners
     corners = []
@@ -135,6 +140,14 @@ def read_specification(path: str | Path) -> Specification:
         corners.append(Corner(name, process, vdd, temp, *passives))
     if len({corner.name for corner in corners}) != len(corners):
         raise SpecificationError(f"{path}: two corners share a name")
+    return tuple(corners)
+
+
+def read_specification(path: str | Path) -> Specification:
+    """Read the corners and the inl and dnl rows of a signoff limits file."""
+    path = str(path)
+    data = _read_toml(path)
+    corners = read_corners(path, data)
 
     # Read the linearity rows
     rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
@@ -146,7 +159,7 @@ def read_specification(path: str | Path) -> Specification:
         if limit <= 0:
             raise SpecificationError(f"{path}: row {name}: max {limit} is not positive")
         limits.append(limit)
-    return Specification(tuple(corners), *limits)
+    return Specification(corners, *limits)
 
 
 def _bit_source(k: int, high: float) -> str:

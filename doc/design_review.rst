@@ -26,7 +26,7 @@ The first review worked cases with the kit's models on the schematic ladder and 
      - critical
      - With pd asserted at ff_hot, 25 units with gates on vdd draw 1.37 µA against 0.5 µA.
      - pd drives the gate line and every switch gate to the off rail.
-     - tests/test_netlist.py checks that every switch gate swings between vg and the off rail, so pulling vg to the off rail turns the ladder off. The pd path and the idd_pd row come with the reference and the supply bench, under ``rung_dac8:spec:idd_pd*``.
+     - tests/test_netlist.py checks that every switch gate swings between vg and the off rail, so pulling vg to the off rail turns the ladder off. The reference's gateoff device pulls vg to vss while pd is asserted, and the reference alone draws at most 14.3 nA at 85 °C and 1.32 V (The power-down reference, Supply current with pd asserted). The idd_pd row comes with the top block and its supply bench, under ``rung_dac8:spec:idd_pd*``.
    * - DR-3
      - high
      - DNL at the major carry is 2^n epsilon_1, not 2^(n-1) epsilon_1, so epsilon_1 = 0.35 % gives about 0.9 LSB.
@@ -56,7 +56,7 @@ The first review worked cases with the kit's models on the schematic ladder and 
      - medium
      - The planned reference runs 15 to 17.5 µA a branch, and the supply reaches 160 µA at ss, 85 °C with bcs passives.
      - The hand model is fitted at the operating point, the resistor is sized from it, and the supply budget takes the worst crossing's factor of 1.41. The size step holds Ir and the reference to 105 µA at tt, 150 µA over 1.41.
-     - The ref_hand and idd_active rows and the ss, 85 °C, bcs crossing come with the reference, under ``rung_dac8:spec:ref_hand*``, ``rung_dac8:spec:idd_active*`` and ``unbuilt:corners:crossings``.
+     - The hand model includes moderate inversion, the body effect and the drain's pull on VT, and stays within 2 % of the extracted reference at tt, ss_cold and ff_hot (The power-down reference, Hand model). The reference's supply current at ff, 85 °C, 1.2 V is 1.48 times its tt figure, above the 1.41 that the budget took, and the ss, 85 °C, bcs crossing draws 153.5 µA at 1.32 V. The ref_hand row is measured on the top block, under ``rung_dac8:spec:ref_hand*``, and the idd_active row stays open under ``rung_dac8:spec:idd_active*`` (finding R-2 below).
    * - DR-9
      - low
      - The INL peak from resistance in the iout wire falls near code 213, which may not be the paper's shift toward the LSB.
@@ -84,3 +84,43 @@ The second review worked from the plan and the specification alone, without simu
      - The hold difference between the outputs is tried with one sign only. Gate current, mismatch and the hold difference add at some codes for one sign and cancel for the other, so a single-sign sweep can pass a ladder that misses the INL row for a receiver offset of the other sign.
      - The linearity bench sweeps all codes with equal outputs, with iout above ioutb and with iout below it, each by the allowed difference, and reports the worst INL and DNL of the three sweeps.
      - Not built yet. The linearity bench comes later, and the case stands under ``rung_dac8:spec:inl*`` and ``rung_dac8:spec:dnl*``.
+
+Findings of the reference design
+--------------------------------
+
+Designing and characterising ``rung_bias`` found these cases, each with a schematic or extracted run that shows it. The figures are from the runs that The power-down reference names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R-1
+     - high
+     - In schematic prototype runs made while designing, whose decks are not kept, a hand model fitted to a diode-connected nmos alone predicted the beta multiplier's current 18 % low at tt and 21 % low at ff_hot. The K devices sit with their drains about 0.3 V above a diode's, which lowers their threshold by about 13 mV at L = 2 µm.
+     - The single-device fit also runs the nmos and pmos with the drain held 0.6 V above the source, and the EKV law carries a drain term σ.
+     - tests/test_reference.py compares the fit with a second ngspice run at a bias between its steps and a drain between its two conditions. The reference_op bench gives hand_err_pct of 0.65 %, 1.79 % and 0.76 % at tt, ss_cold and ff_hot on the extracted cell.
+   * - R-2
+     - critical
+     - The beta multiplier's Ir rises with temperature and falls with the rppd corner. It is 0.59 times its tt value at ss_cold and 1.55 times at ff_hot. At ff_hot the ladder with its ideal tracking gate line pinches off at 1.41 times the tt Ir (the report's check reads 1.104 against 1), and at ff, 85 °C, 1.2 V the reference alone draws 153.9 µA against the 150 µA idd_active limit.
+     - Not fixed yet. The top block must choose the ladder's tt Ir against the reference's spread at every corner, since the higher Ir at ff_hot also lowers the gate-current error that set the 85 µA, and must size its gate line for the highest Ir.
+     - The size step reports the ladder's linear region at the reference's Ir for each corner. The idd_active row and the top block stay open under ``rung_dac8:spec:idd_active*`` and ``unbuilt:cell:rung_dac8``.
+   * - R-3
+     - high
+     - In schematic prototype runs made while designing, whose decks are not kept, a first power-down that pulled the mirror's gate to vdd left the four low-VT pair2 devices across the whole supply with VGS = 0. They leaked 39 nA each at ff, 85 °C, 1.32 V, 0.16 µA in all. Start-up load gates on vdd leaked about 11 nA each through the oxide.
+     - A PMOS header cuts vint from vdd, so only PMOS devices hold the supply, and the load's gates sit on vint.
+     - The reference_pd bench gives 5.5 nA, 3.0 nA and 14.3 nA at tt, ss and ff at 85 °C and 1.32 V on the extracted cell, and the reference_branches bench splits them on the schematic. The idd_pd row comes with the top block, under ``rung_dac8:spec:idd_pd*``.
+   * - R-4
+     - medium
+     - The start bench passes with the start-up injector removed. At tt the core starts from its own leakage after a supply ramp and a pd release, and the .op from the zero-current nodeset finds the running state after gmin stepping.
+     - Not fixed yet. The start-up open fault must find a case that tells a working start-up branch from a cut one, and note where leakage alone starts the core.
+     - The probe was run once, on a scratch copy of the schematic netlist at tt that is not kept. The fault stands under ``unbuilt:fault:startup_open``.
+   * - R-5
+     - medium
+     - The hand model puts the cascode bias device biasn 34 mV to 45 mV below saturation at ff, 85 °C with 1.08 V and wcs passives, at ss, 85 °C, 1.32 V with bcs passives, and at ff, 85 °C, 1.2 V. Ir moves by under 1 % there.
+     - Not fixed yet. The cascode bias branch is to be resized before the top block.
+     - The crossing runs with reference_op and start, under ``unbuilt:corners:crossings``.

@@ -11,19 +11,24 @@ POLARITY = {"nmos": {}, "pmos": {"polarity": '"pmos"', "v_hold": 0.9, "gate_line
 
 
 def variant(folder: Path, name: str = "design.toml", **edits) -> Path:
-    """A copy of the committed design file with `key = value` lines replaced."""
+    """A copy of the committed design file with `key = value` lines replaced, or dropped for None."""
     text = DESIGN.read_text()
+    keep_reference = not edits.pop("no_reference", False)
 
     # Replace each key's line
     for key, value in edits.items():
         pattern = re.compile(rf"^{re.escape(key)}\s*=.*$", re.M)
         assert len(pattern.findall(text)) == 1, key
-        text = pattern.sub(f"{key} = {value}", text)
+        text = pattern.sub("" if value is None else f"{key} = {value}", text)
 
-    # Point the copy at the committed fit and limits
-    for key in ("fit", "limits"):
-        if key not in edits:
-            pattern = re.compile(rf'^{key}\s*=\s*"([^"]*)"', re.M)
+    # Drop the reference from a pmos variant, which it is not drawn for, and where asked
+    if edits.get("polarity") == '"pmos"' or not keep_reference:
+        text = re.sub(r"^\[reference\].*\Z", "", text, flags=re.M | re.S)
+
+    # Point the copy at the committed fit tables and limits
+    for key in ("fit", "limits", "device_fit"):
+        pattern = re.compile(rf'^{key}\s*=\s*"([^"]*)"', re.M)
+        if key not in edits and pattern.search(text):
             target = (DESIGN.parent / pattern.search(text).group(1)).resolve()
             text = pattern.sub(f'{key} = "{target}"', text)
 

@@ -14,31 +14,15 @@ import pytest
 from ditto_rung import design, sizing
 from ditto_rung.cli import main
 
+import designs
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "rung_ladder8.toml"
 
 
 def variant(tmp_path: Path, name: str = "variant.toml", **edits) -> Path:
     """A copy of the design file with `key = value` lines replaced, or dropped for None."""
-    text = DESIGN.read_text()
-
-    # Replace each key's line
-    for key, value in edits.items():
-        pattern = re.compile(rf"^{re.escape(key)}\s*=.*$", re.M)
-        assert len(pattern.findall(text)) == 1, key
-        text = pattern.sub("" if value is None else f"{key} = {value}", text)
-
-    # Point the copy at the committed fit and limits
-    for key in ("fit", "limits"):
-        if key not in edits:
-            pattern = re.compile(rf'^{key}\s*=\s*"([^"]*)"', re.M)
-            target = (DESIGN.parent / pattern.search(text).group(1)).resolve()
-            text = pattern.sub(f'{key} = "{target}"', text)
-
-    # Write the copy
-    path = tmp_path / name
-    path.write_text(text)
-    return path
+    return designs.variant(tmp_path, name, **edits)
 
 
 def snapshot(folder: Path) -> dict[str, bytes]:
@@ -258,7 +242,7 @@ def _drop_layout(text: str) -> str:
 @pytest.mark.parametrize("change,fragment", [
     (_drop_layout, "table [layout] is missing"),
     (lambda t: t + "\n[extra]\nx = 1\n", "unknown table [extra] (known: [design], [ladder], "
-                                          "[driver], [layout], [budget])"),
+                                          "[driver], [layout], [budget], [reference])"),
     (lambda t: t.replace("[ladder]", "[[ladder]]"), "[ladder] must be a table, got an array"),
 ], ids=["missing table", "unknown table", "array table"])
 def test_table_faults(tmp_path, capsys, change, fragment):
@@ -293,7 +277,7 @@ LIMITS = [
     ("unit l grid", {"unit_l_um": 4.002}, {"unit_l_um": 4.005},
      "[ladder] unit_l_um: 4.002 um is not on the 0.005 um grid"),
     ("unit w", {"unit_w_um": 0}, {"unit_w_um": 3.6, "ir_ua": 10.0}, "[ladder] unit_w_um: must be positive"),
-    ("ir zero", {"ir_ua": 0.0}, {"ir_ua": 0.001}, "[ladder] ir_ua: must be positive, got 0.0"),
+    ("ir zero", {"ir_ua": 0.0}, {"ir_ua": 0.001, "no_reference": True}, "[ladder] ir_ua: must be positive, got 0.0"),
     ("ir negative", {"ir_ua": -60}, {"ir_ua": 1}, "[ladder] ir_ua: must be positive, got -60"),
     ("v_hold low", {"v_hold": -0.01}, {"v_hold": 0.0},
      "[ladder] v_hold: -0.01 V is out of range (0 to 1.32 V)"),

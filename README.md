@@ -1,6 +1,6 @@
 # ditto-rung
 
-ditto-rung sizes, netlists, lays out and signs off MOS-only current-mode R-2R ladder DACs on the IHP SG13G2 PDK. It uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos and draws every block from the kit's SG13_dev PCells. The first block is `rung_ladder8`, the 8-bit ladder with its switch drivers.
+ditto-rung sizes, netlists, lays out and signs off MOS-only current-mode R-2R ladder DACs on the IHP SG13G2 PDK. It uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos and the rppd resistor, and draws every block from the kit's SG13_dev PCells. The first blocks are `rung_ladder8`, the 8-bit ladder with its switch drivers, and `rung_bias`, the power-down reference that feeds it.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ Two commands do all the set-up and the work on a fresh machine:
     bash .ci/run     # installs the packages and runs make test
     make             # design file to layout, netlist and signoff run
 
-`make test` builds every netlist and layout from source, runs pytest, runs the kit's KLayout LVS on the ladder, models the INL profiles, runs the ladder's linearity sweep on both extractions and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
+`make test` builds every netlist and layout from source, runs pytest, runs the kit's KLayout LVS on the ladder, holds the reference's drawn rppd body to the sizing report, models the INL profiles, runs the ladder's linearity sweep on both extractions and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
 
 ## The flow
 
@@ -20,9 +20,11 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 | step | command | output |
 |---|---|---|
 | fit | `ditto-rung fit --limits signoff/rung_dac8.limits.toml --runs build/fit -o designs/process_fit.csv` | the process fit table of both device kinds at every corner, committed |
-| size | `ditto-rung size designs/rung_ladder8.toml -o build/sizing/rung_ladder8.json` | sizing report with every device, its kind, W, L, fingers and nets, the gate line of each corner, and the predicted linearity against the budgets |
-| netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS; with `--view kit-lvs`, the view that the kit's KLayout LVS reads |
-| layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells |
+| reference-fit | `make reference-fit`, which runs `ditto-rung reference-fit designs/rung_ladder8.toml --corners signoff/reference_study.toml --runs build/reference_fit -o designs/reference_fit.csv` | the single-device fit of the reference's nmos, pmos and rppd at every corner, committed |
+| size | `ditto-rung size designs/rung_ladder8.toml -o build/sizing/rung_ladder8.json` | sizing report with every device of the ladder and the reference, its kind, W, L, fingers and nets, the gate line of each corner, the predicted linearity against the budgets and the reference's hand model |
+| netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS; with `--view kit-lvs`, the view that the kit's KLayout LVS reads; with `--cell rung_bias`, the reference |
+| layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells; with `--cell rung_bias`, the reference |
+| resistors | `ditto-rung resistors build/gds/rung_bias.gds --report build/sizing/rung_ladder8.json --cell rung_bias` | each drawn rppd body's length and width against the sizing report |
 | extract | `ditto-rung extract build/gds/rung_ladder8.gds build/netlist/rung_ladder8.spice -o build/rc/rung_ladder8.spice` | flat netlist with the devices, wire resistance and capacitance to the substrate, which signoff signs off on |
 | kit-lvs | `ditto-rung kit-lvs build/gds/rung_ladder8.gds --schematic build/netlist/rung_ladder8.cdl --cell rung_ladder8 --runs build/kitlvs/rung_ladder8` | the kit's own KLayout LVS of the layout against the kit LVS view |
 | agreement | `make extraction-agreement` | the own extractor against hand figures and Magic, and the time of both |
@@ -71,6 +73,18 @@ Bit cell i holds a series unit, a leg unit and two switch units, and the termina
 
 The tiler stacks the units in one column with the MSB at the top. The drivers sit in a column on the left, the output buses run on Metal4 over the units and leave at the top, where the iout, ioutb, iref, vg, vdd and vss pins are. The code inputs d0 to d7 are Metal2 pins on the left edge. The tiler draws units of either polarity. PMOS units share one n-well with the drivers' PMOS devices. A body tie sits just right of every other unit, and a Metal1 strap on the right joins them. The tiler refuses, with exit status 2, a unit too short to carry the node tracks and the output buses, and a unit with any part farther from a body tie than the kit's latch-up reach (rule LU.a for PMOS units, LU.b for NMOS units). With 4 fingers of 1 µm, that reach ends the unit length at 4.37 µm. The driver column has a well tie and a substrate tie beside each bit's series unit, and a second pair beside its outb unit once the fingers are 4 µm wide or more, since the tall units then spread one bit's drivers past the reach of one tie.
 
+## The reference cell
+
+`rung_bias` is a beta multiplier with an rppd source resistor, a start-up branch and power-down switches. It sources Ir into the ladder's node 1 through a cascoded PMOS mirror. The design file's [reference] table sizes it, and the size step writes it into the same report as the ladder. doc/reference.md gives the schematic, the equations, the hand model, the layout and the design-time figures.
+
+| port | direction | function |
+|---|---|---|
+| iref | output | Ir, sourced into the ladder's node 1 |
+| vg | output | the ladder's gate line, pulled to vss while pd is asserted |
+| pd | input | power-down, asserted high |
+| vdd | supply | 1.2 V nominal |
+| vss | supply | ground and substrate |
+
 ## Linearity sweep
 
 `make ladder-sweep` extracts the ladder with `signoff extract` and with the own extractor, and runs all 256 codes of each extracted netlist at each corner of the specification, with an ideal Ir into iref, vg at the gate line that the sizing report gives for the corner and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench and the command. `make ladder-wiring` reruns the extracted sweep with the wiring of one net at a time, and doc/sizing.md gives the latest results of both.
@@ -85,7 +99,7 @@ The size step checks the design file's unit against the budgets of the design's 
 
 ## Sign-off
 
-signoff/rung_dac8.toml includes the locked specification in signoff/rung_dac8.limits.toml and lists each drawn cell. It points the ladder at the own extracted netlist, build/rc/rung_ladder8.spice, so that signoff's pex check and its benches use it. doc/extraction.md describes the extractor and compares it with Magic. Run `make signoff`, or `signoff run signoff/rung_dac8.toml` from the project root. The last line of signoff's output is its verdict:
+signoff/rung_dac8.toml includes the locked specification in signoff/rung_dac8.limits.toml and lists each drawn cell. It points the ladder at the own extracted netlist, build/rc/rung_ladder8.spice, so that signoff's pex check and its benches use it. The reference is signed off on Magic's extraction, since the own extractor does not know rppd yet. The benches reference_op and start hold rung_bias until the top block exists. doc/extraction.md describes the extractor and compares it with Magic. Run `make signoff`, or `signoff run signoff/rung_dac8.toml` from the project root. The last line of signoff's output is its verdict:
 
 | verdict | exit status | meaning |
 |---|---|---|

@@ -33,7 +33,7 @@ These keys join the design file for the sizing:
 | [budget] | headroom_v | the room that the Ir mirror needs beside node 1 |
 | [budget] | hold_cost_lsb | the INL or DNL that the difference between the held outputs may cost |
 
-The committed budgets are 105 µA of active current with 20 µA for the reference, 3 sigma, 2 Ω an output, 0.3 V of headroom and 0.5 LSB for the hold difference. The 105 µA is the 150 µA idd_active row over the factor of 1.41 of the worst supply crossing (design review DR-8). The PMOS units take their gates from vss, so the tracking line is an NMOS feature. The ladder sweep and the study model the tracking line as a bench source at the gate line of each corner, which the report lists under `gate_line`. The regulated line that makes it comes with the reference.
+The committed budgets are 105 µA of active current with 20 µA for the reference, 3 sigma, 2 Ω an output, 0.3 V of headroom and 0.5 LSB for the hold difference. The 105 µA is the 150 µA idd_active row over the factor of 1.41 of the worst supply crossing (design review DR-8). The PMOS units take their gates from vss, so the tracking line is an NMOS feature. The ladder sweep and the study model the tracking line as a bench source at the gate line of each corner, which the report lists under `gate_line`. The regulated line that makes it comes with the top block. The [reference] table of the design file sizes the power-down reference, and The power-down reference lists its keys.
 
 ## Process fit
 
