@@ -318,23 +318,23 @@ def table_text(rows: list[tuple[str, ...]]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _start(ngspice: str, folder: Path) -> subprocess.Popen:
+def _start(ngspice: str, folder: Path, deck: str = DECK) -> subprocess.Popen:
     with open(folder / LOG, "w") as log:
-        return subprocess.Popen([ngspice, "-b", DECK], cwd=folder, stdout=log,
+        return subprocess.Popen([ngspice, "-b", deck], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
 
 
-def _finish(name: str, folder: Path, process: subprocess.Popen) -> None:
+def _finish(name: str, folder: Path, process: subprocess.Popen, error: type[DesignError] = FitError) -> None:
     """Wait for one corner's ngspice and refuse a failed run."""
     try:
         returncode = process.wait(timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         process.kill()
         process.wait()
-        raise FitError(f"{folder}: ngspice ran past the {TIMEOUT} s safety limit at corner {name}") from None
+        raise error(f"{folder}: ngspice ran past the {TIMEOUT} s safety limit at corner {name}") from None
     fault = sweep._ngspice_fault(folder, returncode)
     if fault:
-        raise FitError(f"{folder / LOG}: {fault}")
+        raise error(f"{folder / LOG}: {fault}")
 
 
 def run(limits_path: str | Path, runs_folder: str | Path, output_path: str | Path) -> list[str]:
@@ -507,13 +507,13 @@ class ProcessFit:
         raise FitError(f"{self.path}: no {polarity} at corner {corner}")
 
 
-def _field_number(text: str, name: str, where: str) -> float:
+def _field_number(text: str, name: str, where: str, error: type[DesignError] = FitError) -> float:
     try:
         value = float(text)
     except ValueError:
-        raise FitError(f"{where}: {name} {text!r} is not a number") from None
+        raise error(f"{where}: {name} {text!r} is not a number") from None
     if not math.isfinite(value):
-        raise FitError(f"{where}: {name} {text!r} is not a finite number")
+        raise error(f"{where}: {name} {text!r} is not a finite number")
     return value
 
 

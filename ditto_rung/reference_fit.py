@@ -370,11 +370,11 @@ def run(corners: Sequence[sweep.Corner], geometry: Geometry, runs_folder: str | 
     try:
         for corner in corners:
             if len(running) == fit.PARALLEL:
-                _finish(*running.pop(0))
+                fit._finish(*running.pop(0), ReferenceFitError)
             print(f"reference-fit: {corner.name}: running the deck in {folders[corner.name]}", flush=True)
-            running.append((corner.name, folders[corner.name], _start(ngspice, folders[corner.name])))
+            running.append((corner.name, folders[corner.name], fit._start(ngspice, folders[corner.name], DECK)))
         while running:
-            _finish(*running.pop(0))
+            fit._finish(*running.pop(0), ReferenceFitError)
     finally:
         for _, _, process in running:
             if process.poll() is None:
@@ -393,26 +393,6 @@ def run(corners: Sequence[sweep.Corner], geometry: Geometry, runs_folder: str | 
     return fits
 
 
-def _start(ngspice: str, folder: Path):
-    import subprocess
-    with open(folder / LOG, "w") as log:
-        return subprocess.Popen([ngspice, "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-
-
-def _finish(name: str, folder: Path, process) -> None:
-    import subprocess
-    try:
-        returncode = process.wait(timeout=fit.TIMEOUT)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.wait()
-        raise ReferenceFitError(f"{folder}: ngspice ran past the {fit.TIMEOUT} s safety limit at corner {name}") from None
-    fault = sweep._ngspice_fault(folder, returncode)
-    if fault:
-        raise ReferenceFitError(f"{folder / LOG}: {fault}")
-
-
 @dataclass(frozen=True)
 class ReferenceFit:
     path: str
@@ -426,13 +406,7 @@ class ReferenceFit:
 
 
 def _field(text: str, name: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise ReferenceFitError(f"{where}: {name} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ReferenceFitError(f"{where}: {name} {text!r} is not a finite number")
-    return value
+    return fit._field_number(text, name, where, ReferenceFitError)
 
 
 def load(path: str | Path) -> ReferenceFit:

@@ -16,6 +16,7 @@ from ditto_rung import design, kit, reference, reference_fit, sizing, sweep
 from ditto_rung.cli import main
 
 import designs
+from test_design import run_failing
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "rung_ladder8.toml"
@@ -26,32 +27,6 @@ LIMITS = ROOT / "signoff" / "rung_dac8.limits.toml"
 TIMEOUT = 300
 
 UT = reference_fit.thermal_voltage(27.0)
-
-
-def snapshot(folder: Path) -> dict[str, bytes]:
-    return {p.name: p.read_bytes() for p in sorted(folder.iterdir()) if p.is_file()}
-
-
-def run_failing(capsys, argv: list[str], out: Path, *fragments: str) -> str:
-    """Run the CLI and expect exit 2, one line with the fragments, and no output written."""
-    # Leave a previous output in place
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("previous output\n")
-    before = snapshot(out.parent)
-
-    # Run and check the message
-    status = main(argv)
-    stderr = capsys.readouterr().err
-    assert status == 2, stderr
-    lines = stderr.strip().splitlines()
-    assert len(lines) == 1, stderr
-    for fragment in fragments:
-        assert fragment in lines[0], (fragment, lines[0])
-
-    # Check that nothing was written
-    assert snapshot(out.parent) == before, "output folder changed"
-    assert out.read_text() == "previous output\n"
-    return lines[0]
 
 
 # Core current against its closed forms
