@@ -5,7 +5,7 @@ import math
 import pya
 
 from ditto_rung import kit
-from ditto_rung.canvas import (CONT, GRID, PAD_M1, PAD_MN, POLY_PAD, VIA, VIA_SPACE, WELL_OVER_NTAP, Canvas,
+from ditto_rung.canvas import (CONT, GRID, LAYERS, PAD_M1, PAD_MN, POLY_PAD, VIA, WELL_OVER_NTAP, Canvas,
                                Device, TilerError, snap)
 
 # Devices whose upper terminal is their source, so that each row's lower channel holds nets it shares
@@ -63,7 +63,7 @@ class BiasPlacement:
         if self.ntap is None or self.ptap is None:
             raise kit.KitError(f"the {kit.PCELL_LIBRARY} PCell library is not loaded (set KLAYOUT_PATH)")
 
-        # Collect every terminal by channel: (x, y, net, layer) where layer 2 rises and 4 falls
+        # Collect the x of every stub that lands on a track, by channel and net
         self.terminals = {}
 
     def variant(self, device):
@@ -83,7 +83,7 @@ class BiasPlacement:
         cascodes = self.names("cascode")
         loads = [d["name"] for d in self.section["devices"] if d["name"].startswith("load")]
 
-        def centred(kind, middle, around, prefix):
+        def centred(middle, around, prefix):
             # Split the matched devices either side of the middle ones, dummies at both ends
             half = len(around) // 2
             ends = dummies[prefix]
@@ -91,10 +91,10 @@ class BiasPlacement:
 
         return [
             ("resistor", self.names("resistor")),
-            ("nmos", centred("nmos", ["pair1"], pair, "pairdummy") + ["biasn", "clamp", "gateoff", *loads]),
+            ("nmos", centred(["pair1"], pair, "pairdummy") + ["biasn", "clamp", "gateoff", *loads]),
             ("pmos", ["header", "biasp", "inject"]),
-            ("pmos", centred("pmos", ["mirror1", "mirror2", "sense"], outputs, "mirrordummy")),
-            ("pmos", centred("pmos", [], cascodes, "cascodedummy")),
+            ("pmos", centred(["mirror1", "mirror2", "sense"], outputs, "mirrordummy")),
+            ("pmos", centred([], cascodes, "cascodedummy")),
         ]
 
     def build(self):
@@ -205,10 +205,10 @@ class BiasPlacement:
             if name in ("ptap", "ntap"):
                 tap = self.ptap if name == "ptap" else self.ntap
                 canvas.place(tap, x, base)
-                centre = tap.dbbox().center()
+                activ = tap.dbbox(self.layout.layer(*LAYERS["activ"]))
                 net = "vss" if name == "ptap" else "vdd"
-                self.fall(x + 0.39, base + 0.39, net, k, tracks)
-                x += 0.78 + DEVICE_GAP
+                self.fall(x + activ.center().x, base + activ.center().y, net, k, tracks)
+                x += activ.right + DEVICE_GAP
                 continue
             device = self.devices[name]
             if kind == "resistor":

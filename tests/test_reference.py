@@ -398,7 +398,7 @@ def test_reference_range_limit(tmp_path, capsys, bad, good, fragment):
     print(f"reference: {good} read; {line}")
 
 
-def test_reference_in_a_pmos_design(tmp_path, capsys):
+    # Edit the committed text into a pmos design, keeping the [reference] table that designs.variant drops
     # Write the pmos design by hand, keeping the [reference] table that designs.variant drops
     text = DESIGN.read_text()
     for key, value in designs.POLARITY["pmos"].items():
@@ -647,7 +647,7 @@ def test_reference_netlist(report_path, report, tmp_path):
         assert names.count(name) == 1, name
     assert "out11" not in names and "pair2_5" not in names and "cascode11" not in names
 
-    # Write each device's line by hand from its report entry
+    # Build each device's expected line from its report entry
     def microns(value: float) -> str:
         return f"{value:.6f}".rstrip("0").rstrip(".")
 
