@@ -398,8 +398,8 @@ def test_reference_range_limit(tmp_path, capsys, bad, good, fragment):
     print(f"reference: {good} read; {line}")
 
 
+def test_reference_in_a_pmos_design(tmp_path, capsys):
     # Edit the committed text into a pmos design, keeping the [reference] table that designs.variant drops
-    # Write the pmos design by hand, keeping the [reference] table that designs.variant drops
     text = DESIGN.read_text()
     for key, value in designs.POLARITY["pmos"].items():
         text, count = re.subn(rf"^{key}\s*=.*$", f"{key} = {value}", text, flags=re.M)
