@@ -66,6 +66,12 @@ def _device(name, role, bit, model, w_um, l_um, fingers, d, g, s, b) -> dict:
     }
 
 
+def _check(check) -> dict:
+    """One budget check of the report."""
+    return {"name": check.name, "figure": round(check.figure, 6), "limit": check.limit,
+            "sense": "at most" if check.at_most else "at least", "margin": round(check.margin, 6)}
+
+
 def _figures(prediction) -> dict:
     """The predicted figures of a candidate, as a JSON-ready dict."""
     corners = {}
@@ -99,11 +105,7 @@ def _figures(prediction) -> dict:
             **{f"worst_dnl_of_{count}_lsb": round(value, 6) for count, value in spread.worst.items()},
         },
         "hold_mv": round(min(found.hold_v for found in prediction.corners) * 1e3, 6),
-        "checks": [
-            {"name": check.name, "figure": round(check.figure, 6), "limit": check.limit,
-             "sense": "at most" if check.at_most else "at least", "margin": round(check.margin, 6)}
-            for check in prediction.checks
-        ],
+        "checks": [_check(check) for check in prediction.checks],
         "margin": round(prediction.margin, 6),
         "meets_every_budget": prediction.met,
         "least_margin": prediction.worst.name,
@@ -235,6 +237,7 @@ def _point(point) -> dict:
 
 def _reference_section(design: Design, prediction, specification) -> dict:
     """The reference's devices, resistor, hand model and budgets for the report."""
+    from . import predict
     from . import reference as bias
 
     node1 = {found.corner: found.node1_v for found in prediction.corners}
@@ -244,21 +247,16 @@ def _reference_section(design: Design, prediction, specification) -> dict:
     target = design.ladder.ir_ua
 
     # Check the budgets that the reference's Ir sets at each corner
-    checks = []
     typical = sized["hand"][specification.corners[0].name]
     core = (typical.core.branch1 + typical.core.branch2 + typical.bias) * 1e6
-    checks.append({"name": f"reference core at {typical.corner}, uA", "figure": round(core, 4),
-                   "limit": design.budget.reference_ua, "sense": "at most"})
-    checks.append({"name": f"Ir plus the reference core at {typical.corner}, uA",
-                   "figure": round(core + typical.ir * 1e6, 4), "limit": design.budget.active_ua,
-                   "sense": "at most"})
-    for name, point in sized["hand"].items():
-        ratio = pinch[name] * point.ir * 1e6 / target
-        checks.append({"name": f"ladder linear region at the reference's Ir at {name}", "figure": round(ratio, 6),
-                       "limit": 1.0, "sense": "at most"})
-    for check in checks:
-        room = check["limit"] - check["figure"]
-        check["margin"] = round(room / abs(check["limit"]), 6)
+    checks = [
+        predict.Check(f"reference core at {typical.corner}, uA", core, design.budget.reference_ua),
+        predict.Check(f"Ir plus the reference core at {typical.corner}, uA", core + typical.ir * 1e6,
+                      design.budget.active_ua),
+        *(predict.Check(f"ladder linear region at the reference's Ir at {name}",
+                        pinch[name] * point.ir * 1e6 / target, 1.0)
+          for name, point in sized["hand"].items()),
+    ]
 
     # Give the hand model at the benches' iref potential too, at every corner of the fit
     benches = bias.bench_points(design.reference, length, table)
@@ -274,8 +272,8 @@ def _reference_section(design: Design, prediction, specification) -> dict:
         "hand": {name: _point(point) for name, point in sized["hand"].items()},
         "bench_iref_v": bias.BENCH_IREF_V,
         "bench": {name: _point(point) for name, point in benches.items()},
-        "checks": checks,
-        "meets_every_budget": all(check["margin"] >= 0 for check in checks),
+        "checks": [_check(check) for check in checks],
+        "meets_every_budget": all(check.met for check in checks),
         "devices": bias.devices(design.reference, length),
     }
 
