@@ -3,10 +3,10 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
+from . import files
 from .design import DesignError
 from .kit import KitError
 from .linearity import SweepError
@@ -23,23 +23,14 @@ class ArgumentError(Exception):
     """A command line argument is refused."""
 
 
-def same_file(first: str | Path, second: str | Path) -> bool:
-    """Whether two paths name one file, through symbolic and hard links too."""
-    if Path(first).resolve() == Path(second).resolve():
-        return True
-    try:
-        return os.path.samefile(first, second)
-    except OSError:
-        return False
-
-
 def check_output(output: str, inputs: list[str]) -> None:
-    """Refuse an output that is a folder or one of the inputs."""
+    """Note the inputs named on the command line, and refuse an output that is one of them or a folder.
+
+    The write itself refuses an output that is any other file the command has read by then.
+    """
     for source in inputs:
-        if same_file(output, source):
-            raise ArgumentError(f"the output {output} would overwrite the input {source}")
-    if output.endswith(("/", os.sep)) or Path(output).is_dir():
-        raise ArgumentError(f"the output {output} names a folder, not a file")
+        files.note(source)
+    files.refuse_overwrite(output)
 
 
 def _size(args: argparse.Namespace) -> int:
@@ -415,8 +406,9 @@ def main(argv: list[str] | None = None) -> int:
     args = _parser().parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)[1:]
     try:
-        return args.func(args)
-    except (ArgumentError, DesignError) as e:
+        with files.recording():
+            return args.func(args)
+    except (ArgumentError, DesignError, files.ClobberError) as e:
         # Report an argument or input fault and exit 2
         _complain(args.command, str(e))
         return 2

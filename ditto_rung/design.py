@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import files, kit
 from .kit import KitError
 
 __all__ = [
@@ -262,7 +262,7 @@ class _Reader:
 def read_text(path: str | Path, kind: str, error: type[DesignError] = DesignError) -> str:
     """The UTF-8 text of an input file, or an error of the given class that names the fault."""
     try:
-        data = Path(path).read_bytes()
+        data = files.read_bytes(path)
     except FileNotFoundError:
         raise error(f"{path}: cannot read the {kind}: no such file") from None
     except OSError as e:
@@ -277,7 +277,7 @@ def read_toml(path: str | Path, kind: str = "design file") -> dict:
     """The tables of a TOML input file, or a DesignError that names the fault."""
     # Read the bytes
     try:
-        data = Path(path).read_bytes()
+        data = files.read_bytes(path)
     except FileNotFoundError:
         raise DesignError(f"{path}: cannot read the {kind}: no such file") from None
     except OSError as e:

@@ -11,6 +11,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from . import files
+
 __all__ = [
     "KitError",
     "NAME",
@@ -145,6 +147,7 @@ def _micrometres(text: object, name: str, path: str) -> float:
 def rule(name: str, path: Path | str | None = None) -> float:
     """A rule or device value of the PCell tech file, by its name there (e.g. V1_a), in um."""
     path = str(path or tech_file())
+    files.note(path)
     parameters = _tech_parameters(path)
     if name not in parameters:
         raise KitError(f"{path}: the kit's tech file has no rule named {name}")
@@ -177,6 +180,7 @@ def _layers(path: str) -> dict[str, tuple[int, int]]:
 def layer(name: str, purpose: str = "drawing", path: Path | str | None = None) -> tuple[int, int]:
     """GDS layer and datatype of a kit layer by name and purpose, e.g. ("Metal1", "pin")."""
     path = str(path or layer_file())
+    files.note(path)
     key = f"{name}.{purpose}"
     layers = _layers(path)
     if key not in layers:
@@ -221,7 +225,9 @@ def _lef_layers(path: str) -> tuple[tuple[str, str], ...]:
 
 def lef_layers(path: Path | str | None = None) -> tuple[tuple[str, str], ...]:
     """Name and TYPE of each layer of the technology LEF, bottom up, e.g. ("Via1", "CUT")."""
-    return _lef_layers(str(path or tech_lef()))
+    path = str(path or tech_lef())
+    files.note(path)
+    return _lef_layers(path)
 
 
 def routing_layers(path: Path | str | None = None) -> list[str]:
@@ -468,4 +474,6 @@ def _stack(path: str) -> Stack:
 
 def stack(path: Path | str | None = None) -> Stack:
     """The parasitic layer stack of the kit's ITF, with heights in um above the base of its lowest dielectric."""
-    return _stack(str(path or parasitic_file()))
+    path = str(path or parasitic_file())
+    files.note(path)
+    return _stack(path)

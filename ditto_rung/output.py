@@ -8,6 +8,8 @@ import tempfile
 from collections.abc import Iterator
 from pathlib import Path
 
+from .files import refuse_overwrite
+
 __all__ = ["OutputError", "make_folders", "remove_folders", "staged", "write_atomic"]
 
 
@@ -53,9 +55,11 @@ def remove_folders(created: list[Path]) -> None:
 def staged(path: str | Path, suffix: str = ".tmp") -> Iterator[str]:
     """Yield a temporary file beside path, and rename it over path when the block succeeds.
 
-    On any failure the temporary file and the folders made for it are removed.
+    An output that is a file the command has read is refused first. On any failure the
+    temporary file and the folders made for it are removed.
     """
     path = Path(path)
+    refuse_overwrite(path)
     created: list[Path] = []
     temporary = None
     try:

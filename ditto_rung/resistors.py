@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit
+from . import files, kit
 from .design import DesignError
 from .netlist import microns
 
@@ -42,6 +42,7 @@ def _read(gds: str, cell_name: str):
     if not path.is_file():
         raise ResistorError(f"{gds}: cannot read the layout: no such file")
     layout = db.Layout()
+    files.note(path)
     try:
         layout.read(str(path))
     except RuntimeError as e:
@@ -125,7 +126,7 @@ def resistor_entries(report_path: str | Path, cell_name: str) -> list[dict]:
 
     # Read the JSON
     try:
-        report = json.loads(Path(path).read_text(encoding="utf-8"))
+        report = json.loads(files.read_bytes(path).decode("utf-8"))
     except FileNotFoundError:
         raise ResistorError(f"{path}: cannot read the sizing report: no such file") from None
     except (OSError, UnicodeDecodeError) as e:

@@ -7,7 +7,7 @@ import math
 import re
 from pathlib import Path
 
-from . import kit
+from . import files, kit
 from .design import BITS_MAX, BITS_MIN, GATE_LINES, POLARITIES, TILER, Design, DesignError, show, size_fault
 
 __all__ = [
@@ -369,7 +369,7 @@ def load_report(path: str | Path) -> dict:
 
     # Read the JSON
     try:
-        text = Path(path).read_text(encoding="utf-8")
+        text = files.read_bytes(path).decode("utf-8")
     except FileNotFoundError:
         raise ReportError(f"{path}: cannot read the sizing report: no such file") from None
     except UnicodeDecodeError:

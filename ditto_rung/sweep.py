@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import files, kit
 from .design import DesignError
 from .linearity import Linearity, SweepError, measure, misses, read_sweep
 from .sizing import load_report
@@ -93,8 +93,7 @@ def _number(table: dict, key: str, where: str, path: str) -> float:
 
 def _read_toml(path: str) -> dict:
     try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
+        return tomllib.loads(files.read_bytes(path).decode("utf-8"))
     except FileNotFoundError:
         raise SpecificationError(f"{path}: cannot read the limits: no such file") from None
     except OSError as e:

@@ -238,3 +238,30 @@ def test_deep_report_exits_2(command, tmp_path, capsys, no_klayout_run):
     line = one_line(capsys)
     assert listing(tmp_path) == names
     print(f"cli: {command} of a report nested 1000 deep exits 2: {line}")
+
+
+@pytest.fixture
+def project_copy(tmp_path):
+    """A copy of the design file, its fit tables and the limits, laid out as in the project."""
+    for name in ("designs/rung_ladder8.toml", "designs/process_fit.csv", "designs/reference_fit.csv",
+                 "signoff/rung_dac8.limits.toml"):
+        target = tmp_path / name
+        target.parent.mkdir(exist_ok=True)
+        target.write_bytes((ROOT / name).read_bytes())
+    return tmp_path
+
+
+@pytest.mark.parametrize("name", ["designs/process_fit.csv", "designs/reference_fit.csv",
+                                  "signoff/rung_dac8.limits.toml"])
+def test_size_refuses_an_output_on_any_file_it_reads(name, project_copy, capsys):
+    target = project_copy / name
+    before = target.read_bytes()
+    names = listing(project_copy)
+
+    # Name a file that the size step reads, but not on its command line, as the output
+    assert main(["size", str(project_copy / "designs" / "rung_ladder8.toml"), "-o", str(target)]) == 2
+    line = one_line(capsys)
+    assert "would overwrite the input" in line
+    assert target.read_bytes() == before
+    assert listing(project_copy) == names
+    print(f"cli: size refuses {name} as its output: {line}")

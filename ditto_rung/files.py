@@ -1,0 +1,88 @@
+"""Files a command reads."""
+
+from __future__ import annotations
+
+import contextlib
+import os
+from collections.abc import Iterator
+from pathlib import Path
+
+__all__ = ["ClobberError", "recording", "note", "read_bytes", "noted", "same_file", "refuse_overwrite",
+           "refuse_folder", "project_root"]
+
+
+class ClobberError(Exception):
+    """An output or a run folder would overwrite or empty a file that the command reads."""
+
+
+# Hold the files of the running command in the order read, or None outside a command
+_noted: dict[Path, None] | None = None
+
+
+@contextlib.contextmanager
+def recording() -> Iterator[None]:
+    """Note every input that the command opens until the block ends."""
+    global _noted
+    outer, _noted = _noted, {}
+    try:
+        yield
+    finally:
+        _noted = outer
+
+
+def note(path: str | Path) -> None:
+    """Note a file that the command reads, also one that a tool it starts reads."""
+    if _noted is not None:
+        _noted[Path(path)] = None
+
+
+def read_bytes(path: str | Path) -> bytes:
+    """The bytes of an input file, noted as read."""
+    note(path)
+    return Path(path).read_bytes()
+
+
+def noted() -> list[Path]:
+    """The inputs noted so far, each once."""
+    return list(_noted or {})
+
+
+def same_file(first: str | Path, second: str | Path) -> bool:
+    """Whether two paths name one file, through symbolic and hard links too."""
+    if Path(first).resolve() == Path(second).resolve():
+        return True
+    try:
+        return os.path.samefile(first, second)
+    except OSError:
+        return False
+
+
+def refuse_overwrite(output: str | Path) -> None:
+    """Refuse an output that is a folder or any input noted so far."""
+    for source in noted():
+        if same_file(output, source):
+            raise ClobberError(f"the output {output} would overwrite the input {source}")
+    if str(output).endswith(("/", os.sep)) or Path(output).is_dir():
+        raise ClobberError(f"the output {output} names a folder, not a file")
+
+
+def project_root() -> Path | None:
+    """The checkout that holds the package, where it runs from one."""
+    root = Path(__file__).resolve().parent.parent
+    return root if (root / "pyproject.toml").is_file() else None
+
+
+def refuse_folder(folder: str | Path, what: str) -> None:
+    """Refuse a folder that a step fills and empties in part when it holds an input or the project."""
+    folder = Path(folder).resolve()
+    if folder.exists() and not folder.is_dir():
+        raise ClobberError(f"the {what} {folder} is a file, not a folder")
+
+    # Refuse an input, a folder above one, and the checkout or a folder above it
+    for source in noted():
+        source = source.resolve()
+        if source == folder or folder in source.parents:
+            raise ClobberError(f"the {what} {folder} holds the input {source}")
+    root = project_root()
+    if root is not None and (root == folder or folder in root.parents):
+        raise ClobberError(f"the {what} {folder} holds the project {root}")
