@@ -38,8 +38,15 @@ def _size(args: argparse.Namespace) -> int:
 
     check_output(args.output, [args.design])
     loaded = design.load(args.design)
-    report = sizing.size(loaded, args.design)
-    write_atomic(args.output, sizing.to_json(report))
+
+    # Name the design file in a refusal that arises from another input or from the sizing
+    try:
+        report = sizing.size(loaded, args.design)
+    except DesignError as e:
+        if str(e).startswith(f"{args.design}: "):
+            raise
+        raise DesignError(f"{args.design}: {e}") from None
+    write_atomic(args.output, sizing.to_json(report, args.output))
     return 0
 
 
@@ -53,7 +60,7 @@ def _netlist(args: argparse.Namespace) -> int:
 
 
 def _reference_fit(args: argparse.Namespace) -> int:
-    from . import design, reference, reference_fit, sweep
+    from . import corners as specification, design, reference, reference_fit
 
     check_output(args.output, [args.design, *args.corners])
     loaded = design.load(args.design)
@@ -61,9 +68,9 @@ def _reference_fit(args: argparse.Namespace) -> int:
         raise ArgumentError(f"{args.design} has no [reference] table to fit")
 
     # Gather the specification's corners, then the extra ones, each name once
-    corners = list(sweep.read_specification(loaded.limits).corners)
+    corners = list(specification.read_specification(loaded.limits).corners)
     for path in args.corners:
-        for corner in sweep.read_corners(path):
+        for corner in specification.read_corners(path):
             if any(corner.name == known.name for known in corners):
                 raise ArgumentError(f"{path}: corner {corner.name} is already a corner of the fit")
             corners.append(corner)
@@ -109,7 +116,7 @@ def _agreement(args: argparse.Namespace) -> int:
     import tempfile
 
     from . import agreement, kit
-    from .sizing import load_report
+    from .report import load_report
 
     report = load_report(args.report)
     stack = kit.stack()
@@ -178,9 +185,10 @@ def _resistors(args: argparse.Namespace) -> int:
 
 def _sweep(args: argparse.Namespace) -> int:
     from . import sweep
+    from .corners import read_specification
 
     # Sweep each corner, then list the results together
-    specification = sweep.read_specification(args.limits)
+    specification = read_specification(args.limits)
     results = sweep.run(args.report, args.netlist, specification, args.runs, args.corner)
     print(f"sweep: {args.netlist}, INL against the end-point line and DNL, in LSB")
     for result in results:
@@ -189,12 +197,13 @@ def _sweep(args: argparse.Namespace) -> int:
 
 
 def _wiring(args: argparse.Namespace) -> int:
-    from . import sweep, wiring
+    from . import wiring
+    from .corners import read_specification
 
     # Sweep the corner with each net's wiring alone, then rank the nets
     if args.output:
         check_output(args.output, [args.report, args.netlist, args.limits])
-    specification = sweep.read_specification(args.limits)
+    specification = read_specification(args.limits)
     attribution = wiring.run(args.report, args.netlist, specification, args.runs, args.corner)
     print(f"wiring: {args.netlist} at {attribution.corner}, DNL at the major carry and its shift "
           f"from no wiring, in LSB")

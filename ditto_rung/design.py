@@ -27,6 +27,7 @@ __all__ = [
     "GATE_LINES",
     "TILER",
     "load",
+    "number_field",
     "read_text",
     "read_toml",
     "show",
@@ -271,6 +272,17 @@ def read_text(path: str | Path, kind: str, error: type[DesignError] = DesignErro
         return data.decode("utf-8")
     except UnicodeDecodeError as e:
         raise error(f"{path}: the {kind} is not UTF-8 text ({e.reason} at byte {e.start})") from None
+
+
+def number_field(text: str, name: str, where: str, error: type[DesignError] = DesignError) -> float:
+    """A finite number read from a field of a table file."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: {name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {name} {text!r} is not a finite number")
+    return value
 
 
 def read_toml(path: str | Path, kind: str = "design file") -> dict:

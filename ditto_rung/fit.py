@@ -5,14 +5,13 @@ from __future__ import annotations
 import bisect
 import math
 import re
-import shutil
-import subprocess
 from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, sweep
-from .design import POLARITIES, DesignError, read_text
+from . import kit, ngspice, runs
+from .corners import Corner, read_specification
+from .design import POLARITIES, DesignError, number_field, read_text
 from .output import write_atomic
 
 __all__ = [
@@ -54,7 +53,6 @@ RESISTANCE_MV = tuple(range(100, 1321, 20))
 
 # Name the files of one run folder
 DECK = "fit.cir"
-LOG = sweep.LOG
 
 # Name each polarity's sources, and the source node whose potential carries VSB
 SOURCES = {
@@ -68,12 +66,6 @@ HEADER = "quantity,polarity,corner,vsb_v,bias_v,value"
 
 # Take two grid values closer than this as equal, in V
 SLACK = 1e-9
-
-# Stop a hung ngspice as a safety net only, since a corner's deck runs in well under a second
-TIMEOUT = 600
-
-# Run no more corners at once than the machine has cores
-PARALLEL = 2
 
 # Name the kit's mismatch files and the area law that they must hold
 MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
@@ -111,7 +103,7 @@ def _gate_columns(polarity: str) -> tuple[str, ...]:
     return ("v-sweep", f"i({SOURCES[polarity]['vox']})")
 
 
-def deck(corner: sweep.Corner) -> str:
+def deck(corner: Corner) -> str:
     """The characterisation deck of one corner, both polarities."""
     device = f"w={WIDTH_UM:g}u l={LENGTH_UM:g}u ng={FINGERS}"
     nmos, pmos = kit.model("nmos"), kit.model("pmos")
@@ -169,37 +161,6 @@ class Curves:
     gate: tuple[float, ...]
 
 
-def _read_wrdata(path: Path, columns: tuple[str, ...], rows: int) -> list[list[float]]:
-    """The rows of a wrdata file whose header names columns, all of them numbers."""
-    text = read_text(path, "deck output", FitError)
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise FitError(f"{path}: the deck output is empty")
-
-    # Check the header
-    header = [name.lower() for name in lines[0][1]]
-    if header != list(columns):
-        raise FitError(f"{path}: the header {' '.join(lines[0][1])} is not {' '.join(columns)}")
-    if len(lines) == 1:
-        raise FitError(f"{path}: the deck output has a header and no rows")
-
-    # Read every row
-    table = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(columns):
-            raise FitError(f"{path}: line {number} has {len(fields)} columns, not {len(columns)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path}: line {number} holds a garbled number: {' '.join(fields)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}: line {number} holds a number that is not finite: {' '.join(fields)}")
-        table.append(values)
-    if len(table) != rows:
-        raise FitError(f"{path}: {len(table)} rows where the sweep has {rows}")
-    return table
-
-
 def _check_grid(path: Path, row: int, name: str, found: float, millivolts: int) -> None:
     if abs(found - millivolts / 1000) > 1e-6:
         raise FitError(f"{path}: row {row} holds {name} {found:g} V where the sweep is at "
@@ -212,7 +173,7 @@ def _read_corner(folder: Path, polarity: str, corner: str) -> Curves:
 
     # Read the linear sweep, |VGS| inside VSB
     path = folder / _linear_file(polarity)
-    table = _read_wrdata(path, _linear_columns(polarity), len(VGS_MV) * len(VSB_MV))
+    table = ngspice.read_wrdata(path, _linear_columns(polarity), len(VGS_MV) * len(VSB_MV), FitError)
     drain = []
     for k, vsb in enumerate(VSB_MV):
         currents = []
@@ -227,7 +188,7 @@ def _read_corner(folder: Path, polarity: str, corner: str) -> Curves:
 
     # Read the gate sweep
     path = folder / _gate_file(polarity)
-    table = _read_wrdata(path, _gate_columns(polarity), len(VOX_MV))
+    table = ngspice.read_wrdata(path, _gate_columns(polarity), len(VOX_MV), FitError)
     gate = []
     for row, (values, vox) in enumerate(zip(table, VOX_MV)):
         _check_grid(path, row + 1, "Vox", values[0], vox)
@@ -318,25 +279,6 @@ def table_text(rows: list[tuple[str, ...]]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _start(ngspice: str, folder: Path, deck: str = DECK) -> subprocess.Popen:
-    with open(folder / LOG, "w") as log:
-        return subprocess.Popen([ngspice, "-b", deck], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-
-
-def _finish(name: str, folder: Path, process: subprocess.Popen, error: type[DesignError] = FitError) -> None:
-    """Wait for one corner's ngspice and refuse a failed run."""
-    try:
-        returncode = process.wait(timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.wait()
-        raise error(f"{folder}: ngspice ran past the {TIMEOUT} s safety limit at corner {name}") from None
-    fault = sweep._ngspice_fault(folder, returncode)
-    if fault:
-        raise error(f"{folder / LOG}: {fault}")
-
-
 def run(limits_path: str | Path, runs_folder: str | Path, output_path: str | Path) -> list[str]:
     """Run the deck at every corner of the limits, write the table, and return the progress lines."""
     lines: list[str] = []
@@ -345,38 +287,19 @@ def run(limits_path: str | Path, runs_folder: str | Path, output_path: str | Pat
         lines.append(line)
         print(f"fit: {line}", flush=True)
 
-    specification = sweep.read_specification(limits_path)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise kit.KitError("ngspice is not on PATH")
+    specification = read_specification(limits_path)
+    program = ngspice.find()
 
-    # Write every corner's deck into a fresh folder
+    # Write every corner's deck into a run folder of its own
     folders = {}
     for corner in specification.corners:
-        folder = Path(runs_folder) / corner.name
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
+        folder = runs.prepare(runs_folder, corner.name, "fit")
         (folder / DECK).write_text(deck(corner))
-        (folder / ".spiceinit").write_text(sweep._spiceinit())
+        (folder / ".spiceinit").write_text(ngspice.spiceinit())
         folders[corner.name] = folder
 
-    # Run the corners, no more than PARALLEL at once
-    running: list[tuple[str, Path, subprocess.Popen]] = []
-    try:
-        for name, folder in folders.items():
-            if len(running) == PARALLEL:
-                _finish(*running.pop(0))
-            report(f"{name}: running the deck in {folder}")
-            running.append((name, folder, _start(ngspice, folder)))
-        while running:
-            _finish(*running.pop(0))
-    finally:
-        # Stop any corner still running after a failure
-        for _, _, process in running:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+    # Run the corners
+    ngspice.run_folders(program, folders, DECK, FitError, report)
 
     # Fit each device and write the table
     names = list(folders)
@@ -507,16 +430,6 @@ class ProcessFit:
         raise FitError(f"{self.path}: no {polarity} at corner {corner}")
 
 
-def _field_number(text: str, name: str, where: str, error: type[DesignError] = FitError) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise error(f"{where}: {name} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise error(f"{where}: {name} {text!r} is not a finite number")
-    return value
-
-
 def load(path: str | Path = DEFAULT_TABLE) -> ProcessFit:
     """Read a process fit table written by run."""
     path = str(path)
@@ -552,12 +465,12 @@ def load(path: str | Path = DEFAULT_TABLE) -> ProcessFit:
             if vsb_text:
                 raise FitError(f"{where}: {quantity} takes no vsb_v")
         else:
-            vsb = _field_number(vsb_text, "vsb_v", where)
+            vsb = number_field(vsb_text, "vsb_v", where, FitError)
         if quantity in ("r_square_ohm", "gate_a_per_um2"):
-            bias = _field_number(bias_text, "bias_v", where)
+            bias = number_field(bias_text, "bias_v", where, FitError)
         elif bias_text:
             raise FitError(f"{where}: {quantity} takes no bias_v")
-        value = _field_number(value_text, "value", where)
+        value = number_field(value_text, "value", where, FitError)
         if quantity != "threshold_v" and value <= 0:
             raise FitError(f"{where}: {quantity} {value_text} is not positive")
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import kit
 from .output import staged
-from .sizing import ReportError, load_report
+from .report import ReportError, load_report
 
 TILER = Path(__file__).with_name("tiler.py")
 

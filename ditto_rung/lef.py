@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import kit
 from .design import BITS_MAX, DesignError
-from .sizing import load_report
+from .report import load_report
 
 __all__ = ["AbstractError", "LefError", "PORT_KINDS", "port_kind", "abstract"]
 

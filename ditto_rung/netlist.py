@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from . import floorplan, kit
-from .sizing import ROLES, TERMINALS, ReportError, load_report
+from .report import ROLES, TERMINALS, ReportError, load_report
 
 __all__ = ["GROUPS", "VIEWS", "microns", "render", "netlist_from_report"]
 

@@ -12,7 +12,7 @@ import numpy as np
 from . import equations, network
 from .design import Design, DesignError
 from .fit import DeviceFit, FitError, ProcessFit, mismatch, resistance_spread
-from .sweep import Corner, Specification
+from .corners import Corner, Specification
 
 __all__ = [
     "PredictionError",

@@ -4,15 +4,15 @@ from __future__ import annotations
 
 import math
 import re
-import shutil
 from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import fit, kit, sweep
-from .design import DesignError, read_text
+from . import kit, ngspice, runs
+from .corners import Corner
+from .design import DesignError, number_field, read_text
 from .output import write_atomic
 
 __all__ = [
@@ -56,7 +56,6 @@ BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 CELSIUS = 273.15
 
 DECK = "reference_fit.cir"
-LOG = sweep.LOG
 FILES = {"nmos": "nmos.txt", "pmos": "pmos.txt", "nmos_held": "nmos_held.txt", "pmos_held": "pmos_held.txt",
          "rppd": "rppd.txt"}
 QUANTITIES = ("ekv_is_a", "ekv_vt0_v", "ekv_n", "ekv_sigma", "rppd_ohm_per_um", "rppd_end_ohm")
@@ -201,7 +200,7 @@ def _sweep(millivolts: Sequence[int]) -> str:
     return f"{_volts(millivolts[0])} {_volts(millivolts[-1])} {_volts(step)}"
 
 
-def deck(corner: sweep.Corner, geometry: Geometry) -> str:
+def deck(corner: Corner, geometry: Geometry) -> str:
     """The single-device deck of one corner: one nmos, one pmos and one rppd width."""
     nmos, pmos = kit.model("nmos"), kit.model("pmos")
     n_size = f"w={geometry.nmos_w_um:g}u l={geometry.nmos_l_um:g}u ng={geometry.nmos_fingers}"
@@ -259,10 +258,7 @@ def deck(corner: sweep.Corner, geometry: Geometry) -> str:
 
 
 def _rows(path: Path, columns: tuple[str, ...], count: int) -> list[list[float]]:
-    try:
-        return fit._read_wrdata(path, columns, count)
-    except fit.FitError as error:
-        raise ReferenceFitError(str(error)) from None
+    return ngspice.read_wrdata(path, columns, count, ReferenceFitError)
 
 
 def _check(path: Path, row: int, name: str, found: float, expected: float) -> None:
@@ -286,7 +282,7 @@ class CornerFit:
         return self.resistor_ohm_per_um * length_um + self.resistor_end_ohm
 
 
-def read_corner(folder: Path, corner: sweep.Corner) -> CornerFit:
+def read_corner(folder: Path, corner: Corner) -> CornerFit:
     """Fit one corner's deck output."""
     ut = thermal_voltage(corner.temp)
     models = {}
@@ -347,39 +343,22 @@ def table_text(fits: Sequence[CornerFit], geometry: Geometry) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run(corners: Sequence[sweep.Corner], geometry: Geometry, runs_folder: str | Path,
+def run(corners: Sequence[Corner], geometry: Geometry, runs_folder: str | Path,
         output_path: str | Path) -> list[CornerFit]:
     """Run the deck at every corner, two at a time, fit each and write the table."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise kit.KitError("ngspice is not on PATH")
+    program = ngspice.find()
 
-    # Write every corner's deck into a fresh folder
+    # Write every corner's deck into a run folder of its own
     folders = {}
     for corner in corners:
-        folder = Path(runs_folder) / corner.name
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
+        folder = runs.prepare(runs_folder, corner.name, "reference-fit")
         (folder / DECK).write_text(deck(corner, geometry))
-        (folder / ".spiceinit").write_text(sweep._spiceinit())
+        (folder / ".spiceinit").write_text(ngspice.spiceinit())
         folders[corner.name] = folder
 
-    # Run the corners, no more than two at once
-    running = []
-    try:
-        for corner in corners:
-            if len(running) == fit.PARALLEL:
-                fit._finish(*running.pop(0), ReferenceFitError)
-            print(f"reference-fit: {corner.name}: running the deck in {folders[corner.name]}", flush=True)
-            running.append((corner.name, folders[corner.name], fit._start(ngspice, folders[corner.name], DECK)))
-        while running:
-            fit._finish(*running.pop(0), ReferenceFitError)
-    finally:
-        for _, _, process in running:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+    # Run the corners
+    ngspice.run_folders(program, folders, DECK, ReferenceFitError,
+                        lambda line: print(f"reference-fit: {line}", flush=True))
 
     # Fit and write
     fits = [read_corner(folders[corner.name], corner) for corner in corners]
@@ -406,7 +385,7 @@ class ReferenceFit:
 
 
 def _field(text: str, name: str, where: str) -> float:
-    return fit._field_number(text, name, where, ReferenceFitError)
+    return number_field(text, name, where, ReferenceFitError)
 
 
 def load(path: str | Path) -> ReferenceFit:

@@ -3,51 +3,16 @@
 from __future__ import annotations
 
 import json
-import math
-import re
+import os
 from pathlib import Path
 
-from . import files, kit
-from .design import BITS_MAX, BITS_MIN, GATE_LINES, POLARITIES, TILER, Design, DesignError, show, size_fault
+from . import fit, kit, predict
+from . import reference as bias
+from .corners import read_specification
+from .design import Design
+from .report import GENERATOR, PATH_KEYS, node, off_rail, ports
 
-__all__ = [
-    "GENERATOR",
-    "ROLES",
-    "ReportError",
-    "ports",
-    "node",
-    "off_rail",
-    "size",
-    "to_json",
-    "load_report",
-    "roles_by_name",
-]
-
-GENERATOR = "ditto-rung size"
-
-# Roles of the devices, in netlist order
-ROLES = ("series", "leg", "switch", "term", "dummy", "driver")
-
-TERMINALS = ("d", "g", "s", "b")
-
-
-class ReportError(DesignError):
-    """A sizing report is missing, unreadable or wrong."""
-
-
-def ports(bits: int) -> list[str]:
-    """Port order of the ladder subcircuit."""
-    return ["iref", "iout", "ioutb", "vg", *(f"d{k}" for k in range(bits)), "vdd", "vss"]
-
-
-def node(i: int) -> str:
-    """Net of ladder node i (node 1 is the port iref)."""
-    return "iref" if i == 1 else f"n{i}"
-
-
-def off_rail(polarity: str) -> str:
-    """The rail that turns a unit of this polarity off: vss for NMOS, vdd for PMOS."""
-    return "vss" if polarity == "nmos" else "vdd"
+__all__ = ["size", "relative_paths", "to_json"]
 
 
 def _device(name, role, bit, model, w_um, l_um, fingers, d, g, s, b) -> dict:
@@ -114,9 +79,6 @@ def _figures(prediction) -> dict:
 
 def size(design: Design, design_path: str | None = None) -> dict:
     """The sizing report of a design, as a JSON-ready dict."""
-    from . import fit, predict
-    from .sweep import read_specification
-
     n = design.bits
     ladder, driver, layout = design.ladder, design.driver, design.layout
     polarity = ladder.polarity
@@ -188,7 +150,7 @@ def size(design: Design, design_path: str | None = None) -> dict:
 
     report = {
         "generator": GENERATOR,
-        "design": design.path if design_path is None else str(design_path),
+        "design": str(Path(design.path if design_path is None else design_path).resolve()),
         "cell": design.cell,
         "kit": design.kit,
         "bits": n,
@@ -204,8 +166,8 @@ def size(design: Design, design_path: str | None = None) -> dict:
             "pmos": {"model": pmos_model, "w_um": driver.pmos_w_um, "l_um": driver.l_um, "fingers": 1},
         },
         "layout": {"rows": layout.rows, "dummies_per_end": layout.dummies_per_end},
-        "fit": design.fit,
-        "limits": design.limits,
+        "fit": str(Path(design.fit).resolve()),
+        "limits": str(Path(design.limits).resolve()),
         "prediction": _figures(prediction),
         "ports": ports(n),
         "devices": devices,
@@ -237,9 +199,6 @@ def _point(point) -> dict:
 
 def _reference_section(design: Design, prediction, specification) -> dict:
     """The reference's devices, resistor, hand model and budgets for the report."""
-    from . import predict
-    from . import reference as bias
-
     node1 = {found.corner: found.node1_v for found in prediction.corners}
     pinch = {found.corner: found.linear_ratio for found in prediction.corners}
     sized = bias.size(design, node1, specification.corners)
@@ -266,7 +225,7 @@ def _reference_section(design: Design, prediction, specification) -> dict:
         "ports": list(bias.PORTS),
         "pair_ratio": design.reference.pair_ratio,
         "mirror_ratio": design.reference.mirror_ratio,
-        "device_fit": table.path,
+        "device_fit": str(Path(table.path).resolve()),
         "resistor": {"model": "rppd", "w_um": design.reference.resistor_w_um, "l_um": length,
                      "ohm": round(sized["ohm"], 2), "kit_ohm": round(sized["kit_ohm"], 2)},
         "hand": {name: _point(point) for name, point in sized["hand"].items()},
@@ -278,8 +237,14 @@ def _reference_section(design: Design, prediction, specification) -> dict:
     }
 
 
-def to_json(report: dict) -> str:
-    """Report text, indented, with one device to a line."""
+def to_json(report: dict, path: str | Path) -> str:
+    """Report text for a report file at path, indented, with one device to a line.
+
+    The files that the report names are written relative to the report's folder, so that
+    a clone still works once it is moved.
+    """
+    report = relative_paths(report, Path(path).resolve().parent)
+
     # Indent everything but the devices
     head = {k: v for k, v in report.items() if k not in ("devices", "reference")}
     text = json.dumps(head, indent=2)
@@ -299,295 +264,16 @@ def to_json(report: dict) -> str:
     return text + "\n}\n"
 
 
-_TOKEN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
-
-
-class _Check:
-    def __init__(self, path: str):
-        self.path = path
-
-    def fail(self, where: str, what: str) -> ReportError:
-        return ReportError(f"{self.path}: {where}: {what}" if where else f"{self.path}: {what}")
-
-    def get(self, obj: dict, key: str, where: str):
-        if key not in obj:
-            raise self.fail(where, f"{key} is missing")
-        return obj[key]
-
-    def text(self, obj, key, where, token=False) -> str:
-        value = self.get(obj, key, where)
-        if not isinstance(value, str):
-            raise self.fail(where, f"{key}: expected a text string, got {show(value)}")
-        if token and not _TOKEN.match(value):
-            raise self.fail(where, f"{key}: {show(value)} is not a valid net or cell name")
-        return value
-
-    def whole(self, obj, key, where, minimum) -> int:
-        value = self.get(obj, key, where)
-        if isinstance(value, bool) or not isinstance(value, int):
-            raise self.fail(where, f"{key}: expected a whole number, got {show(value)}")
-        if value < minimum:
-            raise self.fail(where, f"{key}: must be at least {minimum}, got {value}")
-        return value
-
-    def number(self, obj, key, where, positive=True) -> float:
-        value = self.get(obj, key, where)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise self.fail(where, f"{key}: expected a number, got {show(value)}")
-        if positive and value <= 0:
-            raise self.fail(where, f"{key}: must be positive, got {show(value)}")
-        return float(value)
-
-    def table(self, obj, key, where) -> dict:
-        value = self.get(obj, key, where)
-        if not isinstance(value, dict):
-            raise self.fail(where, f"{key}: expected an object, got {show(value)}")
-        return value
-
-
-def roles_by_name(bits: int, dummies: int) -> dict[str, tuple[str, int | None]]:
-    """Role and bit of every device that a ladder of this size holds, by name."""
-    names: dict[str, tuple[str, int | None]] = {}
-    for i in range(1, bits + 1):
-        names[f"series{i}"] = ("series", i)
-        names[f"leg{i}"] = ("leg", i)
-        names[f"out{i}"] = ("switch", i)
-        names[f"outb{i}"] = ("switch", i)
-    names["term"] = ("term", bits)
-    for k in range(1, dummies + 1):
-        names[f"dummy{k}"] = ("dummy", None)
-    for i in range(1, bits + 1):
-        for stage in ("first", "second"):
-            for kind in ("p", "n"):
-                names[f"{stage}{i}_{kind}"] = ("driver", i)
-    return names
-
-
-def load_report(path: str | Path) -> dict:
-    """Read a sizing report and check everything the netlister and tiler use."""
-    path = str(path)
-
-    # Read the JSON
-    try:
-        text = files.read_bytes(path).decode("utf-8")
-    except FileNotFoundError:
-        raise ReportError(f"{path}: cannot read the sizing report: no such file") from None
-    except UnicodeDecodeError:
-        raise ReportError(f"{path}: not a sizing report: not UTF-8 text") from None
-    except OSError as e:
-        raise ReportError(f"{path}: cannot read the sizing report: {e.strerror or e}") from None
-    try:
-        report = json.loads(text)
-    except json.JSONDecodeError as e:
-        raise ReportError(f"{path}: not valid JSON: {e.msg} (line {e.lineno}, column {e.colno})") from None
-    except RecursionError:
-        raise ReportError(f"{path}: not valid JSON: nested too deeply") from None
-    check = _Check(path)
-    if not isinstance(report, dict):
-        raise check.fail("", f"not a sizing report: expected a JSON object, got {show(report)}")
-
-    # Check the header, allowing keys that are not read here
-    generator = check.text(report, "generator", "")
-    if generator != GENERATOR:
-        raise check.fail("", f"generator: expected {show(GENERATOR)}, got {show(generator)}")
-    check.text(report, "design", "")
-    check.text(report, "cell", "", token=True)
-    kit_name = check.text(report, "kit", "")
-    if kit_name != kit.NAME:
-        raise check.fail("", f"kit {show(kit_name)} is not supported (known: {kit.NAME})")
-    bits = check.whole(report, "bits", "", BITS_MIN)
-    if bits > BITS_MAX:
-        raise check.fail("", f"bits: {bits} is out of range ({BITS_MIN} to {BITS_MAX})")
-    polarity = check.text(report, "polarity", "")
-    if polarity not in POLARITIES:
-        raise check.fail("", f"polarity {show(polarity)} is not supported "
-                             f"(known: {', '.join(POLARITIES)})")
-    check.number(report, "ir_ua", "")
-    v_hold = check.number(report, "v_hold", "", positive=False)
-    if not 0.0 <= v_hold <= kit.VDD_MAX:
-        raise check.fail("", f"v_hold: {show(v_hold)} V is out of range (0 to {kit.VDD_MAX} V)")
-    rail = check.text(report, "off_rail", "")
-    if rail != off_rail(polarity):
-        raise check.fail("", f"off_rail: expected {show(off_rail(polarity))} for {polarity} units, "
-                             f"got {show(rail)}")
-
-    # Check the gate line and its potential at each corner
-    line = check.table(report, "gate_line", "")
-    kind = check.text(line, "kind", "gate_line")
-    if kind not in GATE_LINES:
-        raise check.fail("gate_line", f"kind {show(kind)} is not supported (known: {', '.join(GATE_LINES)})")
-    check.number(line, "overdrive_v", "gate_line")
-    volts = check.table(line, "volts", "gate_line")
-    if not volts:
-        raise check.fail("gate_line", "volts: no corner is given")
-    for name in volts:
-        value = check.number(volts, name, "gate_line.volts", positive=False)
-        if not 0.0 <= value <= kit.VDD_MAX:
-            raise check.fail("gate_line.volts", f"{name}: {show(value)} V is out of range "
-                                                f"(0 to {kit.VDD_MAX} V)")
-
-    def size_entry(obj, where, model_name, unit) -> tuple:
-        """Check one size against its model, the kit and the tiler; return it."""
-        model = check.text(obj, "model", where)
-        if model != model_name:
-            raise check.fail(where, f"model {show(model)}: expected {show(model_name)}")
-        w_um = check.number(obj, "w_um", where)
-        l_um = check.number(obj, "l_um", where)
-        fingers = check.whole(obj, "fingers", where, 1)
-        fault = size_fault(model, w_um, l_um, fingers, unit=unit)
-        if fault:
-            field, why = fault
-            raise check.fail(where, f"{field if field == 'fingers' else field + '_um'}: {why}")
-        return model, w_um, l_um, fingers
-
-    # Check the unit, driver and layout entries
-    unit = size_entry(check.table(report, "unit", ""), "unit", kit.model(polarity), True)
-    driver = check.table(report, "driver", "")
-    drivers = {
-        kind: size_entry(check.table(driver, kind, "driver"), f"driver.{kind}", kit.model(kind), False)
-        for kind in ("nmos", "pmos")
-    }
-    if drivers["nmos"][2] != drivers["pmos"][2]:
-        raise check.fail("driver", "l_um: the nmos and pmos drivers must share one length")
-    layout = check.table(report, "layout", "")
-    rows = check.whole(layout, "rows", "layout", 1)
-    if rows != TILER.rows:
-        raise check.fail("layout", f"rows: the tiler draws {TILER.rows} row, got {rows}")
-    ends = check.whole(layout, "dummies_per_end", "layout", 0)
-    if ends > TILER.dummies_per_end_max:
-        raise check.fail("layout", f"dummies_per_end: must be 0 to {TILER.dummies_per_end_max}, "
-                                   f"got {ends}")
-
-    # Check the ports
-    port_list = check.get(report, "ports", "")
-    if port_list != ports(bits):
-        raise check.fail("", f"ports: expected {' '.join(ports(bits))} for {bits} bits, "
-                             f"got {show(port_list) if not isinstance(port_list, list) else port_list}")
-
-    # Check each device
-    devices = check.get(report, "devices", "")
-    if not isinstance(devices, list) or not devices:
-        raise check.fail("", f"devices: expected a list of devices, got {show(devices)}")
-    expected = roles_by_name(bits, 2 * ends * rows)
-    names: set[str] = set()
-    used: set[str] = set()
-    for k, device in enumerate(devices):
-        where = f"devices[{k}]"
-        if not isinstance(device, dict):
-            raise check.fail(where, f"expected an object, got {show(device)}")
-
-        # Check the instance name against the bit count
-        name = check.text(device, "name", where)
-        if not _TOKEN.match(name):
-            raise check.fail(where, f"name {show(name)} is not a valid instance name")
-        where = f"devices[{k}] ({name})"
-        if name in names:
-            raise check.fail(where, "the name is used twice")
-        if name not in expected:
-            raise check.fail(where, f"no device of that name belongs to a {bits}-bit ladder "
-                                    f"with {ends} dummies at each end")
-        names.add(name)
-
-        # Check the role and bit
-        role, bit = expected[name]
-        if check.text(device, "role", where) != role:
-            raise check.fail(where, f"role: expected {show(role)}, got {show(device['role'])}")
-        found_bit = check.get(device, "bit", where)
-        if found_bit != bit or isinstance(found_bit, bool):
-            raise check.fail(where, f"bit: expected {show(bit) if bit else 'null'}, got {show(found_bit)}")
-
-        # Check the size against its entry
-        if role == "driver":
-            kind = "pmos" if name.endswith("_p") else "nmos"
-            if size_entry(device, where, kit.model(kind), False) != drivers[kind]:
-                raise check.fail(where, f"size differs from the driver.{kind} entry")
-        else:
-            model, w_um, _, fingers = size_entry(device, where, kit.model(polarity), True)
-            if (w_um, fingers) != unit[1:4:2]:
-                raise check.fail(where, f"w_um {show(w_um)} in {fingers} fingers differs from the unit "
-                                        f"entry's {show(unit[1])} in {unit[3]}, and only a unit's "
-                                        f"length may differ")
-
-        # Check the nets
-        for terminal in TERMINALS:
-            used.add(check.text(device, terminal, where, token=True))
-
-    # Check that every device is there
-    missing = [name for name in expected if name not in names]
-    if missing:
-        raise check.fail("", f"devices: {len(missing)} devices of a {bits}-bit ladder are missing, "
-                             f"first {missing[0]}")
-
-    # Check that every port reaches a device
-    for port in port_list:
-        if port not in used:
-            raise check.fail("", f"port {port} is not connected to any device")
-
-    # Check the reference, where the design sized one
-    if "reference" in report:
-        _check_reference(check, check.table(report, "reference", ""))
+def relative_paths(report: dict, folder: Path) -> dict:
+    """A copy of the report with the files it names given relative to folder."""
+    report = dict(report)
+    for section, key in PATH_KEYS:
+        table = report if section is None else report.get(section)
+        if isinstance(table, dict) and isinstance(table.get(key), str):
+            table = dict(table)
+            table[key] = os.path.relpath(Path(table[key]).resolve(), folder)
+            if section is None:
+                report = table
+            else:
+                report[section] = table
     return report
-
-
-REFERENCE_ROLES = ("pair", "mirror", "output", "cascode", "bias", "startup", "powerdown", "dummy", "resistor")
-RESISTOR_TERMINALS = ("p", "n", "b")
-
-
-def _check_reference(check: _Check, section: dict) -> None:
-    """Check the reference's cell, ports and devices, as the netlister and the tiler read them."""
-    where = "reference"
-    check.text(section, "cell", where, token=True)
-    port_list = check.get(section, "ports", where)
-    if not isinstance(port_list, list) or not port_list or not all(isinstance(p, str) for p in port_list):
-        raise check.fail(where, f"ports: expected a list of net names, got {show(port_list)}")
-    devices = check.get(section, "devices", where)
-    if not isinstance(devices, list) or not devices:
-        raise check.fail(where, f"devices: expected a list of devices, got {show(devices)}")
-    names: set[str] = set()
-    used: set[str] = set()
-    for k, device in enumerate(devices):
-        place = f"reference.devices[{k}]"
-        if not isinstance(device, dict):
-            raise check.fail(place, f"expected an object, got {show(device)}")
-        name = check.text(device, "name", place, token=True)
-        place = f"{place} ({name})"
-        if name in names:
-            raise check.fail(place, "the name is used twice")
-        names.add(name)
-        role = check.text(device, "role", place)
-        if role not in REFERENCE_ROLES:
-            raise check.fail(place, f"role {show(role)} is not one of {', '.join(REFERENCE_ROLES)}")
-        model = check.text(device, "model", place)
-
-        # Check a resistor against the kit's rppd minimum and grid
-        if role == "resistor":
-            if model != "rppd":
-                raise check.fail(place, f"model {show(model)}: expected \"rppd\"")
-            sheet = kit.resistor_sheet()
-            grid = kit.rule("grid")
-            for field, least in (("w_um", sheet.width_min_um), ("l_um", sheet.length_min_um)):
-                value = check.number(device, field, place)
-                if value < least - 1e-9 or abs(value / grid - round(value / grid)) > 1e-6:
-                    raise check.fail(place, f"{field}: {show(value)} um is below the kit minimum of {least:g} um "
-                                            f"or off the {grid:g} um grid")
-            for terminal in RESISTOR_TERMINALS:
-                used.add(check.text(device, terminal, place, token=True))
-            continue
-
-        # Check a transistor against its PCell
-        if model not in kit.PCELLS:
-            raise check.fail(place, f"model {show(model)} is not one of {', '.join(kit.PCELLS)}")
-        w_um = check.number(device, "w_um", place)
-        l_um = check.number(device, "l_um", place)
-        fingers = check.whole(device, "fingers", place, 1)
-        fault = size_fault(model, w_um, l_um, fingers, unit=False, fingers_max=kit.limits(model).fingers_max)
-        if fault:
-            field, why = fault
-            raise check.fail(place, f"{field if field == 'fingers' else field + '_um'}: {why}")
-        for terminal in TERMINALS:
-            used.add(check.text(device, terminal, place, token=True))
-
-    # Check that every port reaches a device
-    for port in port_list:
-        if port not in used:
-            raise check.fail(where, f"port {port} is not connected to any device")

@@ -12,9 +12,10 @@ from pathlib import Path
 
 from . import design as design_module
 from . import fit, layout, netlist, predict, sizing, sweep
+from .corners import read_specification
 from .design import GATE_LINES, POLARITIES, Design, DesignError, read_toml, show, size_fault
-from .sizing import ReportError
 from .linearity import SweepError
+from .report import ReportError
 
 __all__ = ["StudyError", "Study", "Run", "read_study", "candidates", "run", "table", "markdown"]
 
@@ -147,7 +148,7 @@ def run(study: Study, folder: str | Path, simulate: bool = True) -> list[Run]:
     folder = Path(folder)
     base = study.design
     table = fit.load(base.fit)
-    specification = sweep.read_specification(base.limits)
+    specification = read_specification(base.limits)
     runs = []
     for number, candidate in enumerate(study.candidates, start=1):
         print(f"study: {number}/{len(study.candidates)}: {candidate.label}", flush=True)
@@ -168,7 +169,7 @@ def run(study: Study, folder: str | Path, simulate: bool = True) -> list[Run]:
         place.mkdir(parents=True, exist_ok=True)
         report = sizing.size(design_of(base, candidate), study.path)
         report_path = place / "sizing.json"
-        report_path.write_text(sizing.to_json(report))
+        report_path.write_text(sizing.to_json(report, report_path))
         netlist_path = place / "ladder.spice"
         netlist_path.write_text(netlist.render(report, str(report_path)))
         try:
@@ -234,7 +235,7 @@ def _budget_text(check: predict.Check) -> str:
 
 def markdown(study: Study, runs: list[Run], command: str) -> str:
     """The study's runs as Markdown tables, with the pick."""
-    names = [corner.name for corner in sweep.read_specification(study.design.limits).corners]
+    names = [corner.name for corner in read_specification(study.design.limits).corners]
     lines = [f"Made by `{command}`.", ""]
 
     # List the predicted and simulated linearity of each candidate

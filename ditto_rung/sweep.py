@@ -2,37 +2,26 @@
 
 from __future__ import annotations
 
-import math
 import re
-import shutil
-import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import files, kit
+from . import files, kit, ngspice, runs
+from .corners import Corner, Specification, SpecificationError
 from .design import DesignError
 from .linearity import Linearity, SweepError, measure, misses, read_sweep
-from .sizing import load_report
+from .report import load_report
 
 __all__ = [
-    "SpecificationError",
-    "Corner",
-    "Specification",
     "CornerResult",
-    "read_specification",
     "deck",
     "run",
     "summary_line",
 ]
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-PASSIVES = ("typ", "bcs", "wcs")
-
 # Name the files of one run folder
 DECK = "sweep.cir"
 DATA = "sweep.txt"
-LOG = "ngspice.log"
 TABLE = "linearity.csv"
 
 # Refuse a sweep whose outputs' sum moves by more than this share of Ir across the codes.
@@ -49,31 +38,6 @@ MISSED_SHARE = 0.1
 COLUMNS = ("i(viout)", "i(vioutb)")
 
 
-class SpecificationError(DesignError):
-    """The specification's corners or rows are missing or wrong."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    """One process, supply, temperature and passives corner."""
-
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-    cap: str
-
-
-@dataclass(frozen=True)
-class Specification:
-    """The corners, and the INL and DNL limits in LSB."""
-
-    corners: tuple[Corner, ...]
-    inl_max: float
-    dnl_max: float
-
-
 @dataclass(frozen=True)
 class CornerResult:
     """The measured linearity of one corner, and its currents in A."""
@@ -82,83 +46,6 @@ class CornerResult:
     linearity: Linearity
     iout: tuple[float, ...]
     ioutb: tuple[float, ...]
-
-
-def _number(table: dict, key: str, where: str, path: str) -> float:
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SpecificationError(f"{path}: {where}: {key} is not a number: {value!r}")
-    return float(value)
-
-
-def _read_toml(path: str) -> dict:
-    try:
-        return tomllib.loads(files.read_bytes(path).decode("utf-8"))
-    except FileNotFoundError:
-        raise SpecificationError(f"{path}: cannot read the limits: no such file") from None
-    except OSError as e:
-        raise SpecificationError(f"{path}: cannot read the limits: {e.strerror or e}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
-        raise SpecificationError(f"{path}: not valid TOML: {e}") from None
-
-
-def read_corners(path: str | Path, data: dict | None = None) -> tuple[Corner, ...]:
-    """Read the [[corner]] entries of a signoff limits or configuration file."""
-    path = str(path)
-    if data is None:
-        data = _read_toml(path)
-
-    # Read the corners
-    corners = []
-    entries = data.get("corner")
-    if not isinstance(entries, list) or not entries:
-        raise SpecificationError(f"{path}: no [[corner]] entries")
-    for index, entry in enumerate(entries, start=1):
-        where = f"corner {index}"
-        if not isinstance(entry, dict):
-            raise SpecificationError(f"{path}: {where} is not a table")
-        name = entry.get("name")
-        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z0-9_]+", name):
-            raise SpecificationError(f"{path}: {where}: name is not a plain word: {name!r}")
-        where = f"corner {name}"
-        process = entry.get("process")
-        if process not in PROCESSES:
-            raise SpecificationError(f"{path}: {where}: process {process!r} is not one of "
-                                     f"{', '.join(PROCESSES)}")
-        vdd = _number(entry, "vdd", where, path)
-        if not 0 < vdd <= kit.VDD_MAX:
-            raise SpecificationError(f"{path}: {where}: vdd {vdd} V is out of range (0 to {kit.VDD_MAX} V)")
-        temp = _number(entry, "temp", where, path)
-        passives = []
-        for key in ("res", "cap"):
-            value = entry.get(key, "typ")
-            if value not in PASSIVES:
-                raise SpecificationError(f"{path}: {where}: {key} {value!r} is not one of "
-                                         f"{', '.join(PASSIVES)}")
-            passives.append(value)
-        corners.append(Corner(name, process, vdd, temp, *passives))
-    if len({corner.name for corner in corners}) != len(corners):
-        raise SpecificationError(f"{path}: two corners share a name")
-    return tuple(corners)
-
-
-def read_specification(path: str | Path) -> Specification:
-    """Read the corners and the inl and dnl rows of a signoff limits file."""
-    path = str(path)
-    data = _read_toml(path)
-    corners = read_corners(path, data)
-
-    # Read the linearity rows
-    rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
-    limits = []
-    for name in ("inl", "dnl"):
-        if name not in rows:
-            raise SpecificationError(f"{path}: no [[spec]] row named {name}")
-        limit = _number(rows[name], "max", f"row {name}", path)
-        if limit <= 0:
-            raise SpecificationError(f"{path}: row {name}: max {limit} is not positive")
-        limits.append(limit)
-    return Specification(corners, *limits)
 
 
 def _bit_source(k: int, high: float) -> str:
@@ -223,21 +110,6 @@ def deck(report: dict, netlist: str | Path, corner: Corner) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _spiceinit() -> str:
-    return "set num_threads=1\n" + "".join(f"osdi {path}\n" for path in kit.osdi_models())
-
-
-def _ngspice_fault(folder: Path, returncode: int) -> str | None:
-    """ngspice's own account of a failed run, or None when it ran clean."""
-    log = (folder / LOG).read_text(errors="replace")
-    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*error\b", line, re.I)]
-    if errors:
-        return errors[0]
-    if returncode != 0:
-        return f"ngspice exited with status {returncode}"
-    return None
-
-
 def _check_current(report: dict, iout, ioutb, folder: Path) -> None:
     """Refuse a sweep whose outputs do not add up to Ir at every code."""
     ir = report["ir_ua"] * 1e-6
@@ -250,28 +122,26 @@ def _check_current(report: dict, iout, ioutb, folder: Path) -> None:
     moved = max(sums) - min(sums)
     if moved > MOVED_SHARE * ir:
         raise SweepError(f"the outputs' sum moves by {moved * 1e6:.3f} uA across the codes, farthest at "
-                         f"code {code}, so ngspice settled on a wrong operating point (see {folder / LOG})")
+                         f"code {code}, so ngspice settled on a wrong operating point (see {folder / ngspice.LOG})")
 
     # Check the mean against Ir
     missed = sum(sums) / len(sums) - ir
     if abs(missed) > MISSED_SHARE * ir:
         raise SweepError(f"the outputs miss Ir {report['ir_ua']:g} uA by {missed * 1e6:+.3f} uA on average, "
-                         f"so the ladder or the bench is wrong (see {folder / LOG})")
+                         f"so the ladder or the bench is wrong (see {folder / ngspice.LOG})")
 
 
 def run(report_path: str | Path, netlist: str | Path, specification: Specification,
-        runs: str | Path, names: list[str] | None = None) -> list[CornerResult]:
+        runs_folder: str | Path, names: list[str] | None = None) -> list[CornerResult]:
     """Sweep every code at each named corner, one ngspice process a corner, and measure each."""
     report = load_report(report_path)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise DesignError(f"{netlist}: the netlist to sweep is missing")
-    if not re.search(rf"^\s*\.subckt\s+{re.escape(report['cell'])}\s", netlist.read_text(errors="replace"),
-                     re.I | re.M):
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(report['cell'])}\s",
+                     files.read_bytes(netlist).decode("utf-8", errors="replace"), re.I | re.M):
         raise DesignError(f"{netlist}: no subcircuit {report['cell']}")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise kit.KitError("ngspice is not on PATH")
+    program = ngspice.find()
 
     # Pick the corners
     known = {corner.name: corner for corner in specification.corners}
@@ -284,30 +154,21 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
 
     # Write every deck before any run starts, so that a fault leaves no ngspice running
     decks = [(corner, deck(report, netlist, corner)) for corner in corners]
+    folders = [runs.prepare(runs_folder, corner.name, "sweep") for corner, _ in decks]
 
-    # Start one ngspice a corner, each in a fresh folder
+    # Start one ngspice a corner, each in a run folder of its own
     started = []
-    for corner, text in decks:
-        folder = Path(runs) / corner.name
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
+    for (corner, text), folder in zip(decks, folders):
         (folder / DECK).write_text(text)
-        (folder / ".spiceinit").write_text(_spiceinit())
+        (folder / ".spiceinit").write_text(ngspice.spiceinit())
         print(f"sweep: {corner.name}: running {1 << report['bits']} codes in {folder}", flush=True)
-        with open(folder / LOG, "w") as log:
-            process = subprocess.Popen([ngspice, "-b", DECK], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        started.append((corner, folder, process))
+        started.append((corner, folder, ngspice.start(program, folder, DECK)))
 
     # Wait for each, then read and measure its sweep
     results, failures = [], []
     for corner, folder, process in started:
-        returncode = process.wait()
-        fault = _ngspice_fault(folder, returncode)
         try:
-            if fault:
-                raise SweepError(f"{folder / LOG}: {fault}")
+            ngspice.finish(corner.name, folder, process, SweepError)
             table = read_sweep(folder / DATA, report["bits"], COLUMNS)
             iout = table[COLUMNS[0]]
             linearity = measure(iout)

@@ -45,7 +45,12 @@ def main():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     cell = placement(data, layout).build()
-    layout.write(output_path)
+
+    # Leave the dates out of the GDS, so that one report always gives the same bytes
+    options = pya.SaveLayoutOptions()
+    options.set_format_from_filename(output_path)
+    options.gds2_write_timestamps = False
+    layout.write(output_path, options)
     print(f"tiler: wrote {cell.name} to {output_path}, "
           f"{cell.dbbox().width():.2f} um by {cell.dbbox().height():.2f} um")
 

@@ -6,14 +6,14 @@ import contextlib
 import io
 import math
 import re
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import sweep
+from . import runs, sweep
+from .corners import Specification, SpecificationError
 from .design import DesignError, read_text
 from .linearity import SweepError
-from .sizing import load_report
+from .report import load_report
 
 __all__ = [
     "WiringError",
@@ -204,15 +204,15 @@ def _folder_names(nets: list[str]) -> dict[str, str]:
     return names
 
 
-def run(report_path: str | Path, netlist: str | Path, specification: sweep.Specification,
-        runs: str | Path, corner: str) -> Attribution:
+def run(report_path: str | Path, netlist: str | Path, specification: Specification,
+        runs_folder: str | Path, corner: str) -> Attribution:
     """Sweep one corner with all wiring, with none, and with each net's wiring alone."""
     report = load_report(report_path)
     carry = 1 << (report["bits"] - 1)
     wiring = read_wiring(netlist, report["cell"])
     known = [entry.name for entry in specification.corners]
     if corner not in known:
-        raise sweep.SpecificationError(f"corner {corner} is not in the specification (known: {', '.join(known)})")
+        raise SpecificationError(f"corner {corner} is not in the specification (known: {', '.join(known)})")
 
     # List the runs
     nets = wiring.nets
@@ -223,10 +223,7 @@ def run(report_path: str | Path, netlist: str | Path, specification: sweep.Speci
     # Sweep each in its own folder, one ngspice at a time
     measured = []
     for index, (label, kind, net, keep, name) in enumerate(plan, start=1):
-        folder = Path(runs) / name
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
+        folder = runs.prepare(runs_folder, name, "wiring")
         copy = folder / COPY
         copy.write_text(wiring.copy(keep))
         print(f"wiring: {corner}: {label}, run {index} of {len(plan)} in {folder}", flush=True)

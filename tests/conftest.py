@@ -14,5 +14,5 @@ def report_path(tmp_path_factory):
     """The sizing report of the committed design."""
     folder = tmp_path_factory.mktemp("report")
     path = folder / "rung_ladder8.json"
-    path.write_text(sizing.to_json(sizing.size(design.load(ROOT / "designs" / "rung_ladder8.toml"))))
+    path.write_text(sizing.to_json(sizing.size(design.load(ROOT / "designs" / "rung_ladder8.toml")), path))
     return path

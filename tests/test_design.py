@@ -3,7 +3,9 @@
 from __future__ import annotations
 
 import json
+import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -11,7 +13,8 @@ from pathlib import Path
 
 import pytest
 
-from ditto_rung import design, sizing
+from ditto_rung import design
+from ditto_rung import report as report_module
 from ditto_rung.cli import main
 
 import designs
@@ -80,7 +83,7 @@ def test_report_takes_every_value_from_the_design(tmp_path):
 
     # Check the header values
     assert report["generator"] == "ditto-rung size"
-    assert report["design"] == str(source)
+    assert report["design"] == os.path.relpath(source, out.parent)
     assert (report["cell"], report["kit"], report["bits"], report["polarity"]) == (
         "other_ladder", "ihp-sg13g2", 5, "pmos")
     assert (report["ir_ua"], report["v_hold"], report["off_rail"]) == (4.5, 0.85, "vdd")
@@ -93,8 +96,8 @@ def test_report_takes_every_value_from_the_design(tmp_path):
     assert report["layout"] == {"rows": 1, "dummies_per_end": 3}
     assert report["gate_line"] == {"kind": "rail", "overdrive_v": 0.25,
                                    "volts": {"tt": 0.0, "ss_cold": 0.0, "ff_hot": 0.0}}
-    assert report["fit"] == str((ROOT / "designs" / "process_fit.csv").resolve())
-    assert report["limits"] == str((ROOT / "signoff" / "rung_dac8.limits.toml").resolve())
+    assert report["fit"] == os.path.relpath((ROOT / "designs" / "process_fit.csv").resolve(), out.parent)
+    assert report["limits"] == os.path.relpath((ROOT / "signoff" / "rung_dac8.limits.toml").resolve(), out.parent)
 
     # Check that the budgets reach the prediction
     checks = {check["name"]: check for check in report["prediction"]["checks"]}
@@ -119,7 +122,7 @@ def test_report_takes_every_value_from_the_design(tmp_path):
                 "sg13_lv_pmos", 6.3, 5.5, 3)
 
     # Read the report back through the netlister's checks
-    sizing.load_report(out)
+    report_module.load_report(out)
 
     # Check that the netlist carries the sizes
     spice = tmp_path / "build" / "other.spice"
@@ -378,3 +381,52 @@ def test_read_text_reads_utf8(tmp_path):
     path.write_text("µCox\n", encoding="utf-8")
     assert design.read_text(path, "table") == "µCox\n"
     print("design: read_text reads UTF-8 text")
+
+
+# Refusals of the size step that arise past the design reader: edits and a fragment of each
+SIZE_REFUSALS = [
+    ("absent fit table", {"fit": '"absent.csv"'}, "cannot read the process fit table"),
+    ("absent reference fit", {"device_fit": '"absent.csv"'}, "cannot read the reference fit table"),
+    ("mirror out of compliance", {"cascode": "{w_um = 8.0, l_um = 2.6, fingers = 2}"}, "out of compliance"),
+    ("pair not fitted", {"pair": "{w_um = 5.0, l_um = 2.0, fingers = 1}"}, "run make reference-fit"),
+]
+
+
+@pytest.mark.parametrize("edits,fragment", [case[1:] for case in SIZE_REFUSALS], ids=[case[0] for case in SIZE_REFUSALS])
+def test_every_size_refusal_names_the_design_file(tmp_path, capsys, edits, fragment):
+    source = variant(tmp_path, **edits)
+    out = tmp_path / "build" / "report.json"
+    line = run_failing(capsys, ["size", str(source), "-o", str(out)], out, fragment)
+    assert line.startswith(f"ditto-rung size: {source}: "), line
+    print(f"design fault names the design file: {line}")
+
+
+def test_report_names_its_files_relative_to_itself(tmp_path, capsys):
+    # Copy the design file, its fit tables and the limits as they lie in the project
+    first = tmp_path / "first"
+    for name in ("designs/rung_ladder8.toml", "designs/process_fit.csv", "designs/reference_fit.csv",
+                 "signoff/rung_dac8.limits.toml"):
+        (first / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(ROOT / name, first / name)
+
+    # Size it, then move the whole tree
+    out = first / "build" / "sizing" / "rung_ladder8.json"
+    assert main(["size", str(first / "designs" / "rung_ladder8.toml"), "-o", str(out)]) == 0
+    raw = json.loads(out.read_text())
+    expected = {"design": "../../designs/rung_ladder8.toml", "fit": "../../designs/process_fit.csv",
+                "limits": "../../signoff/rung_dac8.limits.toml"}
+    assert {key: raw[key] for key in expected} == expected
+    assert raw["reference"]["device_fit"] == "../../designs/reference_fit.csv"
+    moved = tmp_path / "moved"
+    first.rename(moved)
+
+    # Read the moved report, whose files are found in their new place
+    loaded = report_module.load_report(moved / "build" / "sizing" / "rung_ladder8.json")
+    for key, name in expected.items():
+        assert loaded[key] == str((moved / "build" / "sizing" / name).resolve())
+        assert Path(loaded[key]).is_file(), key
+    assert Path(loaded["reference"]["device_fit"]).is_file()
+    assert main(["netlist", str(moved / "build" / "sizing" / "rung_ladder8.json"), "-o",
+                 str(moved / "build" / "netlist" / "rung_ladder8.spice")]) == 0
+    capsys.readouterr()
+    print(f"design: the report names its files relative to itself and reads them after a move: {expected}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ditto_rung import fit, kit, sweep
+from ditto_rung import corners, fit, kit, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "rung_dac8.limits.toml"
@@ -365,7 +365,7 @@ def test_resistance_spread_by_hand():
 def operating_point(folder, corner, body, vector):
     """One vector's value from an ngspice .op of body at a corner."""
     folder.mkdir()
-    (folder / ".spiceinit").write_text(sweep._spiceinit())
+    (folder / ".spiceinit").write_text(ngspice.spiceinit())
     text = "\n".join([
         f"* Second simulation at {corner.name}",
         f".lib {kit.corner_library('mos')} mos_{corner.process}",
@@ -380,8 +380,8 @@ def operating_point(folder, corner, body, vector):
     (folder / "check.cir").write_text(text)
     result = subprocess.run(["ngspice", "-b", "check.cir"], cwd=folder, capture_output=True, text=True,
                             timeout=TIMEOUT, stdin=subprocess.DEVNULL)
-    (folder / sweep.LOG).write_text(result.stdout + result.stderr)
-    assert sweep._ngspice_fault(folder, result.returncode) is None
+    (folder / ngspice.LOG).write_text(result.stdout + result.stderr)
+    assert ngspice.fault(folder, result.returncode) is None
     found = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)", result.stdout, re.M)
     assert found, f"ngspice printed no {vector}"
     return float(found.group(1))
@@ -389,11 +389,11 @@ def operating_point(folder, corner, body, vector):
 
 def test_second_simulation(tmp_path):
     table = fit.load(fit.DEFAULT_TABLE)
-    corners = {corner.name: corner for corner in sweep.read_specification(LIMITS).corners}
+    known = {corner.name: corner for corner in corners.read_specification(LIMITS).corners}
 
     # Compare the on-resistance of a 4 um by 4 um NMOS at tt
     print("fit: simulating a 4 um by 4 um NMOS at tt, VSB 0.2 V, VGS 0.7 V, VDS 10 mV", flush=True)
-    current = -operating_point(tmp_path / "resistance", corners["tt"], [
+    current = -operating_point(tmp_path / "resistance", known["tt"], [
         "Vs s 0 0.2",
         "Vg g s 0.7",
         f"Vd d s {fit.VDS:g}",
@@ -407,7 +407,7 @@ def test_second_simulation(tmp_path):
 
     # Compare the gate current of a 6 um by 6 um NMOS at ff_hot
     print("fit: simulating a 6 um by 6 um NMOS at ff_hot with its gate at 1.0 V", flush=True)
-    simulated = abs(operating_point(tmp_path / "gate", corners["ff_hot"], [
+    simulated = abs(operating_point(tmp_path / "gate", known["ff_hot"], [
         "Vg g 0 1.0",
         f"X1 0 g 0 0 {kit.model('nmos')} w=6u l=6u ng=1",
     ], "i(vg)"))
@@ -418,7 +418,7 @@ def test_second_simulation(tmp_path):
 
     # Report what the table says of a 6 um by 6 um unit with its gate at vdd
     for name, stated in ARCHITECTURE_NA.items():
-        vdd = corners[name].vdd
+        vdd = known[name].vdd
         predicted = table.device("nmos", name).gate_density(vdd) * 36
         print(f"fit: the table predicts {predicted * 1e9:.2f} nA for a 6 um by 6 um NMOS with its gate "
               f"at {vdd:g} V at {name}, where the architecture gives {stated} nA", flush=True)
@@ -431,5 +431,5 @@ def test_committed_table_is_fresh(fresh):
     assert fit.DEFAULT_TABLE.is_file(), f"{fit.DEFAULT_TABLE} is missing"
     assert (fresh / "process_fit.csv").read_bytes() == fit.DEFAULT_TABLE.read_bytes()
     table = fit.load(fit.DEFAULT_TABLE)
-    assert table.corners == tuple(corner.name for corner in sweep.read_specification(LIMITS).corners)
+    assert table.corners == tuple(corner.name for corner in corners.read_specification(LIMITS).corners)
     print(f"fit: the committed table matches, corners {', '.join(table.corners)}", flush=True)

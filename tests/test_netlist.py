@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ditto_rung import kit, sweep
+from ditto_rung import corners, kit, sweep
 from designs import POLARITY, variant
 from ditto_rung.cli import main
 
@@ -432,7 +432,7 @@ def test_ngspice_code_steering(tmp_path, polarity):
     _, _, _, report_path, spice = build(tmp_path, polarity, ir_ua=5.0)
 
     # Sweep the schematic at tt with the project's sweep
-    specification = sweep.read_specification(LIMITS)
+    specification = corners.read_specification(LIMITS)
     [result] = sweep.run(report_path, spice, specification, tmp_path / "runs", ["tt"])
 
     # Check the sense of the currents and each code's share

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ditto_rung import design, fit, network, predict, sweep
+from ditto_rung import corners, design, fit, network, predict
 from ditto_rung.predict import Candidate, Check, Prediction, Spread
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,7 +110,7 @@ def test_spread_against_a_monte_carlo_of_the_network():
 @pytest.fixture(scope="module")
 def committed():
     loaded = design.load(DESIGN)
-    return loaded, fit.load(loaded.fit), sweep.read_specification(loaded.limits)
+    return loaded, fit.load(loaded.fit), corners.read_specification(loaded.limits)
 
 
 def test_active_current_just_past_the_budget(committed):

@@ -10,7 +10,8 @@ from pathlib import Path
 import pytest
 
 from designs import variant
-from ditto_rung import design, fit, kit, netlist, network, predict, sizing, sweep
+from ditto_rung import corners, design, fit, kit, netlist, network, ngspice, predict, sizing, sweep
+from ditto_rung import report as report_module
 from ditto_rung.linearity import Linearity, SweepError, measure, read_sweep
 
 # Give each candidate the design lines it changes
@@ -43,7 +44,7 @@ CAUGHT = 1.5
 # Name the run files and the vectors of the four-code deck
 DECK = "predict.cir"
 DATA = sweep.DATA
-LOG = sweep.LOG
+LOG = ngspice.LOG
 CODE_COLUMNS = ("v(code)", "i(viout)", "v(iref)")
 
 # Stop a hung ngspice as a safety net only, since a full sweep takes about a second
@@ -57,10 +58,10 @@ class Sized:
     loaded: design.Design
     report: dict
     netlist: Path
-    specification: sweep.Specification
+    specification: corners.Specification
     prediction: predict.Prediction
 
-    def corner(self, name: str) -> sweep.Corner:
+    def corner(self, name: str) -> corners.Corner:
         for corner in self.specification.corners:
             if corner.name == name:
                 return corner
@@ -86,13 +87,13 @@ def size_candidate(name: str, folder: Path) -> Sized:
 
     # Write and read back the report, then its schematic
     report_path = folder / "sizing.json"
-    report_path.write_text(sizing.to_json(sizing.size(loaded)))
-    report = sizing.load_report(report_path)
+    report_path.write_text(sizing.to_json(sizing.size(loaded), report_path))
+    report = report_module.load_report(report_path)
     netlist_path = folder / "ladder.spice"
     netlist_path.write_text(netlist.render(report, str(report_path)))
 
     # Predict it from the same fit and limits
-    specification = sweep.read_specification(loaded.limits)
+    specification = corners.read_specification(loaded.limits)
     prediction = predict.predict(predict.candidate_of(loaded), loaded, fit.load(loaded.fit), specification)
     print(f"predict spice: {prediction.candidate.label}, gate line "
           + ", ".join(f"{corner} {volts:.4f} V" for corner, volts in report["gate_line"]["volts"].items()),
@@ -121,7 +122,7 @@ def retarget(text: str, old: str, new: str) -> str:
     return pattern.sub(lambda _: new, text)
 
 
-def code_deck(sized: Sized, corner: sweep.Corner) -> str:
+def code_deck(sized: Sized, corner: corners.Corner) -> str:
     """The sweep's deck run at the four codes only, writing the code, iout and node 1."""
     text = sweep.deck(sized.report, sized.netlist, corner)
 
@@ -133,7 +134,7 @@ def code_deck(sized: Sized, corner: sweep.Corner) -> str:
     return retarget(text, r"^wrdata .*$", f"wrdata {DATA} {' '.join(CODE_COLUMNS)}")
 
 
-def hold_deck(sized: Sized, corner: sweep.Corner, difference: float) -> str:
+def hold_deck(sized: Sized, corner: corners.Corner, difference: float) -> str:
     """The sweep's deck with iout held a difference above ioutb."""
     text = sweep.deck(sized.report, sized.netlist, corner)
     hold = sized.report["v_hold"]
@@ -147,7 +148,7 @@ def run_ngspice(text: str, folder: Path, bits: int, columns: tuple[str, ...]) ->
         pytest.fail("predict spice: ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK).write_text(text)
-    (folder / ".spiceinit").write_text(sweep._spiceinit())
+    (folder / ".spiceinit").write_text(ngspice.spiceinit())
 
     # Run in batch mode, output and errors into one log
     try:
@@ -156,7 +157,7 @@ def run_ngspice(text: str, folder: Path, bits: int, columns: tuple[str, ...]) ->
                                   stdin=subprocess.DEVNULL, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         pytest.fail(f"predict spice: ngspice ran past {TIMEOUT} s in {folder}")
-    fault = sweep._ngspice_fault(folder, done.returncode)
+    fault = ngspice.fault(folder, done.returncode)
     if fault:
         pytest.fail(f"predict spice: {folder / LOG}: {fault}")
 

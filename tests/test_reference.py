@@ -12,7 +12,8 @@ from pathlib import Path
 
 import pytest
 
-from ditto_rung import design, kit, reference, reference_fit, sizing, sweep
+from ditto_rung import corners, design, kit, ngspice, reference, reference_fit, sizing
+from ditto_rung import report as report_module
 from ditto_rung.cli import main
 
 import designs
@@ -191,14 +192,14 @@ def test_committed_geometry_is_the_design():
 
 def test_second_simulation(tmp_path):
     geometry = fit_geometry()
-    corner = {c.name: c for c in sweep.read_specification(LIMITS).corners}["tt"]
+    corner = {c.name: c for c in corners.read_specification(LIMITS).corners}["tt"]
     fitted = reference_fit.load(FIT_TABLE).corner("tt")
 
     # Bias between the fit's steps: gate 0.4125 V, source 0.075 V, the drain at the gate or 0.45 V over the source
     gate, source, held = 0.4125, 0.075, 0.45
     length = 25.0
     spiceinit = "set num_threads=1\n" + "".join(f"osdi {path}\n" for path in kit.osdi_models())
-    assert spiceinit == sweep._spiceinit()
+    assert spiceinit == ngspice.spiceinit()
     (tmp_path / ".spiceinit").write_text(spiceinit)
     size = f"w={geometry.nmos_w_um:g}u l={geometry.nmos_l_um:g}u ng={geometry.nmos_fingers}"
     deck = "\n".join([
@@ -228,8 +229,8 @@ def test_second_simulation(tmp_path):
           f"and a {length:g} um rppd, in {tmp_path}", flush=True)
     result = subprocess.run(["ngspice", "-b", "check.cir"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=TIMEOUT, stdin=subprocess.DEVNULL)
-    (tmp_path / sweep.LOG).write_text(result.stdout + result.stderr)
-    assert sweep._ngspice_fault(tmp_path, result.returncode) is None, result.stdout + result.stderr
+    (tmp_path / ngspice.LOG).write_text(result.stdout + result.stderr)
+    assert ngspice.fault(tmp_path, result.returncode) is None, result.stdout + result.stderr
 
     def value(vector: str) -> float:
         found = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)", result.stdout, re.M)
@@ -468,7 +469,7 @@ def test_mirror_out_of_compliance(tmp_path, capsys, edits, corner, device):
     print(f"reference: refused: {line}")
 
     # Name the supply of that corner
-    supplies = {found.name: found.vdd for found in sweep.read_specification(LIMITS).corners}
+    supplies = {found.name: found.vdd for found in corners.read_specification(LIMITS).corners}
     assert line.endswith(f"within {supplies[corner]:g} V"), line
 
 
@@ -482,12 +483,12 @@ def test_no_resistor_gives_ir(tmp_path, monkeypatch):
         return dataclasses.replace(point, ir=point.ir * 1e3)
 
     monkeypatch.setattr(reference, "hand_point", flooded)
-    corners = sweep.read_specification(loaded.limits).corners
-    node1 = {corner.name: 0.28 for corner in corners}
+    chosen = corners.read_specification(loaded.limits).corners
+    node1 = {corner.name: 0.28 for corner in chosen}
     wanted = (rf"no source resistor between \d+ and \d+ ohm gives Ir of {loaded.ladder.ir_ua:g} uA at tt "
               rf"with K = {loaded.reference.pair_ratio} and a mirror ratio of {loaded.reference.mirror_ratio}")
     with pytest.raises(reference.ReferenceError, match=wanted):
-        reference.size(loaded, node1, corners)
+        reference.size(loaded, node1, chosen)
     print("reference: a core that cannot reach Ir with any resistor is refused")
 
 
@@ -562,7 +563,7 @@ def test_missing_fit_file(tmp_path):
 
 def test_committed_fit_table_loads():
     table = reference_fit.load(FIT_TABLE)
-    specification = sweep.read_specification(LIMITS).corners
+    specification = corners.read_specification(LIMITS).corners
     assert list(table.corners)[:3] == [corner.name for corner in specification]
     for corner in specification:
         fitted = table.corner(corner.name)
@@ -716,12 +717,36 @@ REPORT_FAULTS = [
 @pytest.mark.parametrize("change,message", [f[1:] for f in REPORT_FAULTS], ids=[f[0] for f in REPORT_FAULTS])
 def test_bad_reference_in_report(report, tmp_path, capsys, change, message):
     path = tmp_path / "report.json"
-    path.write_text(sizing.to_json(planted(report, change)))
-    with pytest.raises(sizing.ReportError, match=message):
-        sizing.load_report(path)
+    path.write_text(sizing.to_json(planted(report, change), path))
+    with pytest.raises(report_module.ReportError, match=message):
+        report_module.load_report(path)
 
     # Refuse it in the netlist command too, for either cell
     out = tmp_path / "build" / "bias.spice"
     line = run_failing(capsys, ["netlist", str(path), "-o", str(out), "--cell", "rung_bias"], out, str(path))
     assert re.search(message, line), line
     print(f"reference: refused: {line}")
+
+
+@pytest.mark.parametrize("case,fragment", [
+    ("absent", "cannot read the corners file: no such file"),
+    ("garbled", "not valid TOML"),
+    ("no corners", "no [[corner]] entries"),
+])
+def test_reference_fit_names_its_corners_file(tmp_path, capsys, case, fragment):
+    corners_file = tmp_path / "crossings.toml"
+    if case == "garbled":
+        corners_file.write_text("[[corner]\n")
+    elif case == "no corners":
+        corners_file.write_text('include = "limits.toml"\n')
+
+    # Refuse the corners file before any deck runs
+    out = tmp_path / "fit.csv"
+    status = main(["reference-fit", str(DESIGN), "--corners", str(corners_file), "--runs", str(tmp_path / "runs"),
+                   "-o", str(out)])
+    line = capsys.readouterr().err.strip()
+    assert status == 2, line
+    assert line.startswith(f"ditto-rung reference-fit: {corners_file}: "), line
+    assert fragment in line and "limits" not in line, line
+    assert not out.exists() and not (tmp_path / "runs").exists()
+    print(f"reference: reference-fit names its corners file: {line}")

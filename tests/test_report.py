@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ditto_rung import sizing
+from ditto_rung import report as report_module
 from ditto_rung.cli import main
 
 DESIGN = Path(__file__).resolve().parents[1] / "designs" / "rung_ladder8.toml"
@@ -195,8 +195,8 @@ def test_gate_line_refused(committed, tmp_path, edit, fragment):
     source.write_text(json.dumps(report))
 
     # Read it and expect the fault by name
-    with pytest.raises(sizing.ReportError) as caught:
-        sizing.load_report(source)
+    with pytest.raises(report_module.ReportError) as caught:
+        report_module.load_report(source)
     message = str(caught.value)
     assert message.startswith(f"{source}: "), message
     assert fragment in message, message
@@ -219,5 +219,5 @@ def test_gate_line_accepted(committed, tmp_path, edit):
     edit(report)
     source = tmp_path / "edited.json"
     source.write_text(json.dumps(report))
-    assert sizing.load_report(source)["gate_line"] == report["gate_line"]
+    assert report_module.load_report(source)["gate_line"] == report["gate_line"]
     print(f"report: the reader accepts the gate line {report['gate_line']}")

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ditto_rung import design, sizing, sweep
+from ditto_rung import corners, design, sizing, sweep
+from ditto_rung import report as report_module
 from ditto_rung.linearity import SweepError
 from designs import hand_currents
 
@@ -20,22 +21,22 @@ MISMATCH = 0.02
 
 def resistor_ladder(bits, mismatch):
     """An R-2R ladder of plain resistors with ideal switches, the MSB leg off by mismatch."""
-    ports = " ".join(sizing.ports(bits))
+    ports = " ".join(report_module.ports(bits))
     lines = [f".subckt rung_ladder8 {ports}", ".model steer sw vt=0.6 vh=0 ron=1m roff=1e12"]
     for i in range(1, bits + 1):
-        here, code = sizing.node(i), f"d{bits - i}"
+        here, code = report_module.node(i), f"d{bits - i}"
         leg = 2 * UNIT_OHM * (1 + mismatch if i == 1 else 1)
         lines.append(f"Rleg{i} {here} a{i} {leg:g}")
         lines.append(f"Son{i} a{i} iout {code} vss steer")
         lines.append(f"Soff{i} a{i} ioutb vg {code} steer")
         if i < bits:
-            lines.append(f"Rseries{i} {here} {sizing.node(i + 1)} {UNIT_OHM:g}")
-    lines += [f"Rterm {sizing.node(bits)} ioutb {2 * UNIT_OHM:g}", ".ends rung_ladder8"]
+            lines.append(f"Rseries{i} {here} {report_module.node(i + 1)} {UNIT_OHM:g}")
+    lines += [f"Rterm {report_module.node(bits)} ioutb {2 * UNIT_OHM:g}", ".ends rung_ladder8"]
     return "\n".join(lines) + "\n"
 
 
 def test_project_specification():
-    specification = sweep.read_specification(LIMITS)
+    specification = corners.read_specification(LIMITS)
     names = [corner.name for corner in specification.corners]
     assert names == ["tt", "ss_cold", "ff_hot"]
     hot = specification.corners[2]
@@ -79,14 +80,14 @@ def test_bad_specification_fails(tmp_path, edit, message):
     path = tmp_path / "limits.toml"
     if edit != "missing":
         path.write_text(text)
-    with pytest.raises(sweep.SpecificationError, match=message):
-        sweep.read_specification(path)
+    with pytest.raises(corners.SpecificationError, match=message):
+        corners.read_specification(path)
     print(f"sweep: a limits file with {edit} fails: {message}")
 
 
 def test_deck_of_the_hot_corner(report_path, tmp_path):
-    report = sizing.load_report(report_path)
-    hot = sweep.read_specification(LIMITS).corners[2]
+    report = report_module.load_report(report_path)
+    hot = corners.read_specification(LIMITS).corners[2]
     text = sweep.deck(report, tmp_path / "ladder.spice", hot)
 
     # Check the corner, the bench sources and the bit sources
@@ -112,8 +113,8 @@ def test_deck_of_the_hot_corner(report_path, tmp_path):
 
 @pytest.mark.parametrize("corner", [0, 1, 2])
 def test_deck_takes_each_corner_gate_line(report_path, tmp_path, corner):
-    report = sizing.load_report(report_path)
-    chosen = sweep.read_specification(LIMITS).corners[corner]
+    report = report_module.load_report(report_path)
+    chosen = corners.read_specification(LIMITS).corners[corner]
 
     # Give every corner its own potential, so that a deck taking another corner's shows
     report["gate_line"]["volts"] = {"tt": 0.71, "ss_cold": 0.805, "ff_hot": 0.6425}
@@ -124,12 +125,12 @@ def test_deck_takes_each_corner_gate_line(report_path, tmp_path, corner):
 
 
 def test_deck_without_the_corner_gate_line_fails(report_path, tmp_path):
-    report = sizing.load_report(report_path)
-    hot = sweep.read_specification(LIMITS).corners[2]
+    report = report_module.load_report(report_path)
+    hot = corners.read_specification(LIMITS).corners[2]
 
     # Drop the hot corner's potential
     del report["gate_line"]["volts"]["ff_hot"]
-    with pytest.raises(sweep.SpecificationError,
+    with pytest.raises(corners.SpecificationError,
                        match="the sizing report gives no gate line potential at corner ff_hot "
                              "\\(it gives tt, ss_cold\\)"):
         sweep.deck(report, tmp_path / "ladder.spice", hot)
@@ -138,10 +139,10 @@ def test_deck_without_the_corner_gate_line_fails(report_path, tmp_path):
 
 def without_hot_gate_line(report_path, folder):
     """A copy of the report whose gate line lacks ff_hot, which the reader still accepts, and a ladder."""
-    report = sizing.load_report(report_path)
+    report = report_module.load_report(report_path)
     del report["gate_line"]["volts"]["ff_hot"]
     edited = folder / "edited.json"
-    edited.write_text(sizing.to_json(report))
+    edited.write_text(sizing.to_json(report, edited))
     netlist = folder / "resistor_ladder.spice"
     netlist.write_text(resistor_ladder(8, 0.0))
     return edited, netlist
@@ -152,8 +153,8 @@ def test_run_without_the_corner_gate_line_fails(report_path, tmp_path):
     edited, netlist = without_hot_gate_line(report_path, tmp_path)
 
     # Run the hot corner and expect the fault before ngspice starts
-    specification = sweep.read_specification(LIMITS)
-    with pytest.raises(sweep.SpecificationError, match="no gate line potential at corner ff_hot"):
+    specification = corners.read_specification(LIMITS)
+    with pytest.raises(corners.SpecificationError, match="no gate line potential at corner ff_hot"):
         sweep.run(edited, netlist, specification, tmp_path / "runs", ["ff_hot"])
     assert not (tmp_path / "runs" / "ff_hot" / "ngspice.log").exists()
     print("sweep: a run at a corner that the report's gate line lacks fails before ngspice")
@@ -175,19 +176,19 @@ def test_run_of_every_corner_without_one_gate_line_starts_nothing(report_path, t
     monkeypatch.setattr(sweep.subprocess, "Popen", Started)
 
     # Run every corner and expect the fault before any ngspice starts
-    specification = sweep.read_specification(LIMITS)
-    with pytest.raises(sweep.SpecificationError, match="no gate line potential at corner ff_hot"):
+    specification = corners.read_specification(LIMITS)
+    with pytest.raises(corners.SpecificationError, match="no gate line potential at corner ff_hot"):
         sweep.run(edited, netlist, specification, tmp_path / "runs")
     assert started == []
     print("sweep: a run of every corner whose gate line lacks one starts no ngspice")
 
 
 def test_resistor_ladder_against_hand_calculation(report_path, tmp_path):
-    report = sizing.load_report(report_path)
+    report = report_module.load_report(report_path)
     bits, ir = report["bits"], report["ir_ua"] * 1e-6
     netlist = tmp_path / "resistor_ladder.spice"
     netlist.write_text(resistor_ladder(bits, MISMATCH))
-    specification = sweep.read_specification(LIMITS)
+    specification = corners.read_specification(LIMITS)
 
     # Sweep it at tt
     [result] = sweep.run(report_path, netlist, specification, tmp_path / "runs", ["tt"])
@@ -238,12 +239,12 @@ LEAKS = [
 @pytest.mark.parametrize("leak,share,message", [x[1:] for x in LEAKS], ids=[x[0] for x in LEAKS])
 def test_lost_current_fails(report_path, tmp_path, leak, share, message):
     # Leak a share of Ir from node 1, at odd codes only or at every code
-    report = sizing.load_report(report_path)
+    report = report_module.load_report(report_path)
     ir = report["ir_ua"] * 1e-6
     netlist = tmp_path / "leaky_ladder.spice"
     element = leak.format(current=f"{share * ir:.9g}")
     netlist.write_text(resistor_ladder(report["bits"], 0.0).replace(".ends", f"{element}\n.ends", 1))
-    specification = sweep.read_specification(LIMITS)
+    specification = corners.read_specification(LIMITS)
 
     # Sweep it at tt
     if message:
@@ -262,11 +263,24 @@ def test_lost_current_fails(report_path, tmp_path, leak, share, message):
 ], ids=["ngspice error", "open node 1"])
 def test_failed_simulation_fails(report_path, tmp_path, body, message):
     netlist = tmp_path / "broken_ladder.spice"
-    netlist.write_text(f".subckt rung_ladder8 {' '.join(sizing.ports(8))}\n{body}\n.ends rung_ladder8\n")
-    specification = sweep.read_specification(LIMITS)
+    netlist.write_text(f".subckt rung_ladder8 {' '.join(report_module.ports(8))}\n{body}\n.ends rung_ladder8\n")
+    specification = corners.read_specification(LIMITS)
     with pytest.raises(SweepError, match=f"tt: .*{message}"):
         sweep.run(report_path, netlist, specification, tmp_path / "runs", ["tt"])
     print(f"sweep: a ladder that cannot be swept fails the run: {message}")
+
+
+def test_wrong_port_count_shows_the_ngspice_line(report_path, tmp_path):
+    netlist = tmp_path / "short_ladder.spice"
+    netlist.write_text(f".subckt rung_ladder8 {' '.join(report_module.ports(8)[:-1])}\nR1 iref vdd 1k\n"
+                       f".ends rung_ladder8\n")
+    specification = corners.read_specification(LIMITS)
+    with pytest.raises(SweepError) as caught:
+        sweep.run(report_path, netlist, specification, tmp_path / "runs", ["tt"])
+    message = str(caught.value)
+    assert "Too many parameters for subcircuit type" in message and "rung_ladder8" in message, message
+    assert "incomplete or empty netlist" not in message, message
+    print(f"sweep: a subcircuit short of a port shows ngspice's own line: {message}")
 
 
 def test_missing_ngspice_fails(report_path, tmp_path, monkeypatch):
@@ -274,21 +288,21 @@ def test_missing_ngspice_fails(report_path, tmp_path, monkeypatch):
     netlist.write_text(resistor_ladder(8, 0.0))
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(sweep.kit.KitError, match="ngspice is not on PATH"):
-        sweep.run(report_path, netlist, sweep.read_specification(LIMITS), tmp_path / "runs", ["tt"])
+        sweep.run(report_path, netlist, corners.read_specification(LIMITS), tmp_path / "runs", ["tt"])
     print("sweep: no ngspice on PATH fails")
 
 
 @pytest.mark.parametrize("case,error,message", [
     ("no netlist", design.DesignError, "the netlist to sweep is missing"),
     ("other cell", design.DesignError, "no subcircuit rung_ladder8"),
-    ("unknown corner", sweep.SpecificationError, "corner hot is not in the specification"),
+    ("unknown corner", corners.SpecificationError, "corner hot is not in the specification"),
 ])
 def test_bad_run_inputs_fail(report_path, tmp_path, case, error, message):
     netlist = tmp_path / "ladder.spice"
     if case != "no netlist":
         cell = "other" if case == "other cell" else "rung_ladder8"
         netlist.write_text(f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n")
-    specification = sweep.read_specification(LIMITS)
+    specification = corners.read_specification(LIMITS)
     with pytest.raises(error, match=message):
         sweep.run(report_path, netlist, specification, tmp_path / "runs", ["hot"])
     print(f"sweep: {case} fails: {message}")
@@ -311,7 +325,7 @@ def test_command_line(report_path, tmp_path, capsys):
 
     # Refuse missing limits with exit 2, and a failed simulation with exit 1
     assert main(arguments + ["--limits", str(tmp_path / "none.toml")]) == 2
-    netlist.write_text(f".subckt rung_ladder8 {' '.join(sizing.ports(8))}\nXmissing iref vss no_such_cell\n"
+    netlist.write_text(f".subckt rung_ladder8 {' '.join(report_module.ports(8))}\nXmissing iref vss no_such_cell\n"
                        ".ends rung_ladder8\n")
     assert main(arguments + ["--limits", str(LIMITS), "--corner", "tt"]) == 1
     errors = capsys.readouterr().err
@@ -329,12 +343,12 @@ def test_pmos_ladder_passes_the_current_check(tmp_path):
     source = variant(tmp_path, **POLARITY["pmos"])
     report_file = tmp_path / "pmos.json"
     report = sizing.size(design.load(source), str(source))
-    report_file.write_text(sizing.to_json(report))
+    report_file.write_text(sizing.to_json(report, report_file))
     spice = tmp_path / "pmos.spice"
     spice.write_text(netlist.render(report, str(report_file)))
 
     # Sweep it at tt and check the outputs against Ir, which they miss by the gate current alone
-    [result] = sweep.run(report_file, spice, sweep.read_specification(LIMITS), tmp_path / "runs", ["tt"])
+    [result] = sweep.run(report_file, spice, corners.read_specification(LIMITS), tmp_path / "runs", ["tt"])
     ir = report["ir_ua"] * 1e-6
     worst = max(abs(a + b + ir) for a, b in zip(result.iout, result.ioutb))
     assert worst < 5e-3 * ir

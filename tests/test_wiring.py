@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ditto_rung import sizing, sweep, wiring
+from ditto_rung import corners, wiring
+from ditto_rung import report as report_module
 from ditto_rung.linearity import SweepError
 from designs import hand_currents
 
@@ -22,19 +23,19 @@ SERIES_WIRE_OHM = 3.0
 
 def wired_ladder(bits, leg_wire, series_wire):
     """An R-2R ladder of plain resistors with ideal switches, with a wire in leg a1 and in node n2."""
-    ports = " ".join(sizing.ports(bits))
+    ports = " ".join(report_module.ports(bits))
     lines = [f".subckt rung_ladder8 {ports}", ".model steer sw vt=0.6 vh=0 ron=1m roff=1e12"]
     for i in range(1, bits + 1):
-        here, code = sizing.node(i), f"d{bits - i}"
+        here, code = report_module.node(i), f"d{bits - i}"
         leg_end = f"a{i}__x" if i == 1 else f"a{i}"
         lines.append(f"Rleg{i} {here} {leg_end} {2 * UNIT_OHM:g}")
         lines.append(f"Son{i} a{i} iout {code} vss steer")
         lines.append(f"Soff{i} a{i} ioutb vg {code} steer")
         if i < bits:
-            there = sizing.node(i + 1)
+            there = report_module.node(i + 1)
             lines.append(f"Rseries{i} {here} {there + '__x' if i == 1 else there} {UNIT_OHM:g}")
     lines += [f"Rw1 a1 a1__x {leg_wire:g}", f"Rw2 n2__x n2 {series_wire:g}"]
-    lines += [f"Rterm {sizing.node(bits)} ioutb {2 * UNIT_OHM:g}", ".ends rung_ladder8"]
+    lines += [f"Rterm {report_module.node(bits)} ioutb {2 * UNIT_OHM:g}", ".ends rung_ladder8"]
     return "\n".join(lines) + "\n"
 
 
@@ -171,12 +172,12 @@ def test_tie_keeps_run_order():
 
 
 def test_leg_wire_against_hand_calculation(report_path, tmp_path, capsys):
-    report = sizing.load_report(report_path)
+    report = report_module.load_report(report_path)
     bits, ir = report["bits"], report["ir_ua"] * 1e-6
     carry = 2 ** (bits - 1)
     netlist = tmp_path / "wired_ladder.spice"
     netlist.write_text(wired_ladder(bits, LEG_WIRE_OHM, SERIES_WIRE_OHM))
-    specification = sweep.read_specification(LIMITS)
+    specification = corners.read_specification(LIMITS)
 
     # Sweep every case at tt
     attribution = wiring.run(report_path, netlist, specification, tmp_path / "runs", "tt")
@@ -250,7 +251,7 @@ def test_command_line(report_path, tmp_path, capsys):
     assert "corner hot is not in the specification" in errors[0] and "no such file" in errors[1]
 
     # Refuse a failed simulation with exit 1
-    netlist.write_text(f".subckt rung_ladder8 {' '.join(sizing.ports(8))}\nRw1 iref iref__x 1\n"
+    netlist.write_text(f".subckt rung_ladder8 {' '.join(report_module.ports(8))}\nRw1 iref iref__x 1\n"
                        "Xmissing iref__x vss no_such_cell\n.ends rung_ladder8\n")
     assert main(arguments + ["--corner", "tt"]) == 1
     errors = capsys.readouterr().err
@@ -262,12 +263,12 @@ def test_command_line(report_path, tmp_path, capsys):
 @pytest.mark.parametrize("share,fails", [(0.009, False), (0.011, True)], ids=["0.9 %", "1.1 %"])
 def test_lost_current_fails(report_path, tmp_path, share, fails):
     # Leak a share of Ir from node 1 at odd codes, as a wrong operating point would lose it
-    report = sizing.load_report(report_path)
+    report = report_module.load_report(report_path)
     ir = report["ir_ua"] * 1e-6
     netlist = tmp_path / "leaky_ladder.spice"
     text = wired_ladder(8, LEG_WIRE_OHM, SERIES_WIRE_OHM)
     netlist.write_text(text.replace("Rw1 ", f"Bleak iref vss I = {share * ir:.9g} * v(d0) / v(vdd)\nRw1 "))
-    arguments = (report_path, netlist, sweep.read_specification(LIMITS), tmp_path / "runs", "tt")
+    arguments = (report_path, netlist, corners.read_specification(LIMITS), tmp_path / "runs", "tt")
 
     # Run the attribution, which names the case that failed
     if fails:
@@ -283,8 +284,8 @@ def test_lost_current_fails(report_path, tmp_path, share, fails):
 
 def test_failed_simulation_names_the_run(report_path, tmp_path):
     netlist = tmp_path / "broken_ladder.spice"
-    netlist.write_text(f".subckt rung_ladder8 {' '.join(sizing.ports(8))}\nRw1 iref iref__x 1\n"
+    netlist.write_text(f".subckt rung_ladder8 {' '.join(report_module.ports(8))}\nRw1 iref iref__x 1\n"
                        "Copen iref__x vss 1p\n.ends rung_ladder8\n")
     with pytest.raises(SweepError, match="^all wiring: tt: .*the sweep has no LSB"):
-        wiring.run(report_path, netlist, sweep.read_specification(LIMITS), tmp_path / "runs", "tt")
+        wiring.run(report_path, netlist, corners.read_specification(LIMITS), tmp_path / "runs", "tt")
     print("wiring: a ladder that cannot be swept fails the first run")

@@ -1,0 +1,116 @@
+"""Run folder and input record tests."""
+
+import os
+from pathlib import Path
+
+import pytest
+
+from ditto_rung import files, runs
+
+
+def listing(folder):
+    return sorted(str(path.relative_to(folder)) for path in Path(folder).rglob("*"))
+
+
+def test_new_run_folder_is_made_and_marked(tmp_path):
+    folder = runs.prepare(tmp_path / "runs", "tt", "sweep")
+    assert folder == tmp_path / "runs" / "tt"
+    assert listing(tmp_path / "runs") == ["tt", f"tt/{runs.STAMP}"]
+    print(f"runs: a new run folder is made and marked: {listing(tmp_path)}")
+
+
+def test_earlier_run_folder_is_emptied(tmp_path):
+    folder = runs.prepare(tmp_path, "tt", "sweep")
+    (folder / "sweep.txt").write_text("old\n")
+    (folder / "deeper").mkdir()
+    (folder / "deeper" / "old.log").write_text("old\n")
+    (tmp_path / "beside.txt").write_text("keep\n")
+
+    # Empty the marked folder and nothing beside it
+    again = runs.prepare(tmp_path, "tt", "sweep")
+    assert listing(again) == [runs.STAMP]
+    assert (tmp_path / "beside.txt").read_text() == "keep\n"
+    print("runs: a folder of an earlier run is emptied, and its neighbours stay")
+
+
+def test_empty_folder_is_taken(tmp_path):
+    (tmp_path / "tt").mkdir()
+    folder = runs.prepare(tmp_path, "tt", "sweep")
+    assert listing(folder) == [runs.STAMP]
+    print("runs: an empty folder that no run made is taken")
+
+
+@pytest.mark.parametrize("foreign", ["notes.txt", ".hidden"])
+def test_foreign_folder_is_refused(tmp_path, foreign):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / foreign).write_text("mine\n")
+    with pytest.raises(files.ClobberError, match=f"holds {foreign}, which no run of ditto-rung wrote"):
+        runs.prepare(tmp_path, "tt", "sweep")
+    assert (tmp_path / "tt" / foreign).read_text() == "mine\n"
+    print(f"runs: a folder that holds {foreign} is refused and kept")
+
+
+def test_file_in_place_of_the_folder_is_refused(tmp_path):
+    (tmp_path / "tt").write_text("mine\n")
+    with pytest.raises(files.ClobberError, match="is a file, not a folder"):
+        runs.prepare(tmp_path, "tt", "sweep")
+    assert (tmp_path / "tt").read_text() == "mine\n"
+    print("runs: a file where the run folder goes is refused and kept")
+
+
+def test_folder_holding_an_input_is_refused(tmp_path):
+    folder = runs.prepare(tmp_path, "tt", "sweep")
+    netlist = folder / "ladder.spice"
+    netlist.write_text("* ladder\n")
+
+    # Refuse to empty a marked folder that holds a file the command read
+    with files.recording():
+        files.note(netlist)
+        with pytest.raises(files.ClobberError, match="holds the input"):
+            runs.prepare(tmp_path, "tt", "sweep")
+    assert netlist.read_text() == "* ladder\n"
+    print("runs: a run folder that holds an input is refused and kept")
+
+
+@pytest.mark.parametrize("case", ["the input", "its folder", "a folder above it", "the project", "above the project"])
+def test_refuse_folder(tmp_path, case):
+    source = tmp_path / "build" / "gds" / "ladder.gds"
+    source.parent.mkdir(parents=True)
+    source.write_text("layout\n")
+    root = files.project_root()
+    assert root is not None
+    folder = {"the input": source, "its folder": source.parent, "a folder above it": tmp_path,
+              "the project": root, "above the project": root.parent}[case]
+    with files.recording():
+        files.note(source)
+        with pytest.raises(files.ClobberError):
+            files.refuse_folder(folder, "run folder")
+        files.refuse_folder(tmp_path / "build" / "runs", "run folder")
+    print(f"runs: a run folder that is {case} is refused, and one beside the input is taken")
+
+
+@pytest.mark.parametrize("alias", ["same", "spelled", "symlink", "hardlink"])
+def test_refuse_overwrite(tmp_path, alias):
+    source = tmp_path / "fit.csv"
+    source.write_text("table\n")
+    output = {"same": source, "spelled": Path(f"{tmp_path}/./fit.csv"), "symlink": tmp_path / "link.csv",
+              "hardlink": tmp_path / "hard.csv"}[alias]
+    if alias == "symlink":
+        output.symlink_to(source.name)
+    elif alias == "hardlink":
+        os.link(source, output)
+    with files.recording():
+        files.read_bytes(source)
+        with pytest.raises(files.ClobberError, match="would overwrite the input"):
+            files.refuse_overwrite(output)
+        files.refuse_overwrite(tmp_path / "other.csv")
+    print(f"runs: an output that is a read input ({alias}) is refused")
+
+
+def test_nothing_is_noted_outside_a_command(tmp_path):
+    source = tmp_path / "fit.csv"
+    source.write_text("table\n")
+    files.read_bytes(source)
+    files.refuse_overwrite(source)
+    assert files.noted() == []
+    print("runs: outside a command nothing is noted, and library calls write freely")
