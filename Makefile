@@ -1,6 +1,12 @@
 # ditto-rung flow
 
 SHELL := /bin/bash
+
+# Put the clone's own virtual environment first on PATH, where there is one, so that
+# the flow, pytest and the benches that signoff starts all run this clone's code
+ifneq ($(wildcard .venv/bin/python3),)
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+endif
 PYTHON ?= python3
 DITTO := $(PYTHON) -m ditto_rung.cli
 BUILD := build

@@ -14,6 +14,8 @@ __all__ = [
     "CELL",
     "PORTS",
     "ROLES",
+    "SIZED_BY",
+    "RESISTOR",
     "BENCH_IREF_V",
     "ReferenceError",
     "HandPoint",
@@ -33,6 +35,11 @@ __all__ = [
 CELL = "rung_bias"
 PORTS = ("iref", "vg", "pd", "vdd", "vss")
 ROLES = ("pair", "mirror", "output", "cascode", "bias", "startup", "powerdown", "dummy", "resistor")
+
+# Name the device that carries each size of the design, and the source resistor
+SIZED_BY = {"pair": "pair1", "mirror": "mirror1", "cascode": "cascode1", "bias_nmos": "biasn", "bias_pmos": "biasp",
+            "load": "load1", "inject": "inject", "header": "header", "clamp": "clamp", "gate_off": "gateoff"}
+RESISTOR = "rsource"
 
 # Hold iref here in the benches, inside the ladder's node 1 range at every corner
 BENCH_IREF_V = 0.3
@@ -275,7 +282,7 @@ def devices(reference: Reference, length_um: float) -> list[dict]:
     found.append(_device("gateoff", "powerdown", nmos, sizes["gate_off"], "vg", "pd", "vss", "vss"))
 
     # Add the source resistor, its body on the substrate
-    found.append({"name": "rsource", "role": "resistor", "model": "rppd", "w_um": reference.resistor_w_um,
+    found.append({"name": RESISTOR, "role": "resistor", "model": "rppd", "w_um": reference.resistor_w_um,
                   "l_um": length_um, "p": "nr", "n": "vss", "b": "vss"})
     return found
 

@@ -8,19 +8,20 @@ import re
 from pathlib import Path
 
 from . import files, kit
-from .design import BITS_MAX, BITS_MIN, GATE_LINES, POLARITIES, TILER, DesignError, show, size_fault
+from . import reference as bias
+from .design import BITS_MAX, BITS_MIN, GATE_LINES, POLARITIES, TILER, DesignError, Reference, Size, show, size_fault
 
 __all__ = [
     "GENERATOR",
     "PATH_KEYS",
     "ROLES",
     "TERMINALS",
-    "REFERENCE_ROLES",
     "RESISTOR_TERMINALS",
     "ReportError",
     "ports",
     "node",
     "off_rail",
+    "ladder_devices",
     "roles_by_name",
     "load_report",
 ]
@@ -34,6 +35,23 @@ PATH_KEYS = ((None, "design"), (None, "fit"), (None, "limits"), ("reference", "d
 ROLES = ("series", "leg", "switch", "term", "dummy", "driver")
 
 TERMINALS = ("d", "g", "s", "b")
+
+# Name the keys that the size step writes, at each level of the report
+TOP_KEYS = ("generator", "design", "cell", "kit", "bits", "polarity", "ir_ua", "v_hold", "off_rail", "gate_line",
+            "unit", "driver", "layout", "fit", "limits", "prediction", "ports", "devices", "reference")
+SIZE_KEYS = ("model", "w_um", "l_um", "fingers")
+DEVICE_KEYS = ("name", "role", "bit", *SIZE_KEYS, *TERMINALS)
+PREDICTION_KEYS = ("corners", "spread", "hold_mv", "checks", "margin", "meets_every_budget", "least_margin")
+CORNER_KEYS = ("gate_line_v", "threshold_v", "overdrive_v", "r_unit_ohm", "node1_v", "ir_over_pinch_off", "gate_na",
+               "dnl_lsb", "dnl_code", "inl_lsb", "inl_code", "sigma_r", "sigma_dnl_lsb", "sigma_inl_lsb",
+               "wiring_inl_lsb", "hold_mv")
+SPREAD_KEYS = ("corner", "sigma_r", "sigma_dnl_lsb", "sigma_inl_lsb")
+CHECK_KEYS = ("name", "figure", "limit", "sense", "margin")
+REFERENCE_KEYS = ("cell", "ports", "pair_ratio", "mirror_ratio", "device_fit", "resistor", "hand", "bench_iref_v",
+                  "bench", "checks", "meets_every_budget", "devices")
+RESISTOR_KEYS = ("model", "w_um", "l_um", "ohm", "kit_ohm")
+POINT_KEYS = ("vdd", "core_ua", "branch_ua", "ir_ua", "bias_ua", "resistor_ohm", "gate_v", "mirror_vsg_v",
+              "resistor_v", "cascode_gate_v", "output_drain_v", "iref_v", "rooms_v")
 
 
 class ReportError(DesignError):
@@ -100,23 +118,78 @@ class _Check:
             raise self.fail(where, f"{key}: expected an object, got {show(value)}")
         return value
 
+    def keys(self, obj: dict, known, where: str, pattern: str | None = None) -> None:
+        """Refuse a key that the writer does not write, as the design reader does."""
+        for key in obj:
+            if key not in known and not (pattern and re.fullmatch(pattern, key)):
+                raise self.fail(where, f"unknown key {key}")
+
+    def tables(self, obj, key, where, known, pattern: str | None = None) -> dict:
+        """A table of tables by name, such as one entry a corner, each with known keys."""
+        entries = self.table(obj, key, where)
+        for name, entry in entries.items():
+            place = f"{where}.{key}.{name}" if where else f"{key}.{name}"
+            if not isinstance(entry, dict):
+                raise self.fail(place, f"expected an object, got {show(entry)}")
+            self.keys(entry, known, place, pattern)
+        return entries
+
+
+def _device(name, role, bit, size, d, g, s, b) -> dict:
+    return {"name": name, "role": role, "bit": bit, "model": size["model"], "w_um": size["w_um"],
+            "l_um": size["l_um"], "fingers": size["fingers"], "d": d, "g": g, "s": s, "b": b}
+
+
+def ladder_devices(bits: int, polarity: str, unit: dict, drivers: dict, dummies: int) -> list[dict]:
+    """Every device of a ladder in netlist order, from the unit's and the drivers' sizes."""
+    rail = off_rail(polarity)
+
+    # Add each bit cell (series, leg, out, outb), then the termination. NMOS units sit
+    # in the substrate (vss) and PMOS units in the well (vdd), the off rail either way.
+    devices = []
+    for i in range(1, bits + 1):
+        next_node = node(i + 1) if i < bits else "nterm"
+        devices += [
+            _device(f"series{i}", "series", i, unit, node(i), "vg", next_node, rail),
+            _device(f"leg{i}", "leg", i, unit, node(i), "vg", f"a{i}", rail),
+            _device(f"out{i}", "switch", i, unit, f"a{i}", f"g{i}", "iout", rail),
+            _device(f"outb{i}", "switch", i, unit, f"a{i}", f"gb{i}", "ioutb", rail),
+        ]
+    devices.append(_device("term", "term", bits, unit, "nterm", "vg", "ioutb", rail))
+
+    # Add the dummies, every terminal on the off rail
+    for k in range(1, dummies + 1):
+        devices.append(_device(f"dummy{k}", "dummy", None, unit, rail, rail, rail, rail))
+
+    # Add two inverters per bit, swinging between vg and the off rail so that vg
+    # at the off rail turns every ladder device off. Cell i, MSB first, takes d{n-i}.
+    pmos, nmos = drivers["pmos"], drivers["nmos"]
+    for i in range(1, bits + 1):
+        data, g, gb = f"d{bits - i}", f"g{i}", f"gb{i}"
+        if polarity == "nmos":
+            # Source the PMOS of each inverter from vg, the high on level
+            devices += [
+                _device(f"first{i}_p", "driver", i, pmos, gb, data, "vg", "vdd"),
+                _device(f"first{i}_n", "driver", i, nmos, gb, data, "vss", "vss"),
+                _device(f"second{i}_p", "driver", i, pmos, g, gb, "vg", "vdd"),
+                _device(f"second{i}_n", "driver", i, nmos, g, gb, "vss", "vss"),
+            ]
+        else:
+            # Source the NMOS of each inverter from vg, the low on level
+            devices += [
+                _device(f"first{i}_p", "driver", i, pmos, g, data, "vdd", "vdd"),
+                _device(f"first{i}_n", "driver", i, nmos, g, data, "vg", "vss"),
+                _device(f"second{i}_p", "driver", i, pmos, gb, g, "vdd", "vdd"),
+                _device(f"second{i}_n", "driver", i, nmos, gb, g, "vg", "vss"),
+            ]
+    return devices
+
 
 def roles_by_name(bits: int, dummies: int) -> dict[str, tuple[str, int | None]]:
     """Role and bit of every device that a ladder of this size holds, by name."""
-    names: dict[str, tuple[str, int | None]] = {}
-    for i in range(1, bits + 1):
-        names[f"series{i}"] = ("series", i)
-        names[f"leg{i}"] = ("leg", i)
-        names[f"out{i}"] = ("switch", i)
-        names[f"outb{i}"] = ("switch", i)
-    names["term"] = ("term", bits)
-    for k in range(1, dummies + 1):
-        names[f"dummy{k}"] = ("dummy", None)
-    for i in range(1, bits + 1):
-        for stage in ("first", "second"):
-            for kind in ("p", "n"):
-                names[f"{stage}{i}_{kind}"] = ("driver", i)
-    return names
+    size = {"model": "", "w_um": 0.0, "l_um": 0.0, "fingers": 1}
+    devices = ladder_devices(bits, "nmos", size, {"nmos": size, "pmos": size}, dummies)
+    return {device["name"]: (device["role"], device["bit"]) for device in devices}
 
 
 def load_report(path: str | Path) -> dict:
@@ -142,7 +215,8 @@ def load_report(path: str | Path) -> dict:
     if not isinstance(report, dict):
         raise check.fail("", f"not a sizing report: expected a JSON object, got {show(report)}")
 
-    # Check the header, allowing keys that are not read here
+    # Check the header
+    check.keys(report, TOP_KEYS, "")
     generator = check.text(report, "generator", "")
     if generator != GENERATOR:
         raise check.fail("", f"generator: expected {show(GENERATOR)}, got {show(generator)}")
@@ -169,6 +243,7 @@ def load_report(path: str | Path) -> dict:
 
     # Check the gate line and its potential at each corner
     line = check.table(report, "gate_line", "")
+    check.keys(line, ("kind", "overdrive_v", "volts"), "gate_line")
     kind = check.text(line, "kind", "gate_line")
     if kind not in GATE_LINES:
         raise check.fail("gate_line", f"kind {show(kind)} is not supported (known: {', '.join(GATE_LINES)})")
@@ -182,8 +257,9 @@ def load_report(path: str | Path) -> dict:
             raise check.fail("gate_line.volts", f"{name}: {show(value)} V is out of range "
                                                 f"(0 to {kit.VDD_MAX} V)")
 
-    def size_entry(obj, where, model_name, unit) -> tuple:
+    def size_entry(obj, where, model_name, unit, known=SIZE_KEYS) -> tuple:
         """Check one size against its model, the kit and the tiler; return it."""
+        check.keys(obj, known, where)
         model = check.text(obj, "model", where)
         if model != model_name:
             raise check.fail(where, f"model {show(model)}: expected {show(model_name)}")
@@ -199,6 +275,7 @@ def load_report(path: str | Path) -> dict:
     # Check the unit, driver and layout entries
     unit = size_entry(check.table(report, "unit", ""), "unit", kit.model(polarity), True)
     driver = check.table(report, "driver", "")
+    check.keys(driver, ("nmos", "pmos"), "driver")
     drivers = {
         kind: size_entry(check.table(driver, kind, "driver"), f"driver.{kind}", kit.model(kind), False)
         for kind in ("nmos", "pmos")
@@ -206,6 +283,7 @@ def load_report(path: str | Path) -> dict:
     if drivers["nmos"][2] != drivers["pmos"][2]:
         raise check.fail("driver", "l_um: the nmos and pmos drivers must share one length")
     layout = check.table(report, "layout", "")
+    check.keys(layout, ("rows", "dummies_per_end"), "layout")
     rows = check.whole(layout, "rows", "layout", 1)
     if rows != TILER.rows:
         raise check.fail("layout", f"rows: the tiler draws {TILER.rows} row, got {rows}")
@@ -225,6 +303,9 @@ def load_report(path: str | Path) -> dict:
     if not isinstance(devices, list) or not devices:
         raise check.fail("", f"devices: expected a list of devices, got {show(devices)}")
     expected = roles_by_name(bits, 2 * ends * rows)
+    entries = {kind: dict(zip(SIZE_KEYS, size)) for kind, size in drivers.items()}
+    topology = {device["name"]: device for device in
+                ladder_devices(bits, polarity, dict(zip(SIZE_KEYS, unit)), entries, 2 * ends * rows)}
     names: set[str] = set()
     used: set[str] = set()
     for k, device in enumerate(devices):
@@ -255,18 +336,22 @@ def load_report(path: str | Path) -> dict:
         # Check the size against its entry
         if role == "driver":
             kind = "pmos" if name.endswith("_p") else "nmos"
-            if size_entry(device, where, kit.model(kind), False) != drivers[kind]:
+            if size_entry(device, where, kit.model(kind), False, DEVICE_KEYS) != drivers[kind]:
                 raise check.fail(where, f"size differs from the driver.{kind} entry")
         else:
-            model, w_um, _, fingers = size_entry(device, where, kit.model(polarity), True)
+            model, w_um, _, fingers = size_entry(device, where, kit.model(polarity), True, DEVICE_KEYS)
             if (w_um, fingers) != unit[1:4:2]:
                 raise check.fail(where, f"w_um {show(w_um)} in {fingers} fingers differs from the unit "
                                         f"entry's {show(unit[1])} in {unit[3]}, and only a unit's "
                                         f"length may differ")
 
-        # Check the nets
+        # Check the nets against the ladder's
         for terminal in TERMINALS:
-            used.add(check.text(device, terminal, where, token=True))
+            net = check.text(device, terminal, where, token=True)
+            if net != topology[name][terminal]:
+                raise check.fail(where, f"{terminal} is {show(net)}, where the {bits}-bit {polarity} ladder has "
+                                        f"{show(topology[name][terminal])}")
+            used.add(net)
 
     # Check that every device is there
     missing = [name for name in expected if name not in names]
@@ -278,6 +363,14 @@ def load_report(path: str | Path) -> dict:
     for port in port_list:
         if port not in used:
             raise check.fail("", f"port {port} is not connected to any device")
+
+    # Check the names of the predicted figures
+    prediction = check.table(report, "prediction", "")
+    check.keys(prediction, PREDICTION_KEYS, "prediction")
+    check.tables(prediction, "corners", "prediction", CORNER_KEYS)
+    check.keys(check.table(prediction, "spread", "prediction"), SPREAD_KEYS, "prediction.spread",
+               r"worst_dnl_of_\d+_lsb")
+    _check_list(check, prediction, "checks", "prediction", CHECK_KEYS)
 
     # Check the reference, where the design sized one
     if "reference" in report:
@@ -292,38 +385,59 @@ def load_report(path: str | Path) -> dict:
     return report
 
 
-REFERENCE_ROLES = ("pair", "mirror", "output", "cascode", "bias", "startup", "powerdown", "dummy", "resistor")
 RESISTOR_TERMINALS = ("p", "n", "b")
+REFERENCE_DEVICE_KEYS = ("name", "role", *SIZE_KEYS, *TERMINALS)
+REFERENCE_RESISTOR_KEYS = ("name", "role", "model", "w_um", "l_um", *RESISTOR_TERMINALS)
+
+
+def _check_list(check: _Check, section: dict, key: str, where: str, known) -> None:
+    """Check a list of objects, each with known keys."""
+    entries = check.get(section, key, where)
+    if not isinstance(entries, list):
+        raise check.fail(where, f"{key}: expected a list, got {show(entries)}")
+    for k, entry in enumerate(entries):
+        place = f"{where}.{key}[{k}]"
+        if not isinstance(entry, dict):
+            raise check.fail(place, f"expected an object, got {show(entry)}")
+        check.keys(entry, known, place)
 
 
 def _check_reference(check: _Check, section: dict) -> None:
-    """Check the reference's cell, ports and devices, as the netlister and the tiler read them."""
+    """Check the reference's cell, ports and devices against the design that the report gives."""
     where = "reference"
-    check.text(section, "cell", where, token=True)
+    check.keys(section, REFERENCE_KEYS, where)
+    cell = check.text(section, "cell", where, token=True)
+    if cell != bias.CELL:
+        raise check.fail(where, f"cell: expected {show(bias.CELL)}, got {show(cell)}")
     port_list = check.get(section, "ports", where)
-    if not isinstance(port_list, list) or not port_list or not all(isinstance(p, str) for p in port_list):
-        raise check.fail(where, f"ports: expected a list of net names, got {show(port_list)}")
+    if port_list != list(bias.PORTS):
+        raise check.fail(where, f"ports: expected {' '.join(bias.PORTS)}, got "
+                                f"{port_list if isinstance(port_list, list) else show(port_list)}")
+    pair_ratio = check.whole(section, "pair_ratio", where, 2)
+    mirror_ratio = check.whole(section, "mirror_ratio", where, 1)
     devices = check.get(section, "devices", where)
     if not isinstance(devices, list) or not devices:
         raise check.fail(where, f"devices: expected a list of devices, got {show(devices)}")
-    names: set[str] = set()
-    used: set[str] = set()
+
+    # Check each device on its own
+    found: dict[str, dict] = {}
     for k, device in enumerate(devices):
         place = f"reference.devices[{k}]"
         if not isinstance(device, dict):
             raise check.fail(place, f"expected an object, got {show(device)}")
         name = check.text(device, "name", place, token=True)
         place = f"{place} ({name})"
-        if name in names:
+        if name in found:
             raise check.fail(place, "the name is used twice")
-        names.add(name)
+        found[name] = device
         role = check.text(device, "role", place)
-        if role not in REFERENCE_ROLES:
-            raise check.fail(place, f"role {show(role)} is not one of {', '.join(REFERENCE_ROLES)}")
+        if role not in bias.ROLES:
+            raise check.fail(place, f"role {show(role)} is not one of {', '.join(bias.ROLES)}")
         model = check.text(device, "model", place)
 
         # Check a resistor against the kit's rppd minimum and grid
         if role == "resistor":
+            check.keys(device, REFERENCE_RESISTOR_KEYS, place)
             if model != "rppd":
                 raise check.fail(place, f"model {show(model)}: expected \"rppd\"")
             sheet = kit.resistor_sheet()
@@ -334,10 +448,11 @@ def _check_reference(check: _Check, section: dict) -> None:
                     raise check.fail(place, f"{field}: {show(value)} um is below the kit minimum of {least:g} um "
                                             f"or off the {grid:g} um grid")
             for terminal in RESISTOR_TERMINALS:
-                used.add(check.text(device, terminal, place, token=True))
+                check.text(device, terminal, place, token=True)
             continue
 
         # Check a transistor against its PCell
+        check.keys(device, REFERENCE_DEVICE_KEYS, place)
         if model not in kit.PCELLS:
             raise check.fail(place, f"model {show(model)} is not one of {', '.join(kit.PCELLS)}")
         w_um = check.number(device, "w_um", place)
@@ -348,9 +463,47 @@ def _check_reference(check: _Check, section: dict) -> None:
             field, why = fault
             raise check.fail(place, f"{field if field == 'fingers' else field + '_um'}: {why}")
         for terminal in TERMINALS:
-            used.add(check.text(device, terminal, place, token=True))
+            check.text(device, terminal, place, token=True)
 
-    # Check that every port reaches a device
-    for port in port_list:
-        if port not in used:
-            raise check.fail(where, f"port {port} is not connected to any device")
+    # Take each size of the design from the device that carries it
+    for size, name in [*bias.SIZED_BY.items(), ("resistor", bias.RESISTOR)]:
+        if name not in found:
+            raise check.fail(where, f"devices: no device {name}, which carries the {size} size")
+    sizes = {size: Size(found[name]["w_um"], found[name]["l_um"], found[name]["fingers"])
+             for size, name in bias.SIZED_BY.items()}
+    resistor = found[bias.RESISTOR]
+    dummies = sum(1 for name in found if re.fullmatch(r"pairdummy\d+", name)) // 2
+    stack = sum(1 for name in found if re.fullmatch(r"load\d+", name))
+    design = Reference("", pair_ratio, mirror_ratio, stack, dummies, resistor["w_um"], sizes)
+
+    # Hold every device to the one that the design gives, in order
+    expected = bias.devices(design, resistor["l_um"])
+    known = {device["name"] for device in expected}
+    for name in found:
+        if name not in known:
+            raise check.fail(where, f"devices: {name} is not a device of {bias.CELL} with K = {pair_ratio} and a "
+                                    f"mirror ratio of {mirror_ratio}")
+    for k, wanted in enumerate(expected):
+        name = wanted["name"]
+        if name not in found:
+            raise check.fail(where, f"devices: {name} is missing")
+        if devices[k]["name"] != name:
+            raise check.fail(f"reference.devices[{k}]", f"expected {name}, got {devices[k]['name']}")
+        place = f"reference.devices[{k}] ({name})"
+        for key, value in wanted.items():
+            if found[name][key] != value:
+                raise check.fail(place, f"{key} is {show(found[name][key])}, where {bias.CELL} has {show(value)}")
+
+    # Hold the resistor entry to the device that both views draw
+    entry = check.table(section, "resistor", where)
+    check.keys(entry, RESISTOR_KEYS, "reference.resistor")
+    for key in ("w_um", "l_um"):
+        value = check.number(entry, key, "reference.resistor")
+        if value != resistor[key]:
+            raise check.fail("reference.resistor", f"{key} {show(value)} differs from the {bias.RESISTOR} device's "
+                                                   f"{show(resistor[key])}")
+
+    # Check the names of the hand model's figures
+    for key in ("hand", "bench"):
+        check.tables(section, key, where, POINT_KEYS)
+    _check_list(check, section, "checks", where, CHECK_KEYS)

@@ -10,25 +10,9 @@ from . import fit, kit, predict
 from . import reference as bias
 from .corners import read_specification
 from .design import Design
-from .report import GENERATOR, PATH_KEYS, node, off_rail, ports
+from .report import GENERATOR, PATH_KEYS, ladder_devices, off_rail, ports
 
 __all__ = ["size", "relative_paths", "to_json"]
-
-
-def _device(name, role, bit, model, w_um, l_um, fingers, d, g, s, b) -> dict:
-    return {
-        "name": name,
-        "role": role,
-        "bit": bit,
-        "model": model,
-        "w_um": w_um,
-        "l_um": l_um,
-        "fingers": fingers,
-        "d": d,
-        "g": g,
-        "s": s,
-        "b": b,
-    }
 
 
 def _check(check) -> dict:
@@ -86,56 +70,13 @@ def size(design: Design, design_path: str | None = None) -> dict:
     unit_model = kit.model(polarity)
     nmos_model, pmos_model = kit.model("nmos"), kit.model("pmos")
 
-    # Put NMOS units in the substrate (vss) and PMOS units in the well (vdd)
-    bulk = rail
-
-    def unit(name, role, bit, d, g, s):
-        return _device(name, role, bit, unit_model, ladder.unit_w_um, ladder.unit_l_um,
-                       ladder.fingers, d, g, s, bulk)
-
-    # Add each bit cell (series, leg, out, outb), then the termination
-    devices: list[dict] = []
-    for i in range(1, n + 1):
-        next_node = node(i + 1) if i < n else "nterm"
-        devices.append(unit(f"series{i}", "series", i, node(i), "vg", next_node))
-        devices.append(unit(f"leg{i}", "leg", i, node(i), "vg", f"a{i}"))
-        devices.append(unit(f"out{i}", "switch", i, f"a{i}", f"g{i}", "iout"))
-        devices.append(unit(f"outb{i}", "switch", i, f"a{i}", f"gb{i}", "ioutb"))
-    devices.append(unit("term", "term", n, "nterm", "vg", "ioutb"))
-
-    # Add the dummies, every terminal on the off rail
-    for k in range(1, 2 * layout.dummies_per_end * layout.rows + 1):
-        devices.append(_device(f"dummy{k}", "dummy", None, unit_model, ladder.unit_w_um,
-                               ladder.unit_l_um, ladder.fingers, rail, rail, rail, rail))
-
-    def pmos_driver(name, i, d, g, s):
-        return _device(name, "driver", i, pmos_model, driver.pmos_w_um, driver.l_um, 1, d, g, s,
-                       "vdd")
-
-    def nmos_driver(name, i, d, g, s):
-        return _device(name, "driver", i, nmos_model, driver.nmos_w_um, driver.l_um, 1, d, g, s,
-                       "vss")
-
-    # Add two inverters per bit, swinging between vg and the off rail so that vg
-    # at the off rail turns every ladder device off. Cell i, MSB first, takes d{n-i}.
-    for i in range(1, n + 1):
-        data, g, gb = f"d{n - i}", f"g{i}", f"gb{i}"
-        if polarity == "nmos":
-            # Source the PMOS of each inverter from vg, the high on level
-            devices += [
-                pmos_driver(f"first{i}_p", i, gb, data, "vg"),
-                nmos_driver(f"first{i}_n", i, gb, data, "vss"),
-                pmos_driver(f"second{i}_p", i, g, gb, "vg"),
-                nmos_driver(f"second{i}_n", i, g, gb, "vss"),
-            ]
-        else:
-            # Source the NMOS of each inverter from vg, the low on level
-            devices += [
-                pmos_driver(f"first{i}_p", i, g, data, "vdd"),
-                nmos_driver(f"first{i}_n", i, g, data, "vg"),
-                pmos_driver(f"second{i}_p", i, gb, g, "vdd"),
-                nmos_driver(f"second{i}_n", i, gb, g, "vg"),
-            ]
+    # List the ladder's devices
+    unit = {"model": unit_model, "w_um": ladder.unit_w_um, "l_um": ladder.unit_l_um, "fingers": ladder.fingers}
+    drivers = {
+        "nmos": {"model": nmos_model, "w_um": driver.nmos_w_um, "l_um": driver.l_um, "fingers": 1},
+        "pmos": {"model": pmos_model, "w_um": driver.pmos_w_um, "l_um": driver.l_um, "fingers": 1},
+    }
+    devices = ladder_devices(n, polarity, unit, drivers, 2 * layout.dummies_per_end * layout.rows)
 
     # Predict the candidate at every corner from the process fit
     specification = read_specification(design.limits)
@@ -159,12 +100,8 @@ def size(design: Design, design_path: str | None = None) -> dict:
         "v_hold": ladder.v_hold,
         "off_rail": rail,
         "gate_line": {"kind": ladder.gate_line, "overdrive_v": ladder.overdrive_v, "volts": volts},
-        "unit": {"model": unit_model, "w_um": ladder.unit_w_um, "l_um": ladder.unit_l_um,
-                 "fingers": ladder.fingers},
-        "driver": {
-            "nmos": {"model": nmos_model, "w_um": driver.nmos_w_um, "l_um": driver.l_um, "fingers": 1},
-            "pmos": {"model": pmos_model, "w_um": driver.pmos_w_um, "l_um": driver.l_um, "fingers": 1},
-        },
+        "unit": dict(unit),
+        "driver": {kind: dict(entry) for kind, entry in drivers.items()},
         "layout": {"rows": layout.rows, "dummies_per_end": layout.dummies_per_end},
         "fit": str(Path(design.fit).resolve()),
         "limits": str(Path(design.limits).resolve()),

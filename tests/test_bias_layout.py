@@ -90,6 +90,7 @@ def test_changed_sizes_reach_the_layout(sized, tmp_path):
     old_length = header["l_um"]
     header["l_um"] = round(old_length + 0.05, 3)
     resistor["l_um"] = round(resistor["l_um"] + 1.0, 3)
+    section["resistor"]["l_um"] = resistor["l_um"]
     changed = tmp_path / "changed.json"
     changed.write_text(json.dumps(data))
 
@@ -102,8 +103,8 @@ def test_changed_sizes_reach_the_layout(sized, tmp_path):
     assert main(["resistors", str(gds), "--report", str(report), "--cell", "rung_bias"]) == 2
 
 
-def test_device_without_a_slot_is_refused(sized, tmp_path, capsys):
-    # Add a device that the placement has no row for
+def test_device_outside_the_design_is_refused(sized, tmp_path, capsys):
+    # Add a device that the reference's design does not hold
     _, report = sized
     data = json.loads(report.read_text())
     extra = dict(next(d for d in data["reference"]["devices"] if d["name"] == "clamp"), name="spare")
@@ -114,5 +115,5 @@ def test_device_without_a_slot_is_refused(sized, tmp_path, capsys):
     assert main(["layout", str(bad), "--cell", "rung_bias", "-o", str(out)]) == 2
     message = capsys.readouterr().err
     print(f"bias layout: {message.strip()}")
-    assert "no slot for spare" in message
+    assert "reference: devices: spare is not a device of rung_bias" in message
     assert not out.exists()

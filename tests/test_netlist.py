@@ -384,7 +384,7 @@ def test_netlist_faults(tmp_path, capsys):
         if device["g"] == "d0":
             device["g"] = "dx"
     unconnected.write_text(json.dumps(edited))
-    cases.append(("unconnected port", unconnected, "port d0 is not connected to any device"))
+    cases.append(("unconnected port", unconnected, 'g is "dx", where the 8-bit nmos ladder has "d0"'))
 
     # Use a name twice
     twice = tmp_path / "twice.json"

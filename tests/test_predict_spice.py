@@ -143,8 +143,8 @@ def hold_deck(sized: Sized, corner: corners.Corner, difference: float) -> str:
 
 def run_ngspice(text: str, folder: Path, bits: int, columns: tuple[str, ...]) -> dict[str, list[float]]:
     """The table of one ngspice run in its own folder, or a failed test."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
+    program = shutil.which("ngspice")
+    if program is None:
         pytest.fail("predict spice: ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK).write_text(text)
@@ -153,7 +153,7 @@ def run_ngspice(text: str, folder: Path, bits: int, columns: tuple[str, ...]) ->
     # Run in batch mode, output and errors into one log
     try:
         with open(folder / LOG, "w") as log:
-            done = subprocess.run([ngspice, "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+            done = subprocess.run([program, "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         pytest.fail(f"predict spice: ngspice ran past {TIMEOUT} s in {folder}")

@@ -708,7 +708,7 @@ REPORT_FAULTS = [
     ("resistor model", lambda ds: named(ds, "rsource").update(model="rsil"),
      r"\(rsource\): model \"rsil\": expected \"rppd\""),
     ("duplicate name", lambda ds: named(ds, "out2").update(name="out1"), r"\(out1\): the name is used twice"),
-    ("port unreached", rename_pd, r"reference: port pd is not connected to any device"),
+    ("port unreached", rename_pd, r"\(header\): g is \"pdn\", where rung_bias has \"pd\""),
     ("transistor off the kit", lambda ds: named(ds, "inject").update(l_um=0.12),
      r"\(inject\): l_um: 0\.12 um is out of the kit range"),
 ]

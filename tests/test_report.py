@@ -221,3 +221,111 @@ def test_gate_line_accepted(committed, tmp_path, edit):
     source.write_text(json.dumps(report))
     assert report_module.load_report(source)["gate_line"] == report["gate_line"]
     print(f"report: the reader accepts the gate line {report['gate_line']}")
+
+
+def set_reference_device(report, name, **values):
+    for device in report["reference"]["devices"]:
+        if device["name"] == name:
+            device.update(values)
+            return
+    raise KeyError(name)
+
+
+def drop_reference_device(report, name):
+    devices = report["reference"]["devices"]
+    assert any(device["name"] == name for device in devices), name
+    report["reference"]["devices"] = [device for device in devices if device["name"] != name]
+
+
+def add_key(section, key="colour"):
+    def edit(report):
+        target = report
+        for part in section:
+            target = target[part]
+        target[key] = "blue"
+    return edit
+
+
+# Edits of the reference that both netlist and layout of rung_bias must refuse: id, edit, fragment
+REFERENCE_REFUSED = [
+    ("without pair1", lambda report: drop_reference_device(report, "pair1"), "pair1"),
+    ("without rsource", lambda report: drop_reference_device(report, "rsource"), "rsource"),
+    ("gate nowhere", lambda report: set_reference_device(report, "pair2_2", g="nowhere"),
+     '(pair2_2): g is "nowhere"'),
+    ("drain nowhere", lambda report: set_reference_device(report, "out3", d="nowhere"), '(out3): d is "nowhere"'),
+    ("matched row unequal", lambda report: set_reference_device(report, "out3", w_um=9.0),
+     "(out3): w_um is 9.0"),
+    ("pair unequal", lambda report: set_reference_device(report, "pair2_4", l_um=2.5), "(pair2_4): l_um is 2.5"),
+    ("role changed", lambda report: set_reference_device(report, "clamp", role="startup"),
+     '(clamp): role is "startup"'),
+    ("extra device", lambda report: report["reference"]["devices"].append(
+        dict(report["reference"]["devices"][0], name="pair9")), "pair9"),
+    ("resistor entry edited", lambda report: report["reference"]["resistor"].update(l_um=50.0),
+     "reference.resistor: l_um 50.0 differs from the rsource device's"),
+    ("resistor device edited", lambda report: set_reference_device(report, "rsource", l_um=50.0),
+     "reference.resistor: l_um"),
+    ("unknown reference key", add_key(("reference",)), "reference: unknown key colour"),
+    ("unknown device key", add_key(("reference", "devices", 0)), "unknown key colour"),
+    ("unknown resistor key", add_key(("reference", "resistor")), "reference.resistor: unknown key colour"),
+    ("unknown bench key", add_key(("reference", "bench", "tt")), "reference.bench.tt: unknown key colour"),
+]
+
+
+@pytest.mark.parametrize("command", ["netlist", "layout"])
+@pytest.mark.parametrize("edit,fragment", [r[1:] for r in REFERENCE_REFUSED], ids=[r[0] for r in REFERENCE_REFUSED])
+def test_edited_reference_refused(committed, tmp_path, capsys, command, edit, fragment):
+    report = json.loads(json.dumps(committed))
+    edit(report)
+    source = tmp_path / "edited.json"
+    source.write_text(json.dumps(report))
+
+    # Run the step on the reference and expect one line and exit 2
+    output = tmp_path / "out" / ("bias.spice" if command == "netlist" else "bias.gds")
+    status = main([command, str(source), "--cell", "rung_bias", "-o", str(output)])
+    stderr = capsys.readouterr().err
+    assert status == 2, stderr
+    lines = stderr.strip().splitlines()
+    assert len(lines) == 1 and "Traceback" not in stderr, stderr
+    assert fragment in lines[0], lines[0]
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["edited.json"]
+    print(f"report: {command} of rung_bias refuses it: {lines[0].split(': ', 2)[-1]}")
+
+
+def test_resistor_edited_in_both_places_reaches_the_netlist(committed, tmp_path, capsys):
+    report = json.loads(json.dumps(committed))
+    report["reference"]["resistor"]["l_um"] = 50.0
+    set_reference_device(report, "rsource", l_um=50.0)
+    source = tmp_path / "edited.json"
+    source.write_text(json.dumps(report))
+    output = tmp_path / "bias.spice"
+    assert main(["netlist", str(source), "--cell", "rung_bias", "-o", str(output)]) == 0, capsys.readouterr().err
+    line = next(line for line in output.read_text().splitlines() if line.startswith("Xrsource"))
+    assert "l=50u" in line, line
+    print(f"report: a resistor edited in the entry and the device reaches the netlist: {line}")
+
+
+# Edits of the ladder that the reader refuses: id, edit, fragment
+LADDER_REFUSED = [
+    ("switch gate nowhere", lambda report: set_device(report, "out3", g="nowhere"), '(out3): g is "nowhere"'),
+    ("series gate on a leg node", lambda report: set_device(report, "series2", g="a2"), '(series2): g is "a2"'),
+    ("unknown top key", add_key(()), ": unknown key colour"),
+    ("unknown unit key", add_key(("unit",)), "unit: unknown key colour"),
+    ("unknown driver key", add_key(("driver", "pmos")), "driver.pmos: unknown key colour"),
+    ("unknown device key", add_key(("devices", 3)), "unknown key colour"),
+    ("unknown gate line key", add_key(("gate_line",)), "gate_line: unknown key colour"),
+    ("unknown prediction key", add_key(("prediction",)), "prediction: unknown key colour"),
+    ("unknown corner figure", add_key(("prediction", "corners", "tt")), "prediction.corners.tt: unknown key colour"),
+]
+
+
+@pytest.mark.parametrize("edit,fragment", [r[1:] for r in LADDER_REFUSED], ids=[r[0] for r in LADDER_REFUSED])
+def test_edited_ladder_refused_by_the_reader(committed, tmp_path, edit, fragment):
+    report = json.loads(json.dumps(committed))
+    edit(report)
+    source = tmp_path / "edited.json"
+    source.write_text(json.dumps(report))
+    with pytest.raises(report_module.ReportError) as caught:
+        report_module.load_report(source)
+    message = str(caught.value)
+    assert message.startswith(f"{source}: ") and fragment in message, message
+    print(f"report: the reader refuses it: {message.split(': ', 1)[-1]}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ditto_rung import corners, design, sizing, sweep
+from ditto_rung import corners, design, ngspice, sizing, sweep
 from ditto_rung import report as report_module
 from ditto_rung.linearity import SweepError
 from designs import hand_currents
@@ -171,9 +171,9 @@ def test_run_of_every_corner_without_one_gate_line_starts_nothing(report_path, t
         def __init__(self, command, **options):
             started.append(options["cwd"].name)
 
-        def wait(self):
+        def wait(self, timeout=None):
             return 1
-    monkeypatch.setattr(sweep.subprocess, "Popen", Started)
+    monkeypatch.setattr(ngspice.subprocess, "Popen", Started)
 
     # Run every corner and expect the fault before any ngspice starts
     specification = corners.read_specification(LIMITS)
