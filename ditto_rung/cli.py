@@ -33,6 +33,13 @@ def check_output(output: str, inputs: list[str]) -> None:
     files.refuse_overwrite(output)
 
 
+def check_runs(runs: str, inputs: list[str]) -> None:
+    """Note the inputs named on the command line, and refuse a run folder that holds one or the project."""
+    for source in inputs:
+        files.note(source)
+    files.refuse_folder(runs, "run folder")
+
+
 def _size(args: argparse.Namespace) -> int:
     from . import design, sizing
 
@@ -63,6 +70,7 @@ def _reference_fit(args: argparse.Namespace) -> int:
     from . import corners as specification, design, reference, reference_fit
 
     check_output(args.output, [args.design, *args.corners])
+    check_runs(args.runs, [args.design, *args.corners])
     loaded = design.load(args.design)
     if loaded.reference is None:
         raise ArgumentError(f"{args.design} has no [reference] table to fit")
@@ -188,6 +196,7 @@ def _sweep(args: argparse.Namespace) -> int:
     from .corners import read_specification
 
     # Sweep each corner, then list the results together
+    check_runs(args.runs, [args.report, args.netlist, args.limits])
     specification = read_specification(args.limits)
     results = sweep.run(args.report, args.netlist, specification, args.runs, args.corner)
     print(f"sweep: {args.netlist}, INL against the end-point line and DNL, in LSB")
@@ -203,6 +212,7 @@ def _wiring(args: argparse.Namespace) -> int:
     # Sweep the corner with each net's wiring alone, then rank the nets
     if args.output:
         check_output(args.output, [args.report, args.netlist, args.limits])
+    check_runs(args.runs, [args.report, args.netlist, args.limits])
     specification = read_specification(args.limits)
     attribution = wiring.run(args.report, args.netlist, specification, args.runs, args.corner)
     print(f"wiring: {args.netlist} at {attribution.corner}, DNL at the major carry and its shift "
@@ -244,6 +254,7 @@ def _fit(args: argparse.Namespace) -> int:
 
     # Run the characterisation deck at every corner and write the table
     check_output(args.output, [args.limits])
+    check_runs(args.runs, [args.limits])
     fit.run(args.limits, args.runs, args.output)
     return 0
 

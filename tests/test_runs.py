@@ -114,3 +114,50 @@ def test_nothing_is_noted_outside_a_command(tmp_path):
     files.refuse_overwrite(source)
     assert files.noted() == []
     print("runs: outside a command nothing is noted, and library calls write freely")
+
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "rung_dac8.limits.toml"
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "extracted" / "rung_ladder8.spice"
+    path.parent.mkdir()
+    path.write_text(".subckt rung_ladder8 iref vss\nR1 iref vss 1k\n.ends rung_ladder8\n")
+    return path
+
+
+@pytest.mark.parametrize("case", ["netlist folder", "above the netlist", "project", "foreign corner folder"])
+def test_sweep_refuses_a_run_folder(case, report_path, netlist, tmp_path, capsys):
+    from ditto_rung.cli import main
+
+    # Pick the run folder, and leave a file of the user's in the corner folder
+    runs_folder = {"netlist folder": netlist.parent, "above the netlist": tmp_path, "project": ROOT,
+                   "foreign corner folder": tmp_path / "runs"}[case]
+    if case == "foreign corner folder":
+        (runs_folder / "tt").mkdir(parents=True)
+        (runs_folder / "tt" / "notes.txt").write_text("mine\n")
+    before = listing(tmp_path)
+
+    # Refuse it before any ngspice run, and keep every file
+    status = main(["sweep", str(report_path), "--netlist", str(netlist), "--limits", str(LIMITS),
+                   "--runs", str(runs_folder), "--corner", "tt"])
+    line = capsys.readouterr().err.strip()
+    assert status == 2, line
+    assert len(line.splitlines()) == 1 and "run folder" in line, line
+    assert listing(tmp_path) == before
+    print(f"runs: sweep refuses the {case} as its run folder: {line}")
+
+
+def test_fit_refuses_the_project_as_its_run_folder(tmp_path, capsys):
+    from ditto_rung.cli import main
+
+    limits = tmp_path / "limits.toml"
+    limits.write_bytes(LIMITS.read_bytes())
+    before = listing(ROOT / "designs")
+    status = main(["fit", "--limits", str(limits), "--runs", str(ROOT), "-o", str(tmp_path / "fit.csv")])
+    line = capsys.readouterr().err.strip()
+    assert status == 2 and f"holds the project {ROOT}" in line, line
+    assert listing(ROOT / "designs") == before and not (tmp_path / "fit.csv").exists()
+    print(f"runs: fit refuses the project as its run folder: {line}")
