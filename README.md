@@ -6,10 +6,22 @@ ditto-rung sizes, netlists, lays out and signs off MOS-only current-mode R-2R la
 
 You need the tools that ship with the chip machine: KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`. The package installs numpy, matplotlib and klayout from PyPI. You also need `signoff`, the project's sign-off command. The last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 like a pass, but it means that checks failed and that each failure stands as a row in signoff/pending.
 
-Two commands do all the set-up and the work on a fresh machine:
+Two commands do all the set-up and the work on a fresh clone:
 
-    bash .ci/run     # installs the packages and runs make test
+    bash .ci/run     # makes .venv in the clone, installs the package there and runs make test
     make             # design file to layout, netlist and signoff run
+
+`.ci/run` makes a Python virtual environment in the folder .venv of the clone, which also sees the packages of the machine's Python (klayout among them), and installs the package there in editable mode with pytest. The Makefile puts .venv/bin first on PATH whenever that folder exists. `make`, pytest and the benches that signoff starts therefore run the code of this clone, and never that of another clone on the same machine.
+
+After `bash .ci/run`, `make` sizes the design file, writes the netlists, draws both layouts, writes the LEF, extracts the ladder and runs `signoff run signoff/rung_dac8.toml` whole. Today it ends in SIGNOFF OPEN, and that is the expected state while signoff/pending holds rows. The drc, lvs, pex, lef, rebuilt and lock checks pass, and the rows of the specification that need the top block stay open, each with its reason in signoff/pending. signoff writes its report to build/signoff/rung_dac8/report.json, with the verdict, every figure and every check with its items, and keeps each tool's script, command line and log beside it. The line of its output that begins with `figures:`, just above the verdict, lists the figures of the run, such as the area of each cell. `make` also keeps signoff's whole output in build/signoff.log.
+
+To use the command line without `.ci/run`, make the environment and install the package yourself from the clone's root:
+
+    python3 -m venv --system-site-packages .venv
+    .venv/bin/python -m pip install --editable '.[test]'
+    . .venv/bin/activate     # puts ditto-rung on PATH in this shell
+
+You can also run every step as `python3 -m ditto_rung.cli COMMAND` from the clone's root, which runs that clone's code without any installation once numpy, matplotlib and klayout are there.
 
 `make test` builds every netlist and layout from source, runs pytest, runs the kit's KLayout LVS on the ladder, holds the reference's drawn rppd body to the sizing report, models the INL profiles, runs the ladder's linearity sweep on both extractions and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
 
@@ -32,7 +44,9 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 | profiles | `ditto-rung profiles designs/paper_fig5.toml -o build/profiles` | the INL profiles of the characterisation paper's Fig. 5 from the network model, as a CSV table and a PNG plot |
 | study | `ditto-rung study designs/sizing_study.toml -o build/study` | the sizing study, each candidate predicted, swept in ngspice and drawn, as a CSV table and a Markdown page |
 
-Each command writes its output through a temporary file beside it and renames that file into place. A step that fails leaves no partial or temporary file, and removes the folders it created for the output. A command refuses an output that is one of its inputs, also through a symbolic or hard link, and an output that is a folder. The layout command writes the formats that KLayout writes as a layout, so the output must end in .gds, .gds2 or .oas, each also with .gz.
+Each command writes its output through a temporary file beside it and renames that file into place. A step that fails leaves no partial or temporary file, and removes the folders it created for the output. A command refuses an output that is any file it reads, also through a symbolic or hard link, whether the file is named on the command line or read on the way, such as the fit tables and the limits file that the size step takes from the design file. It also refuses an output that is a folder. The layout command writes the formats that KLayout writes as a layout, so the output must end in .gds, .gds2 or .oas, each also with .gz.
+
+The steps that run ngspice or the kit's LVS (fit, reference-fit, sweep, wiring and kit-lvs) work in run folders of their own inside the folder that `--runs` names, one for each corner, case or cell. A step empties only a run folder that an earlier run of ditto-rung made and marked with a file named .ditto-rung-run, takes an empty folder as it is, and refuses with exit status 2 a folder that holds anything else. It also refuses a `--runs` folder that is one of its inputs or holds one, and the clone's root or any folder above it.
 
 The LEF abstract is the one view that you commit. lef/rung_ladder8.lef must equal the one that `make views` builds, and signoff's rebuilt check holds it to that. After a change that moves the layout, copy build/lef/rung_ladder8.lef over it and commit it with the change.
 
@@ -42,7 +56,7 @@ The exit status tells you what kind of fault stopped a step. A command reports t
 |---|---|
 | 0 | the step is done |
 | 1 | a tool, system or output fault, such as KLayout missing, crashing or timing out, PDK_ROOT unset, or an output that cannot be written |
-| 2 | an input fault, such as a design file, sizing report or layout that is missing or wrong, a report that the tiler cannot draw, a port that the lef step finds on no metal or on another port's net, a layout that the extractor finds shorted, open or unlike its schematic, or a bad argument |
+| 2 | an input fault, such as a design file, sizing report or layout that is missing or wrong, a report that the tiler cannot draw, a port that the lef step finds on no metal or on another port's net, a layout that the extractor finds shorted, open or unlike its schematic, an output or a run folder that would overwrite or empty a file that the step reads, or a bad argument |
 | 3 | kit-lvs only: the kit's LVS ran and found a mismatch, which it lists |
 
 The design file holds the choices of the design: bits, Ir, v_hold, unit polarity, unit W and L, fingers, the gate line, driver sizes and the row arrangement. It also names the process fit table and the specification's limits, and holds the budgets that the sizing checks. doc/sizing.md explains the sizing step, its keys and the study behind the committed choice. The sizing report lists every device once, and the netlister and the tiler both draw from that list, so a size changed in the design file or planted in the report reaches the schematic and the layout alike. Every ladder unit shares the unit width and finger count of the report's unit entry, and only a unit's length may differ from it. Every driver matches its driver entry.
@@ -54,6 +68,8 @@ The design reader and the report reader refuse what the kit or the tiler cannot 
 | finger width, length and finger count within the PCell limits, on the 5 nm grid | the kit's SG13_dev tech file |
 | unit finger width of at least 0.9 µm | the tiler, whose Metal2 bars must clear the finger contacts |
 | at most 32 fingers a unit and 4 dummies at each end, in one row | the tiler, at the counts that it has drawn clean through the kit's DRC |
+
+The report reader also holds every device to the design that the report gives. Each ladder device must sit on the nets of its place in the ladder. Each device of the reference must be the one that the reference's sizes, pair ratio and mirror ratio give, so every role is present and the devices of a matched row are equal in size. The reference's resistor entry must give the width and length of the rsource device, which both views draw, so an edit of one without the other is refused. A key that the size step does not write is refused, as the design reader refuses one. The report names the design file, the fit tables and the limits relative to its own folder, so a clone still works once you move it.
 
 The kit's layers, device models and rule values come from `ditto_rung/kit.py`, which reads them by name from the kit's layer properties and the SG13_dev tech file under `$PDK_ROOT`.
 
