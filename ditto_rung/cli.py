@@ -67,7 +67,8 @@ def _netlist(args: argparse.Namespace) -> int:
 
 
 def _reference_fit(args: argparse.Namespace) -> int:
-    from . import corners as specification, design, reference, reference_fit
+    from . import design, reference, reference_fit
+    from .corners import read_corners, read_specification
 
     check_output(args.output, [args.design, *args.corners])
     check_runs(args.runs, [args.design, *args.corners])
@@ -76,9 +77,9 @@ def _reference_fit(args: argparse.Namespace) -> int:
         raise ArgumentError(f"{args.design} has no [reference] table to fit")
 
     # Gather the specification's corners, then the extra ones, each name once
-    corners = list(specification.read_specification(loaded.limits).corners)
+    corners = list(read_specification(loaded.limits).corners)
     for path in args.corners:
-        for corner in specification.read_corners(path):
+        for corner in read_corners(path):
             if any(corner.name == known.name for known in corners):
                 raise ArgumentError(f"{path}: corner {corner.name} is already a corner of the fit")
             corners.append(corner)
