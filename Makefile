@@ -85,7 +85,7 @@ extraction-agreement: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/rc/rung_ladder8
 kit-lvs: $(LAYOUTS) $(KIT_VIEWS)
 	@for cell in $(CELLS); do \
 		$(DITTO) kit-lvs $(BUILD)/gds/$$cell.gds --schematic $(BUILD)/netlist/$$cell.cdl \
-			--cell $$cell --runs $(BUILD)/kitlvs/$$cell; status=$$?; \
+			--cell $$cell --runs $(BUILD)/kitlvs; status=$$?; \
 		if [ $$status -eq 3 ] && grep -q '^unbuilt:lvs:kit_klayout' signoff/pending; then \
 			echo "kit-lvs: the mismatch of $$cell is held open in signoff/pending"; \
 		elif [ $$status -ne 0 ]; then \

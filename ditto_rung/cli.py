@@ -145,9 +145,10 @@ def _agreement(args: argparse.Namespace) -> int:
 def _kit_lvs(args: argparse.Namespace) -> int:
     from . import kitlvs
 
-    # Refuse a run folder that is a file, since the run empties it first
-    if Path(args.runs).exists() and not Path(args.runs).is_dir():
-        raise ArgumentError(f"the run folder {args.runs} is a file")
+    # Refuse a run folder that is an input, holds one or holds the project
+    files.note(args.gds)
+    files.note(args.schematic)
+    files.refuse_folder(args.runs, "run folder")
     try:
         found = kitlvs.run(args.gds, args.schematic, args.cell, args.runs)
     except kitlvs.KitLvsError as e:
@@ -331,7 +332,7 @@ def _parser() -> argparse.ArgumentParser:
     kit_lvs.add_argument("--schematic", required=True,
                          help="kit LVS view written by `ditto-rung netlist --view kit-lvs`")
     kit_lvs.add_argument("--cell", required=True, help="top cell to compare")
-    kit_lvs.add_argument("--runs", required=True, help="run folder, emptied before the run")
+    kit_lvs.add_argument("--runs", required=True, help="folder that gets one run folder, named after the cell")
     kit_lvs.set_defaults(func=_kit_lvs)
 
     # Add the resistors command

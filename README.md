@@ -26,7 +26,7 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 | layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells; with `--cell rung_bias`, the reference |
 | resistors | `ditto-rung resistors build/gds/rung_bias.gds --report build/sizing/rung_ladder8.json --cell rung_bias` | each drawn rppd body's length and width against the sizing report |
 | extract | `ditto-rung extract build/gds/rung_ladder8.gds build/netlist/rung_ladder8.spice -o build/rc/rung_ladder8.spice` | flat netlist with the devices, wire resistance and capacitance to the substrate, which signoff signs off on |
-| kit-lvs | `ditto-rung kit-lvs build/gds/rung_ladder8.gds --schematic build/netlist/rung_ladder8.cdl --cell rung_ladder8 --runs build/kitlvs/rung_ladder8` | the kit's own KLayout LVS of the layout against the kit LVS view |
+| kit-lvs | `ditto-rung kit-lvs build/gds/rung_ladder8.gds --schematic build/netlist/rung_ladder8.cdl --cell rung_ladder8 --runs build/kitlvs` | the kit's own KLayout LVS of the layout against the kit LVS view |
 | agreement | `make extraction-agreement` | the own extractor against hand figures and Magic, and the time of both |
 | lef | `ditto-rung lef build/gds/rung_ladder8.gds --report build/sizing/rung_ladder8.json -o build/lef/rung_ladder8.lef` | LEF abstract with a pin on the metal of each labelled port and the rest of the metal as obstructions |
 | profiles | `ditto-rung profiles designs/paper_fig5.toml -o build/profiles` | the INL profiles of the characterisation paper's Fig. 5 from the network model, as a CSV table and a PNG plot |

@@ -115,4 +115,13 @@ The agreement run times `signoff extract build/magic.toml rung_ladder8` and `dit
 - Bodies sit on nets of their own, substrate and nwell, since the kit's deck extracts the substrate and each well as nets.
 - Every ntap1 and ptap1 cell of the layout stands as a resistor-class device between its rail and its body net, with the area and perimeter of the kit's default tap, since the kit's deck extracts the taps as devices and compares their area and perimeter.
 
-The tap counts come from ditto_rung/floorplan.py, which the tiler also places the taps from. `ditto-rung kit-lvs` reads the runner's database with klayout.db and passes only when the ladder's circuit and every net, device and pin match. It also fails when the runner's summary line disagrees with the database, since the runner exits 0 on a mismatch. It exits 3 on a mismatch and lists it, and 1 when the runner cannot run or leaves no readable database. The committed ladder is clean. The tiler tests run the kit LVS on the NMOS, PMOS and resized ladders too, tests/test_kitlvs.py runs it on a ladder of 3 µm fingers, which has one pair of driver ties a bit, and it plants a swapped switch gate, a missing tap and a shorter unit in copies of the view, each of which exits 3.
+The tap counts come from ditto_rung/floorplan.py, which the tiler also places the taps from. `ditto-rung kit-lvs` checks the layout and the view before it starts the runner, and runs the runner in a folder of its own inside the `--runs` folder, named after the cell. It empties that folder only when an earlier run made it, and it refuses a `--runs` folder that is one of its inputs, holds one or holds the project. It reads the runner's database with klayout.db, and it also compares the ports on the view's .subckt line with the labelled pins of the layout, since the kit's compare passes a port that one side lacks.
+
+| exit status | what kit-lvs found |
+|---|---|
+| 0 | the ladder's circuit and every net, device, pin and port match, and the runner says PASS |
+| 1 | the runner could not run, crashed, printed no PASS or FAIL line, left no readable database or said PASS over a database with mismatches |
+| 2 | a layout that is missing, that KLayout cannot read or that lacks the cell, a view that is missing or has no subcircuit of the cell, or a run folder that it refuses |
+| 3 | a mismatch, which it lists, also where the runner says FAIL over a database that matches |
+
+The committed ladder is clean. The tiler tests run the kit LVS on the NMOS, PMOS and resized ladders too, and tests/test_kitlvs.py runs it on a ladder of 3 µm fingers, which has one pair of driver ties a bit. It plants a swapped switch gate, a missing tap, a shorter unit, a missing port, an extra port and a renamed port in copies of the view, each of which exits 3.
