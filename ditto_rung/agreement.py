@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import extract, kit, parasitics
+from . import extract, files, kit, parasitics
 
 __all__ = ["ToolError", "Figure", "PROBE_CELL", "PROBE_SCHEMATIC", "PROBE_PLATE", "within", "wire", "bus", "via_stack",
            "probe_cell", "plate", "bus_width", "ladder_figures", "timing"]
@@ -193,8 +193,12 @@ def bus_width(gds: Path | str, cell: str, net: str = "iout") -> float:
     """The width of the Metal4 shape under a net's label, the ladder's output bus."""
     import klayout.db as db
 
+    files.note(gds)
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as e:
+        raise extract.ExtractError(f"{gds}: not a layout that KLayout reads ({' '.join(str(e).split())})") from None
     top = layout.cell(cell)
     if top is None:
         raise extract.ExtractError(f"{gds}: no cell {cell}")
@@ -214,6 +218,8 @@ def bus_width(gds: Path | str, cell: str, net: str = "iout") -> float:
 
 def ladder_figures(own_path: Path | str, magic_path: Path | str, cell: str, bits: int) -> list[Figure]:
     """Each leg switch's resistance to its output pin and the total capacitance of four nets, Magic against own."""
+    files.note(own_path)
+    files.note(magic_path)
     own, magic = parasitics.read(own_path, cell), parasitics.read(magic_path, cell)
     figures = []
     for i in range(1, bits + 1):
@@ -229,6 +235,8 @@ def ladder_figures(own_path: Path | str, magic_path: Path | str, cell: str, bits
 def timing(config: str, cell: str, gds: Path | str, schematic: Path | str, output: Path | str,
            repeats: int = 3) -> tuple[float, float]:
     """Median wall times of `signoff extract` and `ditto-rung extract` on one GDS, run in turn."""
+    for path in (config, gds, schematic):
+        files.note(path)
     signoff = shutil.which("signoff")
     if signoff is None:
         raise ToolError("signoff is not on PATH")

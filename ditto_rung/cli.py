@@ -111,6 +111,14 @@ def _agreement(args: argparse.Namespace) -> int:
     from . import agreement, kit
     from .sizing import load_report
 
+    # Refuse an output on an input and a missing input before the timed runs
+    inputs = {"sizing report": args.report, "layout": args.gds, "schematic": args.schematic,
+              "Magic netlist": args.magic, "signoff configuration": args.config}
+    if args.output:
+        check_output(args.output, [*inputs.values(), args.own])
+    for kind, path in inputs.items():
+        if not Path(path).is_file():
+            raise ArgumentError(f"{path}: cannot read the {kind}: no such file")
     report = load_report(args.report)
     stack = kit.stack()
 
