@@ -1,8 +1,7 @@
 """Extractor agreement command tests."""
 
-from pathlib import Path
-
 import shutil
+from pathlib import Path
 
 import pytest
 

@@ -4,7 +4,6 @@ import contextlib
 import io
 import re
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
@@ -29,7 +28,7 @@ def drawn(report_path, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def clean_run(drawn, tmp_path_factory):
-    """One kit LVS run of the committed ladder into a folder that also holds a file of its own."""
+    """One kit LVS run of the committed ladder into a folder that also holds an unrelated file."""
     gds, view = drawn
     parent = tmp_path_factory.mktemp("kitlvs_runs")
     (parent / "notes.txt").write_text("kept\n")
@@ -57,12 +56,12 @@ def kit_lvs(gds, view, runs_folder, cell=CELL):
     return main(["kit-lvs", str(gds), "--schematic", str(view), "--cell", cell, "--runs", str(runs_folder)])
 
 
-def edited(view, folder, pattern, replacement, name="edited.cdl"):
-    """A copy of the kit LVS view with one line changed."""
+def edited(view, folder, pattern, replacement, count=1):
+    """A copy of the kit LVS view with the first count matches changed, or every match for a count of 0."""
     text = view.read_text()
-    changed, count = re.subn(pattern, replacement, text, count=1, flags=re.M)
-    assert count == 1, pattern
-    path = folder / name
+    changed, found = re.subn(pattern, replacement, text, count=count, flags=re.M)
+    assert found == count or (count == 0 and found), pattern
+    path = folder / "edited.cdl"
     path.write_text(changed)
     return path
 
@@ -138,16 +137,14 @@ def test_mismatch_exits_3(drawn, tmp_path, capsys, case, pattern, replacement):
     print(f"kitlvs: a {case} in the view exits 3 with {out.count(chr(10)) - 1} items listed")
 
 
-@pytest.mark.parametrize("case,pattern,replacement,named", [
-    ("view without iout", r"^(\.subckt rung_ladder8 iref) iout ", r"\1 ", ["iout"]),
-    ("view with an extra port", r"^(\.subckt rung_ladder8 .* vss)$", r"\1 spare", ["spare"]),
-    ("view with iout renamed", r"^(\.subckt rung_ladder8 iref) iout ", r"\1 iouta ", ["iout", "iouta"]),
+@pytest.mark.parametrize("case,pattern,replacement,count,named", [
+    ("view without iout", r"^(\.subckt rung_ladder8 iref) iout ", r"\1 ", 1, ["iout"]),
+    ("view with an extra port", r"^(\.subckt rung_ladder8 .* vss)$", r"\1 spare", 1, ["spare"]),
+    ("view with iout renamed", r"\biout\b", "iouta", 0, ["iout", "iouta"]),
 ])
-def test_port_mismatch_exits_3(drawn, tmp_path, capsys, case, pattern, replacement, named):
+def test_port_mismatch_exits_3(drawn, tmp_path, capsys, case, pattern, replacement, count, named):
     gds, view = drawn
-    schematic = edited(view, tmp_path, pattern, replacement)
-    if case == "view with iout renamed":
-        schematic.write_text(re.sub(r"\biout\b", "iouta", schematic.read_text()))
+    schematic = edited(view, tmp_path, pattern, replacement, count)
     status = kit_lvs(gds, schematic, tmp_path / "runs")
     out = capsys.readouterr().out
     assert status == 3, out
