@@ -15,10 +15,14 @@ __all__ = [
     "FRINGE",
     "ExtractError",
     "Extraction",
+    "Label",
+    "Match",
     "plate_capacitance",
     "resistor_network",
     "resistance_between",
     "extract",
+    "match",
+    "report_netlist",
     "render",
 ]
 
@@ -38,6 +42,9 @@ CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
 # Layers that shape devices or mark kit cells and carry no wire of their own
 MARKERS = ("NWell", "pSD", "nSD", "nBuLay", "Substrate", "HeatTrans", "TEXT")
+
+# Purposes whose texts label ports, as the lef step reads them
+LABEL_PURPOSES = ("text", "pin")
 
 # Device models by the side of the well their gate sits on
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
@@ -170,9 +177,10 @@ class _Deck:
             layout.layer(*kit.layer(name))).empty()}
         self.labels = {}
         for name in METALS:
-            index = layout.find_layer(*kit.layer(name, "text"))
-            if index is not None:
-                self.labels[name] = l2n.make_text_layer(index, f"{name}.text")
+            for purpose in LABEL_PURPOSES:
+                index = layout.find_layer(*kit.layer(name, purpose))
+                if index is not None:
+                    self.labels[(name, purpose)] = (index, l2n.make_text_layer(index, f"{name}.{purpose}"))
 
         # Cover the cell with substrate, outside the wells
         bulk_index = layout.layer()
@@ -227,7 +235,7 @@ class _Deck:
             via = stack.via(name)
             l2n.connect(self.metals[via.lower], region)
             l2n.connect(region, self.metals[via.upper])
-        for name, text in self.labels.items():
+        for (name, _), (_, text) in self.labels.items():
             l2n.connect(self.metals[name], text)
         l2n.extract_netlist()
 
@@ -271,13 +279,7 @@ def _read_schematic(path: Path):
                 return super().element(circuit, element, name, model, value, nets, parameters)
             if len(nets) != 4:
                 raise ExtractError(f"{path}: device {name} has {len(nets)} terminals, not 4")
-            netlist = circuit.netlist()
-            device_class = netlist.device_class_by_name(model.lower())
-            if device_class is None:
-                device_class = db.DeviceClassMOS4Transistor()
-                device_class.name = model.lower()
-                netlist.add(device_class)
-            device = circuit.create_device(device_class, name)
+            device = circuit.create_device(_device_class(circuit.netlist(), model.lower()), name)
             for terminal, net in zip(("D", "G", "S", "B"), nets):
                 device.connect_terminal(terminal, net)
             values = {key.lower(): number for key, number in parameters.items()}
@@ -299,6 +301,133 @@ def _read_schematic(path: Path):
     for word in re.split(r"[\s=]+", path.read_text(encoding="utf-8", errors="replace")):
         spelling.setdefault(word.upper(), word)
     return netlist, tops[0], spelling
+
+
+def _device_class(netlist, model: str):
+    """The netlist's MOS class of one of the kit's models, added on first use."""
+    import klayout.db as db
+
+    device_class = netlist.device_class_by_name(model)
+    if device_class is None:
+        device_class = db.DeviceClassMOS4Transistor()
+        device_class.name = model
+        netlist.add(device_class)
+    return device_class
+
+
+def report_netlist(cell: str, ports: list, devices: list, source: str):
+    """A klayout.db netlist of a cell from a sizing report's ports and device list, and its circuit."""
+    import klayout.db as db
+
+    netlist = db.Netlist()
+    circuit = db.Circuit()
+    circuit.name = cell
+    netlist.add(circuit)
+    nets = {}
+
+    def net(name):
+        if name not in nets:
+            nets[name] = circuit.create_net(name)
+        return nets[name]
+
+    # Add the ports, then each device with its total width
+    for port in ports:
+        circuit.connect_pin(circuit.create_pin(port), net(port))
+    for device in devices:
+        if device["model"] not in MODELS.values():
+            raise ExtractError(f"{source}: device {device['name']} is a {device['model']}, which the extractor "
+                               f"does not know")
+        added = circuit.create_device(_device_class(netlist, device["model"]), device["name"])
+        for terminal in ("D", "G", "S", "B"):
+            added.connect_terminal(terminal, net(device[terminal.lower()]))
+        added.set_parameter("W", device["w_um"])
+        added.set_parameter("L", device["l_um"])
+    return netlist, circuit
+
+
+@dataclass(frozen=True)
+class Label:
+    """One label of the flat cell, with the cluster ID of the net under it."""
+
+    text: str
+    metal: str
+    x: int
+    y: int
+    net: int
+
+    def place(self, dbu: float) -> str:
+        return f"at ({self.x * dbu:.3f}, {self.y * dbu:.3f}) on {self.metal}"
+
+
+@dataclass
+class Match:
+    """A flat cell's devices and nets, matched with its schematic."""
+
+    deck: "_Deck"
+    circuit: object
+    labels: list
+    fingers: list
+    mapping: dict
+
+
+def match(layout, top, reference, circuit, stack: kit.Stack, source: str, against: str, ports_of: str,
+          spelling: dict | None = None) -> Match:
+    """Extract the devices of a flattened cell, match them with a reference circuit and check its port labels.
+
+    against and ports_of name the reference and its port list in messages, and spelling maps the
+    reference's net names to the spelling that messages give.
+    """
+    spelling = spelling or {}
+    deck = _Deck(layout, top, stack, source)
+    extracted = deck.l2n.netlist().circuit_by_name(top.name)
+
+    # Name each net from its labels, and refuse two names on one net
+    labels = _labels(layout, top, deck, source)
+    names, first = {}, {}
+    for label in labels:
+        seen = first.setdefault(label.net, label)
+        if seen.text != label.text:
+            raise ExtractError(f"{source}: nets {seen.text} and {label.text} touch, labelled "
+                               f"{seen.place(deck.dbu)} and {label.place(deck.dbu)}")
+        names[label.net] = label.text
+
+    # Hold the labels to the reference's ports, each way
+    ports = [net.name for net in (circuit.net_for_pin(pin.id()) for pin in circuit.each_pin())]
+    wanted = {port.upper() for port in ports}
+    for label in labels:
+        if label.text.upper() not in wanted:
+            raise ExtractError(f"{source}: port {label.text} is labelled {label.place(deck.dbu)} and missing "
+                               f"from {ports_of}")
+    labelled = {label.text.upper() for label in labels}
+    for port in ports:
+        if port.upper() not in labelled:
+            raise ExtractError(f"{source}: port {spelling.get(port, port)} of {against} is missing from the "
+                               f"layout's labels")
+
+    # Record every finger with its terminal nets and shapes, before the fingers are joined
+    fingers = _fingers(deck, extracted, source)
+
+    # Refuse a terminal that is the only thing on its net, with no label
+    uses = {}
+    for finger in fingers:
+        for terminal in ("D", "G", "S"):
+            uses[finger.nets[terminal]] = uses.get(finger.nets[terminal], 0) + 1
+    for finger in fingers:
+        for terminal in ("D", "G", "S"):
+            if uses[finger.nets[terminal]] == 1 and finger.nets[terminal] not in names:
+                where = finger.ports[terminal][1].bbox()
+                raise ExtractError(f"{source}: terminal {terminal} of the {finger.model} at "
+                                   f"({where.left * deck.dbu:.3f}, {where.bottom * deck.dbu:.3f}) reaches no net")
+
+    # Match the layout with the reference, and hold each label to the net that it matched
+    mapping = _compare(deck.l2n.netlist(), extracted, reference, circuit, names, source, against)
+    for label in labels:
+        net = mapping.get(label.net)
+        if net is None or net.upper() != label.text.upper():
+            found = f"net {spelling.get(net, net)}" if net else "a net that no net of the reference matched"
+            raise ExtractError(f"{source}: label {label.text} {label.place(deck.dbu)} sits on {found}, "
+                               f"not on port {label.text}")
+    return Match(deck, extracted, labels, fingers, mapping)
 
 
 def extract(gds: Path | str, schematic: Path | str, stack: kit.Stack | None = None) -> Extraction:
@@ -323,45 +452,18 @@ def extract(gds: Path | str, schematic: Path | str, stack: kit.Stack | None = No
     if top is None:
         raise ExtractError(f"{gds}: no cell {cell}, the schematic's subcircuit")
 
-    # Flatten the cell, which the extracted netlist is too
+    # Flatten the cell, which the extracted netlist is too, and match it with the schematic
     top.flatten(-1, True)
-    deck = _Deck(layout, top, stack, str(gds))
-    l2n = deck.l2n
-    netlist = l2n.netlist()
-    extracted = netlist.circuit_by_name(top.name)
-
-    # Name each net from its labels, and refuse two names on one net
-    labels = _labels(layout, top, deck, str(gds))
-    names = {}
-    for (net_id, point, metal), text in labels.items():
-        seen = names.setdefault(net_id, text)
-        if seen != text:
-            raise ExtractError(f"{gds}: nets {seen} and {text} touch")
-
-    # Record every finger with its terminal nets and shapes, before the fingers are joined
-    fingers = _fingers(deck, extracted, str(gds))
-
-    # Refuse a terminal that is the only thing on its net, with no label
-    uses = {}
-    for finger in fingers:
-        for terminal in ("D", "G", "S"):
-            uses[finger.nets[terminal]] = uses.get(finger.nets[terminal], 0) + 1
-    for finger in fingers:
-        for terminal in ("D", "G", "S"):
-            if uses[finger.nets[terminal]] == 1 and finger.nets[terminal] not in names:
-                where = finger.ports[terminal][1].bbox()
-                raise ExtractError(f"{gds}: terminal {terminal} of the {finger.model} at "
-                                   f"({where.left * deck.dbu:.3f}, {where.bottom * deck.dbu:.3f}) reaches no net")
-
-    # Match the layout with the schematic to take the schematic's net names
-    mapping = _compare(netlist, extracted, reference, circuit, names, str(gds), str(schematic))
-    mapping = {net_id: spelling.get(name, name) for net_id, name in mapping.items()}
+    found = match(layout, top, reference, circuit, stack, str(gds), f"the schematic {schematic}",
+                  f"the .subckt line of {schematic}", spelling)
+    deck, extracted, fingers = found.deck, found.circuit, found.fingers
+    mapping = {net_id: spelling.get(name, name) for net_id, name in found.mapping.items()}
 
     # Build each net's resistor network and capacitance
     resistors, capacitors, nodes_of = [], [], {}
     for net in extracted.each_net():
         if net.cluster_id in mapping:
-            wires, plates, nodes = _net_network(deck, net, mapping[net.cluster_id], labels, fingers, stack)
+            wires, plates, nodes = _net_network(deck, net, mapping[net.cluster_id], found.labels, fingers, stack)
             resistors += wires
             capacitors += plates
             nodes_of[net.cluster_id] = nodes
@@ -387,12 +489,11 @@ def extract(gds: Path | str, schematic: Path | str, stack: kit.Stack | None = No
 
 
 def _labels(layout, top, deck, source):
-    """Each label of a metal text layer, keyed by its net's cluster ID, its point and its metal."""
+    """Each label on a metal's text or pin purpose, with its net."""
     import klayout.db as db
 
-    found = {}
-    for metal in deck.labels:
-        index = layout.find_layer(*kit.layer(metal, "text"))
+    found = []
+    for (metal, _), (index, _) in deck.labels.items():
         iterator = top.begin_shapes_rec(index)
         while not iterator.at_end():
             shape = iterator.shape()
@@ -402,7 +503,7 @@ def _labels(layout, top, deck, source):
                 if net is None:
                     raise ExtractError(f"{source}: label {shape.text.string} on {metal} at "
                                        f"({point.x * deck.dbu:.3f}, {point.y * deck.dbu:.3f}) sits on no {metal}")
-                found[(net.cluster_id, (point.x, point.y), metal)] = shape.text.string
+                found.append(Label(shape.text.string, metal, point.x, point.y, net.cluster_id))
             iterator.next()
     return found
 
@@ -449,8 +550,8 @@ def _terminal_ref(net, device, terminal):
     raise ExtractError(f"device {device.expanded_name()} is not on the net of its terminal {terminal}")
 
 
-def _compare(netlist, extracted, reference, circuit, names, source, schematic):
-    """Match the layout with the schematic and map each layout net's cluster ID to a schematic name."""
+def _compare(netlist, extracted, reference, circuit, names, source, against):
+    """Match the layout with the reference and map each layout net's cluster ID to a reference name."""
     import klayout.db as db
 
     # Join the fingers and parallel dummies on both sides, and give the layout pins at its labels
@@ -489,7 +590,7 @@ def _compare(netlist, extracted, reference, circuit, names, source, schematic):
                                 f"{second.expanded_name() if second else '-'}")
     if not matched:
         listed = "; ".join(problems[:6]) + ("; ..." if len(problems) > 6 else "")
-        raise ExtractError(f"{source} does not match the schematic {schematic}: {listed or 'circuits differ'}")
+        raise ExtractError(f"{source} does not match {against}: {listed or 'circuits differ'}")
     return mapping
 
 
@@ -542,10 +643,10 @@ def _net_network(deck, net, name, labels, fingers, stack):
                     polygon_ports[layer].append(polygon)
                 owners.append(((terminal, id(finger)), seen[key]))
     pins = []
-    for (net_id, point, metal), text in sorted(labels.items(), key=lambda item: item[0][1]):
-        if net_id == net.cluster_id:
-            pins.append(("vertex", metal, len(vertex_ports.setdefault(metal, []))))
-            vertex_ports[metal].append(db.Point(*point))
+    for label in sorted(labels, key=lambda label: (label.x, label.y)):
+        if label.net == net.cluster_id:
+            pins.append(("vertex", label.metal, len(vertex_ports.setdefault(label.metal, []))))
+            vertex_ports[label.metal].append(db.Point(label.x, label.y))
     if not pins and not owners:
         return [], [], {}
 
@@ -568,6 +669,7 @@ def _net_network(deck, net, name, labels, fingers, stack):
             raise ExtractError(f"{deck.source}: a {port[0]} port of net {name} on {port[1]} is not on its shapes")
         if node.object_id() not in named:
             named[node.object_id()] = name if not named else f"{name}__{len(named)}"
+
     for node in network.each_node():
         if node.object_id() not in named:
             named[node.object_id()] = f"{name}__{len(named)}"

@@ -197,6 +197,19 @@ def _pins(db, layout, cell, labels: list[Label], ports: list[str], merged: dict,
     return held
 
 
+def _match_report(layout, name: str, report: dict, gds: str, report_path: str) -> None:
+    """Match the flattened layout with the report's devices, so that each port label sits on its port's net."""
+    from . import extract
+
+    # Match every device rather than count the terminals under each label, since some nets reach
+    # like terminals alike, such as iref and nterm with two units' source or drain each. Match a
+    # copy, since the extractor draws a substrate box into the cell that it reads.
+    copy = layout.dup()
+    reference, circuit = extract.report_netlist(name, report["ports"], report["devices"], report_path)
+    extract.match(copy, copy.cell(name), reference, circuit, kit.stack(), gds,
+                  f"the devices of the report {report_path}", f"the ports of the report {report_path}")
+
+
 def abstract(gds: str | Path, report_path: str | Path) -> str:
     """The macro LEF of the report's cell, read from its layout."""
     db = _klayout()
@@ -220,6 +233,7 @@ def abstract(gds: str | Path, report_path: str | Path) -> str:
     # Split the metal into pins and the rest
     merged = _metal(db, layout, cell, metals, gds)
     held = _pins(db, layout, cell, labels, ports, merged, links, gds)
+    _match_report(layout, name, report, gds, str(report_path))
 
     # Keep the layout's coordinates, since ORIGIN shifts them to put the lower-left corner at 0 0
     box = cell.bbox()

@@ -10,6 +10,7 @@ import pytest
 
 from ditto_rung import agreement, extract, kit, parasitics
 from ditto_rung.cli import main
+import ladder_edits
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -188,3 +189,99 @@ def test_ladder_netlist_keeps_ports_and_names(ladder):
     assert {"a1", "n2", "g1", "gb8", "nterm"} <= nets
     assert len(read.devices) == 180
     print(f"extract: the ladder's netlist has the schematic's ports and names, {len(read.devices)} fingers")
+
+
+@pytest.fixture(scope="module")
+def drawn(report_path, tmp_path_factory):
+    """The committed ladder drawn and netlisted."""
+    folder = tmp_path_factory.mktemp("ladder_drawn")
+    gds, schematic = folder / "rung_ladder8.gds", folder / "rung_ladder8.spice"
+    assert main(["layout", str(report_path), "-o", str(gds)]) == 0
+    assert main(["netlist", str(report_path), "-o", str(schematic)]) == 0
+    print("extract: drew and netlisted the committed ladder")
+    return gds, schematic
+
+
+def refused(capsys, gds, schematic, output, pattern):
+    """Run the extractor on inputs that it must refuse, and check that it writes nothing."""
+    assert main(["extract", str(gds), str(schematic), "-o", str(output)]) == 2
+    error = capsys.readouterr().err
+    assert "Traceback" not in error
+    assert len(error.splitlines()) == 1, error
+    assert re.search(pattern, error), error
+    assert not output.exists()
+    return error.strip()
+
+
+@pytest.mark.parametrize("port", ["iout", "vss"])
+def test_port_missing_from_the_schematic_stops(drawn, tmp_path, capsys, port):
+    gds, schematic = drawn
+    edited = ladder_edits.edited_ports(schematic, tmp_path / "edited.spice",
+                                       lambda ports: [name for name in ports if name != port])
+    line = refused(capsys, gds, edited, tmp_path / "out.spice",
+                   rf"port {port} is labelled at .* and missing from the \.subckt line of .*edited\.spice")
+    print(f"extract: a schematic without port {port} stops the extractor: {line}")
+
+
+def test_port_missing_from_the_layout_stops(drawn, tmp_path, capsys):
+    gds, schematic = drawn
+    edited = ladder_edits.edited_ports(schematic, tmp_path / "edited.spice", lambda ports: ports + ["extra"])
+    line = refused(capsys, gds, edited, tmp_path / "out.spice",
+                   r"port extra of .*edited\.spice is missing from the layout's labels")
+    print(f"extract: a schematic with a port that the layout lacks stops the extractor: {line}")
+
+
+def test_unlabelled_port_stops(drawn, tmp_path, capsys):
+    gds, schematic = drawn
+
+    def remove(layout, top):
+        shape, _ = ladder_edits.port_label(layout, top, "iout")
+        shape.delete()
+
+    edited = ladder_edits.edited_layout(gds, tmp_path / "edited.gds", remove)
+    line = refused(capsys, edited, schematic, tmp_path / "out.spice",
+                   r"port iout of .* is missing from the layout's labels")
+    print(f"extract: a layout without the iout label stops the extractor: {line}")
+
+
+@pytest.mark.parametrize("purpose", ["text", "pin"])
+def test_two_port_labels_on_one_net_stop(drawn, tmp_path, capsys, purpose):
+    gds, schematic = drawn
+
+    # Add a vg label on the metal of iref, at its label
+    def add(layout, top):
+        shape, metal = ladder_edits.port_label(layout, top, "iref")
+        ladder_edits.add_label(layout, top, "vg", metal, shape.text.trans.disp, purpose)
+
+    edited = ladder_edits.edited_layout(gds, tmp_path / "edited.gds", add)
+    line = refused(capsys, edited, schematic, tmp_path / "out.spice", r"nets (iref and vg|vg and iref) touch")
+    print(f"extract: a vg label on the {purpose} purpose of iref's metal stops the extractor: {line}")
+
+
+@pytest.mark.parametrize("net,metal", [("a3", "Metal2"), ("n2", "Metal2"), ("a3", "Metal3")])
+def test_port_label_on_an_inner_net_stops(drawn, tmp_path, capsys, net, metal):
+    gds, schematic = drawn
+    point = ladder_edits.net_point(gds, schematic, net, metal)
+
+    # Move the iout label onto the inner net, which carries no label of its own
+    def move(layout, top):
+        shape, _ = ladder_edits.port_label(layout, top, "iout")
+        shape.delete()
+        ladder_edits.add_label(layout, top, "iout", metal, point)
+
+    edited = ladder_edits.edited_layout(gds, tmp_path / "edited.gds", move)
+    line = refused(capsys, edited, schematic, tmp_path / "out.spice",
+                   rf"label iout at \(.*\) on {metal} sits on net {net},")
+    print(f"extract: the iout label moved onto the {metal} of {net} stops the extractor: {line}")
+
+
+def test_report_netlist_refuses_an_unknown_model():
+    device = {"name": "out1", "model": "sg13_hv_nmos", "w_um": 36.0, "l_um": 3.7,
+              "d": "a1", "g": "g1", "s": "iout", "b": "vss"}
+    with pytest.raises(extract.ExtractError, match="device out1 is a sg13_hv_nmos, which the extractor does not know"):
+        extract.report_netlist("rung_ladder8", ["iout", "vss"], [device], "report.json")
+    netlist, circuit = extract.report_netlist("rung_ladder8", ["iout", "vss"], [dict(device, model="sg13_lv_nmos")],
+                                              "report.json")
+    assert [pin.name() for pin in circuit.each_pin()] == ["iout", "vss"]
+    assert circuit.device_by_name("out1").parameter("W") == 36.0
+    print("extract: the report's netlist refuses a model that the extractor does not know")

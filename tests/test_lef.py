@@ -6,6 +6,7 @@ import re
 import klayout.db as db
 import pytest
 
+import ladder_edits
 from ditto_rung import kit
 from designs import POLARITY, variant
 from ditto_rung.cli import main
@@ -241,6 +242,42 @@ def test_label_on_another_net_fails(built, tmp_path, capsys, port, other):
     gds = planted(built, tmp_path, move)
     line = refused(built, tmp_path, capsys, gds, f"ports ({port} and {other}|{other} and {port}) are labelled on one net")
     print(f"lef: the {port} label moved onto the {other} net fails: {line}")
+
+
+@pytest.mark.parametrize("net,metal", [("a3", "Metal2"), ("n2", "Metal2"), ("a3", "Metal3")])
+def test_label_on_an_inner_net_fails(built, tmp_path, capsys, net, metal):
+    _, report, gds, _ = built
+    schematic = tmp_path / "schematic.spice"
+    assert main(["netlist", str(report), "-o", str(schematic)]) == 0
+    point = ladder_edits.net_point(gds, schematic, net, metal)
+
+    # Move the iout label onto the inner net, which carries no label of its own
+    def move(layout, top):
+        shape, _ = ladder_edits.port_label(layout, top, "iout")
+        shape.delete()
+        ladder_edits.add_label(layout, top, "iout", metal, point)
+
+    line = refused(built, tmp_path, capsys, planted(built, tmp_path, move),
+                   rf"label iout at \(.*\) on {metal} sits on net {net},")
+    print(f"lef: the iout label moved onto the {metal} of {net} fails: {line}")
+
+
+def test_layout_unlike_the_report_fails(built, tmp_path, capsys):
+    # Lengthen the MSB switch in a copy of the report, which the layout was not drawn from
+    report, _, gds, _ = built
+    report = json.loads(json.dumps(report))
+    switch = next(device for device in report["devices"] if device["name"] == "out1")
+    switch["l_um"] = round(switch["l_um"] * 1.1 / 0.005) * 0.005
+    longer = tmp_path / "longer.json"
+    longer.write_text(json.dumps(report, indent=1))
+    names = sorted(path.name for path in tmp_path.iterdir())
+    output = tmp_path / "out" / "longer.lef"
+    assert main(["lef", str(gds), "--report", str(longer), "-o", str(output)]) == 2
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1, error
+    assert re.search(r"does not match the devices of the report .*longer\.json: .*device .* / out1", error), error
+    assert sorted(path.name for path in tmp_path.iterdir()) == names
+    print(f"lef: a report with a longer MSB switch than the layout fails: {error.strip()}")
 
 
 def test_label_on_no_metal_fails(built, tmp_path, capsys):
