@@ -459,14 +459,14 @@ def extract(gds: Path | str, schematic: Path | str, stack: kit.Stack | None = No
     deck, extracted, fingers = found.deck, found.circuit, found.fingers
     mapping = {net_id: spelling.get(name, name) for net_id, name in found.mapping.items()}
 
-    # Build each net's resistor network and capacitance
+    # Build each net's resistor network and capacitance, in the order of the net names
     resistors, capacitors, nodes_of = [], [], {}
-    for net in extracted.each_net():
-        if net.cluster_id in mapping:
-            wires, plates, nodes = _net_network(deck, net, mapping[net.cluster_id], found.labels, fingers, stack)
-            resistors += wires
-            capacitors += plates
-            nodes_of[net.cluster_id] = nodes
+    for net in sorted((net for net in extracted.each_net() if net.cluster_id in mapping),
+                      key=lambda net: mapping[net.cluster_id]):
+        wires, plates, nodes = _net_network(deck, net, mapping[net.cluster_id], found.labels, fingers, stack)
+        resistors += wires
+        capacitors += plates
+        nodes_of[net.cluster_id] = nodes
 
     # Put each finger's terminals on their nodes and its body on the named node of its net
     for finger in fingers:
@@ -670,17 +670,28 @@ def _net_network(deck, net, name, labels, fingers, stack):
         if node.object_id() not in named:
             named[node.object_id()] = name if not named else f"{name}__{len(named)}"
 
-    for node in network.each_node():
-        if node.object_id() not in named:
-            named[node.object_id()] = f"{name}__{len(named)}"
+    # Number the other nodes by layer and place, since klayout.pex lists its nodes, its elements
+    # and the ends of each element in an order that moves with memory addresses
+    def place(node):
+        box = node.location()
+        return CONDUCTORS.index(layer_names[node.layer()]), box.left, box.bottom, box.right, box.top
 
-    # Write the resistors
-    resistors = [(named[e.a().object_id()], named[e.b().object_id()], e.resistance())
-                 for e in network.each_element()]
+    for node in sorted((node for node in network.each_node() if node.object_id() not in named), key=place):
+        named[node.object_id()] = f"{name}__{len(named)}"
+    rank = {object_id: k for k, object_id in enumerate(named)}
 
-    # Share each plate's capacitance among the nodes nearest its pieces
+    # Write the resistors from their lower node, in node order
+    ends = []
+    for element in network.each_element():
+        a, b = sorted((element.a().object_id(), element.b().object_id()), key=rank.get)
+        ends.append((rank[a], rank[b], element.resistance()))
+    node_names = list(named.values())
+    resistors = [(node_names[a], node_names[b], value) for a, b, value in sorted(ends)]
+
+    # Share each plate's capacitance among the nodes nearest its pieces, the first in node order on a tie
     capacitors = {}
-    locations = [(named[node.object_id()], node.location().center()) for node in network.each_node()]
+    locations = [(named[node.object_id()], node.location().center())
+                 for node in sorted(network.each_node(), key=lambda node: rank[node.object_id()])]
     for layer in ("GatPoly",) + METALS:
         region = shapes.get(layer)
         if region is None or region.is_empty():
@@ -701,7 +712,8 @@ def _net_network(deck, net, name, labels, fingers, stack):
     # Map each terminal to its node, and the body to the net's named node
     nodes = {key: named[node_by_port[port].object_id()] for key, port in owners}
     nodes[("B", None)] = name
-    return resistors, list(capacitors.items()), nodes
+    position = {node_name: k for k, node_name in enumerate(node_names)}
+    return resistors, sorted(capacitors.items(), key=lambda item: position[item[0]]), nodes
 
 
 def _chopped(region, size):

@@ -275,6 +275,43 @@ def test_port_label_on_an_inner_net_stops(drawn, tmp_path, capsys, net, metal):
     print(f"extract: the iout label moved onto the {metal} of {net} stops the extractor: {line}")
 
 
+def test_output_does_not_follow_the_path(drawn, tmp_path, capsys):
+    gds, schematic = drawn
+
+    # Extract two copies of one layout, at paths of unlike length
+    texts = []
+    for path in (tmp_path / "a.gds", tmp_path / "copies" / "of" / "the" / "committed" / "ladder" / "b.gds"):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(gds, path)
+        output = path.with_suffix(".spice")
+        assert main(["extract", str(path), str(schematic), "-o", str(output)]) == 0
+        texts.append(output.read_text().split("\n", 1))
+    assert texts[0][0] != texts[1][0]
+    assert texts[0][1] == texts[1][1]
+    print(f"extract: two copies at different paths give the same {texts[0][1].count(chr(10))} lines "
+          f"below the header")
+
+
+def test_pin_purpose_label_names_its_port(drawn, tmp_path, capsys):
+    gds, schematic = drawn
+
+    # Move the iout label from the text purpose to the pin purpose, at the same place
+    def move(layout, top):
+        shape, metal = ladder_edits.port_label(layout, top, "iout")
+        point = shape.text.trans.disp
+        shape.delete()
+        ladder_edits.add_label(layout, top, "iout", metal, point, "pin")
+
+    edited = ladder_edits.edited_layout(gds, tmp_path / "edited.gds", move)
+    texts = []
+    for layout in (gds, edited):
+        output = tmp_path / f"{layout.stem}_rc.spice"
+        assert main(["extract", str(layout), str(schematic), "-o", str(output)]) == 0
+        texts.append(output.read_text().split("\n", 1)[1])
+    assert texts[0] == texts[1]
+    print("extract: an iout label on the pin purpose gives the same netlist as on the text purpose")
+
+
 def test_report_netlist_refuses_an_unknown_model():
     device = {"name": "out1", "model": "sg13_hv_nmos", "w_um": 36.0, "l_um": 3.7,
               "d": "a1", "g": "g1", "s": "iout", "b": "vss"}
