@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import files, kit
 from .design import DesignError
 
 __all__ = [
@@ -288,6 +288,7 @@ def _read_schematic(path: Path):
             return True
 
     netlist = db.Netlist()
+    files.note(path)
     try:
         netlist.read(str(path), db.NetlistSpiceReader(Reader()))
     except RuntimeError as e:
@@ -443,6 +444,7 @@ def extract(gds: Path | str, schematic: Path | str, stack: kit.Stack | None = No
     # Read the schematic and find its cell in the layout
     reference, circuit, spelling = _read_schematic(schematic)
     layout = db.Layout()
+    files.note(gds)
     try:
         layout.read(str(gds))
     except RuntimeError as e:

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import files, kit
 from .design import BITS_MAX, DesignError
 from .report import load_report
 
@@ -64,6 +64,7 @@ def _read(db, gds: str, name: str):
     if not path.exists():
         raise AbstractError(f"{gds}: cannot read the layout: no such file")
     layout = db.Layout()
+    files.note(path)
     try:
         layout.read(str(path))
     except RuntimeError as e:
