@@ -56,7 +56,7 @@ The exit status tells you what kind of fault stopped a step. A command reports t
 |---|---|
 | 0 | the step is done |
 | 1 | a tool, system or output fault, such as KLayout missing, crashing or timing out, PDK_ROOT unset, or an output that cannot be written |
-| 2 | an input fault, such as a design file, sizing report or layout that is missing or wrong, a report that the tiler cannot draw, a port that the lef step finds on no metal or on another port's net, a layout that the extractor finds shorted, open or unlike its schematic, an output or a run folder that would overwrite or empty a file that the step reads, or a bad argument |
+| 2 | an input fault, such as a design file, sizing report or layout that is missing or wrong, a report that the tiler cannot draw, a port label that the lef step or the extractor finds on no metal, on another port's net or on a net that is not its port's, a port that the schematic and the layout's labels do not share, a layout that the extractor finds shorted, open or unlike its schematic, an output or a run folder that would overwrite or empty a file that the step reads, or a bad argument |
 | 3 | kit-lvs only: the kit's LVS ran and found a mismatch, which it lists |
 
 The design file holds the choices of the design: bits, Ir, v_hold, unit polarity, unit W and L, fingers, the gate line, driver sizes and the row arrangement. It also names the process fit table and the specification's limits, and holds the budgets that the sizing checks. doc/sizing.md explains the sizing step, its keys and the study behind the committed choice. The sizing report lists every device once, and the netlister and the tiler both draw from that list, so a size changed in the design file or planted in the report reaches the schematic and the layout alike. Every ladder unit shares the unit width and finger count of the report's unit entry, and only a unit's length may differ from it. Every driver matches its driver entry.

@@ -14,13 +14,16 @@ The project extracts its layouts with its own wire RC extractor, written in klay
 | wire resistor | `Rw<k> node node ohms` |
 | capacitor | `Cw<k> node substrate-net fF`, to the net that the NMOS bodies sit on (vss) |
 
-Each net's first pin node, or its first device terminal where it has no pin, carries the net's own name. The other nodes are the net's name, two underscores and a number, so that the wiring bench and the sweep find the net of every node. A device body sits on its net's named node, since the kit's ITF gives no well or substrate resistance.
+Each net's first pin node, or its first device terminal where it has no pin, carries the net's own name. The other nodes are the net's name, two underscores and a number, so that the wiring bench and the sweep find the net of every node. The numbers follow each node's layer and place, and the resistors and capacitors are listed in node order, so that one layout gives the same netlist wherever its file lies. A device body sits on its net's named node, since the kit's ITF gives no well or substrate resistance.
 
 The command exits 2 and writes nothing for an input fault, and 1 for a fault of the kit's files:
 
 | fault | message |
 |---|---|
-| two labels with different names on one net | `nets d and g touch` |
+| two labels with different names on one net | `nets d and g touch, labelled at (x, y) and at (x, y)` |
+| a port label that the schematic's .subckt line lacks | `port iout is labelled at (x, y) on Metal4 and missing from the .subckt line of ...` |
+| a port of the schematic with no label in the layout | `port extra of the schematic ... is missing from the layout's labels` |
+| a port label on a net other than its port's | `label iout at (x, y) on Metal2 sits on net a3, not on port iout` |
 | a device terminal alone on its net, with no label | `terminal D of the sg13_lv_nmos at (x, y) reaches no net` |
 | a layer that the extractor does not know, such as ThickGateOx | `layer 44/0 is drawn, and the extractor does not know it` |
 | a drawn conductor or via that the ITF lacks (exit 1) | `...: the kit's parasitic file has no via Via2` |
