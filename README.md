@@ -48,6 +48,8 @@ Each command writes its output through a temporary file beside it and renames th
 
 The steps that run ngspice or the kit's LVS (fit, reference-fit, sweep, wiring and kit-lvs) work in run folders of their own inside the folder that `--runs` names, one for each corner, case or cell. A step empties only a run folder that an earlier run of ditto-rung made and marked with a file named .ditto-rung-run, takes an empty folder as it is, and refuses with exit status 2 a folder that holds anything else. It also refuses a `--runs` folder that is one of its inputs or holds one, and the clone's root or any folder above it.
 
+Before it writes the abstract, the lef step matches the layout's devices and nets against the report's devices with the extractor's device deck. It therefore refuses a layout unlike its report, and a port label on a net that is not its port's, which a check of the labels alone would pass.
+
 The LEF abstract is the one view that you commit. lef/rung_ladder8.lef must equal the one that `make views` builds, and signoff's rebuilt check holds it to that. After a change that moves the layout, copy build/lef/rung_ladder8.lef over it and commit it with the change.
 
 The exit status tells you what kind of fault stopped a step. A command reports the fault in one line on stderr, except that a command line it cannot parse gets the usage message.
