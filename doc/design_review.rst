@@ -124,3 +124,53 @@ Designing and characterising ``rung_bias`` found these cases, each with a schema
      - The hand model puts the cascode bias device biasn 34 mV to 45 mV below saturation at ff, 85 °C with 1.08 V and wcs passives, at ss, 85 °C, 1.32 V with bcs passives, and at ff, 85 °C, 1.2 V. Ir moves by under 1 % there.
      - Not fixed yet. The cascode bias branch is to be resized before the top block.
      - The crossing runs with reference_op and start, under ``unbuilt:corners:crossings``.
+
+Review of the command line
+--------------------------
+
+A review of the flow tried every step on a fresh clone as a new user would, with 251 cases of bad input. Most exited 2 or 1 with a message that names the file. The table gives each fault that it found, what the tool now does, and the tests that show it closed. The tests of each row were written before its repair and seen to fail on the code before it, except where the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 32 33
+
+   * - fault
+     - failing case
+     - fix
+     - test
+   * - U-1
+     - kit-lvs emptied its whole ``--runs`` folder before the run. The GDS and CDL that the folder held were lost, a file of the user's was deleted with exit 0, and ``--runs .`` would have wiped the clone.
+     - kit-lvs runs in a folder of its own inside ``--runs``, named after the cell. Every step that runs ngspice or the kit's LVS (fit, reference-fit, sweep, wiring and kit-lvs) gets its run folders from one function, which empties only a folder that an earlier run marked as its own, takes an empty one, and refuses one that holds anything else. A ``--runs`` folder that is an input, holds one, or is the clone's root or a folder above it is refused with exit 2.
+     - tests/test_kitlvs.py keeps a foreign file in ``--runs`` and refuses the folder of the GDS and CDL, the project root, the layout file and a folder above the inputs, with ``shutil.rmtree`` guarded so that the old code could not reach the clone. tests/test_runs.py tests the run folders on their own and refuses the netlist's folder, a folder above it, the project and a corner folder with a user's file in sweep, and the project in fit. The ``--runs`` that is the layout file was already refused before the repair. The cases of tests/test_runs.py were written with the repair and not run on the code before it.
+   * - U-2
+     - ``size -o designs/process_fit.csv`` wrote the report over the committed fit table with exit 0, and so did an output on the limits file or on designs/reference_fit.csv.
+     - Every command notes each file that it reads, those named on its command line and those it opens on the way, the kit's files included. The one write function refuses an output that is any of them, through links too, with exit 2.
+     - tests/test_cli.py runs size with ``-o`` on each of its three other inputs in a copy of the project, and checks that each file is unchanged and nothing is left. tests/test_runs.py checks the refusal through a symbolic and a hard link.
+   * - U-3
+     - agreement wrote Markdown over its sizing report with exit 0, crashed with a traceback on a ``--gds`` that is not a layout, and exited 1 for a missing ``--config``.
+     - agreement refuses an output on any of its six inputs, and a missing input, before its timed runs, and exits 2 naming a layout that KLayout cannot read.
+     - tests/test_agreement.py, with the timed runs replaced by a recorder. The output on the report was refused before the repair too, but only after the timed runs.
+   * - U-4
+     - extract passed a schematic with iout or vss dropped from its ``.subckt`` line, and the extracted subcircuit lacked that port. An extra port dangled. kit-lvs reported a match for a kit view without iout.
+     - extract refuses a port that the schematic's ``.subckt`` line and the layout's labels do not share, with exit 2 and the port's name. kit-lvs compares the view's ports with the layout's labelled pins after its runner ran, and lists each difference as a mismatch with exit 3.
+     - tests/test_extract.py drops iout and vss and adds a port. tests/test_kitlvs.py drops iout, adds a port and renames iout.
+   * - U-5
+     - extract passed a vg label on iref's metal and a layout without its iout label, which lef refuses. Neither extract nor lef refused a port label moved onto an inner net that carries no label of its own.
+     - extract reads the labels of the pin purpose as well, keeps every label, and checks after the netlist comparison that each label sits on the net it names. lef matches the layout's devices and nets against the report's devices with the same code, so it refuses a label on the wrong net and a layout unlike its report.
+     - tests/test_extract.py and tests/test_lef.py move the iout label onto a3 and n2 on Metal2 and onto a3 on Metal3, in both polarities for lef. tests/test_extract.py adds a second label on iref's net in text and pin purpose, and removes the iout label.
+   * - U-6
+     - ``netlist --cell rung_bias`` wrote the reference without pair1 or rsource with exit 0, and ``layout`` exited 1 with a KeyError. A gate on a net that no other device uses passed. An edit of ``reference.resistor.l_um`` changed nothing in any step.
+     - The report reader rebuilds the reference's device list from the sizes that its devices carry, the pair ratio and the mirror ratio, and holds every device to it in order, so every role is present, every net is the design's and the devices of a matched row are equal. The resistor entry must give the rsource device's width and length. The ladder's devices are held to the nets of their places in the same way. Both refusals exit 2.
+     - tests/test_report.py removes pair1 and rsource, moves a gate and a drain to a net of their own, makes one device of a matched row wider or longer, changes a role, adds a device and edits the resistor entry or the device alone, each through netlist and layout of rung_bias. An edit of both reaches the netlist. It also moves a switch gate and a series gate of the ladder.
+   * - U-7
+     - kit-lvs exited 1 for a missing GDS or schematic, for a file that is not a GDS, an unknown cell and an empty kit view, with only "see runner.log" to go on.
+     - kit-lvs checks the layout and the view before its runner starts and exits 2 naming the fault. A runner log that says the netlists do not match gives exit 3.
+     - tests/test_kitlvs.py, one test a case. A runner that crashes or prints no verdict still exits 1.
+   * - U-8
+     - Smaller faults. sweep showed ngspice's "incomplete or empty netlist" instead of its own line before it, such as "Too many parameters for subcircuit type". Some refusals of size did not name the design file. The report reader took keys that the size step does not write. reference-fit called its ``--corners`` file the limits. The report stored absolute paths, so a moved clone's report named files that were gone. The extractor's element order followed the GDS path.
+     - The ngspice runner quotes the line that ngspice printed before it gave up, with the lines that continue it. size puts the design file in front of any refusal that lacks it. The report reader refuses an unknown key at every level. The corner reader names the file by its role. The report gives its files relative to its own folder, and the reader resolves them there. The extractor numbers inner nodes by layer and place and lists its elements in node order.
+     - tests/test_sweep.py, tests/test_design.py (refusals of size and a report read after its tree was moved), tests/test_report.py (an unknown key at each level), tests/test_reference.py and tests/test_extract.py, which extracts two copies of one layout at different paths. The cases of the ngspice line, the corners file and the moved report were written with their repairs and not run on the code before them. The ngspice log of the short subcircuit call shows why the old reader missed it: the first line that begins with "error" is the one about the empty netlist.
+   * - U-9
+     - fit, predict, reference, reference_fit, sizing and sweep imported each other in a loop, and took private names of one another, such as ``sweep._ngspice_fault`` and ``fit._read_wrdata``.
+     - The corners and the limits reader, the ngspice runner with its log and data readers, and the sizing report's reader are modules of their own at the bottom of the package. Built right after that change, the sizing report differed from the one before only in the clone's folder that its paths named, the netlists and the LEF were byte-identical, and the GDS differed only in its dates. The tiler now leaves the dates out, so that one report gives the same bytes. The extracted netlist differed in its element order, the fault of U-8. The later repairs of U-6 and U-8 change the report on purpose.
+     - tests/test_imports.py finds no loop and no private name taken from another module, and it fails on the tree before the change.

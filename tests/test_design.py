@@ -383,12 +383,13 @@ def test_read_text_reads_utf8(tmp_path):
     print("design: read_text reads UTF-8 text")
 
 
-# Refusals of the size step that arise past the design reader: edits and a fragment of each
+# Refusals of the size step, most of which arise past the design reader: edits and a fragment of each
 SIZE_REFUSALS = [
     ("absent fit table", {"fit": '"absent.csv"'}, "cannot read the process fit table"),
     ("absent reference fit", {"device_fit": '"absent.csv"'}, "cannot read the reference fit table"),
     ("mirror out of compliance", {"cascode": "{w_um = 8.0, l_um = 2.6, fingers = 2}"}, "out of compliance"),
     ("pair not fitted", {"pair": "{w_um = 5.0, l_um = 2.0, fingers = 1}"}, "run make reference-fit"),
+    ("pair ratio of one", {"pair_ratio": 1}, "pair_ratio: 1 is out of range"),
 ]
 
 
