@@ -1,19 +1,15 @@
 # Ladder placement
 
-import math
-
 from ditto_rung import floorplan, kit
 from ditto_rung.canvas import (CONT, GRID, LAYERS, PAD_M1, POLY_PAD, RAIL, VIA, VIA_SPACE, WELL_OVER_NTAP,
-                               WELL_OVER_PMOS, Canvas, Device, TilerError, snap)
+                               WELL_OVER_PMOS, Canvas, Device, TilerError)
+from ditto_rung.floorplan import BODY_TAP_GAP, BUS_GAP, TRACK, TRACK_CLEARANCE, TRACKS
 
 # Unit bars and gate bar, up from the unit origin
 BAR = 0.30
 GATE_BAR_GAP = 0.15
 GATE_BAR = 0.45
 GATE_CONTACT = 0.38
-
-# Column pitch over the tallest device
-PITCH_MARGIN = 1.3
 
 # Driver column, left of the units
 PMOS_LEFT = -1.8
@@ -32,7 +28,6 @@ OVERLAP = 0.01
 
 # Ties
 TAP_OFFSET = 0.39
-BODY_TAP_GAP = 0.6
 BODY_STRAP = (0.14, 0.64)
 BODY_STRAP_LOW = 0.09
 DRIVER_WELL_TOP = 1.0
@@ -43,17 +38,10 @@ UNIT_WELL_BOTTOM = 1.4
 UNIT_WELL_RIGHT = 2.2
 UNIT_WELL_TOP = 2.1
 
-# Metal3 node tracks and lines, Metal4 buses, top pins
-TRACKS = (0.75, 1.70, 2.65)
-TRACK = 0.70
-TRACK_CLEARANCE = 0.5
+# Metal3 lines, Metal4 bus ends, top pins
 LINE = 0.30
-BUS = 3.0
-BUS_MIN = 0.8
-BUS_GAP = 0.8
 BUS_END = 0.3
 BUS_STACK_MAX = 4
-UNIT_END = 0.2
 VIA_PAD_MARGIN = 0.2
 TOP_STRAP = 1.2
 PIN_RISE = 1.5
@@ -87,19 +75,23 @@ class LadderPlacement:
     def build(self):
         canvas = self.canvas
         order = floorplan.slots(self.report)
-        units = [self.drawn[name] for name in order]
-        width = units[0].width
+        width = self.drawn[order[0]].width
         if abs(width - floorplan.unit_height(self.report)) > GRID / 2:
             raise TilerError(f"the units are drawn {width:.3f} um tall, not one finger width")
         drivers = {kind: [self.drawn[d["name"]] for d in self.report["devices"]
                           if d["role"] == "driver" and d["model"] == kit.model(kind)]
                    for kind in ("nmos", "pmos")}
         self.nmos, self.pmos = drivers["nmos"][0], drivers["pmos"][0]
-        pitch = snap(max(width, self.pmos.width, self.nmos.width) + PITCH_MARGIN)
-        self.origin = {name: -k * pitch for k, name in enumerate(order)}
+        self.check_prediction()
+
+        # Refuse units that the floorplan refuses
+        fault = floorplan.unit_fault(self.report)
+        if fault:
+            raise TilerError(fault)
+        self.origin = floorplan.unit_origins(self.report)
         off_rail = self.report["off_rail"]
-        shortest = min(unit.length for unit in units)
-        longest = max(unit.length for unit in units)
+        lengths = floorplan.unit_lengths(self.report)
+        shortest, longest = min(lengths.values()), max(lengths.values())
 
         # Place driver columns left of the units
         p_left = PMOS_LEFT
@@ -262,9 +254,7 @@ class LadderPlacement:
 
         # Run the output buses on metal4 over the shortest unit
         start = TRACKS[-1] + TRACK / 2 + TRACK_CLEARANCE
-        bus = min(BUS, (shortest - UNIT_END - start - BUS_GAP) / 2)
-        if bus < BUS_MIN:
-            raise TilerError(f"the unit is {shortest:.2f} um long, too short for the tracks and the output buses")
+        bus = floorplan.bus_width(shortest)
         stack_pitch = VIA[3] + VIA_SPACE[3]
         count = min(BUS_STACK_MAX, int((bus - VIA_PAD_MARGIN + VIA_SPACE[3]) / stack_pitch))
         for net, x in (("iout", start + bus / 2), ("ioutb", start + 1.5 * bus + BUS_GAP)):
@@ -278,15 +268,11 @@ class LadderPlacement:
         # Tie the body of the units just right of each unit, strapped on the right
         body = self.devices[order[0]]["b"]
         tap = {"ntap1": self.ntap, "ptap1": self.ptap}[floorplan.body_tie_kind(self.report)]
-        ties = []
-        for name in floorplan.body_tie_slots(self.report):
-            x = self.drawn[name].length + BODY_TAP_GAP
-            canvas.place(tap, x, self.origin[name])
-            ties.append((x, self.origin[name]))
+        for x, y in floorplan.body_tie_places(self.report).values():
+            canvas.place(tap, x, y)
             if x < x_tap:
-                low = self.origin[name] + BODY_STRAP[0]
+                low = y + BODY_STRAP[0]
                 canvas.box("metal1", x + BODY_STRAP[0], low, x_tap + BODY_STRAP[0], low + BODY_STRAP[1] - BODY_STRAP[0])
-        self.check_latch_up(order, ties, tap)
         low_tap = self.origin[order[-1 if len(order) % 2 else -2]]
         strap_left, strap_right = x_tap + BODY_STRAP[0], x_tap + BODY_STRAP[1]
         canvas.box("metal1", strap_left, low_tap + BODY_STRAP_LOW, strap_right, top_y + BAR)
@@ -301,25 +287,24 @@ class LadderPlacement:
             canvas.pin("metal3", net, x - LINE / 2, pin_y - PIN, x + LINE / 2, pin_y)
         return self.cell
 
-    def check_latch_up(self, order, places, tap):
-        """Refuse a unit with any part farther than LU.a (PMOS) or LU.b (NMOS) from a body tie."""
-        rule = "LU_a" if self.report["polarity"] == "pmos" else "LU_b"
-        reach = kit.rule(rule)
-        tie = tap.dbbox(self.layout.layer(*LAYERS["activ"]))
-        ties = [tie.moved(x, y) for x, y in places]
+    def check_prediction(self):
+        """Hold every drawn Activ to the floorplan's prediction, from which the unit refusals are taken."""
+        tolerance = self.layout.dbu / 2
+        for name, device in self.devices.items():
+            drawn = self.drawn[name]
+            length = floorplan.activ_length(device["model"], device["w_um"], device["l_um"], device["fingers"])
+            width = floorplan.finger_width(device["model"], device["w_um"], device["fingers"])
+            if abs(drawn.length - length) > tolerance or abs(drawn.width - width) > tolerance:
+                raise kit.KitError(f"the {drawn.kind} PCell drew the Activ of {name} {drawn.length:.3f} um by "
+                                   f"{drawn.width:.3f} um, not {length:.3f} um by {width:.3f} um as predicted")
 
-        # Sample the far edge of each unit, since every tie lies to its right
-        for name in order:
-            activ = self.drawn[name].activ.moved(0, self.origin[name])
-            steps = max(1, int(activ.height() / 0.1))
-            for k in range(steps + 1):
-                y = activ.bottom + k * activ.height() / steps
-                nearest = min(math.hypot(max(t.left - activ.left, 0), max(t.bottom - y, y - t.top, 0))
-                              for t in ties)
-                if nearest > reach + self.layout.dbu / 2:
-                    raise TilerError(f"unit {name} reaches {nearest:.3f} um from the nearest body tie, past "
-                                     f"the {reach:g} um of rule {rule.replace('_', '.')}; use fewer fingers "
-                                     f"or a shorter unit")
+        # Check the body tie as well
+        tap = {"ntap1": self.ntap, "ptap1": self.ptap}[floorplan.body_tie_kind(self.report)]
+        box = tap.dbbox(self.layout.layer(*LAYERS["activ"]))
+        drawn = (box.left, box.bottom, box.right, box.top)
+        predicted = floorplan.tie_activ(self.report)
+        if any(abs(a - b) > tolerance for a, b in zip(drawn, predicted)):
+            raise kit.KitError(f"the {tap.name} PCell drew its Activ at {drawn}, not at {predicted} as predicted")
 
     def source_net(self, kind):
         """Return the one net that every driver of a kind has its source on."""

@@ -7,7 +7,7 @@ import re
 import klayout.db as db
 import pytest
 
-from ditto_rung import kit
+from ditto_rung import floorplan, kit
 from designs import POLARITY, variant
 from ditto_rung.cli import main
 
@@ -305,8 +305,46 @@ def test_latch_up_reach(tmp_path, capsys, polarity):
     stderr = capsys.readouterr().err
     assert status == 2, stderr
     assert f"reaches 20.002 um from the nearest body tie, past the 20 um of rule {rule}" in stderr
+    assert stderr.strip().endswith(f"tiler: {floorplan.unit_fault(json.loads(report.read_text()))}")
     assert not (outside / "ladder.gds").exists()
     print(f"tiler: {polarity} units of L = 3.735 um are drawn and of 3.74 um refused by {rule}")
+
+
+def with_lengths(report, lengths):
+    """Copy a report with the named units lengthened or shortened."""
+    devices = [dict(d, l_um=lengths[d["name"]]) if d["name"] in lengths else d for d in report["devices"]]
+    return dict(report, devices=devices)
+
+
+def refusal(folder, capsys, report):
+    """The tiler's refusal of a report, or None when it draws it."""
+    folder.mkdir()
+    path = folder / "ladder.json"
+    path.write_text(json.dumps(report))
+    status = main(["layout", str(path), "-o", str(folder / "ladder.gds")])
+    stderr = capsys.readouterr().err
+    assert status in (0, 2), stderr
+    return stderr.strip().partition("tiler: ")[2] if status else None
+
+
+def test_farthest_unit_is_refused_in_either_order(tmp_path, capsys):
+    # Lengthen two tapped units unequally, in both orders
+    report = json.loads(sized(tmp_path).read_text())
+    orders = ((3.8, 3.85), (3.85, 3.8))
+    messages = []
+    for k, order in enumerate(orders):
+        changed = with_lengths(report, dict(zip(("series1", "out4"), order)))
+        messages.append(refusal(tmp_path / f"order{k}", capsys, changed))
+
+        # Check that the tiler refuses as the report reader's check does
+        assert messages[-1] == floorplan.unit_fault(changed)
+    for order, message in zip(orders, messages):
+        print(f"tiler: series1 and out4 at {order[0]} and {order[1]} um give {message}")
+
+    # Check that both orders report the farther reach
+    found = [float(re.search(r"reaches ([0-9.]+) um", message).group(1)) for message in messages]
+    assert found[0] == found[1]
+    print(f"tiler: both orders report the farthest reach, {found[0]} um")
 
 
 def test_each_run_has_its_own_temporary_folder(tmp_path, monkeypatch):
