@@ -305,7 +305,7 @@ def test_latch_up_reach(tmp_path, capsys, polarity):
     stderr = capsys.readouterr().err
     assert status == 2, stderr
     assert f"reaches 20.002 um from the nearest body tie, past the 20 um of rule {rule}" in stderr
-    assert stderr.strip().endswith(f"tiler: {floorplan.unit_fault(json.loads(report.read_text()))}")
+    assert stderr.strip().endswith(f": {floorplan.unit_fault(json.loads(report.read_text()))}")
     assert not (outside / "ladder.gds").exists()
     print(f"tiler: {polarity} units of L = 3.735 um are drawn and of 3.74 um refused by {rule}")
 
@@ -317,14 +317,14 @@ def with_lengths(report, lengths):
 
 
 def refusal(folder, capsys, report):
-    """The tiler's refusal of a report, or None when it draws it."""
+    """The layout step's refusal of a report, which it must refuse."""
     folder.mkdir()
     path = folder / "ladder.json"
     path.write_text(json.dumps(report))
     status = main(["layout", str(path), "-o", str(folder / "ladder.gds")])
     stderr = capsys.readouterr().err
-    assert status in (0, 2), stderr
-    return stderr.strip().partition("tiler: ")[2] if status else None
+    assert status == 2, stderr
+    return stderr.strip()
 
 
 def test_farthest_unit_is_refused_in_either_order(tmp_path, capsys):
@@ -336,8 +336,8 @@ def test_farthest_unit_is_refused_in_either_order(tmp_path, capsys):
         changed = with_lengths(report, dict(zip(("series1", "out4"), order)))
         messages.append(refusal(tmp_path / f"order{k}", capsys, changed))
 
-        # Check that the tiler refuses as the report reader's check does
-        assert messages[-1] == floorplan.unit_fault(changed)
+        # Check that the layout step refuses as the floorplan does
+        assert messages[-1].endswith(f": {floorplan.unit_fault(changed)}")
     for order, message in zip(orders, messages):
         print(f"tiler: series1 and out4 at {order[0]} and {order[1]} um give {message}")
 
