@@ -7,7 +7,7 @@ import math
 import re
 from pathlib import Path
 
-from . import files, kit
+from . import files, floorplan, kit
 from . import reference as bias
 from .design import BITS_MAX, BITS_MIN, GATE_LINES, POLARITIES, TILER, DesignError, Reference, Size, show, size_fault
 
@@ -363,6 +363,11 @@ def load_report(path: str | Path) -> dict:
     for port in port_list:
         if port not in used:
             raise check.fail("", f"port {port} is not connected to any device")
+
+    # Refuse units that the tiler cannot draw, so that the netlister refuses them too
+    fault = floorplan.unit_fault(report)
+    if fault:
+        raise check.fail("", fault)
 
     # Check the names of the predicted figures
     prediction = check.table(report, "prediction", "")

@@ -167,9 +167,9 @@ A review of the flow tried every step on a fresh clone as a new user would, with
      - kit-lvs checks the layout and the view before its runner starts and exits 2 naming the fault. A runner log that says the netlists do not match gives exit 3.
      - tests/test_kitlvs.py, one test a case. A runner that crashes or prints no verdict still exits 1.
    * - U-8
-     - Smaller faults. sweep showed ngspice's "incomplete or empty netlist" instead of its own line before it, such as "Too many parameters for subcircuit type". Some refusals of size did not name the design file. The report reader took keys that the size step does not write. reference-fit called its ``--corners`` file the limits. The report stored absolute paths, so a moved clone's report named files that were gone. The extractor's element order followed the GDS path.
-     - The ngspice runner quotes the line that ngspice printed before it gave up, with the lines that continue it. size puts the design file in front of any refusal that lacks it. The report reader refuses an unknown key at every level. The corner reader names the file by its role. The report gives its files relative to its own folder, and the reader resolves them there. The extractor numbers inner nodes by layer and place and lists its elements in node order.
-     - tests/test_sweep.py, tests/test_design.py (refusals of size and a report read after its tree was moved), tests/test_report.py (an unknown key at each level), tests/test_reference.py and tests/test_extract.py, which extracts two copies of one layout at different paths. The cases of the ngspice line, the corners file and the moved report were written with their repairs and not run on the code before them. The ngspice log of the short subcircuit call shows why the old reader missed it: the first line that begins with "error" is the one about the empty netlist.
+     - Smaller faults. sweep showed ngspice's "incomplete or empty netlist" instead of its own line before it, such as "Too many parameters for subcircuit type". Some refusals of size did not name the design file. The netlister wrote a ladder whose unit length the tiler refuses. The report reader took keys that the size step does not write. reference-fit called its ``--corners`` file the limits. The report stored absolute paths, so a moved clone's report named files that were gone. The extractor's element order followed the GDS path.
+     - The ngspice runner quotes the line that ngspice printed before it gave up, with the lines that continue it. size puts the design file in front of any refusal that lacks it. ditto_rung/floorplan.py predicts each unit's drawn Activ from the kit's rules as the PCell draws it, and gives both refusals of a unit's length, the buses' room and the latch-up reach, to the report reader and so to the netlister and the tiler alike. The report reader refuses an unknown key at every level. The corner reader names the file by its role. The report gives its files relative to its own folder, and the reader resolves them there. The extractor numbers inner nodes by layer and place and lists its elements in node order.
+     - tests/test_sweep.py, tests/test_design.py (refusals of size and a report read after its tree was moved), tests/test_report.py (an unknown key at each level), tests/test_reference.py, tests/test_extract.py, which extracts two copies of one layout at different paths, and tests/test_floorplan.py, which holds the predicted Activ to 392 PCells drawn in KLayout and runs the netlister on a unit that the tiler refuses. The cases of the ngspice line, the corners file and the moved report were written with their repairs and not run on the code before them. The ngspice log of the short subcircuit call shows why the old reader missed it: the first line that begins with "error" is the one about the empty netlist.
    * - U-9
      - fit, predict, reference, reference_fit, sizing and sweep imported each other in a loop, and took private names of one another, such as ``sweep._ngspice_fault`` and ``fit._read_wrdata``.
      - The corners and the limits reader, the ngspice runner with its log and data readers, and the sizing report's reader are modules of their own at the bottom of the package. Built right after that change, the sizing report differed from the one before only in the clone's folder that its paths named, the netlists and the LEF were byte-identical, and the GDS differed only in its dates. The tiler now leaves the dates out, so that one report gives the same bytes. The extracted netlist differed in its element order, the fault of U-8. The later repairs of U-6 and U-8 change the report on purpose.

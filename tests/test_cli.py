@@ -152,10 +152,9 @@ def test_refused_report_leaves_no_folder(tmp_path, short_report, capsys, bytecod
     names = listing(tmp_path)
     output = tmp_path / "new" / "deeper" / "short.gds"
 
-    # Let the tiler refuse the report, an input fault
+    # Let the report reader refuse the report for the tiler, an input fault
     assert main(["layout", str(short_report), "-o", str(output)]) == 2
     line = one_line(capsys)
-    assert "tiler: " in line
     assert "too short for the tracks and the output buses" in line
     assert listing(tmp_path) == names
     assert not bytecode.exists()

@@ -237,7 +237,6 @@ def test_missing_kit_fails(reports, tmp_path, monkeypatch):
     print("floorplan: the check fails without the kit")
 
 
-@pytest.mark.xfail(strict=True, reason="report.load_report does not call floorplan.unit_fault yet")
 def test_netlister_refuses_what_the_tiler_refuses(reports, tmp_path, capsys):
     report = resized(reports["nmos"], l_um=3.74)
     path = tmp_path / "long.json"

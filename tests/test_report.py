@@ -58,11 +58,12 @@ def too_many_fingers(report):
     fingers(report, 33)
 
 
-def fingers(report, count):
-    report["unit"].update(w_um=float(count), fingers=count)
+def fingers(report, count, l_um=None):
+    size = {"w_um": float(count), "fingers": count, **({"l_um": l_um} if l_um else {})}
+    report["unit"].update(size)
     for device in report["devices"]:
         if device["role"] != "driver":
-            device.update(w_um=float(count), fingers=count)
+            device.update(size)
 
 
 def too_many_dummies(report):
@@ -132,7 +133,8 @@ def test_edited_report_refused(committed, tmp_path, capsys, command, edit, fragm
 
 # Edits at a bound, which both steps accept
 ACCEPTED = [
-    ("fingers at bound", lambda report: fingers(report, 32)),
+    # Shorten the units of 32 fingers to 0.2 um, since at 3.7 um they reach past LU.b
+    ("fingers at bound", lambda report: fingers(report, 32, l_um=0.2)),
     ("dummies at bound", lambda report: dummies(report, 4)),
     ("unit at longest", lambda report: set_device(report, "leg1", l_um=10.0)),
 ]
