@@ -7,20 +7,19 @@ import pytest
 
 from ditto_rung import agreement
 from ditto_rung.cli import main
+from messages import one_line
 
 
 @pytest.fixture(scope="module")
-def inputs(report_path, tmp_path_factory):
+def inputs(ladder_views, tmp_path_factory):
     """The committed ladder's report, layout and schematic, and stand-ins for the two extractions and the configuration."""
     folder = tmp_path_factory.mktemp("agreement")
-    gds, schematic = folder / "rung_ladder8.gds", folder / "rung_ladder8.spice"
-    assert main(["layout", str(report_path), "-o", str(gds)]) == 0
-    assert main(["netlist", str(report_path), "-o", str(schematic)]) == 0
+    report_path, gds, schematic = ladder_views
     own, magic, config = folder / "own.spice", folder / "magic.spice", folder / "magic.toml"
     own.write_text("* own extraction\n")
     magic.write_text("* Magic extraction\n")
     config.write_text("# signoff configuration\n")
-    print("agreement: drew the committed ladder and wrote its schematic")
+    print("agreement: wrote stand-ins for both extractions and the configuration")
     return {"--report": report_path, "--gds": gds, "--schematic": schematic, "--own": own, "--magic": magic,
             "--config": config}
 
@@ -54,15 +53,6 @@ def command(paths, **changes):
     for option, path in options.items():
         line += [option, str(path)]
     return line
-
-
-def one_line(capsys):
-    """The one line on stderr, with no traceback."""
-    error = capsys.readouterr().err
-    assert "Traceback" not in error
-    lines = error.splitlines()
-    assert len(lines) == 1, f"expected one line on stderr, got {error!r}"
-    return lines[0]
 
 
 def test_stand_ins_give_the_tables(copies, timed, tmp_path, capsys):

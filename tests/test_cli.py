@@ -11,6 +11,7 @@ import pytest
 from ditto_rung import layout, output
 from ditto_rung.cli import main
 from designs import variant
+from messages import one_line
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "rung_ladder8.toml"
@@ -24,15 +25,6 @@ OUTPUTS = {"size": "out.json", "netlist": "out.spice", "layout": "out.gds"}
 def listing(folder):
     """Every path under a folder, relative to it."""
     return sorted(str(path.relative_to(folder)) for path in Path(folder).rglob("*"))
-
-
-def one_line(capsys):
-    """Return the one line on stderr, with no traceback."""
-    error = capsys.readouterr().err
-    assert "Traceback" not in error
-    lines = error.splitlines()
-    assert len(lines) == 1, f"expected one line on stderr, got {error!r}"
-    return lines[0]
 
 
 # Make a minimum-length NMOS unit, which the tiler refuses. Its Ir is lowered so that

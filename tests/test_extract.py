@@ -192,14 +192,9 @@ def test_ladder_netlist_keeps_ports_and_names(ladder):
 
 
 @pytest.fixture(scope="module")
-def drawn(report_path, tmp_path_factory):
+def drawn(ladder_views):
     """The committed ladder drawn and netlisted."""
-    folder = tmp_path_factory.mktemp("ladder_drawn")
-    gds, schematic = folder / "rung_ladder8.gds", folder / "rung_ladder8.spice"
-    assert main(["layout", str(report_path), "-o", str(gds)]) == 0
-    assert main(["netlist", str(report_path), "-o", str(schematic)]) == 0
-    print("extract: drew and netlisted the committed ladder")
-    return gds, schematic
+    return ladder_views[1:]
 
 
 def refused(capsys, gds, schematic, output, pattern):

@@ -10,6 +10,7 @@ import pytest
 
 from ditto_rung import kitlvs, runs
 from ditto_rung.cli import main
+from messages import one_line
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "rung_ladder8"
@@ -64,15 +65,6 @@ def edited(view, folder, pattern, replacement, count=1):
     path = folder / "edited.cdl"
     path.write_text(changed)
     return path
-
-
-def one_line(capsys):
-    """The one line on stderr, with no traceback."""
-    error = capsys.readouterr().err
-    assert "Traceback" not in error
-    lines = error.splitlines()
-    assert len(lines) == 1, f"expected one line on stderr, got {error!r}"
-    return lines[0]
 
 
 def listing(folder):

@@ -90,6 +90,29 @@ def wrong_role(report):
     set_device(report, "leg2", role="series")
 
 
+def step_refusal(committed, folder, capsys, command, edit, fragment):
+    """Run a step on an edited copy of the report, expect one line and exit 2 and nothing written, and return the reason."""
+    report = json.loads(json.dumps(committed))
+    edit(report)
+    source = folder / "edited.json"
+    source.write_text(json.dumps(report))
+    before = source.read_bytes()
+
+    # Run the step and expect one line and exit 2
+    output = folder / "out" / ("cell.spice" if command[0] == "netlist" else "cell.gds")
+    status = main([command[0], str(source), *command[1:], "-o", str(output)])
+    stderr = capsys.readouterr().err
+    assert status == 2, stderr
+    lines = stderr.strip().splitlines()
+    assert len(lines) == 1 and "Traceback" not in stderr, stderr
+    assert fragment in lines[0], lines[0]
+
+    # Check that nothing was written
+    assert source.read_bytes() == before
+    assert sorted(p.name for p in folder.iterdir()) == ["edited.json"]
+    return lines[0].split(": ", 2)[-1]
+
+
 # Edits that both netlist and layout must refuse: id, edit, fragment of the message
 REFUSED = [
     ("series width", series_width, "(series3): w_um 8.0 in 4 fingers differs from the unit entry's 36.0"),
@@ -109,26 +132,8 @@ REFUSED = [
 @pytest.mark.parametrize("command", ["netlist", "layout"])
 @pytest.mark.parametrize("edit,fragment", [r[1:] for r in REFUSED], ids=[r[0] for r in REFUSED])
 def test_edited_report_refused(committed, tmp_path, capsys, command, edit, fragment):
-    # Write the edited report
-    report = json.loads(json.dumps(committed))
-    edit(report)
-    source = tmp_path / "edited.json"
-    source.write_text(json.dumps(report))
-    before = source.read_bytes()
-
-    # Run the step and expect one line and exit 2
-    output = tmp_path / "out" / ("ladder.spice" if command == "netlist" else "ladder.gds")
-    status = main([command, str(source), "-o", str(output)])
-    stderr = capsys.readouterr().err
-    assert status == 2, stderr
-    lines = stderr.strip().splitlines()
-    assert len(lines) == 1, stderr
-    assert fragment in lines[0], lines[0]
-
-    # Check that nothing was written
-    assert source.read_bytes() == before
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["edited.json"]
-    print(f"report: {command} refuses it: {lines[0].split(': ', 2)[-1]}")
+    line = step_refusal(committed, tmp_path, capsys, [command], edit, fragment)
+    print(f"report: {command} refuses it: {line}")
 
 
 # Edits at a bound, which both steps accept
@@ -150,6 +155,20 @@ def test_report_at_bound_accepted(committed, tmp_path, capsys, edit):
     assert main(["netlist", str(source), "-o", str(output)]) == 0, capsys.readouterr().err
     assert output.is_file()
     print("report: the netlister accepts the report at its bound")
+
+
+def reader_refusal(committed, folder, edit, fragment):
+    """Write an edited copy of the report, expect the reader to refuse it by name, and return the reason."""
+    report = json.loads(json.dumps(committed))
+    edit(report)
+    source = folder / "edited.json"
+    source.write_text(json.dumps(report))
+    with pytest.raises(report_module.ReportError) as caught:
+        report_module.load_report(source)
+    message = str(caught.value)
+    assert message.startswith(f"{source}: "), message
+    assert fragment in message, message
+    return message.split(": ", 1)[-1]
 
 
 def gate_line_of(report, **values):
@@ -190,19 +209,8 @@ GATE_LINE_REFUSED = [
 
 @pytest.mark.parametrize("edit,fragment", [r[1:] for r in GATE_LINE_REFUSED], ids=[r[0] for r in GATE_LINE_REFUSED])
 def test_gate_line_refused(committed, tmp_path, edit, fragment):
-    # Write the edited report
-    report = json.loads(json.dumps(committed))
-    edit(report)
-    source = tmp_path / "edited.json"
-    source.write_text(json.dumps(report))
-
-    # Read it and expect the fault by name
-    with pytest.raises(report_module.ReportError) as caught:
-        report_module.load_report(source)
-    message = str(caught.value)
-    assert message.startswith(f"{source}: "), message
-    assert fragment in message, message
-    print(f"report: the reader refuses the gate line: {message.split(': ', 1)[-1]}")
+    message = reader_refusal(committed, tmp_path, edit, fragment)
+    print(f"report: the reader refuses the gate line: {message}")
 
 
 # Gate lines at the bounds, which the reader accepts
@@ -276,21 +284,8 @@ REFERENCE_REFUSED = [
 @pytest.mark.parametrize("command", ["netlist", "layout"])
 @pytest.mark.parametrize("edit,fragment", [r[1:] for r in REFERENCE_REFUSED], ids=[r[0] for r in REFERENCE_REFUSED])
 def test_edited_reference_refused(committed, tmp_path, capsys, command, edit, fragment):
-    report = json.loads(json.dumps(committed))
-    edit(report)
-    source = tmp_path / "edited.json"
-    source.write_text(json.dumps(report))
-
-    # Run the step on the reference and expect one line and exit 2
-    output = tmp_path / "out" / ("bias.spice" if command == "netlist" else "bias.gds")
-    status = main([command, str(source), "--cell", "rung_bias", "-o", str(output)])
-    stderr = capsys.readouterr().err
-    assert status == 2, stderr
-    lines = stderr.strip().splitlines()
-    assert len(lines) == 1 and "Traceback" not in stderr, stderr
-    assert fragment in lines[0], lines[0]
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["edited.json"]
-    print(f"report: {command} of rung_bias refuses it: {lines[0].split(': ', 2)[-1]}")
+    line = step_refusal(committed, tmp_path, capsys, [command, "--cell", "rung_bias"], edit, fragment)
+    print(f"report: {command} of rung_bias refuses it: {line}")
 
 
 def test_resistor_edited_in_both_places_reaches_the_netlist(committed, tmp_path, capsys):
@@ -322,12 +317,5 @@ LADDER_REFUSED = [
 
 @pytest.mark.parametrize("edit,fragment", [r[1:] for r in LADDER_REFUSED], ids=[r[0] for r in LADDER_REFUSED])
 def test_edited_ladder_refused_by_the_reader(committed, tmp_path, edit, fragment):
-    report = json.loads(json.dumps(committed))
-    edit(report)
-    source = tmp_path / "edited.json"
-    source.write_text(json.dumps(report))
-    with pytest.raises(report_module.ReportError) as caught:
-        report_module.load_report(source)
-    message = str(caught.value)
-    assert message.startswith(f"{source}: ") and fragment in message, message
-    print(f"report: the reader refuses it: {message.split(': ', 1)[-1]}")
+    message = reader_refusal(committed, tmp_path, edit, fragment)
+    print(f"report: the reader refuses it: {message}")
