@@ -23,9 +23,6 @@ BUS_MIN = 0.8
 BUS_GAP = 0.8
 UNIT_END = 0.2
 
-# Sample the far edge of each unit at this step
-SAMPLE_STEP = 0.1
-
 # Match the database unit of the tiler's layout, which rounds every drawn edge to it
 DBU = 0.001
 
@@ -179,24 +176,34 @@ def bus_width(shortest):
     return min(BUS, (shortest - UNIT_END - start - BUS_GAP) / 2)
 
 
+def _nearest(y, ties):
+    """The distance from a point of a unit's far edge, at height y, to the nearest tie."""
+    return min(math.hypot(max(left, 0.0), max(low - y, y - high, 0.0)) for left, low, high in ties)
+
+
 def latch_up_reach(report):
     """The farthest that any part of a unit lies from its nearest body tie, and the first unit that reaches it."""
     origins = unit_origins(report)
     left, bottom, right, top = tie_activ(report)
     ties = [(x + left, y + bottom, y + top) for x, y in body_tie_places(report).values()]
 
-    # Sample the far edge of each unit, since every tie lies to its right
+    # Try the ends of each unit's far edge, since every tie lies to its right, and each height
+    # where a tie below and a tie above stand equally far, since the farthest point lies there
     farthest, unit = 0.0, None
     for name in slots(report):
         low = origins[name]
-        height = _width(_device(report, name))
-        steps = max(1, int(height / SAMPLE_STEP))
-        for k in range(steps + 1):
-            y = low + k * height / steps
-            nearest = min(math.hypot(max(tie_left, 0.0), max(tie_bottom - y, y - tie_top, 0.0))
-                          for tie_left, tie_bottom, tie_top in ties)
-            if nearest > farthest + NOISE:
-                farthest, unit = nearest, name
+        high = low + _width(_device(report, name))
+        heights = [low, high]
+        for left_below, _, top_below in ties:
+            for left_above, bottom_above, _ in ties:
+                if top_below < bottom_above:
+                    y = ((left_above ** 2 - left_below ** 2 + bottom_above ** 2 - top_below ** 2)
+                         / (2 * (bottom_above - top_below)))
+                    if low < y < high:
+                        heights.append(y)
+        reach = max(_nearest(y, ties) for y in heights)
+        if reach > farthest + NOISE:
+            farthest, unit = reach, name
     return farthest, unit
 
 

@@ -174,3 +174,7 @@ A review of the flow tried every step on a fresh clone as a new user would, with
      - fit, predict, reference, reference_fit, sizing and sweep imported each other in a loop, and took private names of one another, such as ``sweep._ngspice_fault`` and ``fit._read_wrdata``.
      - The corners and the limits reader, the ngspice runner with its log and data readers, and the sizing report's reader are modules of their own at the bottom of the package. Built right after that change, the sizing report differed from the one before only in the clone's folder that its paths named, the netlists and the LEF were byte-identical, and the GDS differed only in its dates. The tiler now leaves the dates out, so that one report gives the same bytes. The extracted netlist differed in its element order, the fault of U-8. The later repairs of U-6 and U-8 change the report on purpose.
      - tests/test_imports.py finds no loop and no private name taken from another module, and it fails on the tree before the change.
+   * - U-10
+     - Found while repairing U-8, not by the review. The tiler sampled each unit's far edge every 0.1 µm for the latch-up reach, so it could read a reach up to about 0.05 µm short and draw a unit just past LU.a or LU.b. It also named the first sample past the limit, not the farthest. With series1 at 4.07 µm it said that dummy2 reaches 20.065 µm, where leg1 reaches 20.570 µm.
+     - The floorplan takes the reach at the ends of each unit's far edge and at each height where a tie below and a tie above stand equally far, which is where the farthest point of the edge lies, and it names the farthest unit.
+     - tests/test_floorplan.py holds the reach to closed forms within 0.5 nm at both limits, in both polarities, and for a long unit on a tapped slot. tests/test_tiler.py refuses the farther of two long units in both orders, which failed on the old tiler.

@@ -81,9 +81,9 @@ def reach_of(message):
     return float(re.search(r"reaches ([0-9.]+) um", message).group(1))
 
 
-def sampled(reach, hand):
-    """Whether a sampled reach lies within half a sample step below the exact one, or rounds to it."""
-    return hand - floorplan.SAMPLE_STEP / 2 < reach < hand + 0.0005
+def matches(reach, hand):
+    """Whether a reach agrees with the closed form to within the message's rounding."""
+    return abs(reach - hand) < 0.0005
 
 
 def test_predicted_activ_matches_the_pcell(tmp_path, reports):
@@ -152,7 +152,7 @@ def test_latch_up_limit(reports, polarity, w_um, inside, outside):
         across = floorplan.activ_length(kit.model(polarity), w_um, length, 4) + floorplan.BODY_TAP_GAP
         hand = math.hypot(across, pitch - tie_height / 2)
         farthest, _ = floorplan.latch_up_reach(resized(report, l_um=length))
-        assert sampled(farthest, hand)
+        assert matches(farthest, hand)
     print(f"floorplan: {polarity} units of {w_um / 4:g} um fingers are drawn at L = {inside} um and refused at "
           f"{outside} um: {message}")
 
@@ -193,7 +193,7 @@ def test_long_unit_on_tapped_and_untapped_slot(reports, polarity):
     far = floorplan.activ_length(model, w_um, long_l, fingers) + floorplan.BODY_TAP_GAP
     gap = 2 * floorplan.unit_pitch(report) - floorplan.tie_activ(report)[3]
     above = (gap - (far ** 2 - near ** 2) / gap) / 2
-    assert sampled(reach_of(message), math.hypot(far, above))
+    assert matches(reach_of(message), math.hypot(far, above))
     print(f"floorplan: leg1 of L = {long_l} um is drawn, series1 of L = {long_l} um is refused: {message}")
 
 

@@ -304,7 +304,7 @@ def test_latch_up_reach(tmp_path, capsys, polarity):
     status = main(["layout", str(report), "-o", str(outside / "ladder.gds")])
     stderr = capsys.readouterr().err
     assert status == 2, stderr
-    assert f"reaches 20.002 um from the nearest body tie, past the 20 um of rule {rule}" in stderr
+    assert f"reaches 20.007 um from the nearest body tie, past the 20 um of rule {rule}" in stderr
     assert stderr.strip().endswith(f": {floorplan.unit_fault(json.loads(report.read_text()))}")
     assert not (outside / "ladder.gds").exists()
     print(f"tiler: {polarity} units of L = 3.735 um are drawn and of 3.74 um refused by {rule}")
