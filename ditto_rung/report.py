@@ -118,6 +118,21 @@ class _Check:
             raise self.fail(where, f"{key}: expected an object, got {show(value)}")
         return value
 
+    def size(self, obj, where, model_name, unit, known=SIZE_KEYS) -> tuple:
+        """Check one size against its model, the kit and the tiler, and return it."""
+        self.keys(obj, known, where)
+        model = self.text(obj, "model", where)
+        if model != model_name:
+            raise self.fail(where, f"model {show(model)}: expected {show(model_name)}")
+        w_um = self.number(obj, "w_um", where)
+        l_um = self.number(obj, "l_um", where)
+        fingers = self.whole(obj, "fingers", where, 1)
+        fault = size_fault(model, w_um, l_um, fingers, unit=unit)
+        if fault:
+            field, why = fault
+            raise self.fail(where, f"{field if field == 'fingers' else field + '_um'}: {why}")
+        return model, w_um, l_um, fingers
+
     def keys(self, obj: dict, known, where: str, pattern: str | None = None) -> None:
         """Refuse a key that the writer does not write, as the design reader does."""
         for key in obj:
@@ -195,8 +210,38 @@ def roles_by_name(bits: int, dummies: int) -> dict[str, tuple[str, int | None]]:
 def load_report(path: str | Path) -> dict:
     """Read a sizing report and check everything the netlister and tiler use."""
     path = str(path)
+    report = _read(path)
+    check = _Check(path)
+    if not isinstance(report, dict):
+        raise check.fail("", f"not a sizing report: expected a JSON object, got {show(report)}")
 
-    # Read the JSON
+    # Check the ladder
+    bits, polarity = _check_header(check, report)
+    _check_gate_line(check, report)
+    unit, drivers, dummies = _check_entries(check, report, polarity)
+    _check_devices(check, report, bits, polarity, unit, drivers, dummies)
+
+    # Refuse units that the tiler cannot draw, so that the netlister refuses them too
+    fault = floorplan.unit_fault(report)
+    if fault:
+        raise check.fail("", fault)
+
+    # Check the predicted figures and the reference, where the design sized one
+    _check_prediction(check, report)
+    if "reference" in report:
+        _check_reference(check, check.table(report, "reference", ""))
+
+    # Resolve the files that the report names against its own folder
+    folder = Path(path).resolve().parent
+    for section, key in PATH_KEYS:
+        table = report if section is None else report.get(section)
+        if table is not None:
+            table[key] = str((folder / check.text(table, key, section or "")).resolve())
+    return report
+
+
+def _read(path: str):
+    """The JSON of a report file."""
     try:
         text = files.read_bytes(path).decode("utf-8")
     except FileNotFoundError:
@@ -211,11 +256,11 @@ def load_report(path: str | Path) -> dict:
         raise ReportError(f"{path}: not valid JSON: {e.msg} (line {e.lineno}, column {e.colno})") from None
     except RecursionError:
         raise ReportError(f"{path}: not valid JSON: nested too deeply") from None
-    check = _Check(path)
-    if not isinstance(report, dict):
-        raise check.fail("", f"not a sizing report: expected a JSON object, got {show(report)}")
+    return report
 
-    # Check the header
+
+def _check_header(check: _Check, report: dict) -> tuple[int, str]:
+    """Check the report's header, and return its bit count and polarity."""
     check.keys(report, TOP_KEYS, "")
     generator = check.text(report, "generator", "")
     if generator != GENERATOR:
@@ -240,8 +285,11 @@ def load_report(path: str | Path) -> dict:
     if rail != off_rail(polarity):
         raise check.fail("", f"off_rail: expected {show(off_rail(polarity))} for {polarity} units, "
                              f"got {show(rail)}")
+    return bits, polarity
 
-    # Check the gate line and its potential at each corner
+
+def _check_gate_line(check: _Check, report: dict) -> None:
+    """Check the gate line and its potential at each corner."""
     line = check.table(report, "gate_line", "")
     check.keys(line, ("kind", "overdrive_v", "volts"), "gate_line")
     kind = check.text(line, "kind", "gate_line")
@@ -257,27 +305,14 @@ def load_report(path: str | Path) -> dict:
             raise check.fail("gate_line.volts", f"{name}: {show(value)} V is out of range "
                                                 f"(0 to {kit.VDD_MAX} V)")
 
-    def size_entry(obj, where, model_name, unit, known=SIZE_KEYS) -> tuple:
-        """Check one size against its model, the kit and the tiler; return it."""
-        check.keys(obj, known, where)
-        model = check.text(obj, "model", where)
-        if model != model_name:
-            raise check.fail(where, f"model {show(model)}: expected {show(model_name)}")
-        w_um = check.number(obj, "w_um", where)
-        l_um = check.number(obj, "l_um", where)
-        fingers = check.whole(obj, "fingers", where, 1)
-        fault = size_fault(model, w_um, l_um, fingers, unit=unit)
-        if fault:
-            field, why = fault
-            raise check.fail(where, f"{field if field == 'fingers' else field + '_um'}: {why}")
-        return model, w_um, l_um, fingers
 
-    # Check the unit, driver and layout entries
-    unit = size_entry(check.table(report, "unit", ""), "unit", kit.model(polarity), True)
+def _check_entries(check: _Check, report: dict, polarity: str) -> tuple:
+    """Check the unit, driver and layout entries, and return the unit's size, the drivers' and the dummy count."""
+    unit = check.size(check.table(report, "unit", ""), "unit", kit.model(polarity), True)
     driver = check.table(report, "driver", "")
     check.keys(driver, ("nmos", "pmos"), "driver")
     drivers = {
-        kind: size_entry(check.table(driver, kind, "driver"), f"driver.{kind}", kit.model(kind), False)
+        kind: check.size(check.table(driver, kind, "driver"), f"driver.{kind}", kit.model(kind), False)
         for kind in ("nmos", "pmos")
     }
     if drivers["nmos"][2] != drivers["pmos"][2]:
@@ -292,6 +327,12 @@ def load_report(path: str | Path) -> dict:
         raise check.fail("layout", f"dummies_per_end: must be 0 to {TILER.dummies_per_end_max}, "
                                    f"got {ends}")
 
+    return unit, drivers, 2 * ends * rows
+
+
+def _check_devices(check: _Check, report: dict, bits: int, polarity: str, unit: tuple, drivers: dict,
+                   dummies: int) -> None:
+    """Check the ports and hold every device of the ladder to its place, its entry and its nets."""
     # Check the ports
     port_list = check.get(report, "ports", "")
     if port_list != ports(bits):
@@ -302,10 +343,10 @@ def load_report(path: str | Path) -> dict:
     devices = check.get(report, "devices", "")
     if not isinstance(devices, list) or not devices:
         raise check.fail("", f"devices: expected a list of devices, got {show(devices)}")
-    expected = roles_by_name(bits, 2 * ends * rows)
+    expected = roles_by_name(bits, dummies)
     entries = {kind: dict(zip(SIZE_KEYS, size)) for kind, size in drivers.items()}
     topology = {device["name"]: device for device in
-                ladder_devices(bits, polarity, dict(zip(SIZE_KEYS, unit)), entries, 2 * ends * rows)}
+                ladder_devices(bits, polarity, dict(zip(SIZE_KEYS, unit)), entries, dummies)}
     names: set[str] = set()
     used: set[str] = set()
     for k, device in enumerate(devices):
@@ -322,7 +363,7 @@ def load_report(path: str | Path) -> dict:
             raise check.fail(where, "the name is used twice")
         if name not in expected:
             raise check.fail(where, f"no device of that name belongs to a {bits}-bit ladder "
-                                    f"with {ends} dummies at each end")
+                                    f"with {dummies // 2} dummies at each end")
         names.add(name)
 
         # Check the role and bit
@@ -336,10 +377,10 @@ def load_report(path: str | Path) -> dict:
         # Check the size against its entry
         if role == "driver":
             kind = "pmos" if name.endswith("_p") else "nmos"
-            if size_entry(device, where, kit.model(kind), False, DEVICE_KEYS) != drivers[kind]:
+            if check.size(device, where, kit.model(kind), False, DEVICE_KEYS) != drivers[kind]:
                 raise check.fail(where, f"size differs from the driver.{kind} entry")
         else:
-            model, w_um, _, fingers = size_entry(device, where, kit.model(polarity), True, DEVICE_KEYS)
+            model, w_um, _, fingers = check.size(device, where, kit.model(polarity), True, DEVICE_KEYS)
             if (w_um, fingers) != unit[1:4:2]:
                 raise check.fail(where, f"w_um {show(w_um)} in {fingers} fingers differs from the unit "
                                         f"entry's {show(unit[1])} in {unit[3]}, and only a unit's "
@@ -364,30 +405,15 @@ def load_report(path: str | Path) -> dict:
         if port not in used:
             raise check.fail("", f"port {port} is not connected to any device")
 
-    # Refuse units that the tiler cannot draw, so that the netlister refuses them too
-    fault = floorplan.unit_fault(report)
-    if fault:
-        raise check.fail("", fault)
 
-    # Check the names of the predicted figures
+def _check_prediction(check: _Check, report: dict) -> None:
+    """Check the names of the predicted figures."""
     prediction = check.table(report, "prediction", "")
     check.keys(prediction, PREDICTION_KEYS, "prediction")
     check.tables(prediction, "corners", "prediction", CORNER_KEYS)
     check.keys(check.table(prediction, "spread", "prediction"), SPREAD_KEYS, "prediction.spread",
                r"worst_dnl_of_\d+_lsb")
     _check_list(check, prediction, "checks", "prediction", CHECK_KEYS)
-
-    # Check the reference, where the design sized one
-    if "reference" in report:
-        _check_reference(check, check.table(report, "reference", ""))
-
-    # Resolve the files that the report names against its own folder
-    folder = Path(path).resolve().parent
-    for section, key in PATH_KEYS:
-        table = report if section is None else report.get(section)
-        if table is not None:
-            table[key] = str((folder / check.text(table, key, section or "")).resolve())
-    return report
 
 
 RESISTOR_TERMINALS = ("p", "n", "b")

@@ -126,6 +126,9 @@ REFUSED = [
     ("unit too long", long_unit, "(leg1): l_um: 10.005 um is out of the kit range (0.13 to 10 um)"),
     ("unit off grid", off_grid_unit, "(leg1): l_um: 4.002 um is not on the 0.005 um grid"),
     ("wrong role", wrong_role, '(leg2): role: expected "leg", got "series"'),
+    ("device of a longer ladder", lambda report: next(d for d in report["devices"] if d["name"] == "leg8").update(
+        name="leg9"),
+     "(leg9): no device of that name belongs to a 8-bit ladder with 2 dummies at each end"),
 ]
 
 
