@@ -263,11 +263,12 @@ def test_label_on_an_inner_net_fails(built, tmp_path, capsys, net, metal):
 
 
 def test_layout_unlike_the_report_fails(built, tmp_path, capsys):
-    # Lengthen the MSB switch in a copy of the report, which the layout was not drawn from
+    # Lengthen the MSB leg in a copy of the report, which the layout was not drawn from. Take the
+    # leg, since it sits on an untapped slot and the report reader draws it 10 % long.
     report, _, gds, _ = built
     report = json.loads(json.dumps(report))
-    switch = next(device for device in report["devices"] if device["name"] == "out1")
-    switch["l_um"] = round(switch["l_um"] * 1.1 / 0.005) * 0.005
+    leg = next(device for device in report["devices"] if device["name"] == "leg1")
+    leg["l_um"] = round(leg["l_um"] * 1.1 / 0.005) * 0.005
     longer = tmp_path / "longer.json"
     longer.write_text(json.dumps(report, indent=1))
     names = sorted(path.name for path in tmp_path.iterdir())
@@ -275,9 +276,9 @@ def test_layout_unlike_the_report_fails(built, tmp_path, capsys):
     assert main(["lef", str(gds), "--report", str(longer), "-o", str(output)]) == 2
     error = capsys.readouterr().err
     assert len(error.splitlines()) == 1, error
-    assert re.search(r"does not match the devices of the report .*longer\.json: .*device .* / out1", error), error
+    assert re.search(r"does not match the devices of the report .*longer\.json: .*device .* / leg1", error), error
     assert sorted(path.name for path in tmp_path.iterdir()) == names
-    print(f"lef: a report with a longer MSB switch than the layout fails: {error.strip()}")
+    print(f"lef: a report with a longer MSB leg than the layout fails: {error.strip()}")
 
 
 def test_label_on_no_metal_fails(built, tmp_path, capsys):
