@@ -272,9 +272,10 @@ def _fit(args: argparse.Namespace) -> int:
 def _study(args: argparse.Namespace) -> int:
     from . import layout, study
 
-    # Refuse an output that is a file
+    # Refuse an output that is a file, an input or the project
     if Path(args.output).is_file():
         raise ArgumentError(f"the output {args.output} is a file, not a folder")
+    check_runs(args.output, [args.study])
     found = study.read_study(args.study)
 
     # Run it, reporting a tool fault of the tiler on one line

@@ -11,7 +11,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import design as design_module
-from . import fit, layout, netlist, predict, sizing, sweep
+from . import fit, layout, netlist, predict, runs, sizing, sweep
 from .corners import read_specification
 from .design import GATE_LINES, POLARITIES, Design, DesignError, read_toml, show, size_fault
 from .linearity import SweepError
@@ -149,7 +149,7 @@ def run(study: Study, folder: str | Path, simulate: bool = True) -> list[Run]:
     base = study.design
     table = fit.load(base.fit)
     specification = read_specification(base.limits)
-    runs = []
+    done = []
     for number, candidate in enumerate(study.candidates, start=1):
         print(f"study: {number}/{len(study.candidates)}: {candidate.label}", flush=True)
 
@@ -158,15 +158,14 @@ def run(study: Study, folder: str | Path, simulate: bool = True) -> list[Run]:
             prediction = predict.predict(candidate, base, table, specification)
         except (predict.PredictionError, fit.FitError) as e:
             print(f"study: {number}: not predicted: {e}", flush=True)
-            runs.append(Run(None, str(e), {}))
+            done.append(Run(None, str(e), {}))
             continue
         if not simulate:
-            runs.append(Run(prediction, None, {}))
+            done.append(Run(prediction, None, {}))
             continue
 
         # Size, netlist and sweep its schematic ladder
-        place = folder / f"candidate{number:02d}"
-        place.mkdir(parents=True, exist_ok=True)
+        place = runs.prepare(folder, f"candidate{number:02d}", "study")
         report = sizing.size(design_of(base, candidate), study.path)
         report_path = place / "sizing.json"
         report_path.write_text(sizing.to_json(report, report_path))
@@ -182,10 +181,10 @@ def run(study: Study, folder: str | Path, simulate: bool = True) -> list[Run]:
         try:
             layout.run(report_path, place / "ladder.gds")
         except ReportError as e:
-            refusal = str(e).split("tiler: ", 1)[-1]
+            refusal = str(e).removeprefix(f"{report_path}: ").split("tiler: ", 1)[-1]
             print(f"study: {number}: not drawn: {refusal}", flush=True)
-        runs.append(Run(prediction, None, {result.corner.name: result for result in results}, refusal))
-    return runs
+        done.append(Run(prediction, None, {result.corner.name: result for result in results}, refusal))
+    return done
 
 
 COLUMNS = ("number", "candidate", "corner", "gate_line_v", "r_unit_ohm", "node1_v", "gate_na_msb",
@@ -199,12 +198,12 @@ def _ratio(simulated: float | None, predicted: float) -> str:
     return f"{simulated / predicted:.3f}" if predicted else "inf"
 
 
-def table(study: Study, runs: list[Run]) -> str:
+def table(study: Study, done: list[Run]) -> str:
     """Every run at every corner as CSV."""
     out = io.StringIO()
     writer = csv.writer(out, lineterminator="\n")
     writer.writerow(COLUMNS)
-    for number, (candidate, found) in enumerate(zip(study.candidates, runs), start=1):
+    for number, (candidate, found) in enumerate(zip(study.candidates, done), start=1):
         if found.prediction is None:
             writer.writerow([number, candidate.label, *[""] * (len(COLUMNS) - 3), f"not predicted: {found.error}"])
             continue
@@ -233,7 +232,7 @@ def _budget_text(check: predict.Check) -> str:
     return f"{name}, {check.figure:.3f}{unit} against {sense} {check.limit:g}{unit}"
 
 
-def markdown(study: Study, runs: list[Run], command: str) -> str:
+def markdown(study: Study, done: list[Run], command: str) -> str:
     """The study's runs as Markdown tables, with the pick."""
     names = [corner.name for corner in read_specification(study.design.limits).corners]
     lines = [f"Made by `{command}`.", ""]
@@ -243,7 +242,7 @@ def markdown(study: Study, runs: list[Run], command: str) -> str:
         + [f"INL {name} pred / sim" for name in names] + ["sigma DNL tt", "worst of 30 / 300", "hold mV",
                                                           "margin", "least margin"]
     lines += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    for number, (candidate, found) in enumerate(zip(study.candidates, runs), start=1):
+    for number, (candidate, found) in enumerate(zip(study.candidates, done), start=1):
         if found.prediction is None:
             lines.append(f"| {number} | {candidate.label} | not predicted: {found.error} |"
                          + " |" * (len(head) - 3))
@@ -263,26 +262,26 @@ def markdown(study: Study, runs: list[Run], command: str) -> str:
         lines.append("| " + " | ".join(cells) + " |")
 
     # List the tiler's refusals
-    refused = [(number, found.refusal) for number, found in enumerate(runs, start=1) if found.refusal]
+    refused = [(number, found.refusal) for number, found in enumerate(done, start=1) if found.refusal]
     if refused:
         lines += ["", "The tiler refused to draw these candidates:", ""]
         lines += [f"- {number}: {refusal}" for number, refusal in refused]
 
     # Name the candidates that meet on paper but that the tiler refused
     lines.append("")
-    for number, found in enumerate(runs, start=1):
+    for number, found in enumerate(done, start=1):
         if found.prediction is not None and found.prediction.met and found.refusal:
             lines.append(f"Candidate {number} meets every budget with a margin of {found.prediction.margin:+.3f}, "
                          "but the tiler cannot draw it.")
 
     # Name the pick among the drawn candidates, or the best figure when none meets every budget
-    predicted = [found.prediction for found in runs if found.eligible]
+    predicted = [found.prediction for found in done if found.eligible]
     chosen = predict.pick(predicted)
     if chosen is not None:
         lines.append(f"Pick: {chosen.candidate.label}, margin {chosen.margin:+.3f}.")
     elif predicted:
         best = min(predicted, key=lambda p: (-p.margin, p.candidate.label))
-        which = "drawn candidate" if any(found.simulated for found in runs) else "candidate"
+        which = "drawn candidate" if any(found.simulated for found in done) else "candidate"
         lines.append(f"No {which} meets every budget. The largest margin is {best.margin:+.3f}, "
                      f"by {best.candidate.label}, limited by {_budget_text(best.worst)}.")
     else:

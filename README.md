@@ -46,7 +46,7 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 
 Each command writes its output through a temporary file beside it and renames that file into place. A step that fails leaves no partial or temporary file, and removes the folders it created for the output. A command refuses an output that is any file it reads, also through a symbolic or hard link, whether the file is named on the command line or read on the way, such as the fit tables and the limits file that the size step takes from the design file. It also refuses an output that is a folder. The layout command writes the formats that KLayout writes as a layout, so the output must end in .gds, .gds2 or .oas, each also with .gz.
 
-The steps that run ngspice or the kit's LVS (fit, reference-fit, sweep, wiring and kit-lvs) work in run folders of their own inside the folder that `--runs` names, one for each corner, case or cell. A step empties only a run folder that an earlier run of ditto-rung made and marked with a file named .ditto-rung-run, takes an empty folder as it is, and refuses with exit status 2 a folder that holds anything else. It also refuses a `--runs` folder that is one of its inputs or holds one, and the clone's root or any folder above it.
+The steps that run ngspice or the kit's LVS (fit, reference-fit, sweep, wiring, study and kit-lvs) work in run folders of their own inside the folder that `--runs` names, or the `-o` folder of study, one for each corner, case, candidate or cell. A step empties only a run folder that an earlier run of ditto-rung made and marked with a file named .ditto-rung-run, takes an empty folder as it is, and refuses with exit status 2 a folder that holds anything else. It also refuses such a folder where it is one of its inputs or holds one, and where it is the clone's root or any folder above it.
 
 Before it writes the abstract, the lef step matches the layout's devices and nets against the report's devices with the extractor's device deck. It therefore refuses a layout unlike its report, and a port label on a net that is not its port's, which a check of the labels alone would pass.
 
