@@ -161,3 +161,19 @@ def test_fit_refuses_the_project_as_its_run_folder(tmp_path, capsys):
     assert status == 2 and f"holds the project {ROOT}" in line, line
     assert listing(ROOT / "designs") == before and not (tmp_path / "fit.csv").exists()
     print(f"runs: fit refuses the project as its run folder: {line}")
+
+
+@pytest.mark.parametrize("case", ["study folder", "project"])
+def test_study_refuses_a_folder_that_holds_its_input(case, tmp_path, capsys):
+    from ditto_rung.cli import main
+
+    study = tmp_path / "study" / "sizing_study.toml"
+    study.parent.mkdir()
+    study.write_bytes((ROOT / "designs" / "sizing_study.toml").read_bytes())
+    folder = study.parent if case == "study folder" else ROOT
+    before = listing(tmp_path)
+    status = main(["study", str(study), "-o", str(folder), "--predict-only"])
+    line = capsys.readouterr().err.strip()
+    assert status == 2 and "run folder" in line, line
+    assert listing(tmp_path) == before
+    print(f"runs: study refuses the {case} as its folder: {line}")
