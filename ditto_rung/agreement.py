@@ -12,9 +12,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import extract, files, kit, parasitics
+from .design import DesignError, read_toml
 
-__all__ = ["ToolError", "Figure", "PROBE_CELL", "PROBE_SCHEMATIC", "PROBE_PLATE", "within", "wire", "bus", "via_stack",
-           "probe_cell", "plate", "bus_width", "ladder_figures", "timing"]
+__all__ = ["ToolError", "ConfigurationError", "Figure", "PROBE_CELL", "PROBE_SCHEMATIC", "PROBE_PLATE", "within", "wire", "bus", "via_stack",
+           "probe_cell", "plate", "bus_width", "ladder_figures", "check_configuration", "timing"]
 
 # Hand cases: a Metal2 wire, a Metal4 bus and a 2 by 2 via stack from Metal1 to Metal3, in um
 WIRE = ("Metal2", 0.5, 100.0)
@@ -53,6 +54,10 @@ PROBE_DRAIN = [("Metal1", PROBE_SHAPES["Metal1"][1]), ("Metal2", PROBE_SHAPES["M
 
 class ToolError(Exception):
     """signoff is missing or one of the timed extractions failed."""
+
+
+class ConfigurationError(DesignError):
+    """The signoff configuration cannot be read or does not list the cell."""
 
 
 @dataclass(frozen=True)
@@ -230,6 +235,25 @@ def ladder_figures(own_path: Path | str, magic_path: Path | str, cell: str, bits
         figures.append(Figure(f"capacitance of {net}", parasitics.net_capacitance(magic, net),
                               parasitics.net_capacitance(own, net), "fF"))
     return figures
+
+
+def check_configuration(config: str | Path, cell: str) -> None:
+    """Refuse a signoff configuration that signoff cannot read or that lists no cell of this name."""
+    files.note(config)
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        raise ToolError("signoff is not on PATH")
+
+    # Ask signoff, which names what it cannot read, then look for the cell
+    result = subprocess.run([signoff, "validate", str(config)], capture_output=True, text=True)
+    if result.returncode != 0:
+        said = (result.stdout + result.stderr).strip().splitlines()
+        raise ConfigurationError(f"{config}: signoff cannot read the configuration: "
+                                 f"{said[-1] if said else 'no output'}")
+    cells = read_toml(config, "signoff configuration").get("cell")
+    names = [entry.get("name") for entry in cells if isinstance(entry, dict)] if isinstance(cells, list) else []
+    if cell not in names:
+        raise ConfigurationError(f"{config}: the signoff configuration lists no [[cell]] named {cell}")
 
 
 def timing(config: str, cell: str, gds: Path | str, schematic: Path | str, output: Path | str,

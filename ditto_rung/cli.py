@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import signal
 import sys
 from pathlib import Path
 
@@ -10,13 +11,15 @@ from . import files
 from .design import DesignError
 from .kit import KitError
 from .linearity import SweepError
+from .ngspice import RunError
 from .output import OutputError, write_atomic
 
 __all__ = ["main", "ArgumentError", "check_output"]
 
 
-# Exit status of a kit LVS run that finds a mismatch
+# Exit status of a kit LVS run that finds a mismatch, and of a step stopped by a signal
 NOT_CLEAN = 3
+STOPPED = 130
 
 
 class ArgumentError(Exception):
@@ -31,6 +34,13 @@ def check_output(output: str, inputs: list[str]) -> None:
     for source in inputs:
         files.note(source)
     files.refuse_overwrite(output)
+
+    # Refuse a folder that cannot be made before any long run
+    for parent in Path(output).parents:
+        if parent.exists():
+            if not parent.is_dir():
+                raise OutputError(f"cannot write {output}: {parent} is a file, not a folder")
+            break
 
 
 def check_runs(runs: str, inputs: list[str]) -> None:
@@ -70,7 +80,6 @@ def _reference_fit(args: argparse.Namespace) -> int:
     from . import design, reference, reference_fit
     from .corners import read_corners, read_specification
 
-    check_output(args.output, [args.design, *args.corners])
     check_runs(args.runs, [args.design, *args.corners])
     loaded = design.load(args.design)
     if loaded.reference is None:
@@ -83,6 +92,9 @@ def _reference_fit(args: argparse.Namespace) -> int:
             if any(corner.name == known.name for known in corners):
                 raise ArgumentError(f"{path}: corner {corner.name} is already a corner of the fit")
             corners.append(corner)
+
+    # Refuse an output on any file read so far, before the runs
+    check_output(args.output, [args.design, *args.corners])
     reference_fit.run(corners, reference.geometry_of(loaded.reference), args.runs, args.output)
     return 0
 
@@ -124,19 +136,32 @@ def _extract(args: argparse.Namespace) -> int:
 def _agreement(args: argparse.Namespace) -> int:
     import tempfile
 
-    from . import agreement, kit
+    from . import agreement, extract, kit
     from .report import load_report
 
-    # Refuse an output on an input and a missing input before the timed runs
+    # Refuse an output on an input, a missing input, and an own netlist that the timed runs would write
+    # over another input
     inputs = {"sizing report": args.report, "layout": args.gds, "schematic": args.schematic,
               "Magic netlist": args.magic, "signoff configuration": args.config}
     if args.output:
         check_output(args.output, [*inputs.values(), args.own])
     for kind, path in inputs.items():
         if not Path(path).is_file():
-            raise ArgumentError(f"{path}: cannot read the {kind}: no such file")
+            raise ArgumentError(files.unreadable(path, kind))
+        if files.same_file(args.own, path):
+            raise ArgumentError(f"the own netlist {args.own}, which the timed runs write, is the {kind} {path}")
     report = load_report(args.report)
     stack = kit.stack()
+
+    # Check every input before the timed runs: the configuration through signoff, the layout and
+    # schematic through one extraction, and both netlists through the figures taken from them
+    try:
+        agreement.check_configuration(args.config, report["cell"])
+    except agreement.ToolError as e:
+        _complain(args.command, str(e))
+        return 1
+    extract.extract(args.gds, args.schematic, stack)
+    ladder = agreement.ladder_figures(args.own, args.magic, report["cell"], report["bits"])
 
     # Set the hand cases beside the own extractor
     width = agreement.bus_width(args.gds, report["cell"])
@@ -147,13 +172,12 @@ def _agreement(args: argparse.Namespace) -> int:
     lines += [f"| {f.label} | {f.reference:.4g} {f.unit} | {f.own:.4g} {f.unit} | {100 * f.error:+.2f} % |"
               for f in hand]
 
-    # Time both extractors on the ladder, then set Magic's netlist beside the own one
+    # Time both extractors on the ladder, and set Magic's netlist beside the own one
     try:
         magic_time, own_time = agreement.timing(args.config, report["cell"], args.gds, args.schematic, args.own)
     except agreement.ToolError as e:
         _complain(args.command, str(e))
         return 1
-    ladder = agreement.ladder_figures(args.own, args.magic, report["cell"], report["bits"])
     lines += ["", "| figure | Magic | own | difference |", "|---|---|---|---|"]
     lines += [f"| {f.label} | {f.reference:.4g} {f.unit} | {f.own:.4g} {f.unit} | {100 * f.error:+.1f} % |"
               for f in ladder]
@@ -251,9 +275,11 @@ def _lef(args: argparse.Namespace) -> int:
 def _profiles(args: argparse.Namespace) -> int:
     from . import profiles
 
-    # Refuse an output that is a file
+    # Refuse an output that is a file, and either table on an input before writing the other
     if Path(args.output).is_file():
         raise ArgumentError(f"the output {args.output} is a file, not a folder")
+    for name in profiles.OUTPUTS:
+        check_output(str(Path(args.output) / name), [args.case])
     for line in profiles.write(args.case, args.output):
         print(f"profiles: {line}")
     return 0
@@ -277,6 +303,8 @@ def _study(args: argparse.Namespace) -> int:
         raise ArgumentError(f"the output {args.output} is a file, not a folder")
     check_runs(args.output, [args.study])
     found = study.read_study(args.study)
+    for name in study.OUTPUTS:
+        files.refuse_overwrite(Path(args.output) / name)
 
     # Run it, reporting a tool fault of the tiler on one line
     try:
@@ -289,9 +317,10 @@ def _study(args: argparse.Namespace) -> int:
     command = "ditto-rung study " + " ".join(args.argv)
     folder = Path(args.output)
     folder.mkdir(parents=True, exist_ok=True)
-    write_atomic(str(folder / "study.csv"), study.table(found, runs))
+    table_name, page_name = study.OUTPUTS
+    write_atomic(str(folder / table_name), study.table(found, runs))
     text = study.markdown(found, runs, command)
-    write_atomic(str(folder / "study.md"), text)
+    write_atomic(str(folder / page_name), text)
     print(text, end="")
     return 0
 
@@ -432,18 +461,32 @@ def _parser() -> argparse.ArgumentParser:
     return parser
 
 
+class Stopped(BaseException):
+    """The command was asked to stop by a termination signal."""
+
+
+def _stop(number, frame) -> None:
+    raise Stopped()
+
+
 def main(argv: list[str] | None = None) -> int:
     """Run one command and return its exit status."""
     args = _parser().parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)[1:]
+
+    # Turn a termination signal into an exception, so that a stopped step removes its temporary files
+    before = signal.signal(signal.SIGTERM, _stop)
     try:
         with files.recording():
             return args.func(args)
+    except (KeyboardInterrupt, Stopped):
+        _complain(args.command, "stopped before the step was done; no output was written")
+        return STOPPED
     except (ArgumentError, DesignError, files.ClobberError) as e:
         # Report an argument or input fault and exit 2
         _complain(args.command, str(e))
         return 2
-    except (KitError, OutputError, SweepError) as e:
+    except (KitError, OutputError, SweepError, RunError) as e:
         # Report a kit, output or system fault and exit 1
         _complain(args.command, str(e))
         return 1
@@ -451,6 +494,8 @@ def main(argv: list[str] | None = None) -> int:
         where = f"{e.filename}: " if e.filename else ""
         _complain(args.command, f"{where}{e.strerror or e}")
         return 1
+    finally:
+        signal.signal(signal.SIGTERM, before)
 
 
 if __name__ == "__main__":

@@ -105,7 +105,10 @@ def read_specification(path: str | Path) -> Specification:
     corners = read_corners(path, data, "limits")
 
     # Read the linearity rows
-    rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
+    entries = data.get("spec", [])
+    if not isinstance(entries, list):
+        raise SpecificationError(f"{path}: spec is not a list of [[spec]] rows")
+    rows = {row.get("name"): row for row in entries if isinstance(row, dict)}
     limits = []
     for name in ("inl", "dnl"):
         if name not in rows:

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import files, kit
-from .design import DesignError
+from .design import DesignError, read_text
 
 __all__ = [
     "EPSILON_0",
@@ -287,8 +287,9 @@ def _read_schematic(path: Path):
             device.set_parameter("L", values.get("l", 0.0) * 1e6)
             return True
 
+    # Refuse text that is not UTF-8 before KLayout's reader meets it
+    text = read_text(path, "schematic", ExtractError)
     netlist = db.Netlist()
-    files.note(path)
     try:
         netlist.read(str(path), db.NetlistSpiceReader(Reader()))
     except RuntimeError as e:
@@ -299,7 +300,7 @@ def _read_schematic(path: Path):
 
     # Keep the schematic's own spelling, since the reader gives names in capitals
     spelling = {}
-    for word in re.split(r"[\s=]+", path.read_text(encoding="utf-8", errors="replace")):
+    for word in re.split(r"[\s=]+", text):
         spelling.setdefault(word.upper(), word)
     return netlist, tops[0], spelling
 
@@ -437,9 +438,9 @@ def extract(gds: Path | str, schematic: Path | str, stack: kit.Stack | None = No
 
     gds, schematic = Path(gds), Path(schematic)
     stack = stack or kit.stack()
-    for path in (gds, schematic):
+    for path, kind in ((gds, "layout"), (schematic, "schematic")):
         if not path.is_file():
-            raise ExtractError(f"{path}: no such file")
+            raise ExtractError(files.unreadable(path, kind))
 
     # Read the schematic and find its cell in the layout
     reference, circuit, spelling = _read_schematic(schematic)

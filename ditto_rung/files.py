@@ -7,8 +7,8 @@ import os
 from collections.abc import Iterator
 from pathlib import Path
 
-__all__ = ["ClobberError", "recording", "note", "read_bytes", "noted", "same_file", "refuse_overwrite",
-           "refuse_folder", "project_root"]
+__all__ = ["ClobberError", "recording", "note", "read_bytes", "noted", "resolved", "same_file", "unreadable",
+           "refuse_overwrite", "refuse_folder", "project_root"]
 
 
 class ClobberError(Exception):
@@ -47,14 +47,37 @@ def noted() -> list[Path]:
     return list(_noted or {})
 
 
+def resolved(path: str | Path) -> Path:
+    """The absolute path through every symbolic link, refusing a loop of links."""
+    try:
+        return Path(path).resolve()
+    except RuntimeError:
+        raise ClobberError(f"{path}: a loop of symbolic links") from None
+
+
 def same_file(first: str | Path, second: str | Path) -> bool:
     """Whether two paths name one file, through symbolic and hard links too."""
-    if Path(first).resolve() == Path(second).resolve():
+    if resolved(first) == resolved(second):
         return True
     try:
         return os.path.samefile(first, second)
     except OSError:
         return False
+
+
+def unreadable(path: str | Path, kind: str) -> str:
+    """Why an input file that is not a readable file cannot be read, naming it."""
+    path = Path(path)
+    if path.is_symlink() and not path.exists():
+        try:
+            path.resolve(strict=True)
+        except RuntimeError:
+            return f"{path}: cannot read the {kind}: a loop of symbolic links"
+        except OSError:
+            pass
+    if path.is_dir():
+        return f"{path}: cannot read the {kind}: it is a folder, not a file"
+    return f"{path}: cannot read the {kind}: no such file"
 
 
 def refuse_overwrite(output: str | Path) -> None:
@@ -74,13 +97,13 @@ def project_root() -> Path | None:
 
 def refuse_folder(folder: str | Path, what: str) -> None:
     """Refuse a folder that a step fills and empties in part when it holds an input or the project."""
-    folder = Path(folder).resolve()
+    folder = resolved(folder)
     if folder.exists() and not folder.is_dir():
         raise ClobberError(f"the {what} {folder} is a file, not a folder")
 
     # Refuse an input, a folder above one, and the checkout or a folder above it
     for source in noted():
-        source = source.resolve()
+        source = resolved(source)
         if source == folder or folder in source.parents:
             raise ClobberError(f"the {what} {folder} holds the input {source}")
     root = project_root()

@@ -290,20 +290,23 @@ def run(limits_path: str | Path, runs_folder: str | Path, output_path: str | Pat
     specification = read_specification(limits_path)
     program = ngspice.find()
 
-    # Write every corner's deck into a run folder of its own
-    folders = {}
-    for corner in specification.corners:
-        folder = runs.prepare(runs_folder, corner.name, "fit")
-        (folder / DECK).write_text(deck(corner))
-        (folder / ".spiceinit").write_text(ngspice.spiceinit())
-        folders[corner.name] = folder
+    # Write every corner's deck into a run folder of its own, the decks first so that a kit fault makes no folder
+    decks = {corner.name: deck(corner) for corner in specification.corners}
+    spiceinit = ngspice.spiceinit()
+    folders = runs.prepare_all(runs_folder, decks, "fit")
+    for name, folder in folders.items():
+        (folder / DECK).write_text(decks[name])
+        (folder / ".spiceinit").write_text(spiceinit)
 
-    # Run the corners
-    ngspice.run_folders(program, folders, DECK, FitError, report)
+    # Run the corners, and take an output that cannot be read as a fault of the run
+    ngspice.run_folders(program, folders, DECK, report)
 
     # Fit each device and write the table
     names = list(folders)
-    rows = table_rows(read_outputs(runs_folder, names), names)
+    try:
+        rows = table_rows(read_outputs(runs_folder, names), names)
+    except FitError as e:
+        raise ngspice.RunError(str(e)) from None
     for polarity in POLARITIES:
         for name in names:
             device = [row for row in rows if row[1] == polarity and row[2] == name]

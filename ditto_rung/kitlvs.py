@@ -52,7 +52,7 @@ def check_layout(gds: Path | str, cell: str) -> None:
     path = Path(gds)
     files.note(path)
     if not path.is_file():
-        raise InputError(f"{path}: cannot read the layout: no such file")
+        raise InputError(files.unreadable(path, "layout"))
 
     # Match the runner, which refuses a layout whose name holds neither .gds nor .oas
     if ".gds" not in path.name and ".oas" not in path.name:

@@ -61,8 +61,8 @@ def _klayout():
 def _read(db, gds: str, name: str):
     """Read a layout and find its top cell by name."""
     path = Path(gds)
-    if not path.exists():
-        raise AbstractError(f"{gds}: cannot read the layout: no such file")
+    if not path.is_file():
+        raise AbstractError(files.unreadable(gds, "layout"))
     layout = db.Layout()
     files.note(path)
     try:

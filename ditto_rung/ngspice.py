@@ -12,7 +12,7 @@ from pathlib import Path
 from . import kit
 from .design import read_text
 
-__all__ = ["LOG", "TIMEOUT", "PARALLEL", "find", "spiceinit", "start", "fault", "finish", "run_folders",
+__all__ = ["LOG", "TIMEOUT", "PARALLEL", "RunError", "find", "spiceinit", "start", "fault", "finish", "run_folders",
            "read_wrdata"]
 
 # Name the log of every run folder
@@ -28,6 +28,10 @@ PARALLEL = 2
 FAULT_CHARACTERS = 300
 
 INTERRUPTED = "simulation interrupted due to error"
+
+
+class RunError(Exception):
+    """ngspice failed, ran past its limit, or wrote output that cannot be read."""
 
 
 def find() -> str:
@@ -85,7 +89,7 @@ def _quoted(lines: Sequence[str]) -> str:
     return text if len(text) <= FAULT_CHARACTERS else text[:FAULT_CHARACTERS - 3] + "..."
 
 
-def finish(name: str, folder: Path, process: subprocess.Popen, error: type[Exception]) -> None:
+def finish(name: str, folder: Path, process: subprocess.Popen, error: type[Exception] = RunError) -> None:
     """Wait for one run and refuse a failed one."""
     try:
         returncode = process.wait(timeout=TIMEOUT)
@@ -98,18 +102,17 @@ def finish(name: str, folder: Path, process: subprocess.Popen, error: type[Excep
         raise error(f"{folder / LOG}: {found}")
 
 
-def run_folders(program: str, folders: dict[str, Path], deck: str, error: type[Exception],
-                progress: Callable[[str], None]) -> None:
+def run_folders(program: str, folders: dict[str, Path], deck: str, progress: Callable[[str], None]) -> None:
     """Run the deck of every folder, no more than PARALLEL at once, and refuse any failed run."""
     running: list[tuple[str, Path, subprocess.Popen]] = []
     try:
         for name, folder in folders.items():
             if len(running) == PARALLEL:
-                finish(*running.pop(0), error)
+                finish(*running.pop(0))
             progress(f"{name}: running the deck in {folder}")
             running.append((name, folder, start(program, folder, deck)))
         while running:
-            finish(*running.pop(0), error)
+            finish(*running.pop(0))
     finally:
         # Stop any run still going after a failure
         for _, _, process in running:

@@ -16,6 +16,7 @@ from .output import staged, write_atomic
 
 __all__ = [
     "GENERATOR",
+    "OUTPUTS",
     "CaseError",
     "ShapeError",
     "Case",
@@ -32,6 +33,9 @@ __all__ = [
 ]
 
 GENERATOR = "ditto-rung profiles"
+
+# Name the table and the plot that the command writes into its folder
+OUTPUTS = ("fig5_profiles.csv", "fig5_profiles.png")
 
 # Name the three profiles in the paper's order
 NAMES = ("mismatch", "on_resistance", "wire")
@@ -285,10 +289,10 @@ def write(case_path: str | Path, folder: str | Path) -> list[str]:
     for code in range(len(found["mismatch"])):
         rows.append(f"{code}," + ",".join(f"{found[name][code]:.6f}" for name in NAMES))
     folder = Path(folder)
-    write_atomic(folder / "fig5_profiles.csv", "\n".join(rows) + "\n")
+    write_atomic(folder / OUTPUTS[0], "\n".join(rows) + "\n")
 
     # Plot them
     image = _plot(found, str(case_path))
-    with staged(folder / "fig5_profiles.png") as temporary:
+    with staged(folder / OUTPUTS[1]) as temporary:
         Path(temporary).write_bytes(image)
     return lines

@@ -348,20 +348,22 @@ def run(corners: Sequence[Corner], geometry: Geometry, runs_folder: str | Path,
     """Run the deck at every corner, two at a time, fit each and write the table."""
     program = ngspice.find()
 
-    # Write every corner's deck into a run folder of its own
-    folders = {}
-    for corner in corners:
-        folder = runs.prepare(runs_folder, corner.name, "reference-fit")
-        (folder / DECK).write_text(deck(corner, geometry))
-        (folder / ".spiceinit").write_text(ngspice.spiceinit())
-        folders[corner.name] = folder
+    # Write every corner's deck into a run folder of its own, the decks first so that a kit fault makes no folder
+    decks = {corner.name: deck(corner, geometry) for corner in corners}
+    spiceinit = ngspice.spiceinit()
+    folders = runs.prepare_all(runs_folder, decks, "reference-fit")
+    for name, folder in folders.items():
+        (folder / DECK).write_text(decks[name])
+        (folder / ".spiceinit").write_text(spiceinit)
 
-    # Run the corners
-    ngspice.run_folders(program, folders, DECK, ReferenceFitError,
-                        lambda line: print(f"reference-fit: {line}", flush=True))
+    # Run the corners, and take an output that cannot be read as a fault of the run
+    ngspice.run_folders(program, folders, DECK, lambda line: print(f"reference-fit: {line}", flush=True))
 
     # Fit and write
-    fits = [read_corner(folders[corner.name], corner) for corner in corners]
+    try:
+        fits = [read_corner(folders[corner.name], corner) for corner in corners]
+    except ReferenceFitError as e:
+        raise ngspice.RunError(str(e)) from None
     for c in fits:
         print(f"reference-fit: {c.corner}: nmos IS {c.nmos.specific_a * 1e6:.4g} uA, VT0 {c.nmos.vt0_v:.4g} V, "
               f"n {c.nmos.slope:.4g}, sigma {c.nmos.dibl:.4g}; pmos IS {c.pmos.specific_a * 1e6:.4g} uA, "

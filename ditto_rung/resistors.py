@@ -40,7 +40,7 @@ def _read(gds: str, cell_name: str):
     """Read a layout and find a cell in it by name."""
     path = Path(gds)
     if not path.is_file():
-        raise ResistorError(f"{gds}: cannot read the layout: no such file")
+        raise ResistorError(files.unreadable(gds, "layout"))
     layout = db.Layout()
     files.note(path)
     try:

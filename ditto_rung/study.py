@@ -17,7 +17,10 @@ from .design import GATE_LINES, POLARITIES, Design, DesignError, read_toml, show
 from .linearity import SweepError
 from .report import ReportError
 
-__all__ = ["StudyError", "Study", "Run", "read_study", "candidates", "run", "table", "markdown"]
+__all__ = ["StudyError", "Study", "Run", "OUTPUTS", "read_study", "candidates", "run", "table", "markdown"]
+
+# Name the table and the page that the command writes into its folder
+OUTPUTS = ("study.csv", "study.md")
 
 # Keys of one [[grid]] entry, and which are lists
 GRID_KEYS = {

@@ -154,13 +154,15 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
 
     # Write every deck before any run starts, so that a fault leaves no ngspice running
     decks = [(corner, deck(report, netlist, corner)) for corner in corners]
-    folders = [runs.prepare(runs_folder, corner.name, "sweep") for corner, _ in decks]
+    spiceinit = ngspice.spiceinit()
+    folders = runs.prepare_all(runs_folder, [corner.name for corner in corners], "sweep")
 
     # Start one ngspice a corner, each in a run folder of its own
     started = []
-    for (corner, text), folder in zip(decks, folders):
+    for corner, text in decks:
+        folder = folders[corner.name]
         (folder / DECK).write_text(text)
-        (folder / ".spiceinit").write_text(ngspice.spiceinit())
+        (folder / ".spiceinit").write_text(spiceinit)
         print(f"sweep: {corner.name}: running {1 << report['bits']} codes in {folder}", flush=True)
         started.append((corner, folder, ngspice.start(program, folder, DECK)))
 
@@ -168,12 +170,12 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
     results, failures = [], []
     for corner, folder, process in started:
         try:
-            ngspice.finish(corner.name, folder, process, SweepError)
+            ngspice.finish(corner.name, folder, process)
             table = read_sweep(folder / DATA, report["bits"], COLUMNS)
             iout = table[COLUMNS[0]]
             linearity = measure(iout)
             _check_current(report, iout, table[COLUMNS[1]], folder)
-        except SweepError as e:
+        except (SweepError, ngspice.RunError) as e:
             failures.append(f"{corner.name}: {e}")
             print(f"sweep: {corner.name}: failed: {e}", flush=True)
             continue

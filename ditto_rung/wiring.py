@@ -210,20 +210,24 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
     report = load_report(report_path)
     carry = 1 << (report["bits"] - 1)
     wiring = read_wiring(netlist, report["cell"])
-    known = [entry.name for entry in specification.corners]
+    known = {entry.name: entry for entry in specification.corners}
     if corner not in known:
         raise SpecificationError(f"corner {corner} is not in the specification (known: {', '.join(known)})")
 
-    # List the runs
+    # Write one deck first, so that a corner the report lacks makes no folder
+    sweep.deck(report, netlist, known[corner])
+
+    # List the runs and make their folders
     nets = wiring.nets
     folders = _folder_names(nets)
     plan = [("all wiring", "all", None, set(nets), "all"), ("no wiring", "none", None, set(), "none")]
     plan += [(f"net {net} alone", "net", net, {net}, folders[net]) for net in nets]
+    places = runs.prepare_all(runs_folder, [name for *_, name in plan], "wiring")
 
     # Sweep each in its own folder, one ngspice at a time
     measured = []
     for index, (label, kind, net, keep, name) in enumerate(plan, start=1):
-        folder = runs.prepare(runs_folder, name, "wiring")
+        folder = places[name]
         copy = folder / COPY
         copy.write_text(wiring.copy(keep))
         print(f"wiring: {corner}: {label}, run {index} of {len(plan)} in {folder}", flush=True)

@@ -47,3 +47,12 @@ def hand_currents(bits, mismatch, ir):
     msb = ir / (2 + mismatch)
     rest = ir * (1 + mismatch) / (2 + mismatch)
     return [msb] + [rest / 2 ** i for i in range(1, bits)]
+
+
+def signoff_configuration(path: Path) -> Path:
+    """A copy of the project's signoff configuration that includes the limits by their whole path."""
+    source = DESIGN.parent.parent / "signoff" / "rung_dac8.toml"
+    limits = DESIGN.parent.parent / "signoff" / "rung_dac8.limits.toml"
+    text = re.sub(r'^include = ".*"$', f'include = "{limits}"', source.read_text(), flags=re.M)
+    path.write_text(text)
+    return path

@@ -7,6 +7,7 @@ import pytest
 
 from ditto_rung import agreement
 from ditto_rung.cli import main
+from designs import signoff_configuration
 from messages import one_line
 
 
@@ -18,7 +19,7 @@ def inputs(ladder_views, tmp_path_factory):
     own, magic, config = folder / "own.spice", folder / "magic.spice", folder / "magic.toml"
     own.write_text("* own extraction\n")
     magic.write_text("* Magic extraction\n")
-    config.write_text("# signoff configuration\n")
+    signoff_configuration(config)
     print("agreement: wrote stand-ins for both extractions and the configuration")
     return {"--report": report_path, "--gds": gds, "--schematic": schematic, "--own": own, "--magic": magic,
             "--config": config}

@@ -65,6 +65,8 @@ The extractor leaves out the capacitance between nets, the shielding of a plate 
 
 `make extraction-agreement` runs `ditto-rung agreement`, which prints every table of this section and writes them to build/agreement.md. The figures below come from one run of it on the committed design.
 
+agreement checks every input before its timed runs, which write both extracted netlists again. `signoff validate` must read the configuration, which must list the cell. One extraction checks the layout and the schematic, and the figures are taken from the own and the Magic netlist as you give them. It refuses, with exit status 2, an own netlist that is one of its other inputs.
+
 ### Hand figures
 
 | case | hand | own | difference |
