@@ -34,13 +34,16 @@ def check_output(output: str, inputs: list[str]) -> None:
     for source in inputs:
         files.note(source)
     files.refuse_overwrite(output)
+    refuse_unmakeable(Path(output).parent, output)
 
-    # Refuse a folder that cannot be made before any long run
-    for parent in Path(output).parents:
-        if parent.exists():
-            if not parent.is_dir():
-                raise OutputError(f"cannot write {output}: {parent} is a file, not a folder")
-            break
+
+def refuse_unmakeable(folder: Path, output: str) -> None:
+    """Refuse an output whose folder cannot be made, before any long run."""
+    for place in (folder, *folder.parents):
+        if place.exists():
+            if not place.is_dir():
+                raise OutputError(f"cannot write {output}: {place} is a file, not a folder")
+            return
 
 
 def check_runs(runs: str, inputs: list[str]) -> None:
@@ -302,6 +305,7 @@ def _study(args: argparse.Namespace) -> int:
     if Path(args.output).is_file():
         raise ArgumentError(f"the output {args.output} is a file, not a folder")
     check_runs(args.output, [args.study])
+    refuse_unmakeable(Path(args.output), args.output)
     found = study.read_study(args.study)
     for name in study.OUTPUTS:
         files.refuse_overwrite(Path(args.output) / name)

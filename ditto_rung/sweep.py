@@ -166,22 +166,28 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
         print(f"sweep: {corner.name}: running {1 << report['bits']} codes in {folder}", flush=True)
         started.append((corner, folder, ngspice.start(program, folder, DECK)))
 
-    # Wait for each, then read and measure its sweep
+    # Wait for each, then read and measure its sweep, and stop any run still going on the way out
     results, failures = [], []
-    for corner, folder, process in started:
-        try:
-            ngspice.finish(corner.name, folder, process)
-            table = read_sweep(folder / DATA, report["bits"], COLUMNS)
-            iout = table[COLUMNS[0]]
-            linearity = measure(iout)
-            _check_current(report, iout, table[COLUMNS[1]], folder)
-        except (SweepError, ngspice.RunError) as e:
-            failures.append(f"{corner.name}: {e}")
-            print(f"sweep: {corner.name}: failed: {e}", flush=True)
-            continue
-        result = CornerResult(corner, linearity, tuple(iout), tuple(table[COLUMNS[1]]))
-        _write_table(folder / TABLE, result)
-        results.append(result)
+    try:
+        for corner, folder, process in started:
+            try:
+                ngspice.finish(corner.name, folder, process)
+                table = read_sweep(folder / DATA, report["bits"], COLUMNS)
+                iout = table[COLUMNS[0]]
+                linearity = measure(iout)
+                _check_current(report, iout, table[COLUMNS[1]], folder)
+            except (SweepError, ngspice.RunError) as e:
+                failures.append(f"{corner.name}: {e}")
+                print(f"sweep: {corner.name}: failed: {e}", flush=True)
+                continue
+            result = CornerResult(corner, linearity, tuple(iout), tuple(table[COLUMNS[1]]))
+            _write_table(folder / TABLE, result)
+            results.append(result)
+    finally:
+        for _, _, process in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     if failures:
         raise SweepError("; ".join(failures))
     return results

@@ -193,15 +193,21 @@ def test_wiring_at_a_corner_the_report_lacks_writes_nothing(tmp_path, report_pat
     print(f"bad inputs: wiring at a corner without a gate line writes nothing: {line}")
 
 
-@pytest.mark.parametrize("command", ["fit", "reference-fit"])
+@pytest.mark.parametrize("command", ["fit", "reference-fit", "study"])
 def test_output_under_a_file_is_refused_before_the_runs(command, tmp_path, fake_ngspice, capsys):
     (tmp_path / "plain").write_text("a file\n")
     output = tmp_path / "plain" / "fit.csv"
     if command == "fit":
         argv = ["fit", "--limits", str(LIMITS), "--runs", str(tmp_path / "runs"), "-o", str(output)]
-    else:
+    elif command == "reference-fit":
         argv = ["reference-fit", str(DESIGN), "--runs", str(tmp_path / "runs"), "-o", str(output)]
-    line = refused(capsys, argv, status=1)
+    else:
+        argv = ["study", str(ROOT / "designs" / "sizing_study.toml"), "-o", str(tmp_path / "plain" / "study"),
+                "--predict-only"]
+    assert main(argv) == 1
+    said = capsys.readouterr()
+    line = said.err.strip()
+    assert said.out == "" and len(line.splitlines()) == 1, said
     assert str(tmp_path / "plain") in line and "ngspice" not in line, line
     assert not (tmp_path / "runs").exists()
     print(f"bad inputs: {command} refuses an output under a file before its runs: {line}")
