@@ -178,3 +178,8 @@ A review of the flow tried every step on a fresh clone as a new user would, with
      - Found while repairing U-8, not by the review. The tiler sampled each unit's far edge every 0.1 µm for the latch-up reach, so it could read a reach up to about 0.05 µm short and draw a unit just past LU.a or LU.b. It also named the first sample past the limit, not the farthest. With series1 at 4.07 µm it said that dummy2 reaches 20.065 µm, where leg1 reaches 20.570 µm.
      - The floorplan takes the reach at the ends of each unit's far edge and at each height where a tie below and a tie above stand equally far, which is where the farthest point of the edge lies, and it names the farthest unit.
      - tests/test_floorplan.py holds the reach to closed forms within 0.5 nm at both limits, in both polarities, and for a long unit on a tapped slot. tests/test_tiler.py refuses the farther of two long units in both orders, which failed on the old tiler.
+   * - U-11
+     - Found after the repairs, not by the review, by a probe of every command with 739 cases of bad input. agreement's timed runs wrote the own extraction over an ``--own`` that named another input, so the Magic netlist could be overwritten and the table show a false agreement, and a configuration that signoff could not use let ``signoff extract`` delete the Magic netlist. A loop of symbolic links gave a traceback in most commands, and so did limits whose ``spec`` is not a list and a schematic that is not UTF-8. profiles and study wrote their first table before refusing the second. fit and reference-fit exited 2 when ngspice failed. A refused run folder came after others were made, and fit made one before it found the kit missing. wiring made a folder before it found that the report lacks the corner. An output under a file, and reference-fit's output on the limits that its design names, were refused only after the runs. A folder given as a layout was called a missing file. A stop signal left the temporary file of a layout, and Ctrl-C gave a traceback.
+     - agreement refuses an ``--own`` that is another input, has signoff validate the configuration and checks that it lists the cell, extracts the layout once, and reads both netlists, all before its timed runs. The path reader refuses a loop of links with exit 2, the corner reader a ``spec`` that is not a list, and extract a schematic that is not UTF-8. Both tables of profiles and of study are checked before either is written. An ngspice failure exits 1. Every run folder of a step is checked before any is made or emptied, after the decks are written, and a run folder that is a symbolic link is refused. Outputs are checked against every file read before the runs and against a file in the way of their folder. A folder given as a file is named so. A stop signal or Ctrl-C removes the output being written and gives one line with exit status 130.
+     - tests/test_bad_inputs.py, one case a fault. Each was seen to fail on the code before its repair.
+
