@@ -202,9 +202,9 @@ def _match_report(layout, name: str, report: dict, gds: str, report_path: str) -
     """Match the flattened layout with the report's devices, so that each port label sits on its port's net."""
     from . import extract
 
-    # Match every device rather than count the terminals under each label, since some nets reach
-    # like terminals alike, such as iref and nterm with two units' source or drain each. Match a
-    # copy, since the extractor draws a substrate box into the cell that it reads.
+    # Match every device rather than count the terminals under each label, since two nets can reach
+    # the same kinds of terminal, as iref and nterm each reach a source or drain of two units. Match
+    # a copy, since the extractor draws a substrate box into the cell that it reads.
     copy = layout.dup()
     reference, circuit = extract.report_netlist(name, report["ports"], report["devices"], report_path)
     extract.match(copy, copy.cell(name), reference, circuit, kit.stack(), gds,

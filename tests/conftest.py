@@ -21,7 +21,7 @@ def report_path(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def ladder_views(tmp_path_factory):
-    """The committed ladder's report, layout and schematic, made once for the session; copy before you edit."""
+    """The committed ladder's report, layout and schematic, made once for the whole test run; copy before you edit."""
     folder = tmp_path_factory.mktemp("ladder_views")
     report = folder / "rung_ladder8.json"
     report.write_text(sizing.to_json(sizing.size(design.load(ROOT / "designs" / "rung_ladder8.toml")), report))
