@@ -129,7 +129,7 @@ def test_layer_missing_from_the_itf_stops(tmp_path):
 def test_missing_and_garbled_inputs_stop(tmp_path, capsys):
     gds, schematic = agreement.probe_cell(tmp_path)
     assert main(["extract", str(tmp_path / "none.gds"), str(schematic), "-o", str(tmp_path / "a.spice")]) == 2
-    assert "none.gds: no such file" in capsys.readouterr().err
+    assert "none.gds: cannot read the layout: no such file" in capsys.readouterr().err
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout")
     assert main(["extract", str(garbled), str(schematic), "-o", str(tmp_path / "a.spice")]) == 2

@@ -102,7 +102,7 @@ def test_failed_ngspice_fails(tmp_path, monkeypatch):
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS.read_text())
     monkeypatch.setattr(fit, "deck", lambda corner: ".lib nokit.lib mos_tt\n.end\n")
-    with pytest.raises(fit.FitError, match=r"ngspice\.log"):
+    with pytest.raises(ngspice.RunError, match=r"ngspice\.log"):
         fit.run(limits, tmp_path / "runs", tmp_path / "table.csv")
     assert not (tmp_path / "table.csv").exists()
     print("fit: the failed run wrote no table", flush=True)
