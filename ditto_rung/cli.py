@@ -197,9 +197,7 @@ def _kit_lvs(args: argparse.Namespace) -> int:
     from . import kitlvs
 
     # Refuse a run folder that is an input, holds one or holds the project
-    files.note(args.gds)
-    files.note(args.schematic)
-    files.refuse_folder(args.runs, "run folder")
+    check_runs(args.runs, [args.gds, args.schematic])
     try:
         found = kitlvs.run(args.gds, args.schematic, args.cell, args.runs)
     except kitlvs.KitLvsError as e:

@@ -22,7 +22,6 @@ __all__ = [
     "node",
     "off_rail",
     "ladder_devices",
-    "roles_by_name",
     "load_report",
 ]
 
@@ -200,13 +199,6 @@ def ladder_devices(bits: int, polarity: str, unit: dict, drivers: dict, dummies:
     return devices
 
 
-def roles_by_name(bits: int, dummies: int) -> dict[str, tuple[str, int | None]]:
-    """Role and bit of every device that a ladder of this size holds, by name."""
-    size = {"model": "", "w_um": 0.0, "l_um": 0.0, "fingers": 1}
-    devices = ladder_devices(bits, "nmos", size, {"nmos": size, "pmos": size}, dummies)
-    return {device["name"]: (device["role"], device["bit"]) for device in devices}
-
-
 def load_report(path: str | Path) -> dict:
     """Read a sizing report and check everything the netlister and tiler use."""
     path = str(path)
@@ -343,12 +335,10 @@ def _check_devices(check: _Check, report: dict, bits: int, polarity: str, unit: 
     devices = check.get(report, "devices", "")
     if not isinstance(devices, list) or not devices:
         raise check.fail("", f"devices: expected a list of devices, got {show(devices)}")
-    expected = roles_by_name(bits, dummies)
     entries = {kind: dict(zip(SIZE_KEYS, size)) for kind, size in drivers.items()}
-    topology = {device["name"]: device for device in
+    expected = {device["name"]: device for device in
                 ladder_devices(bits, polarity, dict(zip(SIZE_KEYS, unit)), entries, dummies)}
     names: set[str] = set()
-    used: set[str] = set()
     for k, device in enumerate(devices):
         where = f"devices[{k}]"
         if not isinstance(device, dict):
@@ -367,7 +357,7 @@ def _check_devices(check: _Check, report: dict, bits: int, polarity: str, unit: 
         names.add(name)
 
         # Check the role and bit
-        role, bit = expected[name]
+        role, bit = expected[name]["role"], expected[name]["bit"]
         if check.text(device, "role", where) != role:
             raise check.fail(where, f"role: expected {show(role)}, got {show(device['role'])}")
         found_bit = check.get(device, "bit", where)
@@ -389,21 +379,15 @@ def _check_devices(check: _Check, report: dict, bits: int, polarity: str, unit: 
         # Check the nets against the ladder's
         for terminal in TERMINALS:
             net = check.text(device, terminal, where, token=True)
-            if net != topology[name][terminal]:
+            if net != expected[name][terminal]:
                 raise check.fail(where, f"{terminal} is {show(net)}, where the {bits}-bit {polarity} ladder has "
-                                        f"{show(topology[name][terminal])}")
-            used.add(net)
+                                        f"{show(expected[name][terminal])}")
 
     # Check that every device is there
     missing = [name for name in expected if name not in names]
     if missing:
         raise check.fail("", f"devices: {len(missing)} devices of a {bits}-bit ladder are missing, "
                              f"first {missing[0]}")
-
-    # Check that every port reaches a device
-    for port in port_list:
-        if port not in used:
-            raise check.fail("", f"port {port} is not connected to any device")
 
 
 def _check_prediction(check: _Check, report: dict) -> None:
