@@ -17,9 +17,10 @@ from .design import DesignError, read_toml
 __all__ = ["ToolError", "ConfigurationError", "Figure", "PROBE_CELL", "PROBE_SCHEMATIC", "PROBE_PLATE", "within", "wire", "bus", "via_stack",
            "probe_cell", "plate", "bus_width", "ladder_figures", "check_configuration", "timing"]
 
-# Hand cases: a Metal2 wire, a Metal4 bus and a 2 by 2 via stack from Metal1 to Metal3, in um
+# Hand cases: a Metal2 wire, a TopMetal2 bus and a 2 by 2 via stack from Metal1 to Metal3, in um
 WIRE = ("Metal2", 0.5, 100.0)
 BUS_LENGTH = 380.0
+BUS_METAL = "TopMetal2"
 VIA_PITCH = 0.41
 VIA_OFFSET = 0.2
 VIA_PAD = 1.0
@@ -123,13 +124,13 @@ def wire(stack: kit.Stack) -> Figure:
 
 
 def bus(stack: kit.Stack, width: float) -> Figure:
-    """A Metal4 bus of the ladder's width between its end points, against Rs L / W."""
+    """A TopMetal2 bus of the ladder's width between its end points, against Rs L / W."""
     import klayout.db as db
 
-    shapes = {"Metal4": db.Region(_box(0, 0, BUS_LENGTH, width))}
-    own = _between(stack, shapes, {}, ("Metal4", 0, width / 2), ("Metal4", BUS_LENGTH, width / 2))
-    hand = stack.conductor("Metal4").sheet_resistance * BUS_LENGTH / width
-    return Figure(f"Metal4 bus {width:g} x {BUS_LENGTH:g} um", hand, own, "ohm")
+    shapes = {BUS_METAL: db.Region(_box(0, 0, BUS_LENGTH, width))}
+    own = _between(stack, shapes, {}, (BUS_METAL, 0, width / 2), (BUS_METAL, BUS_LENGTH, width / 2))
+    hand = stack.conductor(BUS_METAL).sheet_resistance * BUS_LENGTH / width
+    return Figure(f"{BUS_METAL} bus {width:g} x {BUS_LENGTH:g} um", hand, own, "ohm")
 
 
 def via_stack(stack: kit.Stack) -> Figure:
@@ -195,7 +196,7 @@ def plate(stack: kit.Stack, folder: Path | str) -> Figure:
 
 
 def bus_width(gds: Path | str, cell: str, net: str = "iout") -> float:
-    """The width of the Metal4 shape under a net's label, the ladder's output bus."""
+    """The width of the TopMetal2 shape under a net's label, the ladder's output bus."""
     import klayout.db as db
 
     files.note(gds)
@@ -207,8 +208,8 @@ def bus_width(gds: Path | str, cell: str, net: str = "iout") -> float:
     top = layout.cell(cell)
     if top is None:
         raise extract.ExtractError(f"{gds}: no cell {cell}")
-    metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Metal4")))).merged()
-    texts = top.begin_shapes_rec(layout.layer(*kit.layer("Metal4", "text")))
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(BUS_METAL)))).merged()
+    texts = top.begin_shapes_rec(layout.layer(*kit.layer(BUS_METAL, "text")))
     while not texts.at_end():
         shape = texts.shape()
         if shape.is_text() and shape.text.string == net:
@@ -218,7 +219,7 @@ def bus_width(gds: Path | str, cell: str, net: str = "iout") -> float:
                     box = polygon.bbox()
                     return min(box.width(), box.height()) * layout.dbu
         texts.next()
-    raise extract.ExtractError(f"{gds}: no Metal4 label {net} on Metal4")
+    raise extract.ExtractError(f"{gds}: no {BUS_METAL} label {net} on {BUS_METAL}")
 
 
 def ladder_figures(own_path: Path | str, magic_path: Path | str, cell: str, bits: int) -> list[Figure]:

@@ -19,10 +19,18 @@ LAYERS = {
     "metal3": kit.layer("Metal3"),
     "via3": kit.layer("Via3"),
     "metal4": kit.layer("Metal4"),
+    "via4": kit.layer("Via4"),
+    "metal5": kit.layer("Metal5"),
+    "topvia1": kit.layer("TopVia1"),
+    "topmetal1": kit.layer("TopMetal1"),
+    "topvia2": kit.layer("TopVia2"),
+    "topmetal2": kit.layer("TopMetal2"),
 }
+KIT_NAMES = {"topmetal1": "TopMetal1", "topmetal2": "TopMetal2"}
 PIN_LAYERS = {
-    name: (kit.layer(name.capitalize(), "pin"), kit.layer(name.capitalize(), "text"))
-    for name in ("metal1", "metal2", "metal3", "metal4")
+    name: (kit.layer(KIT_NAMES.get(name, name.capitalize()), "pin"),
+           kit.layer(KIT_NAMES.get(name, name.capitalize()), "text"))
+    for name in ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2")
 }
 
 # Kit rules
@@ -78,6 +86,13 @@ class Canvas:
         start = x - (count - 1) * pitch / 2
         for k in range(count):
             self.centred(f"via{level}", start + k * pitch, y, VIA[level], VIA[level])
+
+    def array(self, layer, x, y, cut, space, columns, rows):
+        """Place a grid of square cuts centred at (x, y)."""
+        pitch = cut + space
+        for i in range(columns):
+            for j in range(rows):
+                self.centred(layer, x + (i - (columns - 1) / 2) * pitch, y + (j - (rows - 1) / 2) * pitch, cut, cut)
 
     def stack(self, x, y, low, high, count=1):
         """Join metal `low` to metal `high` at (x, y) with pads between."""

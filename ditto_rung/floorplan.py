@@ -1,5 +1,6 @@
 # Ladder floorplan
 
+import functools
 import math
 
 from ditto_rung import kit
@@ -11,23 +12,25 @@ DRIVER_TIE_SLOT = 4.0
 # Column pitch over the tallest device
 PITCH_MARGIN = 1.3
 
-# Body ties right of the units
+# Body ties right of the units, and between groups of fingers
 BODY_TAP_GAP = 0.6
 
-# Metal3 node tracks and Metal4 output buses over the units
-TRACKS = (0.75, 1.70, 2.65)
-TRACK = 0.70
-TRACK_CLEARANCE = 0.5
-BUS = 3.0
-BUS_MIN = 0.8
-BUS_GAP = 0.8
-UNIT_END = 0.2
+# Keep every Metal2 plate this tall at least, so that its stack holds two rows of cuts
+STRAP_MIN = 1.0
+
+# Keep plates of neighbouring slots this far apart, the wide-line space of the upper metals
+SLOT_SPACE = kit.rule("Mn_f")
 
 # Match the database unit of the tiler's layout, which rounds every drawn edge to it
 DBU = 0.001
 
 # Compare to within float noise only
 NOISE = 1e-9
+
+# Sample each Activ for its farthest point at this step, and climb from this many samples
+SAMPLE = 0.5
+CLIMBS = 6
+NEAREST = 8
 
 
 def slots(report):
@@ -70,7 +73,7 @@ def tie_counts(report):
         for _ in driver_tie_slots(report, bit):
             counts["ntap1"] += 1
             counts["ptap1"] += 1
-    counts[body_tie_kind(report)] += len(body_tie_slots(report))
+    counts[body_tie_kind(report)] += len(body_tie_slots(report)) + len(inner_tie_places(report))
     return counts
 
 
@@ -126,21 +129,60 @@ def _device(report, name):
     return found[0]
 
 
-def _length(device):
-    return activ_length(device["model"], device["w_um"], device["l_um"], device["fingers"])
-
-
 def _width(device):
     return finger_width(device["model"], device["w_um"], device["fingers"])
 
 
-def unit_lengths(report):
-    """The drawn Activ length of each unit, by slot."""
-    return {name: _length(_device(report, name)) for name in slots(report)}
+def group_size(device, groups):
+    """The width and finger count of each group of a unit drawn in that many groups."""
+    return device["w_um"] / groups, device["fingers"] // groups
+
+
+def group_length(device, groups):
+    """The Activ length of one group of fingers."""
+    w_um, fingers = group_size(device, groups)
+    return activ_length(device["model"], w_um, device["l_um"], fingers)
+
+
+def tie_pitch(report):
+    """The room that a tie between two groups takes, from one group's Activ to the next."""
+    return 2 * BODY_TAP_GAP + tie_activ(report)[2]
+
+
+def group_origins(report, name, groups=None):
+    """The left end of each group of fingers of one unit, the first at zero."""
+    groups = groups or finger_groups(report)
+    length = group_length(_device(report, name), groups)
+    return [k * (length + tie_pitch(report)) for k in range(groups)]
+
+
+def _unit_length(report, name, groups):
+    return group_origins(report, name, groups)[-1] + group_length(_device(report, name), groups)
+
+
+def unit_lengths(report, groups=None):
+    """The drawn length of each unit from its first Activ to its last, ties between groups included, by slot."""
+    groups = groups or finger_groups(report)
+    return {name: _unit_length(report, name, groups) for name in slots(report)}
+
+
+def strap_plates(report):
+    """The source and drain plates of every unit, as (bottom, top) above the unit's origin.
+
+    Each plate covers half of the unit, and reaches past the unit's edge where half a finger is
+    lower than the least plate.
+    """
+    width = unit_height(report)
+    gap = kit.rule("Mn_e")
+    if (width - gap) / 2 > kit.rule("Mn_f_w"):
+        gap = kit.rule("Mn_f")
+    half = _grid_steps((width - gap) / 2) * kit.rule("grid")
+    extension = max(0.0, STRAP_MIN - half)
+    return {"s": (-extension, half), "d": (width - half, width + extension)}
 
 
 def unit_pitch(report):
-    """The distance between unit slots, the tallest unit or driver finger plus a margin."""
+    """The distance between unit slots, the tallest unit or driver finger plus a margin, or the plates."""
     grid = kit.rule("grid")
     tallest = _width(_device(report, slots(report)[0]))
     for kind in ("nmos", "pmos"):
@@ -148,7 +190,9 @@ def unit_pitch(report):
         if not drivers:
             raise ValueError(f"the report holds no {kind} driver")
         tallest = max(tallest, _width(drivers[0]))
-    return round((tallest + PITCH_MARGIN) / grid) * grid
+    plates = strap_plates(report)
+    stacked = plates["d"][1] - plates["s"][0] + SLOT_SPACE
+    return max(round((tallest + PITCH_MARGIN) / grid), math.ceil(stacked / grid - NOISE)) * grid
 
 
 def unit_origins(report):
@@ -163,62 +207,151 @@ def tie_activ(report):
     return 0.0, 0.0, kit.rule(f"{kind}_defW"), kit.rule(f"{kind}_defL")
 
 
-def body_tie_places(report):
+def body_tie_places(report, groups=None):
     """The origin of each body tie, just right of the unit in its slot."""
     origins = unit_origins(report)
-    lengths = unit_lengths(report)
+    lengths = unit_lengths(report, groups)
     return {name: (lengths[name] + BODY_TAP_GAP, origins[name]) for name in body_tie_slots(report)}
 
 
-def bus_width(shortest):
-    """The width of each output bus over units whose shortest drawn Activ is this long."""
-    start = TRACKS[-1] + TRACK / 2 + TRACK_CLEARANCE
-    return min(BUS, (shortest - UNIT_END - start - BUS_GAP) / 2)
-
-
-def _nearest(y, ties):
-    """The distance from a point of a unit's far edge, at height y, to the nearest tie."""
-    return min(math.hypot(max(left, 0.0), max(low - y, y - high, 0.0)) for left, low, high in ties)
-
-
-def latch_up_reach(report):
-    """The farthest that any part of a unit lies from its nearest body tie, and the first unit that reaches it."""
+def inner_tie_places(report, groups=None):
+    """The origin of each tie between groups of fingers, halfway up its unit."""
+    groups = groups or finger_groups(report)
+    if groups == 1:
+        return []
     origins = unit_origins(report)
-    left, bottom, right, top = tie_activ(report)
-    ties = [(x + left, y + bottom, y + top) for x, y in body_tie_places(report).values()]
-
-    # Try the ends of each unit's far edge, since every tie lies to its right, and each height
-    # where a tie below and a tie above stand equally far, since the farthest point lies there
-    farthest, unit = 0.0, None
+    tie = tie_activ(report)
+    middle = (unit_height(report) - tie[3]) / 2
+    places = []
     for name in slots(report):
-        low = origins[name]
-        high = low + _width(_device(report, name))
-        heights = [low, high]
-        for left_below, _, top_below in ties:
-            for left_above, bottom_above, _ in ties:
-                if top_below < bottom_above:
-                    y = ((left_above ** 2 - left_below ** 2 + bottom_above ** 2 - top_below ** 2)
-                         / (2 * (bottom_above - top_below)))
-                    if low < y < high:
-                        heights.append(y)
-        reach = max(_nearest(y, ties) for y in heights)
+        length = group_length(_device(report, name), groups)
+        for x in group_origins(report, name, groups)[1:]:
+            places.append((x - BODY_TAP_GAP - tie[2], origins[name] + middle))
+    return places
+
+
+def finger_groups(report):
+    """The fewest equal groups of fingers that keep every unit within the latch-up reach of its ties.
+
+    Every unit is drawn in the same groups, with a body tie between neighbouring groups. Where no
+    division reaches, the whole fingers are taken one by one, and the refusal names the unit.
+    """
+    fingers = _device(report, slots(report)[0])["fingers"]
+    reach = kit.rule(latch_up_rule(report))
+    for groups in range(1, fingers + 1):
+        if fingers % groups == 0 and latch_up_reach(report, groups)[0] <= reach + DBU / 2:
+            return groups
+    return fingers
+
+
+def latch_up_rule(report):
+    """The kit's latch-up rule for the units: LU.a for PMOS units in their well, LU.b for NMOS units."""
+    return "LU_a" if report["polarity"] == "pmos" else "LU_b"
+
+
+def _distance(x, y, tie):
+    """The distance from a point to the nearest point of a tie's Activ."""
+    left, bottom, right, top = tie
+    return math.hypot(max(left - x, 0.0, x - right), max(bottom - y, 0.0, y - top))
+
+
+def _farthest(area, ties):
+    """The largest distance from any point of a rectangle to its nearest tie, and that point.
+
+    Sample the rectangle on a grid with its edges and corners, then climb from the best few points
+    with a pattern search whose step halves down to a tenth of the database unit. The farthest point
+    lies on a corner, on an edge where two ties are equally far, or inside where three are.
+    """
+    left, bottom, right, top = area
+
+    def nearest(x, y):
+        return min(_distance(x, y, tie) for tie in ties)
+
+    # Sample on a grid
+    steps_x = max(2, math.ceil((right - left) / SAMPLE))
+    steps_y = max(2, math.ceil((top - bottom) / SAMPLE))
+    points = [(left + (right - left) * i / steps_x, bottom + (top - bottom) * j / steps_y)
+              for i in range(steps_x + 1) for j in range(steps_y + 1)]
+    ranked = sorted(((nearest(x, y), x, y) for x, y in points), reverse=True)[:CLIMBS]
+
+    # Climb from the best samples
+    best = ranked[0]
+    directions = [(1, 0), (-1, 0), (0, 1), (0, -1), (1, 1), (1, -1), (-1, 1), (-1, -1)]
+    for value, x, y in ranked:
+        step = max((right - left) / steps_x, (top - bottom) / steps_y)
+        while step > DBU / 10:
+            moved = False
+            for dx, dy in directions:
+                nx = min(max(x + dx * step, left), right)
+                ny = min(max(y + dy * step, bottom), top)
+                found = nearest(nx, ny)
+                if found > value + NOISE:
+                    value, x, y, moved = found, nx, ny, True
+                    break
+            if not moved:
+                step /= 2
+        if value > best[0]:
+            best = (value, x, y)
+    return best
+
+
+def unit_areas(report, groups):
+    """The Activ of each group of fingers of each unit, by slot, as (left, bottom, right, top)."""
+    origins = unit_origins(report)
+    height = unit_height(report)
+    areas = {}
+    for name in slots(report):
+        length = group_length(_device(report, name), groups)
+        areas[name] = [(x, origins[name], x + length, origins[name] + height)
+                       for x in group_origins(report, name, groups)]
+    return areas
+
+
+def latch_up_reach(report, groups=1):
+    """The farthest that any part of a unit lies from its nearest body tie, and the first unit that reaches it."""
+    left, bottom, right, top = tie_activ(report)
+    ties = [(x + left, y + bottom, x + right, y + top)
+            for x, y in list(body_tie_places(report, groups).values()) + inner_tie_places(report, groups)]
+    return _reach(tuple(ties), tuple((name, tuple(areas)) for name, areas in unit_areas(report, groups).items()))
+
+
+@functools.lru_cache(maxsize=64)
+def _reach(ties, units):
+    farthest, unit = 0.0, None
+    for name, areas in units:
+        reach = max(_local_farthest(area, ties) for area in areas)
         if reach > farthest + NOISE:
             farthest, unit = reach, name
     return farthest, unit
 
 
-def unit_fault(report):
-    """The tiler's refusal of the report's ladder units, or None when it draws them."""
-    # Refuse a unit too short for the tracks and the buses
-    shortest = min(unit_lengths(report).values())
-    if bus_width(shortest) < BUS_MIN - NOISE:
-        return f"the unit is {shortest:.2f} um long, too short for the tracks and the output buses"
+def _local_farthest(area, ties):
+    """The farthest reach of one Activ, from the ties nearest to it, moved to its own origin.
 
-    # Refuse a unit past the latch-up reach of the body ties
-    rule = "LU_a" if report["polarity"] == "pmos" else "LU_b"
+    Repeated units see the same ties from the same places, so the moved case is looked up once.
+    """
+    left, bottom, right, top = area
+    near = sorted(ties, key=lambda tie: _distance((left + right) / 2, (bottom + top) / 2, tie))[:NEAREST]
+    moved = tuple(sorted(tuple(round(v - o, 6) for v, o in zip(tie, (left, bottom, left, bottom))) for tie in near))
+    return _farthest_cached((0.0, 0.0, round(right - left, 6), round(top - bottom, 6)), moved)
+
+
+@functools.lru_cache(maxsize=4096)
+def _farthest_cached(area, ties):
+    return _farthest(area, ties)[0]
+
+
+def reach_fault(report, groups):
+    """The refusal of units drawn in that many groups of fingers for the latch-up reach, or None."""
+    rule = latch_up_rule(report)
     reach = kit.rule(rule)
-    farthest, unit = latch_up_reach(report)
+    farthest, unit = latch_up_reach(report, groups)
     if farthest > reach + DBU / 2:
         return (f"unit {unit} reaches {farthest:.3f} um from the nearest body tie, past the {reach:g} um "
                 f"of rule {rule.replace('_', '.')}; use fewer fingers or a shorter unit")
     return None
+
+
+def unit_fault(report):
+    """The tiler's refusal of the report's ladder units, or None when it draws them."""
+    return reach_fault(report, finger_groups(report))

@@ -2,10 +2,10 @@
 
 from ditto_rung import floorplan, kit
 from ditto_rung.canvas import (CONT, GRID, LAYERS, PAD_M1, POLY_PAD, RAIL, VIA, VIA_SPACE, WELL_OVER_NTAP,
-                               WELL_OVER_PMOS, Canvas, Device, TilerError)
-from ditto_rung.floorplan import BODY_TAP_GAP, BUS_GAP, TRACK, TRACK_CLEARANCE, TRACKS
+                               WELL_OVER_PMOS, Canvas, Device, TilerError, snap)
+from ditto_rung.floorplan import BODY_TAP_GAP
 
-# Unit bars and gate bar, up from the unit origin
+# Metal2 line width and gate bar, up from the unit origin
 BAR = 0.30
 GATE_BAR_GAP = 0.15
 GATE_BAR = 0.45
@@ -26,8 +26,10 @@ DUMMY_STRAP = -0.45
 DUMMY_STRAP_WIDTH = 0.30
 OVERLAP = 0.01
 
-# Ties
+# Ties, and the Metal1 line under each unit that joins the ties between its groups
 TAP_OFFSET = 0.39
+INNER_STRAP = 0.3
+INNER_LINE = (0.25, 0.55)
 BODY_STRAP = (0.14, 0.64)
 BODY_STRAP_LOW = 0.09
 DRIVER_WELL_TOP = 1.0
@@ -38,15 +40,51 @@ UNIT_WELL_BOTTOM = 1.4
 UNIT_WELL_RIGHT = 2.2
 UNIT_WELL_TOP = 2.1
 
-# Metal3 lines, Metal4 bus ends, top pins
+# Metal3 lines and top pins
 LINE = 0.30
-BUS_END = 0.3
-BUS_STACK_MAX = 4
-VIA_PAD_MARGIN = 0.2
 TOP_STRAP = 1.2
 PIN_RISE = 1.5
 PIN = 0.6
-BUS_PIN = 1.0
+
+# Via1 columns on the strips, and stacks from the plates to Metal5
+STRIP_CUTS = 6
+STACK_CUTS = 3
+STACK_SPACE = kit.rule("Vn_b")
+CUT_MARGIN = 0.06
+
+# TopMetal1 columns over the units, wide enough for two TopVia1 cuts across
+TAP = kit.rule("TV1_a")
+TAP_SPACE = kit.rule("TV1_b")
+TAP_IN_METAL5 = kit.rule("TV1_c")
+TAP_IN_TOP = kit.rule("TV1_d")
+TAP_CUTS = 2
+COLUMN = snap(TAP_CUTS * TAP + (TAP_CUTS - 1) * TAP_SPACE + 2 * TAP_IN_TOP)
+COLUMN_SPACE = kit.rule("TM1_b")
+TOP_MIN = kit.rule("TM1_a")
+COLUMN_START = 0.2
+
+# TopMetal2 buses over pad columns wide enough for two TopVia2 cuts across
+BUS_CUT = kit.rule("TV2_a")
+BUS_CUT_SPACE = kit.rule("TV2_b")
+BUS_CUT_IN_TOP = max(kit.rule("TV2_c"), kit.rule("TV2_d"))
+BUS_CUTS = 2
+PAD_COLUMN = snap(BUS_CUTS * BUS_CUT + (BUS_CUTS - 1) * BUS_CUT_SPACE + 2 * BUS_CUT_IN_TOP)
+
+# Keep each bus just under the 5 um at which TopMetal2's wide-line space of 5 um starts
+BUS = 4.9
+BUS_SPACE = kit.rule("TM2_b")
+BUS_PIN = 2.0
+
+
+class Unit:
+    """One ladder unit drawn as equal groups of fingers, with the strips and gates of every group."""
+
+    def __init__(self, device, offsets):
+        self.device = device
+        self.offsets = offsets
+        self.width = device.width
+        self.strips = [(strip.moved(offset, 0), k % 2) for offset in offsets for k, strip in enumerate(device.strips)]
+        self.gates = [gate.moved(offset, 0) for offset in offsets for gate in device.gates]
 
 
 class LadderPlacement:
@@ -60,14 +98,19 @@ class LadderPlacement:
         self.devices = {d["name"]: d for d in report["devices"]}
         self.bits = report["bits"]
 
-        # Make one PCell variant for each distinct size
+        # Make one PCell variant for each distinct size, and draw each unit in equal groups of fingers
         self.variants = {}
+        self.groups = floorplan.finger_groups(report)
         self.drawn = {name: self.variant(device) for name, device in self.devices.items()}
+        self.units = {name: Unit(self.variant(self.devices[name], self.groups),
+                                 floorplan.group_origins(report, name, self.groups))
+                      for name in floorplan.slots(report)}
         self.ntap = layout.create_cell("ntap1", kit.PCELL_LIBRARY, {})
         self.ptap = layout.create_cell("ptap1", kit.PCELL_LIBRARY, {})
 
-    def variant(self, device):
-        key = (device["model"], device["w_um"], device["l_um"], device["fingers"])
+    def variant(self, device, groups=1):
+        w_um, fingers = floorplan.group_size(device, groups)
+        key = (device["model"], w_um, device["l_um"], fingers)
         if key not in self.variants:
             self.variants[key] = Device(self.layout, *key)
         return self.variants[key]
@@ -91,7 +134,7 @@ class LadderPlacement:
         self.origin = floorplan.unit_origins(self.report)
         off_rail = self.report["off_rail"]
         lengths = floorplan.unit_lengths(self.report)
-        shortest, longest = min(lengths.values()), max(lengths.values())
+        longest = max(lengths.values())
 
         # Place driver columns left of the units
         p_left = PMOS_LEFT
@@ -121,10 +164,24 @@ class LadderPlacement:
             canvas.stack(lines[net], y, 1, 3)
             reach(net, y)
 
-        # Place units with their bars and gate rails
-        bars = {}
+        # Lay out the TopMetal1 columns and the plates under them
+        plates = floorplan.strap_plates(self.report)
+        self.plates = plates
+        taps = self.taps(order)
+        columns = self.columns(taps)
+        x_first = min(self.units[name].strips[0][0].center().x for name in order) - PAD_M1 / 2
+        self.columns_at = {net: x_first + COLUMN_START + column for net, column in columns.items()}
+        node_columns = max(columns.values(), default=-COLUMN / 2) + COLUMN / 2
+        pad_x = {"iout": x_first + COLUMN_START + node_columns + COLUMN_SPACE + PAD_COLUMN / 2}
+        pad_x["ioutb"] = pad_x["iout"] + max(PAD_COLUMN + COLUMN_SPACE, BUS + BUS_SPACE)
+        self.pad_x = pad_x
+        stack_columns = [(x, COLUMN) for x in sorted(set(self.columns_at.values()))]
+        stack_columns += [(x, PAD_COLUMN) for x in pad_x.values()]
+        plate_right = max(x_first + longest + PAD_M1, pad_x["ioutb"] + max(PAD_COLUMN, BUS) / 2)
+
+        # Place units with their plates and gate rails
         for name in order:
-            device, unit = self.devices[name], self.drawn[name]
+            device, unit = self.devices[name], self.units[name]
             base = self.origin[name]
             first_gate, last_gate = unit.gates[0].center().x, unit.gates[-1].center().x
 
@@ -132,22 +189,14 @@ class LadderPlacement:
             gate_left = min(unit.gates[0].left, first_gate - POLY_PAD / 2)
             gate_right = max(unit.gates[-1].right, last_gate + POLY_PAD / 2)
             rail_right = max(unit.gates[-1].right, last_gate + RAIL / 2)
-            canvas.place(unit.cell, 0, base)
+            for offset in unit.offsets:
+                canvas.place(unit.device.cell, offset, base)
             rail_y = base + width + GATE_CONTACT
             canvas.box("gatpoly", gate_left, base + width + GATE_BAR_GAP, gate_right,
                        base + width + GATE_BAR_GAP + GATE_BAR)
             for gate in unit.gates:
                 canvas.centred("cont", gate.center().x, rail_y, CONT, CONT)
-            for k, strip in enumerate(unit.strips):
-                x = strip.center().x
-                y = base + (BAR / 2 if k % 2 == 0 else width - BAR / 2)
-                canvas.centred("metal1", x, y, PAD_M1, PAD_M1)
-                canvas.centred("via1", x, y, VIA[1], VIA[1])
-            x_first = unit.strips[0].center().x - PAD_M1 / 2
-            x_last = unit.strips[-1].center().x + PAD_M1 / 2
-            canvas.box("metal2", x_first, base, x_last, base + BAR)
-            canvas.box("metal2", x_first, base + width - BAR, x_last, base + width)
-            bars[name] = {device["s"]: base + BAR / 2, device["d"]: base + width - BAR / 2}
+            self.straps(unit, base, x_first, plate_right, stack_columns)
 
             # Route the gate rail to its net
             gate = device["g"]
@@ -155,9 +204,11 @@ class LadderPlacement:
                 if not (device["s"] == device["d"] == gate == off_rail):
                     raise TilerError(f"dummy {name} is not tied to the off rail")
                 half = DUMMY_STRAP_WIDTH / 2
-                canvas.box("metal2", DUMMY_STRAP - half, base, x_first + OVERLAP, base + BAR)
-                canvas.box("metal2", DUMMY_STRAP - half, base + width - BAR, x_first + OVERLAP, base + width)
-                canvas.box("metal2", DUMMY_STRAP - half, base, DUMMY_STRAP + half, rail_y + VIA[1])
+                (s_low, s_high), (d_low, d_high) = plates["s"], plates["d"]
+                canvas.box("metal2", DUMMY_STRAP - half, base + s_low, x_first + OVERLAP, base + s_high)
+                canvas.box("metal2", DUMMY_STRAP - half, base + d_low, x_first + OVERLAP, base + d_high)
+                canvas.box("metal2", DUMMY_STRAP - half, base + s_low, DUMMY_STRAP + half,
+                           max(base + d_high, rail_y + VIA[1]))
                 canvas.centred("via1", DUMMY_STRAP, rail_y, VIA[1], VIA[1])
                 rail_to(off_rail, rail_y, rail_right)
             elif gate in lines:
@@ -225,49 +276,48 @@ class LadderPlacement:
         else:
             canvas.box("nwell", well_left, well_bottom, p_left + self.pmos.length + WELL_OVER_PMOS, well_top)
 
-        # Join the ladder nets on metal3 jumpers
-        nets = {}
-        for name, terminals in bars.items():
-            for net, y in terminals.items():
-                nets.setdefault(net, []).append(y)
+        # Join the ladder's nodes on TopMetal1 columns
         top_y = width + TOP_STRAP
         pin_y = top_y + PIN_RISE
-        busy = []
-        jumpers = [net for net in nets if net not in ("iout", "ioutb", off_rail)]
-        jumpers.sort(key=lambda net: -max(nets[net]))
-        for net in jumpers:
-            high = pin_y if net == "iref" else max(nets[net]) + BAR / 2
-            low = min(nets[net]) - BAR / 2
-            for x in TRACKS:
-                if all(not (x == track_x and low < track_top + TRACK_CLEARANCE
-                            and high > track_bottom - TRACK_CLEARANCE)
-                       for track_x, track_bottom, track_top in busy):
-                    break
-            else:
-                raise TilerError(f"no free metal3 track for net {net}")
-            busy.append((x, low, high))
-            canvas.box("metal3", x - TRACK / 2, low, x + TRACK / 2, high)
-            for y in nets[net]:
-                canvas.via_row(2, x, y, 2)
+        for net, places in taps.items():
+            x = self.columns_at[net]
+            low = min(y - height / 2 for y, height in places)
+            high = pin_y if net == "iref" else max(y + height / 2 for y, height in places)
+            canvas.box("topmetal1", x - COLUMN / 2, low, x + COLUMN / 2, high)
+            for y, _ in places:
+                self.tap(x, y, COLUMN)
             if net == "iref":
-                canvas.pin("metal3", "iref", x - TRACK / 2, pin_y - PIN, x + TRACK / 2, pin_y)
+                canvas.pin("topmetal1", "iref", x - COLUMN / 2, pin_y - TOP_MIN, x + COLUMN / 2, pin_y)
 
-        # Run the output buses on metal4 over the shortest unit
-        start = TRACKS[-1] + TRACK / 2 + TRACK_CLEARANCE
-        bus = floorplan.bus_width(shortest)
-        stack_pitch = VIA[3] + VIA_SPACE[3]
-        count = min(BUS_STACK_MAX, int((bus - VIA_PAD_MARGIN + VIA_SPACE[3]) / stack_pitch))
-        for net, x in (("iout", start + bus / 2), ("ioutb", start + 1.5 * bus + BUS_GAP)):
-            canvas.box("metal4", x - bus / 2, min(nets[net]) - BUS_END, x + bus / 2, pin_y)
-            for y in nets[net]:
-                canvas.via_row(2, x, y, count)
-                canvas.centred("metal3", x, y, count * stack_pitch - VIA_SPACE[3] + VIA_PAD_MARGIN, BAR)
-                canvas.via_row(3, x, y, count)
-            canvas.pin("metal4", net, x - bus / 2, pin_y - BUS_PIN, x + bus / 2, pin_y)
+        # Run the output buses on TopMetal2 from their pads to the top pins
+        for net, x in pad_x.items():
+            places = self.bus_taps(order, net)
+            for y, height in places:
+                canvas.box("topmetal1", x - PAD_COLUMN / 2, y - height / 2, x + PAD_COLUMN / 2, y + height / 2)
+                self.tap(x, y, PAD_COLUMN)
+                rows = max(1, min(BUS_CUTS, int((height - 2 * BUS_CUT_IN_TOP + BUS_CUT_SPACE)
+                                                / (BUS_CUT + BUS_CUT_SPACE) + 1e-6)))
+                canvas.array("topvia2", x, y, BUS_CUT, BUS_CUT_SPACE, BUS_CUTS, rows)
+            low = min(y - height / 2 for y, height in places)
+            canvas.box("topmetal2", x - BUS / 2, low, x + BUS / 2, pin_y)
+            canvas.pin("topmetal2", net, x - BUS / 2, pin_y - BUS_PIN, x + BUS / 2, pin_y)
 
         # Tie the body of the units just right of each unit, strapped on the right
         body = self.devices[order[0]]["b"]
         tap = {"ntap1": self.ntap, "ptap1": self.ptap}[floorplan.body_tie_kind(self.report)]
+
+        # Tie the body between groups of fingers, joined on Metal1 below each unit to the strap
+        inner = floorplan.inner_tie_places(self.report, self.groups)
+        tie = floorplan.tie_activ(self.report)
+        for x, y in inner:
+            canvas.place(tap, x, y)
+            middle = x + (tie[0] + tie[2]) / 2
+            base = max(b for b in self.origin.values() if b <= y)
+            canvas.box("metal1", middle - INNER_STRAP / 2, base - INNER_LINE[1], middle + INNER_STRAP / 2, y + tie[3] / 2)
+        for name in order if inner else []:
+            base = self.origin[name]
+            first = min(x for x, y in inner if base <= y < base + width)
+            canvas.box("metal1", first, base - INNER_LINE[1], x_tap + BODY_STRAP[1], base - INNER_LINE[0])
         for x, y in floorplan.body_tie_places(self.report).values():
             canvas.place(tap, x, y)
             if x < x_tap:
@@ -275,7 +325,10 @@ class LadderPlacement:
                 canvas.box("metal1", x + BODY_STRAP[0], low, x_tap + BODY_STRAP[0], low + BODY_STRAP[1] - BODY_STRAP[0])
         low_tap = self.origin[order[-1 if len(order) % 2 else -2]]
         strap_left, strap_right = x_tap + BODY_STRAP[0], x_tap + BODY_STRAP[1]
-        canvas.box("metal1", strap_left, low_tap + BODY_STRAP_LOW, strap_right, top_y + BAR)
+        strap_bottom = low_tap + BODY_STRAP_LOW
+        if inner:
+            strap_bottom = min(strap_bottom, self.origin[order[-1]] - INNER_LINE[1])
+        canvas.box("metal1", strap_left, strap_bottom, strap_right, top_y + BAR)
         canvas.box("metal1", lines[body] - PAD_M1 / 2, top_y, strap_right, top_y + BAR)
         canvas.stack(lines[body], top_y + BAR / 2, 1, 3)
         reach(body, top_y + BAR / 2)
@@ -287,12 +340,105 @@ class LadderPlacement:
             canvas.pin("metal3", net, x - LINE / 2, pin_y - PIN, x + LINE / 2, pin_y)
         return self.cell
 
+    def plate(self, base, terminal):
+        """The bottom and top of one plate of the unit at base."""
+        low, high = self.plates[terminal]
+        return base + low, base + high
+
+    def taps(self, order):
+        """The TopMetal1 pads of each node, as (centre, height) of the plates they sit on, top first."""
+        off_rail = self.report["off_rail"]
+        found = {}
+        for name in order:
+            device = self.devices[name]
+            if device["role"] == "dummy":
+                continue
+            for terminal in ("d", "s"):
+                net = device[terminal]
+                if net in ("iout", "ioutb", off_rail):
+                    continue
+                low, high = self.plate(self.origin[name], terminal)
+                found.setdefault(net, []).append(((low + high) / 2, max(high - low, TOP_MIN)))
+        return found
+
+    def bus_taps(self, order, net):
+        """The TopMetal1 pads under one output bus, as (centre, height)."""
+        found = []
+        for name in order:
+            device = self.devices[name]
+            for terminal in ("d", "s"):
+                if device[terminal] == net and device["role"] != "dummy":
+                    low, high = self.plate(self.origin[name], terminal)
+                    height = max(high - low, TOP_MIN, BUS_CUT + 2 * BUS_CUT_IN_TOP)
+                    found.append(((low + high) / 2, height))
+        if not found:
+            raise TilerError(f"no unit reaches the output {net}")
+        return found
+
+    def columns(self, taps):
+        """Give each node a TopMetal1 column, as an offset of its centre, reusing a column where it is free."""
+        spans = []
+        for net, places in taps.items():
+            low = min(y - height / 2 for y, height in places)
+            high = max(y + height / 2 for y, height in places)
+            spans.append((net, low, high if net != "iref" else float("inf")))
+        spans.sort(key=lambda span: -span[2])
+        busy = []
+        found = {}
+        for net, low, high in spans:
+            for k, column in enumerate(busy):
+                if all(high + COLUMN_SPACE <= other_low or low - COLUMN_SPACE >= other_high
+                       for other_low, other_high in column):
+                    column.append((low, high))
+                    break
+            else:
+                k = len(busy)
+                busy.append([(low, high)])
+            found[net] = COLUMN / 2 + k * (COLUMN + COLUMN_SPACE)
+        return found
+
+    def straps(self, unit, base, left, right, stack_columns):
+        """Draw one unit's plates, the Via1 columns on its strips and the stacks up to Metal5."""
+        canvas = self.canvas
+        width = unit.width
+        for strip, parity in unit.strips:
+            low, high = self.plate(base, "s" if parity == 0 else "d")
+            low, high = max(low, base), min(high, base + width)
+            count = max(1, min(STRIP_CUTS, int((high - low - PAD_M1) / (VIA[1] + VIA_SPACE[1]) + 1 + 1e-6)))
+            span = (count - 1) * (VIA[1] + VIA_SPACE[1])
+            x = strip.center().x
+            y = (low + high) / 2 if count > 1 else (low + PAD_M1 / 2 if parity == 0 else high - PAD_M1 / 2)
+            canvas.centred("metal1", x, y, PAD_M1, span + PAD_M1)
+            canvas.array("via1", x, y, VIA[1], VIA_SPACE[1], 1, count)
+        for terminal in ("s", "d"):
+            low, high = self.plate(base, terminal)
+            canvas.box("metal2", left, low, right, high)
+            y = (low + high) / 2
+            rows = max(1, min(STACK_CUTS, int((high - low - 2 * CUT_MARGIN + STACK_SPACE)
+                                              / (VIA[2] + STACK_SPACE) + 1e-6)))
+            for x, column in stack_columns:
+                columns = min(STACK_CUTS, int((column - 2 * CUT_MARGIN + STACK_SPACE) / (VIA[2] + STACK_SPACE) + 1e-6))
+                for level in (2, 3, 4):
+                    canvas.array(f"via{level}", x, y, VIA[2], STACK_SPACE, columns, rows)
+                    canvas.box(f"metal{level + 1}", x - column / 2, low, x + column / 2, high)
+
+    def tap(self, x, y, column):
+        """Join a plate's stack to TopMetal1 at (x, y) with the same TopVia1 array at every terminal."""
+        low, high = y - self.plate_height() / 2, y + self.plate_height() / 2
+        rows = max(1, min(TAP_CUTS, int((high - low - 2 * TAP_IN_METAL5 + TAP_SPACE) / (TAP + TAP_SPACE) + 1e-6)))
+        self.canvas.array("topvia1", x, y, TAP, TAP_SPACE, TAP_CUTS, rows)
+
+    def plate_height(self):
+        low, high = self.plates["s"]
+        return high - low
+
     def check_prediction(self):
         """Hold every drawn Activ to the floorplan's prediction, from which the unit refusals are taken."""
         tolerance = self.layout.dbu / 2
         for name, device in self.devices.items():
-            drawn = self.drawn[name]
-            length = floorplan.activ_length(device["model"], device["w_um"], device["l_um"], device["fingers"])
+            drawn = self.units[name].device if name in self.units else self.drawn[name]
+            groups = self.groups if name in self.units else 1
+            length = floorplan.group_length(device, groups)
             width = floorplan.finger_width(device["model"], device["w_um"], device["fingers"])
             if abs(drawn.length - length) > tolerance or abs(drawn.width - width) > tolerance:
                 raise kit.KitError(f"the {drawn.kind} PCell drew the Activ of {name} {drawn.length:.3f} um by "

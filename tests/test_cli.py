@@ -1,5 +1,6 @@
 """Command line tests."""
 
+import json
 import os
 import re
 import subprocess
@@ -29,7 +30,6 @@ def listing(folder):
 
 # Make a minimum-length NMOS unit, which the tiler refuses. Its Ir is lowered so that
 # sizing passes it on, since 85 uA pinches node 1 off at ff_hot.
-SHORT_UNIT = {"polarity": '"nmos"', "unit_w_um": 0.9, "unit_l_um": 0.13, "fingers": 1, "ir_ua": 60.0}
 
 
 @pytest.fixture
@@ -48,11 +48,15 @@ def report(tmp_path, capsys):
 
 
 @pytest.fixture
-def short_report(tmp_path, capsys):
-    design = variant(tmp_path, "short.toml", **SHORT_UNIT)
-    path = tmp_path / "short.json"
+def two_rows(tmp_path, capsys):
+    """A sizing report that asks for two rows, which the report reader refuses for the tiler."""
+    design = variant(tmp_path, "rows.toml")
+    path = tmp_path / "rows.json"
     assert main(["size", str(design), "-o", str(path)]) == 0
     capsys.readouterr()
+    report = json.loads(path.read_text())
+    report["layout"]["rows"] = 2
+    path.write_text(json.dumps(report))
     return path
 
 
@@ -140,28 +144,28 @@ def test_layout_writes_the_layout_alone(name, tmp_path, report, capsys, bytecode
     print(f"cli: layout wrote {name} into a new folder, with no bytecode and nothing else")
 
 
-def test_refused_report_leaves_no_folder(tmp_path, short_report, capsys, bytecode):
+def test_refused_report_leaves_no_folder(tmp_path, two_rows, capsys, bytecode):
     names = listing(tmp_path)
-    output = tmp_path / "new" / "deeper" / "short.gds"
+    output = tmp_path / "new" / "deeper" / "rows.gds"
 
     # Let the report reader refuse the report for the tiler, an input fault
-    assert main(["layout", str(short_report), "-o", str(output)]) == 2
+    assert main(["layout", str(two_rows), "-o", str(output)]) == 2
     line = one_line(capsys)
-    assert "too short for the tracks and the output buses" in line
+    assert "the tiler draws 1 row, got 2" in line
     assert listing(tmp_path) == names
     assert not bytecode.exists()
     print(f"cli: a report that the tiler refuses exits 2 and leaves no folder: {line}")
 
 
-def test_refused_report_exit_status(tmp_path, short_report):
+def test_refused_report_exit_status(tmp_path, two_rows):
     names = listing(tmp_path)
-    output = tmp_path / "new" / "short.gds"
-    result = subprocess.run([sys.executable, "-m", "ditto_rung.cli", "layout", str(short_report), "-o", str(output)],
+    output = tmp_path / "new" / "rows.gds"
+    result = subprocess.run([sys.executable, "-m", "ditto_rung.cli", "layout", str(two_rows), "-o", str(output)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2, result.stderr
     assert "Traceback" not in result.stderr
     assert len(result.stderr.splitlines()) == 1, result.stderr
-    assert "too short for the tracks and the output buses" in result.stderr
+    assert "the tiler draws 1 row, got 2" in result.stderr
     assert listing(tmp_path) == names
     print(f"cli: python3 -m ditto_rung.cli layout exits {result.returncode} on a refused report")
 

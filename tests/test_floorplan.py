@@ -15,6 +15,7 @@ from designs import POLARITY, variant
 from ditto_rung import design, floorplan, kit, sizing
 from ditto_rung.cli import main
 from ditto_rung.report import load_report
+from patched import patched_package, run
 
 PACKAGE = Path(floorplan.__file__).resolve().parents[1]
 
@@ -132,18 +133,23 @@ def test_unknown_model_fails():
 
 
 @pytest.mark.parametrize("polarity", ["nmos", "pmos"])
-@pytest.mark.parametrize("w_um, inside, outside", [(4.0, 4.37, 4.375), (36.0, 3.735, 3.74)])
+@pytest.mark.parametrize("w_um, inside, outside", [(4.0, 4.355, 4.36), (36.0, 3.735, 3.74)])
 def test_latch_up_limit(reports, polarity, w_um, inside, outside):
     report = resized(reports[polarity], w_um=w_um)
     rule = "LU.b" if polarity == "nmos" else "LU.a"
 
-    # Draw the unit at the limit
-    assert floorplan.unit_fault(resized(report, l_um=inside)) is None
+    # Reach the unit at the limit with the ties beside it alone
+    assert floorplan.reach_fault(resized(report, l_um=inside), 1) is None
+    assert floorplan.finger_groups(resized(report, l_um=inside)) == 1
 
-    # Refuse it one grid step longer
-    message = floorplan.unit_fault(resized(report, l_um=outside))
+    # Refuse it one grid step longer with those ties alone
+    message = floorplan.reach_fault(resized(report, l_um=outside), 1)
     assert re.fullmatch(rf"unit \w+ reaches 20\.0\d\d um from the nearest body tie, past the 20 um of rule "
                         rf"{re.escape(rule)}; use fewer fingers or a shorter unit", message), message
+
+    # Draw it in two groups with a tie between them
+    assert floorplan.finger_groups(resized(report, l_um=outside)) == 2
+    assert floorplan.unit_fault(resized(report, l_um=outside)) is None
 
     # Check the reach against the midpoint between two ties, which lies on an untapped unit's far edge
     pitch = floorplan.unit_pitch(report)
@@ -151,26 +157,43 @@ def test_latch_up_limit(reports, polarity, w_um, inside, outside):
     for length in (inside, outside):
         across = floorplan.activ_length(kit.model(polarity), w_um, length, 4) + floorplan.BODY_TAP_GAP
         hand = math.hypot(across, pitch - tie_height / 2)
-        farthest, _ = floorplan.latch_up_reach(resized(report, l_um=length))
+        farthest, _ = floorplan.latch_up_reach(resized(report, l_um=length), 1)
         assert matches(farthest, hand)
-    print(f"floorplan: {polarity} units of {w_um / 4:g} um fingers are drawn at L = {inside} um and refused at "
-          f"{outside} um: {message}")
+    print(f"floorplan: {polarity} units of {w_um / 4:g} um fingers reach at L = {inside} um and not at "
+          f"{outside} um with side ties alone ({message}), and are drawn in two groups there")
 
 
 @pytest.mark.parametrize("polarity", ["nmos", "pmos"])
-def test_bus_limit(reports, polarity):
+def test_short_unit_is_drawn(reports, polarity):
     report = reports[polarity]
 
-    # Fit the buses at their narrowest over 6.10 um of Activ, which L = 1.07 um in 4 fingers draws
-    shortest = floorplan.activ_length(kit.model(polarity), report["unit"]["w_um"], 1.07, 4)
-    assert shortest == pytest.approx(6.10)
-    assert floorplan.bus_width(shortest) == pytest.approx(floorplan.BUS_MIN)
-    assert floorplan.unit_fault(resized(report, l_um=1.07)) is None
+    # Draw the shortest gate, whose plates reach past the unit to carry the columns and the buses
+    shortest = floorplan.activ_length(kit.model(polarity), report["unit"]["w_um"], 0.13, 4)
+    assert floorplan.unit_fault(resized(report, l_um=0.13)) is None
+    print(f"floorplan: {polarity} units of L = 0.13 um, {shortest:.2f} um of Activ, are not refused")
 
-    # Refuse one grid step shorter
-    message = floorplan.unit_fault(resized(report, l_um=1.065))
-    assert message == "the unit is 6.08 um long, too short for the tracks and the output buses"
-    print(f"floorplan: {polarity} units of L = 1.07 um carry the buses and of 1.065 um are refused: {message}")
+
+def test_groups_of_the_study_unit(reports):
+    # Split 48 um by 5 um in 8 fingers until every part lies within 20 um of a tie
+    report = resized(reports["nmos"], w_um=48.0, l_um=5.0)
+    report = dict(report, devices=[dict(d, fingers=8) if d["role"] != "driver" else d for d in report["devices"]])
+    alone = floorplan.reach_fault(report, 1)
+    groups = floorplan.finger_groups(report)
+    reach, _ = floorplan.latch_up_reach(report, groups)
+    assert alone is not None and reach_of(alone) > 40
+    assert floorplan.reach_fault(report, 2) is not None
+    assert groups == 4 and reach <= 20.0
+    assert floorplan.unit_fault(report) is None
+    print(f"floorplan: 48 um by 5 um in 8 fingers: {alone} with side ties alone; "
+          f"{groups} groups reach {reach:.3f} um")
+
+    # Count the ties between groups in the kit LVS view
+    slots = len(floorplan.slots(report))
+    counts = floorplan.tie_counts(report)
+    side = len(floorplan.body_tie_slots(report))
+    drivers = sum(len(floorplan.driver_tie_slots(report, bit)) for bit in range(1, report["bits"] + 1))
+    assert counts["ptap1"] == drivers + side + 3 * slots
+    print(f"floorplan: the view counts {counts['ptap1']} ptap1 cells, {3 * slots} of them between groups")
 
 
 @pytest.mark.parametrize("polarity", ["nmos", "pmos"])
@@ -180,12 +203,13 @@ def test_long_unit_on_tapped_and_untapped_slot(reports, polarity):
     tapped = floorplan.body_tie_slots(report)
     assert "leg1" not in tapped and "series1" in tapped
 
-    # Draw the MSB leg 10 % long, since its far edge stays where the others' are
-    assert floorplan.unit_fault(lengthened(report, {"leg1": long_l})) is None
+    # Reach the MSB leg 10 % long with the side ties, since its far edge stays where the others' are
+    assert floorplan.reach_fault(lengthened(report, {"leg1": long_l}), 1) is None
 
-    # Refuse the series unit above it, whose tie moves away from the leg below
-    message = floorplan.unit_fault(lengthened(report, {"series1": long_l}))
+    # Miss the series unit above it, whose tie moves away from the leg below
+    message = floorplan.reach_fault(lengthened(report, {"series1": long_l}), 1)
     assert message.startswith("unit leg1 reaches "), message
+    assert floorplan.unit_fault(lengthened(report, {"series1": long_l})) is None
 
     # Find by hand where leg1 is as far from the moved tie above as from the tie below
     model, w_um, fingers = kit.model(polarity), report["unit"]["w_um"], report["unit"]["fingers"]
@@ -194,31 +218,24 @@ def test_long_unit_on_tapped_and_untapped_slot(reports, polarity):
     gap = 2 * floorplan.unit_pitch(report) - floorplan.tie_activ(report)[3]
     above = (gap - (far ** 2 - near ** 2) / gap) / 2
     assert matches(reach_of(message), math.hypot(far, above))
-    print(f"floorplan: leg1 of L = {long_l} um is drawn, series1 of L = {long_l} um is refused: {message}")
-
-
-def test_shortest_unit_in_either_order(reports):
-    report = reports["nmos"]
-    found = [floorplan.unit_fault(lengthened(report, dict(zip(("series1", "term"), order))))
-             for order in ((1.0, 1.03), (1.03, 1.0))]
-    assert found == ["the unit is 5.82 um long, too short for the tracks and the output buses"] * 2
-    print(f"floorplan: the shorter of two short units is refused in either order: {found[0]}")
+    print(f"floorplan: with side ties alone, leg1 of L = {long_l} um reaches and series1 of L = {long_l} um "
+          f"does not: {message}")
 
 
 def test_farthest_unit_in_either_order(reports):
     report = reports["nmos"]
 
     # Lengthen two tapped units unequally, in both orders
-    first = floorplan.unit_fault(lengthened(report, {"series1": 3.8, "out4": 3.85}))
-    second = floorplan.unit_fault(lengthened(report, {"series1": 3.85, "out4": 3.8}))
+    first = floorplan.reach_fault(lengthened(report, {"series1": 3.8, "out4": 3.85}), 1)
+    second = floorplan.reach_fault(lengthened(report, {"series1": 3.85, "out4": 3.8}), 1)
     print(f"floorplan: series1 and out4 at 3.8 and 3.85 um give {first}")
     print(f"floorplan: series1 and out4 at 3.85 and 3.8 um give {second}")
 
     # Check that both name the reach beside the longer unit
     assert first.startswith("unit outb4 ") and second.startswith("unit leg1 ")
-    alone = floorplan.unit_fault(lengthened(report, {"out4": 3.85}))
+    alone = floorplan.reach_fault(lengthened(report, {"out4": 3.85}), 1)
     assert reach_of(first) == reach_of(second) == reach_of(alone)
-    assert reach_of(floorplan.unit_fault(lengthened(report, {"out4": 3.8}))) < reach_of(alone)
+    assert reach_of(floorplan.reach_fault(lengthened(report, {"out4": 3.8}), 1)) < reach_of(alone)
     print(f"floorplan: both orders report the farthest reach, {reach_of(alone)} um")
 
 
@@ -237,13 +254,20 @@ def test_missing_kit_fails(reports, tmp_path, monkeypatch):
     print("floorplan: the check fails without the kit")
 
 
-def test_netlister_refuses_what_the_tiler_refuses(reports, tmp_path, capsys):
+def test_netlister_refuses_what_the_tiler_refuses(reports, tmp_path):
+    # Take the ties between groups away in a copy of the package, which then refuses the unit
     report = resized(reports["nmos"], l_um=3.74)
     path = tmp_path / "long.json"
     path.write_text(json.dumps(report))
+    root = patched_package(tmp_path / "copy", "no_inner_ties.patch")
     output = tmp_path / "long.spice"
-    assert main(["netlist", str(path), "-o", str(output)]) == 2
-    stderr = capsys.readouterr().err
-    assert floorplan.unit_fault(report) in stderr
+    result = run(root, ["netlist", str(path), "-o", str(output)], tmp_path)
+    assert result.returncode == 2, result.stderr
+    assert floorplan.reach_fault(report, 1) in result.stderr
     assert not output.exists()
-    print(f"floorplan: the netlister refuses units of L = 3.74 um: {stderr.strip()}")
+    print(f"floorplan: without ties between groups the netlister refuses units of L = 3.74 um: "
+          f"{result.stderr.splitlines()[-1]}")
+
+    # Write the same report with the package as it is
+    assert main(["netlist", str(path), "-o", str(output)]) == 0
+    print("floorplan: the package as it is writes their netlist")

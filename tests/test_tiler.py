@@ -10,13 +10,16 @@ import pytest
 from ditto_rung import floorplan, kit
 from designs import POLARITY, variant
 from ditto_rung.cli import main
+from patched import patched_package
+from patched import run as patched_run
 
 # Kit layers read back from the layout
 ACTIV, GATPOLY, CONT, PSD = (kit.layer(name) for name in ("Activ", "GatPoly", "Cont", "pSD"))
-METALS = [kit.layer(f"Metal{k}") for k in range(1, 5)]
-VIAS = [kit.layer(f"Via{k}") for k in range(1, 4)]
-LABELS = [kit.layer(f"Metal{k}", "text") for k in range(1, 5)]
-PINS = [kit.layer(f"Metal{k}", "pin") for k in range(1, 5)]
+METAL_NAMES = [f"Metal{k}" for k in range(1, 6)] + ["TopMetal1", "TopMetal2"]
+METALS = [kit.layer(name) for name in METAL_NAMES]
+VIAS = [kit.layer(name) for name in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")]
+LABELS = [kit.layer(name, "text") for name in METAL_NAMES]
+PINS = [kit.layer(name, "pin") for name in METAL_NAMES]
 
 
 def extract(gds):
@@ -88,13 +91,14 @@ def devices_of(netlist):
     return circuit, list(groups.values())
 
 
-@pytest.fixture(scope="module", params=["nmos", "pmos", "resized"])
+@pytest.fixture(scope="module", params=["nmos", "pmos", "resized", "study"])
 def built(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(f"tiler_{request.param}")
 
     # Turn the committed design to the asked variant
     # Feed the narrow resized unit a lower Ir, so that node 1 stays clear of pinch-off
-    edits = {"resized": {"unit_w_um": 8.0, "unit_l_um": 3.0, "fingers": 2, "ir_ua": 20.0}}.get(request.param, {})
+    edits = {"resized": {"unit_w_um": 8.0, "unit_l_um": 3.0, "fingers": 2, "ir_ua": 20.0},
+             "study": {"unit_w_um": 48.0, "unit_l_um": 5.0, "fingers": 8}}.get(request.param, {})
     design = variant(folder, "rung_ladder8.toml", **POLARITY.get(request.param, {}), **edits)
 
     report = folder / "rung_ladder8.json"
@@ -102,8 +106,9 @@ def built(request, tmp_path_factory):
     assert main(["size", str(design), "-o", str(report)]) == 0
     data = json.loads(report.read_text())
     assert data["polarity"] == ("pmos" if request.param == "pmos" else "nmos")
-    if request.param == "resized":
-        assert (data["unit"]["w_um"], data["unit"]["l_um"], data["unit"]["fingers"]) == (8.0, 3.0, 2)
+    if request.param in ("resized", "study"):
+        expected = {"resized": (8.0, 3.0, 2), "study": (48.0, 5.0, 8)}[request.param]
+        assert (data["unit"]["w_um"], data["unit"]["l_um"], data["unit"]["fingers"]) == expected
     assert main(["layout", str(report), "-o", str(gds)]) == 0
     unit = data["unit"]
     print(f"tiler: built {gds.name}, {data['polarity']} units of {unit['w_um']} um by {unit['l_um']} um in {unit['fingers']} fingers")
@@ -293,21 +298,28 @@ def test_bound_counts_are_drawn(tmp_path):
 
 
 @pytest.mark.parametrize("polarity", ["nmos", "pmos"])
-def test_latch_up_reach(tmp_path, capsys, polarity):
-    # Stretch every unit until a corner is just within 20 um of the body ties, and just past
+def test_latch_up_reach(tmp_path, polarity):
+    # Stretch every unit until a corner is just within 20 um of the side ties, and just past
     rule = "LU.b" if polarity == "nmos" else "LU.a"
     inside = sized(tmp_path, **POLARITY[polarity], unit_l_um="3.735")
-    assert main(["layout", str(inside), "-o", str(tmp_path / "inside.gds")]) == 0
     outside = tmp_path / "outside"
     outside.mkdir()
     report = sized(outside, **POLARITY[polarity], unit_l_um="3.74")
-    status = main(["layout", str(report), "-o", str(outside / "ladder.gds")])
-    stderr = capsys.readouterr().err
-    assert status == 2, stderr
-    assert f"reaches 20.007 um from the nearest body tie, past the 20 um of rule {rule}" in stderr
-    assert stderr.strip().endswith(f": {floorplan.unit_fault(json.loads(report.read_text()))}")
-    assert not (outside / "ladder.gds").exists()
-    print(f"tiler: {polarity} units of L = 3.735 um are drawn and of 3.74 um refused by {rule}")
+
+    # Draw both with ties between groups where the side ties do not reach
+    for path, groups in ((inside, 1), (report, 2)):
+        assert floorplan.finger_groups(json.loads(path.read_text())) == groups
+        assert main(["layout", str(path), "-o", str(path.with_suffix(".gds"))]) == 0
+    print(f"tiler: {polarity} units of L = 3.735 um are drawn whole, and of 3.74 um in two groups")
+
+    # Refuse the longer one in a copy of the package without ties between groups
+    root = patched_package(tmp_path / "copy", "no_inner_ties.patch")
+    result = patched_run(root, ["layout", str(report), "-o", str(outside / "refused.gds")], tmp_path)
+    assert result.returncode == 2, result.stderr
+    assert f"reaches 20.007 um from the nearest body tie, past the 20 um of rule {rule}" in result.stderr
+    assert result.stderr.strip().endswith(f": {floorplan.reach_fault(json.loads(report.read_text()), 1)}")
+    assert not (outside / "refused.gds").exists()
+    print(f"tiler: without ties between groups, {polarity} units of 3.74 um are refused by {rule}")
 
 
 def with_lengths(report, lengths):
@@ -316,28 +328,23 @@ def with_lengths(report, lengths):
     return dict(report, devices=devices)
 
 
-def refusal(folder, capsys, report):
-    """The layout step's refusal of a report, which it must refuse."""
-    folder.mkdir()
-    path = folder / "ladder.json"
-    path.write_text(json.dumps(report))
-    status = main(["layout", str(path), "-o", str(folder / "ladder.gds")])
-    stderr = capsys.readouterr().err
-    assert status == 2, stderr
-    return stderr.strip()
-
-
-def test_farthest_unit_is_refused_in_either_order(tmp_path, capsys):
-    # Lengthen two tapped units unequally, in both orders
+def test_farthest_unit_is_refused_in_either_order(tmp_path):
+    # Lengthen two tapped units unequally, in both orders, in a copy without ties between groups
     report = json.loads(sized(tmp_path).read_text())
+    root = patched_package(tmp_path / "copy", "no_inner_ties.patch")
     orders = ((3.8, 3.85), (3.85, 3.8))
     messages = []
     for k, order in enumerate(orders):
         changed = with_lengths(report, dict(zip(("series1", "out4"), order)))
-        messages.append(refusal(tmp_path / f"order{k}", capsys, changed))
+        path = tmp_path / f"order{k}.json"
+        path.write_text(json.dumps(changed))
+        result = patched_run(root, ["layout", str(path), "-o", str(tmp_path / f"order{k}.gds")], tmp_path)
+        assert result.returncode == 2, result.stderr
+        messages.append(result.stderr.strip().splitlines()[-1])
 
         # Check that the layout step refuses as the floorplan does
-        assert messages[-1].endswith(f": {floorplan.unit_fault(changed)}")
+        assert messages[-1].endswith(f": {floorplan.reach_fault(changed, 1)}")
+        assert floorplan.unit_fault(changed) is None
     for order, message in zip(orders, messages):
         print(f"tiler: series1 and out4 at {order[0]} and {order[1]} um give {message}")
 
