@@ -27,7 +27,7 @@ FIT := designs/process_fit.csv
 REFERENCE_FIT := designs/reference_fit.csv
 STUDY_CONFIG := signoff/reference_study.toml
 
-.PHONY: all views sizing netlists layouts lefs extractions kit-lvs resistors extraction-agreement ladder-sweep ladder-wiring profiles fit reference-fit study signoff pytest test clean
+.PHONY: all views sizing netlists layouts lefs extractions kit-lvs resistors rules extraction-agreement ladder-sweep ladder-wiring profiles fit reference-fit study signoff pytest test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -103,6 +103,12 @@ kit-lvs: $(LAYOUTS) $(KIT_VIEWS)
 resistors: $(BUILD)/gds/$(REFERENCE).gds $(REPORT)
 	$(DITTO) resistors $< --report $(REPORT) --cell $(REFERENCE)
 
+# Measure latch-up reach and the spacing beside wide lines on every cell, failing on a violation
+rules: $(LAYOUTS) $(BUILD)/gds/$(REFERENCE).gds
+	@for cell in $(CELLS) $(REFERENCE); do \
+		$(DITTO) rules $(BUILD)/gds/$$cell.gds --cell $$cell -o $(BUILD)/rules/$$cell.json || exit $$?; \
+	done
+
 # Sweep every code of the ladder at each corner, extracted by Magic and by the own extractor
 ladder-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice $(BUILD)/rc/rung_ladder8.spice
 	$(DITTO) sweep $< --netlist $(BUILD)/extracted/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep/magic
@@ -153,6 +159,7 @@ pytest: views
 test: pytest
 	$(MAKE) --no-print-directory kit-lvs
 	$(MAKE) --no-print-directory resistors
+	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory profiles
 	$(MAKE) --no-print-directory ladder-sweep
 	$(MAKE) --no-print-directory signoff

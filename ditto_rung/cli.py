@@ -17,7 +17,8 @@ from .output import OutputError, write_atomic
 __all__ = ["main", "ArgumentError", "check_output"]
 
 
-# Exit status of a kit LVS run that finds a mismatch, and of a step stopped by a signal
+# Exit status of a kit LVS run that finds a mismatch or a rule measurement that finds a
+# violation, and of a step stopped by a signal
 NOT_CLEAN = 3
 STOPPED = 130
 
@@ -226,6 +227,28 @@ def _resistors(args: argparse.Namespace) -> int:
     return 0
 
 
+def _rules(args: argparse.Namespace) -> int:
+    from . import rules
+
+    # Measure every rule, list the findings and write them where asked
+    if args.output:
+        check_output(args.output, [args.gds])
+    found = rules.measure(args.gds, args.cell)
+    print(f"rules: {found.cell} in {args.gds}, the worst margin of each rule")
+    for finding in found.findings:
+        print(f"rules: {finding.line()}")
+    if args.output:
+        write_atomic(args.output, rules.to_json(found, "ditto-rung rules " + " ".join(args.argv)))
+
+    # Exit 3 on a violation, which tells a finding from a fault
+    if found.violated:
+        names = ", ".join(f"{finding.rule} on {finding.layer}" for finding in found.violated)
+        print(f"rules: {found.cell} violates {len(found.violated)} of the rules: {names}")
+        return NOT_CLEAN
+    print(f"rules: {found.cell} holds every rule")
+    return 0
+
+
 def _sweep(args: argparse.Namespace) -> int:
     from . import sweep
     from .corners import read_specification
@@ -402,6 +425,13 @@ def _parser() -> argparse.ArgumentParser:
     resistors.add_argument("--report", required=True, help="sizing report (JSON) written by `ditto-rung size`")
     resistors.add_argument("--cell", required=True, help="cell of the report and the layout, e.g. rung_bias")
     resistors.set_defaults(func=_resistors)
+
+    # Add the rules command
+    rules = commands.add_parser("rules", help="measure latch-up reach (LU.b) and the spacing beside wide lines")
+    rules.add_argument("gds", help="layout that holds the cell")
+    rules.add_argument("--cell", help="cell to measure (default: the layout's one top cell)")
+    rules.add_argument("-o", "--output", help="findings to write (JSON)")
+    rules.set_defaults(func=_rules)
 
     # Add the sweep command
     sweep = commands.add_parser("sweep", help="sweep every code of a ladder netlist at the specification's corners")

@@ -28,10 +28,12 @@ __all__ = [
     "osdi_models",
     "tech_file",
     "layer_file",
+    "deck_rule_file",
     "tech_lef",
     "lef_layers",
     "routing_layers",
     "rule",
+    "deck_rule",
     "layer",
     "limits",
     "model",
@@ -152,6 +154,39 @@ def rule(name: str, path: Path | str | None = None) -> float:
     if name not in parameters:
         raise KitError(f"{path}: the kit's tech file has no rule named {name}")
     return _micrometres(parameters[name], name, path)
+
+
+def deck_rule_file() -> Path:
+    """The rule values that the kit's KLayout DRC deck loads, whose values win over any other file's."""
+    return klayout_folder() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+
+
+@lru_cache(maxsize=None)
+def _deck_rules(path: str) -> dict:
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except OSError as e:
+        raise KitError(f"{path}: cannot read the DRC deck's rule values: {e.strerror or e}") from None
+    try:
+        rules = json.loads(text)["drc_rules"]
+    except (json.JSONDecodeError, KeyError, TypeError) as e:
+        raise KitError(f"{path}: not a DRC rule file with drc_rules ({e})") from None
+    if not isinstance(rules, dict):
+        raise KitError(f"{path}: drc_rules is not a table")
+    return rules
+
+
+def deck_rule(name: str, path: Path | str | None = None) -> float:
+    """A rule value of the KLayout DRC deck's JSON, by its name there (e.g. TM2_bR), in um.
+
+    Take a value from here only where the PCell tech file, which rule() reads, lacks it.
+    """
+    path = str(path or deck_rule_file())
+    files.note(path)
+    rules = _deck_rules(path)
+    if name not in rules:
+        raise KitError(f"{path}: the kit's DRC rule values have no rule named {name}")
+    return _micrometres(rules[name], name, path)
 
 
 @lru_cache(maxsize=None)

@@ -23,7 +23,7 @@ To use the command line without `.ci/run`, make the environment and install the 
 
 You can also run every step as `python3 -m ditto_rung.cli COMMAND` from the clone's root, which runs that clone's code without any installation once numpy, matplotlib and klayout are there.
 
-`make test` builds every netlist and layout from source, runs pytest, runs the kit's KLayout LVS on the ladder, holds the reference's drawn rppd body to the sizing report, models the INL profiles, runs the ladder's linearity sweep on both extractions and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
+`make test` builds every netlist and layout from source, runs pytest, runs the kit's KLayout LVS on the ladder, holds the reference's drawn rppd body to the sizing report, measures LU.b and the spacing beside wide lines on both cells, models the INL profiles, runs the ladder's linearity sweep on both extractions and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
 
 ## The flow
 
@@ -37,6 +37,7 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 | netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS; with `--view kit-lvs`, the view that the kit's KLayout LVS reads; with `--cell rung_bias`, the reference |
 | layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells; with `--cell rung_bias`, the reference |
 | resistors | `ditto-rung resistors build/gds/rung_bias.gds --report build/sizing/rung_ladder8.json --cell rung_bias` | each drawn rppd body's length and width against the sizing report |
+| rules | `ditto-rung rules build/gds/rung_ladder8.gds --cell rung_ladder8 -o build/rules/rung_ladder8.json` | the worst margin of LU.b and of the spacing beside wide lines on each metal, from the project's own measurement |
 | extract | `ditto-rung extract build/gds/rung_ladder8.gds build/netlist/rung_ladder8.spice -o build/rc/rung_ladder8.spice` | flat netlist with the devices, wire resistance and capacitance to the substrate, which signoff signs off on |
 | kit-lvs | `ditto-rung kit-lvs build/gds/rung_ladder8.gds --schematic build/netlist/rung_ladder8.cdl --cell rung_ladder8 --runs build/kitlvs` | the kit's own KLayout LVS of the layout against the kit LVS view |
 | agreement | `make extraction-agreement` | the own extractor against hand figures and Magic, and the time of both |
@@ -59,7 +60,7 @@ The exit status tells you what kind of fault stopped a step. A command reports t
 | 0 | the step is done |
 | 1 | a tool, system or output fault, such as KLayout missing, crashing or timing out, PDK_ROOT unset, or an output that cannot be written |
 | 2 | an input fault, such as a design file, sizing report or layout that is missing or wrong, a report that the tiler cannot draw, a port label that the lef step or the extractor finds on no metal, on another port's net or on a net that is not its port's, a port that the schematic and the layout's labels do not share, a layout that the extractor finds shorted, open or unlike its schematic, an output or a run folder that would overwrite or empty a file that the step reads, or a bad argument |
-| 3 | kit-lvs only: the kit's LVS ran and found a mismatch, which it lists |
+| 3 | kit-lvs and rules only: the kit's LVS ran and found a mismatch, or the rule measurement found a violation, which the step lists |
 | 130 | the step was stopped by Ctrl-C or a termination signal, and removed the output it was writing |
 
 The design file holds the choices of the design: bits, Ir, v_hold, unit polarity, unit W and L, fingers, the gate line, driver sizes and the row arrangement. It also names the process fit table and the specification's limits, and holds the budgets that the sizing checks. doc/sizing.md explains the sizing step, its keys and the study behind the committed choice. The sizing report lists every device once, and the netlister and the tiler both draw from that list, so a size changed in the design file or planted in the report reaches the schematic and the layout alike. Every ladder unit shares the unit width and finger count of the report's unit entry, and only a unit's length may differ from it. Every driver matches its driver entry.
@@ -130,5 +131,7 @@ signoff/rung_dac8.toml includes the locked specification in signoff/rung_dac8.li
 | SIGNOFF ERROR | 2 | the configuration cannot be read |
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 as well, so a zero exit status alone does not mean that the design is signed off. signoff/pending lists every row that is not met yet and every cell, view and fault that is not built yet, each with its reason.
+
+Beside the sign-off, `make rules` measures the latch-up reach LU.b and the spacing beside wide lines on both cells with the project's own code. doc/rules.md gives the method, the kit's values that it reads and the worst margins of both cells.
 
 The lock check compares the project's copies of the locked files with the specification's lock folder beside the project, and checks that signoff/rung_dac8.toml includes the locked limits. It compares only where that folder is there. In a checkout without it the check has nothing to judge, and a SIGNOFF PASS there says nothing about the lock. To refresh the locked files from the specification, run `rsync -rl --exclude pending ../shared/lock/ .` from the project root.
