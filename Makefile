@@ -109,17 +109,30 @@ rules: $(LAYOUTS) $(BUILD)/gds/$(REFERENCE).gds
 		$(DITTO) rules $(BUILD)/gds/$$cell.gds --cell $$cell -o $(BUILD)/rules/$$cell.json || exit $$?; \
 	done
 
-# Sweep every code of the ladder at each corner, extracted by Magic and by the own extractor
-ladder-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice $(BUILD)/rc/rung_ladder8.spice
+# Sweep every code of the ladder at each corner, extracted by Magic and by the own extractor,
+# and compare both code by code with the schematic's sweep
+ladder-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice $(BUILD)/rc/rung_ladder8.spice \
+		$(BUILD)/netlist/rung_ladder8.spice
 	$(DITTO) sweep $< --netlist $(BUILD)/extracted/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep/magic
 	$(DITTO) sweep $< --netlist $(BUILD)/rc/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep/own
+	$(DITTO) sweep $< --netlist $(BUILD)/netlist/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep/schematic
+	$(DITTO) compare $(BUILD)/sweep/magic $(BUILD)/sweep/schematic
+	$(DITTO) compare $(BUILD)/sweep/own $(BUILD)/sweep/schematic
 
-# Rank each net's wiring by the DNL it adds at the major carry, at tt and ss_cold
-ladder-wiring: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice
+# Rank each net's wiring by the DNL it adds at the major carry, at every corner and on both extractions
+WIRING_CORNERS := tt ss_cold ff_hot
+WIRING_NETLISTS := magic:$(BUILD)/extracted/rung_ladder8.spice own:$(BUILD)/rc/rung_ladder8.spice
+WIRING_TABLES := $(foreach n,$(WIRING_NETLISTS),$(foreach c,$(WIRING_CORNERS),$(BUILD)/wiring/$(firstword $(subst :, ,$(n)))/$(c).csv))
+
+ladder-wiring: $(WIRING_TABLES)
+
+$(BUILD)/wiring/magic/%.csv: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.spice
 	$(DITTO) wiring $< --netlist $(BUILD)/extracted/rung_ladder8.spice --limits $(LIMITS) \
-		--corner tt --runs $(BUILD)/wiring/tt -o $(BUILD)/wiring/tt.csv
-	$(DITTO) wiring $< --netlist $(BUILD)/extracted/rung_ladder8.spice --limits $(LIMITS) \
-		--corner ss_cold --runs $(BUILD)/wiring/ss_cold -o $(BUILD)/wiring/ss_cold.csv
+		--corner $* --runs $(BUILD)/wiring/magic/$* -o $@
+
+$(BUILD)/wiring/own/%.csv: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/rc/rung_ladder8.spice
+	$(DITTO) wiring $< --netlist $(BUILD)/rc/rung_ladder8.spice --limits $(LIMITS) \
+		--corner $* --runs $(BUILD)/wiring/own/$* -o $@
 
 # Model the INL profiles of the paper's Fig. 5
 profiles: $(BUILD)/profiles/fig5_profiles.png

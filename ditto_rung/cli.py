@@ -263,6 +263,25 @@ def _sweep(args: argparse.Namespace) -> int:
     return 0
 
 
+def _compare(args: argparse.Namespace) -> int:
+    from . import sweep
+
+    # Compare each corner that both run folders hold
+    first, second = Path(args.first), Path(args.second)
+    for folder in (first, second):
+        if not folder.is_dir():
+            raise DesignError(files.unreadable(folder, "sweep run folder"))
+    corners = args.corner or sorted(p.name for p in first.iterdir() if (p / sweep.TABLE).is_file())
+    if not corners:
+        raise DesignError(f"{first}: holds no run folder with a {sweep.TABLE}")
+    print(f"compare: {first} against {second}, the largest difference of each code, in LSB")
+    for corner in corners:
+        found = sweep.compare(first / corner, second / corner, corner)
+        print(f"{corner:<8} INL {found.inl:+.3f} LSB at code {found.inl_code:<3}  "
+              f"DNL {found.dnl:+.3f} LSB at code {found.dnl_code}")
+    return 0
+
+
 def _wiring(args: argparse.Namespace) -> int:
     from . import wiring
     from .corners import read_specification
@@ -444,6 +463,14 @@ def _parser() -> argparse.ArgumentParser:
     sweep.add_argument("--corner", action="append",
                        help="corner to sweep, repeatable (default: every corner of the limits)")
     sweep.set_defaults(func=_sweep)
+
+    # Add the sweep comparison
+    compare = commands.add_parser("compare", help="compare two sweeps code by code, corner by corner")
+    compare.add_argument("first", help="--runs folder of one sweep")
+    compare.add_argument("second", help="--runs folder of the other sweep")
+    compare.add_argument("--corner", action="append", help="corner to compare, repeatable (default: every "
+                                                           "corner of the first folder)")
+    compare.set_defaults(func=_compare)
 
     # Add the wiring command
     wiring = commands.add_parser("wiring", help="attribute the extracted ladder's DNL to the wiring of each net")

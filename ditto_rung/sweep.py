@@ -13,8 +13,12 @@ from .linearity import Linearity, SweepError, measure, misses, read_sweep
 from .report import load_report
 
 __all__ = [
+    "CompareError",
     "CornerResult",
+    "Difference",
+    "compare",
     "deck",
+    "read_table",
     "run",
     "summary_line",
 ]
@@ -36,6 +40,21 @@ MISSED_SHARE = 0.1
 
 # Name the vectors that the deck writes after the sweep variable
 COLUMNS = ("i(viout)", "i(vioutb)")
+
+
+class CompareError(DesignError):
+    """A sweep table to compare is missing, garbled or unlike the other."""
+
+
+@dataclass(frozen=True)
+class Difference:
+    """The largest code-by-code difference of INL and of DNL between two sweeps of one corner, in LSB."""
+
+    corner: str
+    inl: float
+    inl_code: int
+    dnl: float
+    dnl_code: int
 
 
 @dataclass(frozen=True)
@@ -210,3 +229,45 @@ def summary_line(result: CornerResult, specification: Specification) -> str:
     return (f"{result.corner.name:<8} INL {linearity.inl_worst:+.3f} LSB at code {linearity.inl_code:<3}  "
             f"DNL {linearity.dnl_worst:+.3f} LSB at code {linearity.dnl_code:<3}  "
             f"full scale {linearity.full_scale * 1e6:.3f} uA  {verdict}")
+
+
+def read_table(path: str | Path) -> dict[int, tuple[float, float | None]]:
+    """Each code's INL and DNL from a run folder's linearity.csv."""
+    path = Path(path)
+    try:
+        lines = files.read_bytes(path).decode().splitlines()
+    except (OSError, UnicodeDecodeError) as e:
+        raise CompareError(files.unreadable(path, "sweep table") if isinstance(e, OSError) else
+                           f"{path}: not a text file") from None
+    if not lines or lines[0].strip() != "code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb":
+        raise CompareError(f"{path}: not a sweep table, whose first line names code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb")
+    table = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            if len(fields) != 5:
+                raise ValueError
+            code = int(fields[0])
+            inl = float(fields[3])
+            dnl = float(fields[4]) if fields[4] else None
+        except ValueError:
+            raise CompareError(f"{path}:{number}: cannot read {line!r}") from None
+        if code in table or code != len(table) or (dnl is None) != (code == 0):
+            raise CompareError(f"{path}:{number}: code {code} is out of order, repeated or lacks its DNL")
+        table[code] = (inl, dnl)
+    if len(table) < 2:
+        raise CompareError(f"{path}: holds {len(table)} codes, too few for a sweep")
+    return table
+
+
+def compare(first: str | Path, second: str | Path, corner: str) -> Difference:
+    """The largest INL and DNL differences between two sweep run folders of one corner."""
+    one = read_table(Path(first) / TABLE)
+    other = read_table(Path(second) / TABLE)
+    if len(one) != len(other):
+        raise CompareError(f"{first} holds {len(one)} codes and {second} {len(other)}")
+
+    # Take the largest magnitude, and the lowest code of a tie
+    inl = max(range(len(one)), key=lambda code: (abs(one[code][0] - other[code][0]), -code))
+    dnl = max(range(1, len(one)), key=lambda code: (abs(one[code][1] - other[code][1]), -code))
+    return Difference(corner, one[inl][0] - other[inl][0], inl, one[dnl][1] - other[dnl][1], dnl)

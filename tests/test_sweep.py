@@ -353,3 +353,61 @@ def test_pmos_ladder_passes_the_current_check(tmp_path):
     worst = max(abs(a + b + ir) for a, b in zip(result.iout, result.ioutb))
     assert worst < 5e-3 * ir
     print(f"sweep: the pmos outputs add up to -Ir within {worst * 1e9:.3f} nA at every code")
+
+
+def sweep_table(folder, inl, dnl=None):
+    """Write a run folder's linearity.csv from each code's INL, and DNL from its steps unless given."""
+    folder.mkdir(parents=True, exist_ok=True)
+    dnl = dnl or [None] + [inl[k] - inl[k - 1] for k in range(1, len(inl))]
+    rows = ["code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb"]
+    rows += [f"{k},0.0,0.0,{inl[k]:.6f},{'' if k == 0 else f'{dnl[k]:.6f}'}" for k in range(len(inl))]
+    (folder / sweep.TABLE).write_text("\n".join(rows) + "\n")
+    return folder
+
+
+@pytest.mark.parametrize("order", ["first larger", "second larger"])
+def test_compare_takes_the_largest_difference(tmp_path, order):
+    # Move two codes' INL and two steps' DNL by unequal amounts, in both orders
+    base_inl, base_dnl = [0.0, 0.01, 0.02, 0.01, 0.0, 0.0], [None, 0.01, 0.01, -0.01, -0.01, 0.0]
+    inl, dnl = list(base_inl), list(base_dnl)
+    small, large = (1, 4) if order == "first larger" else (4, 1)
+    inl[small] += 0.03
+    inl[large] -= 0.08
+    dnl[small + 1] += 0.02
+    dnl[large] -= 0.05
+    sweep_table(tmp_path / "a" / "tt", inl, dnl)
+    sweep_table(tmp_path / "b" / "tt", base_inl, base_dnl)
+    found = sweep.compare(tmp_path / "a" / "tt", tmp_path / "b" / "tt", "tt")
+
+    # Check against the differences set here
+    assert found.inl == pytest.approx(-0.08) and found.inl_code == large
+    assert found.dnl == pytest.approx(-0.05) and found.dnl_code == large
+    print(f"sweep: compare finds INL {found.inl:+.3f} at code {found.inl_code} and DNL {found.dnl:+.3f} "
+          f"at code {found.dnl_code} with the {order}")
+
+
+@pytest.mark.parametrize("case, text, message", [
+    ("missing", None, "no such file"),
+    ("garbled number", "code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb\n0,0,0,0,\n1,0,0,x,0\n", "cannot read"),
+    ("wrong header", "code,inl\n0,0\n1,0\n", "not a sweep table"),
+    ("repeated code", "code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb\n0,0,0,0,\n0,0,0,0,0\n", "out of order"),
+    ("one code", "code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb\n0,0,0,0,\n", "too few"),
+])
+def test_compare_refuses_a_bad_table(tmp_path, capsys, case, text, message):
+    sweep_table(tmp_path / "b" / "tt", [0.0, 0.0, 0.0])
+    (tmp_path / "a" / "tt").mkdir(parents=True)
+    if text is not None:
+        (tmp_path / "a" / "tt" / sweep.TABLE).write_text(text)
+    from ditto_rung.cli import main
+    assert main(["compare", str(tmp_path / "a"), str(tmp_path / "b"), "--corner", "tt"]) == 2
+    stderr = capsys.readouterr().err
+    assert message in stderr, stderr
+    print(f"sweep: compare refuses a table with a {case}: {stderr.strip()}")
+
+
+def test_compare_refuses_unequal_lengths(tmp_path):
+    sweep_table(tmp_path / "a" / "tt", [0.0, 0.0, 0.0])
+    sweep_table(tmp_path / "b" / "tt", [0.0, 0.0])
+    with pytest.raises(sweep.CompareError, match="3 codes"):
+        sweep.compare(tmp_path / "a" / "tt", tmp_path / "b" / "tt", "tt")
+    print("sweep: compare refuses sweeps of unequal length")

@@ -70,9 +70,9 @@ The design reader and the report reader refuse what the kit or the tiler cannot 
 | limit | source |
 |---|---|
 | finger width, length and finger count within the PCell limits, on the 5 nm grid | the kit's SG13_dev tech file |
-| unit finger width of at least 0.9 µm | the tiler, whose Metal2 bars must clear the finger contacts |
+| unit finger width of at least 0.9 µm | the tiler, whose Metal2 plates must clear the finger contacts |
 | at most 32 fingers a unit and 4 dummies at each end, in one row | the tiler, at the counts that it has drawn clean through the kit's DRC |
-| every unit long enough for the node tracks and the output buses, and no part of a unit farther from a body tie than the kit's latch-up reach | the tiler's floorplan in ditto_rung/floorplan.py, which predicts each unit's drawn Activ from the PCell's own rules |
+| no part of a unit farther from a body tie than the kit's latch-up reach, with the unit split into as many equal groups of fingers as its finger count allows | the tiler's floorplan in ditto_rung/floorplan.py, which predicts each unit's drawn Activ from the PCell's own rules |
 
 The report reader also holds every device to the design that the report gives. Each ladder device must sit on the nets of its place in the ladder. Each device of the reference must be the one that the reference's sizes, pair ratio and mirror ratio give, so every role is present and the devices of a matched row are equal in size. The reference's resistor entry must give the width and length of the rsource device, which both views draw, so an edit of one without the other is refused. A key that the size step does not write is refused, as the design reader refuses one. The report names the design file, the fit tables and the limits relative to its own folder, so a clone still works once you move it.
 
@@ -92,7 +92,11 @@ The kit's layers, device models and rule values come from `ditto_rung/kit.py`, w
 
 Bit cell i holds a series unit, a leg unit and two switch units, and the termination adds one unit, so the 8-bit ladder has 33 active units. Each switch gate is driven by an inverter pair that swings between vg and the off rail (vss for NMOS units, vdd for PMOS units). Pulling vg to the off rail therefore turns every ladder device off. Two dummy units close each end of the row, with every terminal on the off rail.
 
-The tiler stacks the units in one column with the MSB at the top. The drivers sit in a column on the left, the output buses run on Metal4 over the units and leave at the top, where the iout, ioutb, iref, vg, vdd and vss pins are. The code inputs d0 to d7 are Metal2 pins on the left edge. The tiler draws units of either polarity. PMOS units share one n-well with the drivers' PMOS devices. A body tie sits just right of every other unit, and a Metal1 strap on the right joins them. The report reader, and so the netlister as well as the tiler, refuses with exit status 2 a unit too short to carry the node tracks and the output buses, and a unit with any part farther from a body tie than the kit's latch-up reach (rule LU.a for PMOS units, LU.b for NMOS units). With 4 fingers of 1 µm, that reach ends the unit length at 4.37 µm. The tiler checks that every unit it draws has the Activ that the floorplan predicted, and stops with exit status 1 where the PCell draws otherwise. The driver column has a well tie and a substrate tie beside each bit's series unit, and a second pair beside its outb unit once the fingers are 4 µm wide or more, since the tall units then spread one bit's drivers past the reach of one tie.
+The tiler stacks the units in one column with the MSB at the top. The drivers sit in a column on the left. The code inputs d0 to d7 are Metal2 pins on the left edge, and the iout, ioutb, iref, vg, vdd and vss pins are at the top. The tiler draws units of either polarity, and PMOS units share one n-well with the drivers' PMOS devices.
+
+Every unit, dummies included, carries the same terminal straps: a Metal2 plate over each half of the unit, Via1 columns on its strips, and a stack of Via2 to Via4 with Metal3 to Metal5 pads at every TopMetal1 column. The ladder's nodes are joined on TopMetal1 columns over the units, each terminal through the same TopVia1 array. The output buses run on TopMetal2 over the units and take each switch's current through TopVia2 pads. doc/ladder.md explains why that wiring leaves the division alone.
+
+A body tie sits just right of every other unit, and a Metal1 strap on the right joins them. Where the fingers of a unit reach past the kit's latch-up reach of those ties (rule LU.a for PMOS units, LU.b for NMOS units), the tiler draws every unit in the fewest equal groups of fingers that brings every part within reach, with a body tie between groups and a Metal1 line under each unit to the strap. The report reader, and so the netlister as well as the tiler, refuses with exit status 2 a unit that even single fingers leave out of reach. The tiler checks that every unit it draws has the Activ that the floorplan predicted, and stops with exit status 1 where the PCell draws otherwise. The driver column has a well tie and a substrate tie beside each bit's series unit, and a second pair beside its outb unit once the fingers are 4 µm wide or more, since the tall units then spread one bit's drivers past the reach of one tie.
 
 ## The reference cell
 
