@@ -42,6 +42,7 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 | kit-lvs | `ditto-rung kit-lvs build/gds/rung_ladder8.gds --schematic build/netlist/rung_ladder8.cdl --cell rung_ladder8 --runs build/kitlvs` | the kit's own KLayout LVS of the layout against the kit LVS view |
 | agreement | `make extraction-agreement` | the own extractor against hand figures and Magic, and the time of both |
 | lef | `ditto-rung lef build/gds/rung_ladder8.gds --report build/sizing/rung_ladder8.json -o build/lef/rung_ladder8.lef` | LEF abstract with a pin on the metal of each labelled port and the rest of the metal as obstructions |
+| compare | `ditto-rung compare build/sweep/own build/sweep/schematic` | the largest code-by-code difference of INL and DNL between two sweeps, corner by corner |
 | profiles | `ditto-rung profiles designs/paper_fig5.toml -o build/profiles` | the INL profiles of the characterisation paper's Fig. 5 from the network model, as a CSV table and a PNG plot |
 | study | `ditto-rung study designs/sizing_study.toml -o build/study` | the sizing study, each candidate predicted, swept in ngspice and drawn, as a CSV table and a Markdown page |
 
@@ -112,7 +113,7 @@ A body tie sits just right of every other unit, and a Metal1 strap on the right 
 
 ## Linearity sweep
 
-`make ladder-sweep` extracts the ladder with `signoff extract` and with the own extractor, and runs all 256 codes of each extracted netlist at each corner of the specification, with an ideal Ir into iref, vg at the gate line that the sizing report gives for the corner and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench and the command. `make ladder-wiring` reruns the extracted sweep with the wiring of one net at a time, and doc/sizing.md gives the latest results of both.
+`make ladder-sweep` extracts the ladder with `signoff extract` and with the own extractor, and runs all 256 codes of each extracted netlist and of the schematic at each corner of the specification, with an ideal Ir into iref, vg at the gate line that the sizing report gives for the corner and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits, and then the largest code-by-code difference of each extracted sweep from the schematic's. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench and the command. `make ladder-wiring` reruns both extracted sweeps with the wiring of one net at a time, at every corner. A compare command that reads a missing or garbled sweep table exits 2. doc/ladder.md gives the latest results of both.
 
 ## Design equations and network model
 

@@ -85,15 +85,43 @@ The command exits 0 when every corner ran, whether or not a corner meets the lim
 
 `make ladder-sweep` on the committed design gave these worst figures, in LSB, with their codes:
 
-| corner | Magic DNL | own DNL | Magic INL | own INL | limits |
-|---|---|---|---|---|---|
-| tt | +0.452 at 128 | +0.455 at 128 | +0.476 at 131 | +0.477 at 131 | met by both |
-| ss_cold | +0.713 at 128 | +0.717 at 128 | +0.720 at 131 | +0.720 at 131 | DNL missed by both |
-| ff_hot | +0.256 at 128 | +0.259 at 128 | +0.370 at 11 | +0.369 at 11 | met by both |
+| corner | Magic DNL | own DNL | schematic DNL | Magic INL | own INL | schematic INL | limits |
+|---|---|---|---|---|---|---|---|
+| tt | −0.030 at 32 | −0.029 at 32 | −0.035 at 128 | +0.053 at 11 | +0.051 at 11 | +0.024 at 31 | met by all |
+| ss_cold | +0.034 at 1 | +0.033 at 1 | −0.017 at 128 | +0.061 at 11 | +0.059 at 21 | +0.009 at 63 | met by all |
+| ff_hot | −0.095 at 64 | −0.093 at 64 | −0.104 at 128 | +0.094 at 31 | +0.092 at 31 | +0.079 at 31 | met by all |
 
-The two extractions agree within 0.004 LSB at every corner. The full-scale current at tt, ss_cold and ff_hot is 84.603, 84.553 and 84.656 µA on Magic's netlist, and 84.603, 84.553 and 84.655 µA on the own one. doc/extraction.md compares the two netlists net by net. doc/sizing.md gives the schematic sweep beside them. The extracted ladder misses the DNL limit at ss_cold through the resistance of its wiring, while the schematic ladder meets both limits at every corner.
+The same run compares each extracted sweep with the schematic's code by code. The largest differences are these, in LSB:
 
-The same command on an earlier design, with fingers 1 µm wide and 4 µm long, vg at vdd and Ir of 60 µA, showed the design review's finding DR-1 on the extracted ladder. Its DNL at the major carry was −1.853 LSB at ff_hot, against −0.185 LSB at tt, and the schematic sweep of that design gave nearly the same figures. That error is the gate current of the conducting units, and it grows about tenfold from tt to ff_hot.
+| corner | Magic INL | Magic DNL | own INL | own DNL |
+|---|---|---|---|---|
+| tt | +0.037 at 11 | +0.024 at 128 | +0.036 at 133 | +0.027 at 128 |
+| ss_cold | +0.056 at 21 | +0.036 at 128 | +0.054 at 21 | +0.038 at 128 |
+| ff_hot | +0.027 at 11 | +0.019 at 128 | +0.027 at 133 | +0.022 at 128 |
+
+Both extractions stay within 0.06 LSB of the schematic at every code and corner, and they agree with each other within 0.003 LSB in their worst figures. The full-scale current at tt, ss_cold and ff_hot is 84.676, 84.663 and 84.709 µA on Magic's netlist, and 84.675, 84.662 and 84.708 µA on the own one. doc/extraction.md compares the two netlists net by net.
+
+The layout that came before, with its nodes joined on Metal3 tracks, its terminals on single Metal2 bars and its buses on Metal4, gave +0.452, +0.713 and +0.256 LSB of DNL at the major carry at tt, ss_cold and ff_hot on Magic's netlist, and missed the DNL limit at ss_cold. Its wiring did not scale with the units it joined.
+
+An earlier design still, with fingers 1 µm wide and 4 µm long, vg at vdd and Ir of 60 µA, showed the design review's finding DR-1 on the extracted ladder. Its DNL at the major carry was −1.853 LSB at ff_hot, against −0.185 LSB at tt, and the schematic sweep of that design gave nearly the same figures. That error is the gate current of the conducting units, and it grows about tenfold from tt to ff_hot.
+
+### Wiring by net
+
+`make ladder-wiring` runs the extracted sweep of each extraction at each corner with all wiring, with none, and with the wire resistors of one net alone, setting every other wire resistor to 1 mΩ. It writes build/wiring/magic/CORNER.csv and build/wiring/own/CORNER.csv, and took about 17 minutes for the six tables, run side by side with `make -j6 ladder-wiring`. Its run on the committed design gave these shifts of the DNL at the major carry from the case without wiring, in LSB:
+
+| case | Magic tt | Magic ss_cold | Magic ff_hot | own tt | own ss_cold | own ff_hot |
+|---|---|---|---|---|---|---|
+| all wiring | +0.024 | +0.036 | +0.019 | +0.024 | +0.035 | +0.019 |
+| sum of the single nets | +0.025 | +0.036 | +0.019 | +0.024 | +0.036 | +0.020 |
+| a1 alone | −0.584 | −0.949 | −0.392 | −0.660 | −1.071 | −0.443 |
+| n2 alone | +0.451 | +0.733 | +0.303 | +0.506 | +0.821 | +0.340 |
+| a2 alone | +0.163 | +0.255 | +0.115 | +0.184 | +0.288 | +0.130 |
+| n3 alone | +0.123 | +0.193 | +0.087 | +0.138 | +0.216 | +0.097 |
+| ioutb alone | −0.125 | −0.190 | −0.090 | −0.138 | −0.210 | −0.100 |
+| iout alone | −0.094 | −0.143 | −0.068 | −0.107 | −0.163 | −0.078 |
+| nets above 0.05 LSB alone | 6 | 7 | 6 | 6 | 8 | 6 |
+
+All wiring together moves the major carry by at most 0.036 LSB, well inside the layout-wiring budget of 0.1 LSB. Single nets still move it by up to 1.07 LSB, and the shifts cancel in pairs. A net alone carries the terminal straps of its own units and none of the others', so it adds resistance to one side of a division only. Node a1 holds the source strap of leg1 and the drain straps of out1 and outb1, which all sit in the MSB's leg path, while n2 holds straps in the series path. The straps hold a few ohms each, most of it in the via stacks and the diffusion contacts that the kit's PCell draws, and they scale R_unit only when every unit has its own. No layout with ohms of terminal wiring can bring each net alone under 0.05 LSB. That would need under about 0.3 Ω from each terminal's fingers to its join, and the PCell's diffusion contacts alone take about that much: 26 cuts of 17 Ω on each strip of the committed unit, 0.22 Ω on its three source strips and 0.33 Ω on its two drain strips. The criterion of 0.05 LSB a net is therefore missed, and the joins' own share is the one in the table of Joins between units.
 
 ## What the sweep leaves out
 

@@ -62,7 +62,7 @@ The measurement follows the deck (5_16_metal1.drc, 5_17_metaln.drc and 5_25_topm
 - The rule applies between a wide line and any other metal of the layer, on any net, and also across a notch within one shape.
 - On TopMetal2, a line under IND is not a wide line. The deck checks TM2.bR only among its recommended rules, while the measurement always checks it.
 
-It departs from the deck in one point. The deck checks the layer's polygons against its own wide parts, and KLayout then lets the edge of a wide line shield itself, so the deck passes two wide lines at any space. Run on two Metal2 lines 0.5 µm wide and 0.22 µm apart, the kit's deck reports nothing, although M2.e asks for 0.24 µm. The measurement instead checks every edge of the layer against the outline of the wide parts, leaving out the cut where a wide part meets a narrow one, since that cut lies inside the metal. An edge check has no shielding, so a neighbour behind another shape is measured as well. That can only add pairs, never hide one.
+It departs from the deck in one point. The deck checks the layer's polygons against its own wide parts, and KLayout then lets the edge of a wide line shield itself, so the deck can pass two wide lines that stand too close. Run on two Metal2 lines 0.5 µm wide and 0.22 µm apart, the kit's deck reports nothing, although M2.e asks for 0.24 µm. The measurement instead checks every edge of the layer against the outline of the wide parts, leaving out the cut where a wide part meets a narrow one, since that cut lies inside the metal. An edge check has no shielding, so a neighbour behind another shape is measured as well. That can only add pairs, never hide one.
 
 To find the worst margin, the measurement searches outward from just past the required space and doubles the search distance until it finds a pair, up to the width plus the height of the cell. Where no edge faces a wide line over the run, the rule has nothing to judge.
 
