@@ -289,7 +289,7 @@ class LadderPlacement:
             if net == "iref":
                 canvas.pin("topmetal1", "iref", x - COLUMN / 2, pin_y - TOP_MIN, x + COLUMN / 2, pin_y)
 
-        # Run the output buses on TopMetal2 from their pads to the top pins
+        # Run the output buses on TopMetal2 over their pads, with each pin on the MSB's tap
         for net, x in pad_x.items():
             places = self.bus_taps(order, net)
             for y, height in places:
@@ -299,8 +299,10 @@ class LadderPlacement:
                                                 / (BUS_CUT + BUS_CUT_SPACE) + 1e-6)))
                 canvas.array("topvia2", x, y, BUS_CUT, BUS_CUT_SPACE, BUS_CUTS, rows)
             low = min(y - height / 2 for y, height in places)
-            canvas.box("topmetal2", x - BUS / 2, low, x + BUS / 2, pin_y)
-            canvas.pin("topmetal2", net, x - BUS / 2, pin_y - BUS_PIN, x + BUS / 2, pin_y)
+            high = max(y + height / 2 for y, height in places)
+            canvas.box("topmetal2", x - BUS / 2, low, x + BUS / 2, high)
+            msb = places[0][0]
+            canvas.pin("topmetal2", net, x - BUS / 2, msb - BUS_PIN / 2, x + BUS / 2, msb + BUS_PIN / 2)
 
         # Tie the body of the units just right of each unit, strapped on the right
         body = self.devices[order[0]]["b"]
@@ -362,7 +364,7 @@ class LadderPlacement:
         return found
 
     def bus_taps(self, order, net):
-        """The TopMetal1 pads under one output bus, as (centre, height)."""
+        """The TopMetal1 pads under one output bus, as (centre, height), top first."""
         found = []
         for name in order:
             device = self.devices[name]

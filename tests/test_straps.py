@@ -285,22 +285,31 @@ class Bus:
             landings.setdefault(slots[0], db.Region()).insert(cut)
         self.taps = {name: region.bbox() for name, region in landings.items()}
 
-        # Solve the bus with every landing and the pin as ports
+        # Take the landing that holds the pin as the pin itself
         names = sorted(self.taps, key=lambda name: -self.taps[name].center().y)
+        at_pin = [name for name in names if self.taps[name].contains(self.pin)]
+        assert len(at_pin) <= 1, f"the pin of {net} lies in {len(at_pin)} landings"
+        self.at_pin = at_pin[0] if at_pin else None
+        ported = [name for name in names if name != self.at_pin]
+
+        # Solve the bus with every other landing and the pin as ports
         network, _ = extract.resistor_network(cutout.stack, {BUS_METAL: db.Region(self.shape)}, {},
                                               {BUS_METAL: [self.pin]},
-                                              {BUS_METAL: [db.Polygon(self.taps[name]) for name in names]}, dbu)
+                                              {BUS_METAL: [db.Polygon(self.taps[name]) for name in ported]}, dbu)
         nodes, pin = {}, None
         for node in network.each_node():
             kind = node.type().to_s()
             if kind == "PolygonPort":
-                nodes[names[node.port_index()]] = node.object_id()
+                nodes[ported[node.port_index()]] = node.object_id()
             elif kind == "VertexPort":
                 pin = node.object_id()
+        if self.at_pin:
+            nodes[self.at_pin] = pin
         self.names, self.nodes, self.pin_node = names, nodes, pin
         self.wires = [(element.a().object_id(), element.b().object_id(), element.resistance())
                       for element in network.each_element()]
-        self.own = {name: parasitics.effective_resistance(self.wires, {nodes[name]}, pin, name) for name in names}
+        self.own = {name: 0.0 if name == self.at_pin else
+                    parasitics.effective_resistance(self.wires, {nodes[name]}, pin, name) for name in names}
         sheet = cutout.stack.conductor(BUS_METAL).sheet_resistance
         self.length = {name: (self.pin.y - self.taps[name].center().y) * dbu for name in names}
         self.hand = {name: sheet * self.length[name] / self.width for name in names}
@@ -321,9 +330,11 @@ class Bus:
                         matrix[index[node], index[other]] -= 1 / ohm
         injected = numpy.zeros(len(index))
         for name, current in currents.items():
-            injected[index[self.nodes[name]]] += current
+            if name != self.at_pin:
+                injected[index[self.nodes[name]]] += current
         potentials = numpy.linalg.solve(matrix, injected)
-        return {name: float(potentials[index[self.nodes[name]]]) for name in self.names}
+        return {name: 0.0 if name == self.at_pin else float(potentials[index[self.nodes[name]]])
+                for name in self.names}
 
 
 @pytest.fixture(scope="module")
@@ -343,8 +354,12 @@ def test_bus_against_hand(committed, buses):
         assert set(bus.names) == expected
         print(f"straps: {net} runs {bus.width:g} um wide on {BUS_METAL} with {len(bus.names)} taps")
 
-        # Compare each tap's resistance to the pin with the sheet's squares
-        for name in bus.names:
+        # Find the pin on the MSB's landing
+        assert bus.at_pin == bus.names[0] and bus.length[bus.names[0]] == pytest.approx(0.0, abs=1e-3)
+        print(f"straps: the {net} pin sits on {bus.at_pin}'s landing")
+
+        # Compare each other tap's resistance to the pin with the sheet's squares
+        for name in bus.names[1:]:
             own, hand = bus.own[name], bus.hand[name]
             print(f"straps: {net} from {name}'s tap, {bus.length[name]:.2f} um below the pin: own {own:.4f} ohm, "
                   f"hand {hand:.4f} ohm, {100 * (own / hand - 1):+.2f} %")
@@ -400,12 +415,10 @@ def test_exit_and_full_scale_drop_are_printed(committed, buses, drops):
 
         # Check that the drop lies between the nearest and the farthest tap's share of the current
         bus = buses[net]
-        assert exit_ohm == min(bus.own.values()) and bus.own[farthest] == max(bus.own.values())
+        assert exit_ohm == min(bus.own.values()) == 0.0 and bus.own[farthest] == max(bus.own.values())
         assert exit_ohm * total < drop < bus.own[farthest] * total
 
 
-@pytest.mark.xfail(strict=True, reason="the full-scale drop along each TopMetal2 bus, 17.0 uV on iout and 19.3 uV "
-                   "on ioutb, is 0.11 to 0.20 of the hold tolerance at tt and ss_cold, past a tenth")
 def test_full_scale_drop_within_hold(committed, drops):
     report, _, _, _ = committed
     for net, (_, _, _, drop, _) in drops.items():

@@ -93,7 +93,7 @@ The kit's layers, device models and rule values come from `ditto_rung/kit.py`, w
 
 Bit cell i holds a series unit, a leg unit and two switch units, and the termination adds one unit, so the 8-bit ladder has 33 active units. Each switch gate is driven by an inverter pair that swings between vg and the off rail (vss for NMOS units, vdd for PMOS units). Pulling vg to the off rail therefore turns every ladder device off. Two dummy units close each end of the row, with every terminal on the off rail.
 
-The tiler stacks the units in one column with the MSB at the top. The drivers sit in a column on the left. The code inputs d0 to d7 are Metal2 pins on the left edge, and the iout, ioutb, iref, vg, vdd and vss pins are at the top. The tiler draws units of either polarity, and PMOS units share one n-well with the drivers' PMOS devices.
+The tiler stacks the units in one column with the MSB at the top. The drivers sit in a column on the left. The code inputs d0 to d7 are Metal2 pins on the left edge, and the iref, vg, vdd and vss pins are at the top. The iout and ioutb pins sit on their TopMetal2 buses at the MSB switch's tap. The tiler draws units of either polarity, and PMOS units share one n-well with the drivers' PMOS devices.
 
 Every unit, dummies included, carries the same terminal straps: a Metal2 plate over each half of the unit, Via1 columns on its strips, and a stack of Via2 to Via4 with Metal3 to Metal5 pads at every TopMetal1 column. The ladder's nodes are joined on TopMetal1 columns over the units, each terminal through the same TopVia1 array. The output buses run on TopMetal2 over the units and take each switch's current through TopVia2 pads. doc/ladder.md explains why that wiring leaves the division alone.
 

@@ -55,7 +55,19 @@ The difference of 0.108 Ω is an eighth of the 0.8 Ω budget and costs about 0.0
 
 ### Output buses
 
-iout and ioutb run on TopMetal2, 0.011 Ω a square, 4.9 µm wide and 2 µm apart. That width stays just under the 5 µm at which TopMetal2's wide-line space of 5 µm begins. Each switch's source plate reaches its bus through its tap and a TopMetal1 pad with 2 by 2 TopVia2 cuts, and the termination unit reaches ioutb the same way. The pins sit at the top, at the MSB end, where half of Ir enters the bus. The long run of the bus down the column then carries only the low bits' currents, so the drop from the farthest tap to the pin stays small at full scale.
+iout and ioutb run on TopMetal2, 0.011 Ω a square, 4.9 µm wide and 2 µm apart. That width stays just under the 5 µm at which TopMetal2's wide-line space of 5 µm begins. Each switch's source plate reaches its bus through its tap and a TopMetal1 pad with 2 by 2 TopVia2 cuts, and the termination unit reaches ioutb the same way. Each bus runs from its MSB switch's tap down to its lowest tap, and its pin sits on the MSB's tap, where half of Ir enters. The sections below the pin then carry only the lower bits' currents, which halve from one tap to the next, and the output's exit from the bus to the pin holds no wiring at all.
+
+tests/test_straps.py measures each bus with the own extractor from every switch's TopVia2 landing to the pin and holds it to Rs L / W within 5 %. It prints these figures:
+
+| figure | iout | ioutb |
+|---|---|---|
+| exit, from the MSB's tap to the pin | 0 Ω | 0 Ω |
+| bus section from one bit's tap to the next | 0.0925 Ω | 0.0925 Ω |
+| farthest tap to the pin | 0.647 Ω from out8 | 0.671 Ω from term |
+| drop from the farthest tap at full scale (code 255 on iout, code 0 on ioutb) | 7.59 µV | 7.81 µV |
+| that drop over the hold tolerance at tt, ss_cold and ff_hot | 0.050, 0.079, 0.035 | 0.051, 0.081, 0.036 |
+
+The design file's output_wiring_ohm is the drawn exit, 0 Ω. The route from each pin to the receiver belongs to the top block, which must hold it to about 0.4 Ω at the lowest R_unit, where it costs about 124 R_out / R_unit LSB of INL. The buses' distributed resistance stays in the extracted netlist and so in the sweeps above.
 
 ### Ties between fingers
 
