@@ -143,7 +143,10 @@ def design_of(base: Design, candidate: predict.Candidate) -> Design:
                      unit_l_um=candidate.unit_l_um, fingers=candidate.fingers, ir_ua=candidate.ir_ua,
                      v_hold=candidate.v_hold, gate_line=candidate.gate_line,
                      overdrive_v=candidate.overdrive_v)
-    return replace(base, ladder=ladder)
+
+    # Drop the reference from PMOS units, which the design reader refuses it for
+    reference = base.reference if candidate.polarity == "nmos" else None
+    return replace(base, ladder=ladder, reference=reference)
 
 
 def run(study: Study, folder: str | Path, simulate: bool = True) -> list[Run]:

@@ -396,3 +396,13 @@ def test_simulated_candidate(tmp_path):
     assert closing.startswith(f"No drawn candidate meets every budget. The largest margin is "
                               f"{run.prediction.margin:+.3f}, by {SMALL_LABELS[0]}, limited by ")
     print(f"study: simulated DNL {', '.join(f'{name} {run.simulated[name].linearity.dnl_worst:+.3f}' for name in CORNERS)} LSB")
+
+
+@pytest.mark.parametrize("number", range(len(SMALL_LABELS)), ids=SMALL_LABELS)
+def test_candidate_design_keeps_the_reference_for_nmos_only(number):
+    found = study.read_study(SMALL)
+    candidate = found.candidates[number]
+    made = study.design_of(found.design, candidate)
+    assert found.design.reference is not None
+    assert (made.reference is not None) == (candidate.polarity == "nmos")
+    print(f"study: {candidate.label} {'keeps' if made.reference else 'drops'} the reference")
