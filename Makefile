@@ -27,7 +27,7 @@ FIT := designs/process_fit.csv
 REFERENCE_FIT := designs/reference_fit.csv
 STUDY_CONFIG := signoff/reference_study.toml
 
-.PHONY: all views sizing netlists layouts lefs extractions kit-lvs resistors rules extraction-agreement ladder-sweep ladder-wiring profiles fit reference-fit study signoff pytest test clean
+.PHONY: all views sizing netlists layouts lefs extractions kit-lvs resistors rules extraction-agreement ladder-sweep ladder-wiring profiles fit reference-fit study study-layouts signoff pytest test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -138,6 +138,10 @@ reference-fit:
 # Predict and sweep every candidate of the sizing study
 study: designs/sizing_study.toml $(FIT) $(LIMITS) $(SOURCES)
 	$(DITTO) study $< -o $(BUILD)/study
+
+# Draw one candidate of each distinct unit of the study and sign off its drc, lvs and pex
+study-layouts: designs/sizing_study.toml $(FIT) $(LIMITS) $(SOURCES)
+	$(DITTO) study-layouts $< -o $(BUILD)/study_layouts
 
 # Run the sign-off whole, show what stays open and repeat the verdict last
 signoff: views extractions

@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import signal
 import sys
+import time
 from pathlib import Path
 
 from . import files
@@ -122,8 +123,6 @@ def _layout(args: argparse.Namespace) -> int:
 
 
 def _extract(args: argparse.Namespace) -> int:
-    import time
-
     from . import extract
 
     check_output(args.output, [args.gds, args.schematic])
@@ -350,6 +349,34 @@ def _study(args: argparse.Namespace) -> int:
     return 0
 
 
+def _study_layouts(args: argparse.Namespace) -> int:
+    from . import study, study_layouts
+
+    # Refuse an output that is a file, an input or the project, and a count of no workers
+    if args.jobs < 1:
+        raise ArgumentError(f"--jobs must be 1 or more, got {args.jobs}")
+    if Path(args.output).is_file():
+        raise ArgumentError(f"the output {args.output} is a file, not a folder")
+    check_runs(args.output, [args.study])
+    refuse_unmakeable(Path(args.output), args.output)
+    found = study.read_study(args.study)
+    table = Path(args.output) / study_layouts.TABLE
+    files.refuse_overwrite(table)
+
+    # Check every unit, then list each on one line and write the table
+    start = time.monotonic()
+    outcomes = study_layouts.run(found, args.output, jobs=args.jobs)
+    for outcome in outcomes:
+        print(f"study-layouts: {study_layouts.line(outcome)}")
+    Path(args.output).mkdir(parents=True, exist_ok=True)
+    write_atomic(str(table), study_layouts.markdown(outcomes, "ditto-rung study-layouts " + " ".join(args.argv)))
+    status = study_layouts.status(outcomes)
+    passed = sum(outcome.passed for outcome in outcomes)
+    print(f"study-layouts: {passed} of {len(outcomes)} units pass {', '.join(study_layouts.CHECKS)} in "
+          f"{time.monotonic() - start:.0f} s; wrote {table}")
+    return status
+
+
 def _complain(command: str, message: str) -> None:
     """Print a message on one line of stderr."""
     print(f"ditto-rung {command}: {' '.join(message.split())}", file=sys.stderr)
@@ -482,6 +509,15 @@ def _parser() -> argparse.ArgumentParser:
     study.add_argument("--predict-only", action="store_true",
                        help="predict every candidate without sweeping its schematic")
     study.set_defaults(func=_study)
+
+    # Add the study-layouts command
+    layouts = commands.add_parser("study-layouts",
+                                  help="draw one candidate of each distinct unit of a sizing study and sign off "
+                                       "its drc, lvs and pex")
+    layouts.add_argument("study", help="study file (TOML), e.g. designs/sizing_study.toml")
+    layouts.add_argument("-o", "--output", required=True, help="folder that gets a run folder a unit and layouts.md")
+    layouts.add_argument("--jobs", type=int, default=2, help="units to check at once (default 2)")
+    layouts.set_defaults(func=_study_layouts)
 
     # Add the profiles command
     profiles = commands.add_parser("profiles", help="write the INL profiles of Fig. 5 of the characterisation paper")

@@ -44,10 +44,11 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 | lef | `ditto-rung lef build/gds/rung_ladder8.gds --report build/sizing/rung_ladder8.json -o build/lef/rung_ladder8.lef` | LEF abstract with a pin on the metal of each labelled port and the rest of the metal as obstructions |
 | profiles | `ditto-rung profiles designs/paper_fig5.toml -o build/profiles` | the INL profiles of the characterisation paper's Fig. 5 from the network model, as a CSV table and a PNG plot |
 | study | `ditto-rung study designs/sizing_study.toml -o build/study` | the sizing study, each candidate predicted, swept in ngspice and drawn, as a CSV table and a Markdown page |
+| study-layouts | `make study-layouts`, which runs `ditto-rung study-layouts designs/sizing_study.toml -o build/study_layouts` | one candidate of each distinct unit of the study drawn, extracted and put through signoff's drc, lvs and pex, with a Markdown table of the units |
 
 Each command writes its output through a temporary file beside it and renames that file into place. A step that fails leaves no partial or temporary file, and removes the folders it created for the output. A command refuses an output that is any file it reads, also through a symbolic or hard link, whether the file is named on the command line or read on the way, such as the fit tables and the limits file that the size step takes from the design file. It also refuses an output that is a folder. The layout command writes the formats that KLayout writes as a layout, so the output must end in .gds, .gds2 or .oas, each also with .gz.
 
-The steps that run ngspice or the kit's LVS (fit, reference-fit, sweep, wiring, study and kit-lvs) work in run folders of their own inside the folder that `--runs` names, or the `-o` folder of study, one for each corner, case, candidate or cell. A step empties only a run folder that an earlier run of ditto-rung made and marked with a file named .ditto-rung-run, takes an empty folder as it is, and refuses with exit status 2 a folder that holds anything else or is a symbolic link. It checks every run folder before it makes or empties any. Keep no file of your own in a marked run folder, since the next run removes it. It also refuses such a folder where it is one of its inputs or holds one, and where it is the clone's root or any folder above it.
+The steps that run ngspice, the kit's LVS or signoff (fit, reference-fit, sweep, wiring, study, study-layouts and kit-lvs) work in run folders of their own inside the folder that `--runs` names, or the `-o` folder of study and study-layouts, one for each corner, case, candidate, unit or cell. A step empties only a run folder that an earlier run of ditto-rung made and marked with a file named .ditto-rung-run, takes an empty folder as it is, and refuses with exit status 2 a folder that holds anything else or is a symbolic link. It checks every run folder before it makes or empties any. Keep no file of your own in a marked run folder, since the next run removes it. It also refuses such a folder where it is one of its inputs or holds one, and where it is the clone's root or any folder above it.
 
 Before it writes the abstract, the lef step matches the layout's devices and nets against the report's devices with the extractor's device deck. It therefore refuses a layout unlike its report, and a port label on a net that is not its port's, which a check of the labels alone would pass.
 
@@ -60,7 +61,7 @@ The exit status tells you what kind of fault stopped a step. A command reports t
 | 0 | the step is done |
 | 1 | a tool, system or output fault, such as KLayout missing, crashing or timing out, PDK_ROOT unset, or an output that cannot be written |
 | 2 | an input fault, such as a design file, sizing report or layout that is missing or wrong, a report that the tiler cannot draw, a port label that the lef step or the extractor finds on no metal, on another port's net or on a net that is not its port's, a port that the schematic and the layout's labels do not share, a layout that the extractor finds shorted, open or unlike its schematic, an output or a run folder that would overwrite or empty a file that the step reads, or a bad argument |
-| 3 | kit-lvs and rules only: the kit's LVS ran and found a mismatch, or the rule measurement found a violation, which the step lists |
+| 3 | kit-lvs, rules and study-layouts only: the kit's LVS ran and found a mismatch, the rule measurement found a violation, or a unit of the study failed drc, lvs or pex or was refused by a step, which the step lists |
 | 130 | the step was stopped by Ctrl-C or a termination signal, and removed the output it was writing |
 
 The design file holds the choices of the design: bits, Ir, v_hold, unit polarity, unit W and L, fingers, the gate line, driver sizes and the row arrangement. It also names the process fit table and the specification's limits, and holds the budgets that the sizing checks. doc/sizing.md explains the sizing step, its keys and the study behind the committed choice. The sizing report lists every device once, and the netlister and the tiler both draw from that list, so a size changed in the design file or planted in the report reaches the schematic and the layout alike. Every ladder unit shares the unit width and finger count of the report's unit entry, and only a unit's length may differ from it. Every driver matches its driver entry.
@@ -116,7 +117,7 @@ The sizing step draws on two models of the ladder. ditto_rung/equations.py holds
 
 ## Sizing
 
-The size step checks the design file's unit against the budgets of the design's [budget] table. It predicts the DNL and INL of the ladder at every corner from the network model, with each unit's gate current and resistance taken from the process fit table designs/process_fit.csv, and the spread at tt from the kit's mismatch coefficients. It also gives the largest difference between the two held outputs that the budget allows. `make study` runs a grid of candidates through the prediction, through ngspice on the schematic ladder with gate current, and through the tiler. doc/sizing.md gives the fit, the model, the checks against ngspice, the study and the choice, and says why the DNL row stays open.
+The size step checks the design file's unit against the budgets of the design's [budget] table. It predicts the DNL and INL of the ladder at every corner from the network model, with each unit's gate current and resistance taken from the process fit table designs/process_fit.csv, and the spread at tt from the kit's mismatch coefficients. It also gives the largest difference between the two held outputs that the budget allows. `make study` runs a grid of candidates through the prediction, through ngspice on the schematic ladder with gate current, and through the tiler. doc/sizing.md gives the fit, the model, the checks against ngspice, the study and the choice, and says why the DNL row stays open. `make study-layouts` draws one candidate of each distinct unit of the study and puts it through signoff's drc, lvs and pex, and doc/ladder.md gives its latest table.
 
 ## Sign-off
 

@@ -132,6 +132,35 @@ The model disagrees with the paper's sentence in that reading. For 30 Ω in the 
 
 The first-order wire term explains the model's sense. The error at code D is -R_out I(D) G_S(D), and both factors grow with the code. I(D) grows in proportion to D, and G_S(D) grows with the number of set legs. Against the end-point line, the error is therefore deepest in the upper half of the range. A resistance in the ioutb wire acts on the clear legs and mirrors the profile onto the lower half. If the paper's "maximum INL" meant the most positive value rather than the largest magnitude, profile (c) would have it at code 1, at +0.007 LSB, which is no peak that a figure would show. The model's sense follows from the circuit, so the misses stay listed until the paper's figure itself is read.
 
+## Study candidates through the tiler
+
+`make study-layouts` draws one candidate of each distinct unit of the sizing study and puts it through signoff. It runs this command:
+
+    ditto-rung study-layouts designs/sizing_study.toml -o build/study_layouts
+
+The ladder's layout depends only on the unit's polarity, width, length and fingers and on the drivers, so the command groups the study's candidates by unit. For each unit it takes the predicted candidate with the largest margin, breaking a tie by the label as the picker does, and sizes it. It then writes the netlists of the ladder and the reference, draws both, extracts the ladder with `ditto-rung extract` and runs `signoff run` with `--only drc,lvs,pex` on a configuration of the unit's own. PMOS units have no reference, so their configuration lists the ladder alone. The reference's resistor length follows Ir, so the reference is checked at the Ir of each unit's candidate only.
+
+Each unit works in a run folder of its own, such as build/study_layouts/nmos_36x3.7x4/. It holds the sizing report, the netlists, both layouts, the extracted ladder, the signoff configuration study_nmos_36x3.7x4.toml, signoff's output under signoff/, and steps.log with every command line and what the command printed. Two units run at once, and each signoff run takes two cores. The command prints one line a unit and writes the table below to build/study_layouts/layouts.md. It exits 0 when every unit passes, 3 when a unit fails drc, lvs or pex or a step refuses it, and 1 when a step or signoff cannot run.
+
+The latest run took 2 minutes 16 seconds on the shared 8-core machine and gave this table:
+
+Made by `ditto-rung study-layouts designs/sizing_study.toml -o build/study_layouts`.
+
+| unit | candidate | cells | finger groups | body tie reach, um | drawn, um | drc | lvs | pex |
+|---|---|---|---|---|---|---|---|---|
+| nmos 20x4 um in 4 fingers | 8: nmos 20x4 um, ov 0.35 V, Ir 80 uA, hold 0.2 V | rung_ladder8, rung_bias | 1 group of 4 fingers | 19.345 of 20 (LU.b) | 27.46 x 234.68 | pass | pass | pass |
+| nmos 32x4 um in 4 fingers | 15: nmos 32x4 um, ov 0.3 V, Ir 85 uA, hold 0.2 V | rung_ladder8, rung_bias | 2 groups of 2 fingers | 10.313 of 20 (LU.b) | 27.46 x 346.05 | pass | pass | pass |
+| nmos 36x3.7 um in 4 fingers | 24: nmos 36x3.7 um, ov 0.3 V, Ir 85 uA, hold 0.2 V | rung_ladder8, rung_bias | 1 group of 4 fingers | 19.868 of 20 (LU.b) | 27.46 x 382.68 | pass | pass | pass |
+| nmos 48x5 um in 8 fingers | 29: nmos 48x5 um, ov 0.25 V, Ir 80 uA, hold 0.2 V | rung_ladder8, rung_bias | 4 groups of 2 fingers | 11.949 of 20 (LU.b) | 56.35 x 272.05 | pass | pass | pass |
+| pmos 20x2 um in 4 fingers | 40: pmos 20x2 um, rail gates, Ir 85 uA, hold 0.95 V | rung_ladder8 | 1 group of 4 fingers | 11.979 of 20 (LU.a) | 28.41 x 235.90 | pass | pass | pass |
+| pmos 30x2 um in 4 fingers | 42: pmos 30x2 um, rail gates, Ir 85 uA, hold 0.85 V | rung_ladder8 | 1 group of 4 fingers | 13.390 of 20 (LU.a) | 28.41 x 328.40 | pass | pass | pass |
+| pmos 40x2 um in 4 fingers | 46: pmos 40x2 um, rail gates, Ir 85 uA, hold 0.85 V | rung_ladder8 | 1 group of 4 fingers | 15.087 of 20 (LU.a) | 28.41 x 420.90 | pass | pass | pass |
+| pmos 30x3 um in 4 fingers | 49: pmos 30x3 um, rail gates, Ir 60 uA, hold 0.85 V | rung_ladder8 | 1 group of 4 fingers | 16.693 of 20 (LU.a) | 28.41 x 328.40 | pass | pass | pass |
+
+Every drawn unit passes drc, lvs and pex.
+
+The tiler draws the 32 µm by 4 µm units in two groups of 2 fingers and the 48 µm by 5 µm units in four groups of 2 fingers, with a body tie between neighbouring groups. It draws the other units in one group. The reach column gives the largest distance from any point of a unit's Activ to its nearest body tie, as the floorplan predicts it, against LU.b for NMOS units and LU.a for PMOS units. The drawn size is that of the ladder cell.
+
 ## Listed misses
 
 These test cases fail and stay in as expected failures, so that a change which mends them makes the tests fail until the case is moved to the passing tests:
