@@ -2,7 +2,7 @@
 
 The sizing step chooses the unit of `rung_ladder8` against two errors that pull in opposite directions. Mismatch falls as the unit's gate area grows, while the gate current of the thin-oxide units grows with that area and with the oxide voltage, and flows into the ladder nodes where it upsets the binary division. The step predicts both at every corner of the specification, checks each candidate against the budgets of its design file, and writes the prediction into the sizing report. A study runs a grid of candidates through the prediction, through ngspice on the schematic ladder and through the tiler.
 
-The design file designs/rung_ladder8.toml holds the study's best candidate: NMOS units of 36 µm by 3.7 µm in 4 fingers, a gate line that tracks VT 0.3 V above it, Ir of 85 µA and outputs held at 0.2 V. No candidate that the tiler can draw meets every budget. The best misses the DNL budget at ff_hot by 0.033 LSB, and after extraction its layout wiring costs more DNL than the gate current does. The DNL row of the specification therefore stays on signoff/pending.
+The design file designs/rung_ladder8.toml holds NMOS units of 36 µm by 3.7 µm in 4 fingers, a gate line that tracks VT 0.3 V above it, Ir of 85 µA and outputs held at 0.2 V. That unit was the study's best while the tiler could not draw the larger units. The tiler now draws every unit of the study, and the picker now takes NMOS units of 48 µm by 5 µm in 8 fingers with an overdrive of 0.25 V and Ir of 80 µA, the one candidate that meets every budget. The design file keeps the earlier unit until the unit is chosen again. That unit misses the DNL budget at ff_hot by 0.033 LSB, and after extraction its layout wiring costs more DNL than the gate current does. The DNL row of the specification therefore stays on signoff/pending.
 
 ## Using the sizing step
 
@@ -12,7 +12,7 @@ The design file designs/rung_ladder8.toml holds the study's best candidate: NMOS
 | size | `ditto-rung size designs/rung_ladder8.toml -o build/sizing/rung_ladder8.json` | the sizing report, with the gate line of each corner and the prediction |
 | study | `make study`, which runs `ditto-rung study designs/sizing_study.toml -o build/study` | build/study/study.csv and build/study/study.md |
 
-You refit only when the kit's models change. The fit runs one ngspice process a corner, two at a time, and takes a few seconds. The study takes about four minutes for the committed grid of 52 candidates. With `--predict-only` it skips ngspice and the tiler and takes a few seconds, which suits a first scan of a wider grid.
+You refit only when the kit's models change. The fit runs one ngspice process a corner, two at a time, and takes a few seconds. The study takes four to six minutes for the committed grid of 52 candidates, by the load of the machine. With `--predict-only` it skips ngspice and the tiler and takes a few seconds, which suits a first scan of a wider grid.
 
 The size step refuses, with exit status 2, a candidate that the prediction cannot place. That is a ladder that pinches off before it carries Ir, a gate line that leaves the units off, a hold potential outside the rails at some corner, or a bias outside the fit table. A candidate that merely misses a budget is sized, and the report says which budget it misses.
 
@@ -117,15 +117,15 @@ Made by `ditto-rung study designs/sizing_study.toml -o build/study`.
 | 7 | nmos 20x4 um, ov 0.35 V, Ir 60 uA, hold 0.2 V | -0.044 / -0.046 | -0.012 / -0.023 | -0.154 / -0.136 | +0.030 / +0.031 | -0.008 / +0.012 | +0.104 / +0.102 | 0.153 | 0.348 / 0.466 | 0.114 | -0.225 | dnl at ff_hot, LSB |
 | 8 | nmos 20x4 um, ov 0.35 V, Ir 80 uA, hold 0.2 V | -0.033 / -0.033 | -0.009 / -0.028 | -0.113 / -0.094 | -0.022 / +0.023 | -0.006 / +0.014 | +0.077 / +0.072 | 0.153 | 0.348 / 0.466 | 0.152 | -0.144 | dnl at ff_hot, LSB |
 | 9 | nmos 20x4 um, ov 0.35 V, Ir 85 uA, hold 0.2 V | not predicted: nmos 20x4 um, ov 0.35 V, Ir 85 uA, hold 0.2 V at ff_hot: 85.000 uA is more than the ladder carries before node 1 pinches off (83.396 uA) | | | | | | | | | | |
-| 10 | nmos 32x4 um, ov 0.25 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.030 / -0.026 | -0.008 / -0.016 | -0.102 / -0.083 | -0.020 / +0.020 | -0.006 / +0.008 | +0.068 / +0.064 | 0.160 | 0.364 / 0.488 | 0.100 | -0.163 | dnl at ff_hot, LSB |
+| 10 | nmos 32x4 um, ov 0.25 V, Ir 60 uA, hold 0.2 V | -0.030 / -0.026 | -0.008 / -0.016 | -0.102 / -0.083 | -0.020 / +0.020 | -0.006 / +0.008 | +0.068 / +0.064 | 0.160 | 0.364 / 0.488 | 0.100 | -0.163 | dnl at ff_hot, LSB |
 | 11 | nmos 32x4 um, ov 0.25 V, Ir 80 uA, hold 0.2 V | not predicted: nmos 32x4 um, ov 0.25 V, Ir 80 uA, hold 0.2 V at ff_hot: 80.000 uA is more than the ladder carries before node 1 pinches off (68.348 uA) | | | | | | | | | | |
 | 12 | nmos 32x4 um, ov 0.25 V, Ir 85 uA, hold 0.2 V | not predicted: nmos 32x4 um, ov 0.25 V, Ir 85 uA, hold 0.2 V at ff_hot: 85.000 uA is more than the ladder carries before node 1 pinches off (68.348 uA) | | | | | | | | | | |
-| 13 | nmos 32x4 um, ov 0.3 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.047 / -0.048 | -0.013 / -0.019 | -0.162 / -0.152 | -0.031 / +0.033 | -0.009 / +0.011 | +0.109 / +0.108 | 0.139 | 0.316 / 0.424 | 0.083 | -0.158 | dnl at ff_hot, LSB |
-| 14 | nmos 32x4 um, ov 0.3 V, Ir 80 uA, hold 0.2 V (not drawn) | -0.035 / -0.034 | -0.010 / -0.019 | -0.120 / -0.100 | -0.023 / +0.024 | -0.006 / +0.010 | +0.081 / +0.078 | 0.139 | 0.316 / 0.424 | 0.111 | -0.074 | dnl at ff_hot, LSB |
-| 15 | nmos 32x4 um, ov 0.3 V, Ir 85 uA, hold 0.2 V (not drawn) | -0.033 / -0.032 | -0.009 / -0.020 | -0.112 / -0.094 | -0.022 / +0.023 | -0.006 / +0.010 | -0.076 / +0.073 | 0.139 | 0.316 / 0.424 | 0.118 | -0.059 | dnl at ff_hot, LSB |
-| 16 | nmos 32x4 um, ov 0.35 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.072 / -0.076 | -0.019 / -0.024 | -0.252 / -0.252 | +0.048 / +0.051 | +0.013 / +0.015 | +0.168 / +0.171 | 0.125 | 0.284 / 0.380 | 0.071 | -0.250 | dnl at ff_hot, LSB |
-| 17 | nmos 32x4 um, ov 0.35 V, Ir 80 uA, hold 0.2 V (not drawn) | -0.053 / -0.057 | -0.014 / -0.022 | -0.187 / -0.180 | +0.036 / +0.038 | -0.009 / +0.012 | +0.125 / +0.126 | 0.125 | 0.284 / 0.380 | 0.095 | -0.120 | dnl at ff_hot, LSB |
-| 18 | nmos 32x4 um, ov 0.35 V, Ir 85 uA, hold 0.2 V (not drawn) | -0.050 / -0.053 | -0.013 / -0.022 | -0.175 / -0.166 | +0.033 / +0.036 | -0.009 / +0.012 | +0.118 / +0.118 | 0.125 | 0.284 / 0.380 | 0.101 | -0.097 | dnl at ff_hot, LSB |
+| 13 | nmos 32x4 um, ov 0.3 V, Ir 60 uA, hold 0.2 V | -0.047 / -0.048 | -0.013 / -0.019 | -0.162 / -0.152 | -0.031 / +0.033 | -0.009 / +0.011 | +0.109 / +0.108 | 0.139 | 0.316 / 0.424 | 0.083 | -0.158 | dnl at ff_hot, LSB |
+| 14 | nmos 32x4 um, ov 0.3 V, Ir 80 uA, hold 0.2 V | -0.035 / -0.034 | -0.010 / -0.019 | -0.120 / -0.100 | -0.023 / +0.024 | -0.006 / +0.010 | +0.081 / +0.078 | 0.139 | 0.316 / 0.424 | 0.111 | -0.074 | dnl at ff_hot, LSB |
+| 15 | nmos 32x4 um, ov 0.3 V, Ir 85 uA, hold 0.2 V | -0.033 / -0.032 | -0.009 / -0.020 | -0.112 / -0.094 | -0.022 / +0.023 | -0.006 / +0.010 | -0.076 / +0.073 | 0.139 | 0.316 / 0.424 | 0.118 | -0.059 | dnl at ff_hot, LSB |
+| 16 | nmos 32x4 um, ov 0.35 V, Ir 60 uA, hold 0.2 V | -0.072 / -0.076 | -0.019 / -0.024 | -0.252 / -0.252 | +0.048 / +0.051 | +0.013 / +0.015 | +0.168 / +0.171 | 0.125 | 0.284 / 0.380 | 0.071 | -0.250 | dnl at ff_hot, LSB |
+| 17 | nmos 32x4 um, ov 0.35 V, Ir 80 uA, hold 0.2 V | -0.053 / -0.057 | -0.014 / -0.022 | -0.187 / -0.180 | +0.036 / +0.038 | -0.009 / +0.012 | +0.125 / +0.126 | 0.125 | 0.284 / 0.380 | 0.095 | -0.120 | dnl at ff_hot, LSB |
+| 18 | nmos 32x4 um, ov 0.35 V, Ir 85 uA, hold 0.2 V | -0.050 / -0.053 | -0.013 / -0.022 | -0.175 / -0.166 | +0.033 / +0.036 | -0.009 / +0.012 | +0.118 / +0.118 | 0.125 | 0.284 / 0.380 | 0.101 | -0.097 | dnl at ff_hot, LSB |
 | 19 | nmos 36x3.7 um, ov 0.25 V, Ir 60 uA, hold 0.2 V | -0.031 / -0.030 | -0.009 / -0.015 | -0.107 / -0.089 | +0.021 / +0.021 | -0.006 / +0.008 | -0.071 / +0.069 | 0.159 | 0.361 / 0.483 | 0.082 | -0.165 | dnl at ff_hot, LSB |
 | 20 | nmos 36x3.7 um, ov 0.25 V, Ir 80 uA, hold 0.2 V | -0.023 / -0.020 | -0.007 / -0.016 | -0.079 / -0.064 | -0.015 / +0.015 | -0.004 / +0.008 | -0.053 / +0.048 | 0.159 | 0.361 / 0.483 | 0.110 | -0.109 | dnl at ff_hot, LSB |
 | 21 | nmos 36x3.7 um, ov 0.25 V, Ir 85 uA, hold 0.2 V | not predicted: nmos 36x3.7 um, ov 0.25 V, Ir 85 uA, hold 0.2 V at ff_hot: 85.000 uA is more than the ladder carries before node 1 pinches off (83.126 uA) | | | | | | | | | | |
@@ -135,15 +135,15 @@ Made by `ditto-rung study designs/sizing_study.toml -o build/study`.
 | 25 | nmos 36x3.7 um, ov 0.35 V, Ir 60 uA, hold 0.2 V | -0.075 / -0.080 | -0.020 / -0.024 | -0.263 / -0.268 | +0.050 / +0.053 | -0.013 / +0.015 | -0.176 / +0.180 | 0.124 | 0.283 / 0.379 | 0.058 | -0.272 | dnl at ff_hot, LSB |
 | 26 | nmos 36x3.7 um, ov 0.35 V, Ir 80 uA, hold 0.2 V | -0.056 / -0.060 | -0.015 / -0.021 | -0.196 / -0.195 | +0.037 / +0.040 | +0.010 / +0.012 | -0.131 / +0.134 | 0.124 | 0.283 / 0.379 | 0.078 | -0.137 | dnl at ff_hot, LSB |
 | 27 | nmos 36x3.7 um, ov 0.35 V, Ir 85 uA, hold 0.2 V | -0.052 / -0.057 | -0.014 / -0.020 | -0.184 / -0.182 | -0.035 / +0.038 | -0.009 / +0.012 | -0.123 / +0.126 | 0.124 | 0.283 / 0.379 | 0.083 | -0.113 | dnl at ff_hot, LSB |
-| 28 | nmos 48x5 um, ov 0.25 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.056 / -0.054 | -0.016 / -0.022 | -0.192 / -0.169 | +0.037 / +0.037 | +0.010 / +0.013 | +0.129 / +0.123 | 0.118 | 0.269 / 0.360 | 0.083 | -0.092 | dnl at ff_hot, LSB |
-| 29 | nmos 48x5 um, ov 0.25 V, Ir 80 uA, hold 0.2 V (not drawn) | -0.041 / -0.036 | -0.012 / -0.022 | -0.142 / -0.114 | +0.028 / +0.027 | -0.008 / +0.011 | -0.096 / +0.088 | 0.118 | 0.269 / 0.360 | 0.111 | +0.008 | dnl at ff_hot, LSB |
+| 28 | nmos 48x5 um, ov 0.25 V, Ir 60 uA, hold 0.2 V | -0.056 / -0.054 | -0.016 / -0.022 | -0.192 / -0.169 | +0.037 / +0.037 | +0.010 / +0.013 | +0.129 / +0.123 | 0.118 | 0.269 / 0.360 | 0.083 | -0.092 | dnl at ff_hot, LSB |
+| 29 | nmos 48x5 um, ov 0.25 V, Ir 80 uA, hold 0.2 V | -0.041 / -0.036 | -0.012 / -0.022 | -0.142 / -0.114 | +0.028 / +0.027 | -0.008 / +0.011 | -0.096 / +0.088 | 0.118 | 0.269 / 0.360 | 0.111 | +0.008 | dnl at ff_hot, LSB |
 | 30 | nmos 48x5 um, ov 0.25 V, Ir 85 uA, hold 0.2 V | not predicted: nmos 48x5 um, ov 0.25 V, Ir 85 uA, hold 0.2 V at ff_hot: 85.000 uA is more than the ladder carries before node 1 pinches off (82.017 uA) | | | | | | | | | | |
-| 31 | nmos 48x5 um, ov 0.3 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.088 / -0.091 | -0.024 / -0.029 | -0.306 / -0.298 | +0.059 / +0.061 | -0.016 / +0.018 | -0.205 / +0.203 | 0.103 | 0.234 / 0.313 | 0.069 | -0.229 | dnl at ff_hot, LSB |
-| 32 | nmos 48x5 um, ov 0.3 V, Ir 80 uA, hold 0.2 V (not drawn) | -0.065 / -0.067 | -0.018 / -0.025 | -0.227 / -0.211 | -0.044 / +0.045 | -0.012 / +0.015 | -0.152 / +0.150 | 0.103 | 0.234 / 0.313 | 0.092 | -0.071 | dnl at ff_hot, LSB |
-| 33 | nmos 48x5 um, ov 0.3 V, Ir 85 uA, hold 0.2 V (not drawn) | -0.061 / -0.062 | -0.017 / -0.024 | -0.213 / -0.195 | -0.041 / +0.042 | +0.011 / +0.014 | -0.143 / +0.140 | 0.103 | 0.234 / 0.313 | 0.098 | -0.043 | dnl at ff_hot, LSB |
-| 34 | nmos 48x5 um, ov 0.35 V, Ir 60 uA, hold 0.2 V (not drawn) | -0.135 / -0.141 | -0.036 / -0.041 | -0.474 / -0.475 | -0.090 / +0.093 | +0.024 / +0.026 | -0.316 / +0.318 | 0.092 | 0.210 / 0.282 | 0.059 | -0.502 | dnl at ff_hot, LSB |
-| 35 | nmos 48x5 um, ov 0.35 V, Ir 80 uA, hold 0.2 V (not drawn) | -0.100 / -0.105 | -0.027 / -0.033 | -0.352 / -0.348 | -0.067 / +0.070 | -0.018 / +0.020 | +0.236 / +0.237 | 0.092 | 0.210 / 0.282 | 0.079 | -0.259 | dnl at ff_hot, LSB |
-| 36 | nmos 48x5 um, ov 0.35 V, Ir 85 uA, hold 0.2 V (not drawn) | -0.094 / -0.099 | -0.025 / -0.032 | -0.331 / -0.326 | -0.063 / +0.066 | -0.017 / +0.019 | +0.221 / +0.222 | 0.092 | 0.210 / 0.282 | 0.084 | -0.216 | dnl at ff_hot, LSB |
+| 31 | nmos 48x5 um, ov 0.3 V, Ir 60 uA, hold 0.2 V | -0.088 / -0.091 | -0.024 / -0.029 | -0.306 / -0.298 | +0.059 / +0.061 | -0.016 / +0.018 | -0.205 / +0.203 | 0.103 | 0.234 / 0.313 | 0.069 | -0.229 | dnl at ff_hot, LSB |
+| 32 | nmos 48x5 um, ov 0.3 V, Ir 80 uA, hold 0.2 V | -0.065 / -0.067 | -0.018 / -0.025 | -0.227 / -0.211 | -0.044 / +0.045 | -0.012 / +0.015 | -0.152 / +0.150 | 0.103 | 0.234 / 0.313 | 0.092 | -0.071 | dnl at ff_hot, LSB |
+| 33 | nmos 48x5 um, ov 0.3 V, Ir 85 uA, hold 0.2 V | -0.061 / -0.062 | -0.017 / -0.024 | -0.213 / -0.195 | -0.041 / +0.042 | +0.011 / +0.014 | -0.143 / +0.140 | 0.103 | 0.234 / 0.313 | 0.098 | -0.043 | dnl at ff_hot, LSB |
+| 34 | nmos 48x5 um, ov 0.35 V, Ir 60 uA, hold 0.2 V | -0.135 / -0.141 | -0.036 / -0.041 | -0.474 / -0.475 | -0.090 / +0.093 | +0.024 / +0.026 | -0.316 / +0.318 | 0.092 | 0.210 / 0.282 | 0.059 | -0.502 | dnl at ff_hot, LSB |
+| 35 | nmos 48x5 um, ov 0.35 V, Ir 80 uA, hold 0.2 V | -0.100 / -0.105 | -0.027 / -0.033 | -0.352 / -0.348 | -0.067 / +0.070 | -0.018 / +0.020 | +0.236 / +0.237 | 0.092 | 0.210 / 0.282 | 0.079 | -0.259 | dnl at ff_hot, LSB |
+| 36 | nmos 48x5 um, ov 0.35 V, Ir 85 uA, hold 0.2 V | -0.094 / -0.099 | -0.025 / -0.032 | -0.331 / -0.326 | -0.063 / +0.066 | -0.017 / +0.019 | +0.221 / +0.222 | 0.092 | 0.210 / 0.282 | 0.084 | -0.216 | dnl at ff_hot, LSB |
 | 37 | pmos 20x2 um, rail gates, Ir 60 uA, hold 0.85 V | -0.054 / -0.082 | -0.014 / -0.065 | -0.201 / -0.224 | -0.036 / -0.045 | -0.009 / +0.032 | +0.135 / -0.139 | 0.145 | 0.329 / 0.441 | 0.291 | -0.270 | dnl at ff_hot, LSB |
 | 38 | pmos 20x2 um, rail gates, Ir 85 uA, hold 0.85 V | not predicted: pmos 20x2 um, rail gates, Ir 85 uA, hold 0.85 V at tt: 85.000 uA is more than the ladder carries before node 1 pinches off (73.411 uA) | | | | | | | | | | |
 | 39 | pmos 20x2 um, rail gates, Ir 60 uA, hold 0.95 V | -0.086 / -0.108 | -0.021 / -0.051 | -0.315 / -0.339 | +0.057 / -0.064 | +0.014 / +0.026 | +0.211 / -0.217 | 0.136 | 0.309 / 0.414 | 0.223 | -0.445 | dnl at ff_hot, LSB |
@@ -161,26 +161,7 @@ Made by `ditto-rung study designs/sizing_study.toml -o build/study`.
 | 51 | pmos 30x3 um, rail gates, Ir 60 uA, hold 0.95 V | -0.193 / -0.213 | -0.048 / -0.081 | -0.708 / -0.718 | -0.129 / -0.135 | -0.032 / -0.042 | +0.473 / -0.471 | 0.091 | 0.206 / 0.276 | 0.223 | -0.959 | dnl at ff_hot, LSB |
 | 52 | pmos 30x3 um, rail gates, Ir 85 uA, hold 0.95 V | -0.134 / -0.173 | -0.034 / -0.099 | -0.493 / -0.527 | -0.090 / -0.102 | -0.023 / +0.050 | -0.331 / -0.338 | 0.091 | 0.206 / 0.276 | 0.316 | -0.530 | dnl at ff_hot, LSB |
 
-The tiler refused to draw these candidates:
-
-- 10: unit dummy2 reaches 20.295 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 13: unit dummy2 reaches 20.295 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 14: unit dummy2 reaches 20.295 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 15: unit dummy2 reaches 20.295 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 16: unit dummy2 reaches 20.295 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 17: unit dummy2 reaches 20.295 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 18: unit dummy2 reaches 20.295 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 28: unit dummy1 reaches 43.940 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 29: unit dummy1 reaches 43.940 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 31: unit dummy1 reaches 43.940 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 32: unit dummy1 reaches 43.940 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 33: unit dummy1 reaches 43.940 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 34: unit dummy1 reaches 43.940 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 35: unit dummy1 reaches 43.940 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-- 36: unit dummy1 reaches 43.940 um from the nearest body tie, past the 20 um of rule LU.b; use fewer fingers or a shorter unit
-
-Candidate 29 meets every budget with a margin of +0.008, but the tiler cannot draw it.
-No drawn candidate meets every budget. The largest margin is -0.066, by nmos 36x3.7 um, ov 0.3 V, Ir 85 uA, hold 0.2 V, limited by dnl at ff_hot, 0.533 LSB against at most 0.5 LSB.
+Pick: nmos 48x5 um, ov 0.25 V, Ir 80 uA, hold 0.2 V, margin +0.008.
 
 The prediction follows ngspice closely where the gate current matters. At ff_hot, ngspice gives 0.81 to 1.02 times the predicted DNL for the NMOS candidates and 0.99 to 1.20 times for the PMOS candidates. At tt the ratios are 0.86 to 1.08 for NMOS and 1.05 to 1.66 for PMOS. At ss_cold the gate current is small, both figures stay below 0.1 LSB, and ngspice gives up to 3.2 times the prediction for NMOS and up to 5.0 times for PMOS. The ratios come from the simulated_over_predicted column of build/study/study.csv. Where the INL changes sign between prediction and ngspice, its profile has two near-equal peaks of opposite sign, and the magnitudes still agree.
 
@@ -190,14 +171,14 @@ The study shows these trends:
 - A larger unit trades mismatch for gate current. The NMOS unit of 48 µm by 5 µm has the smallest spread, and candidate 29 meets every budget on paper with a margin of +0.008, which is well inside the prediction's accuracy.
 - A lower overdrive lowers the oxide voltage and the gate current, but it shrinks the channel's linear range, so Ir of 85 µA pinches off at 0.25 V in every unit of the grid.
 - A higher Ir dilutes the gate current, and the active-current budget stops it at 85 µA.
-- The PMOS units, with their gates at vss, see most of the supply across the oxide. Their margins are −0.22 or worse, against +0.008 for the best NMOS unit and −0.066 for the best one that the tiler draws.
+- The PMOS units, with their gates at vss, see most of the supply across the oxide. Their margins are −0.22 or worse, against +0.008 for the best NMOS unit and −0.066 for the committed one.
 - The hold tolerance is 0.06 mV to 0.32 mV. It falls with the unit's resistance, so a lower-resistance unit needs a better receiver.
 
-The tiler draws one column of units with a body tie beside every other unit, which reaches 20 µm under rule LU.b. It refuses the 32 µm by 4 µm units by 0.3 µm and the 48 µm by 5 µm units in 8 fingers by 24 µm. Those would need body ties between their fingers.
+The tiler draws one column of units with a body tie beside every other unit. Where a unit's fingers reach past the latch-up reach of those ties, it draws the unit in equal groups of fingers with a body tie between groups. It now draws every unit of the grid, the 32 µm by 4 µm units in two groups of 2 fingers and the 48 µm by 5 µm units in four groups of 2 fingers, so no candidate of the table is marked (not drawn). `make study-layouts` puts one candidate of each unit through signoff's drc, lvs and pex, and The 8-bit ladder gives its table, in which every unit passes.
 
 ## Choice
 
-The design file takes candidate 24, NMOS 36 µm by 3.7 µm in 4 fingers, overdrive 0.3 V, Ir 85 µA and v_hold 0.2 V. It has the largest margin of the candidates that the tiler draws, −0.066, and misses only the DNL budget at ff_hot:
+The design file takes candidate 24, NMOS 36 µm by 3.7 µm in 4 fingers, overdrive 0.3 V, Ir 85 µA and v_hold 0.2 V. It was chosen while the tiler refused the 32 µm and 48 µm units, and it had the largest margin of the rest, −0.066. It misses only the DNL budget at ff_hot:
 
 | corner | gate line, V | R_unit, Ω | node 1, V | DNL, LSB | DNL with 3 sigma, LSB | INL with 3 sigma and wiring, LSB | hold tolerance, mV |
 |---|---|---|---|---|---|---|---|
@@ -205,7 +186,13 @@ The design file takes candidate 24, NMOS 36 µm by 3.7 µm in 4 fingers, overdri
 | ss_cold | 0.798 | 521 | 0.249 | −0.009 | 0.424 | 0.711 | 0.097 |
 | ff_hot | 0.649 | 1152 | 0.329 | −0.118 | 0.533 | 0.523 | 0.215 |
 
-These figures come from the sizing report of `ditto-rung size designs/rung_ladder8.toml`. The spread at tt is 0.138 LSB of DNL at one sigma, and the median worst of 30 and 300 samples is 0.315 LSB and 0.421 LSB. The specification's DNL row judges 30 samples, so the candidate would meet it with a median draw at every corner, but not at 3 sigma, which the architecture's DNL budget asks for. The tiler draws the cell 22.79 µm wide and 382.68 µm tall, and `signoff run signoff/rung_dac8.toml` passes its drc, lvs, pex, lef and rebuilt items on it.
+These figures come from the sizing report of `ditto-rung size designs/rung_ladder8.toml`. The spread at tt is 0.138 LSB of DNL at one sigma, and the median worst of 30 and 300 samples is 0.315 LSB and 0.421 LSB. The specification's DNL row judges 30 samples, so the candidate would meet it with a median draw at every corner, but not at 3 sigma, which the architecture's DNL budget asks for. The tiler draws the cell 27.46 µm wide and 382.68 µm tall, and `signoff run signoff/rung_dac8.toml` passes its drc, lvs, pex, lef and rebuilt items on it.
+
+### The picker's present choice
+
+With every unit drawn, the picker takes candidate 29, NMOS 48 µm by 5 µm in 8 fingers, overdrive 0.25 V, Ir 80 µA and v_hold 0.2 V. It is the only candidate of the grid that meets every budget. Its larger gate area brings the DNL spread at tt down to 0.118 LSB at one sigma, against 0.138 LSB for candidate 24, and its lower overdrive and Ir hold the gate-current DNL at ff_hot to −0.142 LSB. The DNL at ff_hot with 3 sigma therefore comes to 0.496 LSB against the 0.5 LSB budget, a margin of +0.008 that lies well inside the prediction's accuracy. Its Ir of 80 µA is 2.5 % below the 82.0 µA at which node 1 pinches off at ff_hot.
+
+The picker weighs the ladder's budgets only. The reference's checks in the sizing report show that at ff_hot the reference's Ir drives candidate 29's ladder to 1.51 times the current at which node 1 pinches off, against 1.10 times for candidate 24. The design file keeps candidate 24 until the unit is chosen again.
 
 ## After extraction
 
@@ -244,7 +231,7 @@ The sweep refuses a run whose outputs' sum moves by more than 1 % of Ir across t
 
 ## Findings
 
-- No drawable candidate closes the DNL budget at ff_hot. The best misses it by 0.033 LSB on the schematic, before the layout's wiring, so `rung_dac8:spec:dnl*` stays on signoff/pending. The gate current at ff_hot and the spread at tt are of the same order, and neither the unit area, the overdrive nor Ir moves both down at once within the active-current budget.
+- The committed unit misses the DNL budget at ff_hot by 0.033 LSB on the schematic, before the layout's wiring, so `rung_dac8:spec:dnl*` stays on signoff/pending. Candidate 29, which the tiler now draws, meets it on paper by 0.004 LSB. The gate current at ff_hot and the spread at tt are of the same order, and neither the unit area, the overdrive nor Ir moves both down at once within the active-current budget.
 - The layout's wiring is the larger error for units of under 1 kΩ. A tiler that matches the wiring of each leg to twice that of its series step, or that lowers it well below 1 Ω, must come before the ladder can meet the DNL row after extraction.
 - The hold tolerance of the chosen candidate is 0.1 mV at ss_cold, which the receiver of the top block must hold.
 - The gate-line capacitance of a 133 µm² unit is not yet in any budget, and it loads the tracking line at wake-up.
