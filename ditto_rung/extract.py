@@ -444,12 +444,7 @@ def extract(gds: Path | str, schematic: Path | str, stack: kit.Stack | None = No
 
     # Read the schematic and find its cell in the layout
     reference, circuit, spelling = _read_schematic(schematic)
-    layout = db.Layout()
-    files.note(gds)
-    try:
-        layout.read(str(gds))
-    except RuntimeError as e:
-        raise ExtractError(f"{gds}: cannot read the layout ({' '.join(str(e).split())})") from None
+    layout = files.read_layout(gds, ExtractError)
     cell = spelling.get(circuit.name, circuit.name)
     top = layout.cell(cell)
     if top is None:

@@ -80,6 +80,25 @@ def unreadable(path: str | Path, kind: str) -> str:
     return f"{path}: cannot read the {kind}: no such file"
 
 
+def read_layout(path: str | Path, error: type[Exception]):
+    """Read a layout file with klayout.db as an input, raising error with a one-line message where it cannot."""
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.is_file():
+        raise error(unreadable(path, "layout"))
+    layout = db.Layout()
+    note(path)
+    try:
+        layout.read(str(path))
+    except RuntimeError as e:
+        # Drop KLayout's repeat of the path and the call
+        said = str(e).splitlines()[0] if str(e) else "unknown error"
+        said = said.replace(f", in file: {path}", "").removesuffix(" in Layout.read")
+        raise error(f"{path}: not a readable layout: {said}") from None
+    return layout
+
+
 def refuse_overwrite(output: str | Path) -> None:
     """Refuse an output that is a folder or any input noted so far."""
     for source in noted():

@@ -118,18 +118,23 @@ def layer_file() -> Path:
 
 
 @lru_cache(maxsize=None)
-def _tech_parameters(path: str) -> dict:
+def _json_table(path: str, key: str, what: str, kind: str) -> dict:
+    """The table under one key of a JSON file of the kit."""
     try:
         text = Path(path).read_text(encoding="utf-8")
     except OSError as e:
-        raise KitError(f"{path}: cannot read the kit's tech file: {e.strerror or e}") from None
+        raise KitError(f"{path}: cannot read {what}: {e.strerror or e}") from None
     try:
-        parameters = json.loads(text)["techParams"]
+        table = json.loads(text)[key]
     except (json.JSONDecodeError, KeyError, TypeError) as e:
-        raise KitError(f"{path}: not a PCell tech file with techParams ({e})") from None
-    if not isinstance(parameters, dict):
-        raise KitError(f"{path}: techParams is not a table")
-    return parameters
+        raise KitError(f"{path}: not {kind} with {key} ({e})") from None
+    if not isinstance(table, dict):
+        raise KitError(f"{path}: {key} is not a table")
+    return table
+
+
+def _tech_parameters(path: str) -> dict:
+    return _json_table(path, "techParams", "the kit's tech file", "a PCell tech file")
 
 
 def _micrometres(text: object, name: str, path: str) -> float:
@@ -161,19 +166,8 @@ def deck_rule_file() -> Path:
     return klayout_folder() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
 
 
-@lru_cache(maxsize=None)
 def _deck_rules(path: str) -> dict:
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except OSError as e:
-        raise KitError(f"{path}: cannot read the DRC deck's rule values: {e.strerror or e}") from None
-    try:
-        rules = json.loads(text)["drc_rules"]
-    except (json.JSONDecodeError, KeyError, TypeError) as e:
-        raise KitError(f"{path}: not a DRC rule file with drc_rules ({e})") from None
-    if not isinstance(rules, dict):
-        raise KitError(f"{path}: drc_rules is not a table")
-    return rules
+    return _json_table(path, "drc_rules", "the DRC deck's rule values", "a DRC rule file")
 
 
 def deck_rule(name: str, path: Path | str | None = None) -> float:

@@ -101,10 +101,10 @@ class LadderPlacement:
         # Make one PCell variant for each distinct size, and draw each unit in equal groups of fingers
         self.variants = {}
         self.groups = floorplan.finger_groups(report)
-        self.drawn = {name: self.variant(device) for name, device in self.devices.items()}
         self.units = {name: Unit(self.variant(self.devices[name], self.groups),
                                  floorplan.group_origins(report, name, self.groups))
                       for name in floorplan.slots(report)}
+        self.drawn = {name: self.variant(device) for name, device in self.devices.items() if name not in self.units}
         self.ntap = layout.create_cell("ntap1", kit.PCELL_LIBRARY, {})
         self.ptap = layout.create_cell("ptap1", kit.PCELL_LIBRARY, {})
 
@@ -118,7 +118,7 @@ class LadderPlacement:
     def build(self):
         canvas = self.canvas
         order = floorplan.slots(self.report)
-        width = self.drawn[order[0]].width
+        width = self.units[order[0]].width
         if abs(width - floorplan.unit_height(self.report)) > GRID / 2:
             raise TilerError(f"the units are drawn {width:.3f} um tall, not one finger width")
         drivers = {kind: [self.drawn[d["name"]] for d in self.report["devices"]

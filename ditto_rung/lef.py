@@ -60,18 +60,7 @@ def _klayout():
 
 def _read(db, gds: str, name: str):
     """Read a layout and find its top cell by name."""
-    path = Path(gds)
-    if not path.is_file():
-        raise AbstractError(files.unreadable(gds, "layout"))
-    layout = db.Layout()
-    files.note(path)
-    try:
-        layout.read(str(path))
-    except RuntimeError as e:
-        # Drop KLayout's repeat of the path and the call
-        said = str(e).splitlines()[0] if str(e) else "unknown error"
-        said = said.replace(f", in file: {path}", "").removesuffix(" in Layout.read")
-        raise AbstractError(f"{gds}: not a readable layout: {said}") from None
+    layout = files.read_layout(gds, AbstractError)
     cell = layout.cell(name)
     if cell is None or not cell.is_top():
         tops = ", ".join(sorted(c.name for c in layout.top_cells())) or "none"

@@ -38,16 +38,7 @@ class Body:
 
 def _read(gds: str, cell_name: str):
     """Read a layout and find a cell in it by name."""
-    path = Path(gds)
-    if not path.is_file():
-        raise ResistorError(files.unreadable(gds, "layout"))
-    layout = db.Layout()
-    files.note(path)
-    try:
-        layout.read(str(path))
-    except RuntimeError as e:
-        said = str(e).splitlines()[0] if str(e) else "unknown error"
-        raise ResistorError(f"{gds}: not a readable layout: {said}") from None
+    layout = files.read_layout(gds, ResistorError)
     cell = layout.cell(cell_name)
     if cell is None:
         tops = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"

@@ -101,16 +101,8 @@ def _klayout():
 
 def _read(gds: str, cell_name: str | None):
     """Read a layout and find the cell by name, or its one top cell."""
-    db = _klayout()
-    path = Path(gds)
-    if not path.is_file():
-        raise RulesError(files.unreadable(gds, "layout"))
-    layout = db.Layout()
-    files.note(path)
-    try:
-        layout.read(str(path))
-    except RuntimeError as e:
-        raise RulesError(f"{gds}: cannot read the layout ({' '.join(str(e).split())})") from None
+    _klayout()
+    layout = files.read_layout(gds, RulesError)
 
     # Take the named cell, or the only top cell
     tops = sorted(top.name for top in layout.top_cells())

@@ -148,7 +148,7 @@ The review of the second change to the plan found five cases. This table holds t
      - medium
      - The layout-wiring row asked for 0.04 % of R_unit (0.2 Ω), mixing the error of the current split with ΔR / R_unit. An extra ohm in the MSB leg of 521 Ω units gives 0.122 LSB, so 0.1 LSB is about 0.8 Ω.
      - Every unit carries the same terminal straps and taps, so each series step passes two and each leg path four, and the nodes are joined on TopMetal1, where a series step's join less half its leg path's holds 0.108 Ω by hand.
-     - ``make ladder-wiring`` on both extractions at tt, ss_cold and ff_hot moves the major carry by at most 0.036 LSB with all wiring, within 0.1 LSB. Single nets move it by up to 1.07 LSB, since a net alone carries its own units' straps and none of the others', so the criterion of 0.05 LSB a net is missed. doc/ladder.md gives the figures and the reason.
+     - ``make ladder-wiring`` on both extractions at tt, ss_cold and ff_hot moves the major carry by at most 0.037 LSB with all wiring, within 0.1 LSB. Single nets move it by up to 1.07 LSB, since a net alone carries its own units' straps and none of the others', so the criterion of 0.05 LSB a net is missed. doc/ladder.md gives the figures and the reason.
 
 Findings of the ladder layout
 -----------------------------
@@ -168,7 +168,7 @@ The first drawn ladder met the DNL row on its schematic and missed it after extr
      - high
      - The first layout joined its nodes on Metal3 tracks with two Via2 cuts at each terminal, took each terminal on one Metal2 bar, and ran its buses on Metal4. Its DNL at the major carry was +0.452, +0.713 and +0.256 LSB at tt, ss_cold and ff_hot on Magic's netlist, against −0.035, −0.017 and −0.104 LSB on the schematic. The wiring of node a1 alone moved the major carry by −1.36 LSB at tt and that of n2 by +1.21 LSB. The tiler also refused the study's 48 µm by 5 µm units in 8 fingers for LU.b, since one column of side ties reached only 20 µm.
      - Every unit carries the same Metal2 plates, Via1 columns, via stacks and TopVia1 taps. The nodes are joined on TopMetal1 and the buses run on TopMetal2 with each pin on the MSB's tap. Units whose fingers reach past the side ties are drawn in equal groups of fingers with a body tie between groups.
-     - ``make ladder-sweep`` gives −0.030, +0.034 and −0.095 LSB of DNL on Magic's netlist, and holds both extractions within 0.056 LSB of the schematic at every code and corner. tests/test_straps.py holds the straps of the MSB, LSB and termination units equal within 1 % and fails one with a Via2 cut less. tests/test_tiler.py draws the 48 µm by 5 µm unit in 4 groups clean in the kit's LVS, and tests/test_straps.py clean in signoff's drc and lvs. tests/test_tiler.py and tests/test_floorplan.py apply tests/cases/patches/no_inner_ties.patch to a copy of the package and see the old LU.b refusal.
+     - ``make ladder-sweep`` gives worst DNL of −0.021, +0.020 and −0.091 LSB on Magic's netlist, and holds both extractions within 0.043 LSB of the schematic at every code and corner. tests/test_straps.py holds the straps of the MSB, LSB and termination units equal within 1 % and fails one with a Via2 cut less. tests/test_tiler.py draws the 48 µm by 5 µm unit in 4 groups clean in the kit's LVS, and tests/test_straps.py clean in signoff's drc and lvs. tests/test_tiler.py and tests/test_floorplan.py apply tests/cases/patches/no_inner_ties.patch to a copy of the package and see the old LU.b refusal.
    * - L-2
      - medium
      - The kit's DRC deck checks the spacing beside wide lines between a layer and its own wide parts, and KLayout lets a wide line's edge shield it there. In a probe run made while writing the measurement, whose layout is not kept, the deck reported nothing on two Metal2 lines 0.5 µm wide and 0.22 µm apart, although M2.e asks for 0.24 µm. Its LU.b check flags only an N+ area that touches none of the grown ties.

@@ -133,7 +133,7 @@ def test_missing_and_garbled_inputs_stop(tmp_path, capsys):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout")
     assert main(["extract", str(garbled), str(schematic), "-o", str(tmp_path / "a.spice")]) == 2
-    assert "cannot read the layout" in capsys.readouterr().err
+    assert "garbled.gds: not a readable layout" in capsys.readouterr().err
     other = tmp_path / "other.spice"
     other.write_text(".subckt other a\n.ends other\n")
     assert main(["extract", str(gds), str(other), "-o", str(tmp_path / "a.spice")]) == 2
@@ -166,8 +166,8 @@ def ladder(report_path, tmp_path_factory):
     return gds, own, folder / "build" / "extracted" / "rung_ladder8.spice"
 
 
-@pytest.mark.xfail(strict=True, reason="the own extractor reads every switch's path to its output 8.5 % to "
-                   "10.2 % above Magic since the path runs through the via stacks of the terminal straps")
+@pytest.mark.xfail(strict=True, reason="the own extractor reads every switch's path to its output 8.7 % to "
+                   "10.4 % above Magic since the path runs through the via stacks of the terminal straps")
 def test_ladder_switch_resistance_against_magic(ladder):
     gds, own, magic = ladder
     assert agreement.bus_width(gds, "rung_ladder8") == pytest.approx(4.9)

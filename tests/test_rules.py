@@ -373,7 +373,7 @@ def test_unreadable_layout(tmp_path, capsys):
     path.write_bytes(b"\x00\x06\x00\x02\x00\x03\x00\x1c\x01\x02garbled")
     assert main(["rules", str(path)]) == 2
     line = one_line(capsys)
-    assert "garbled.gds: cannot read the layout" in line
+    assert "garbled.gds: not a readable layout" in line
     print(f"rules: a garbled layout exits 2: {line}")
 
 

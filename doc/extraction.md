@@ -84,33 +84,33 @@ The Magic netlist is the one that `signoff extract` writes, through build/magic.
 
 | switch | Magic to iout | own to iout | Magic to ioutb | own to ioutb |
 |---|---|---|---|---|
-| bit 1 (MSB) | 4.881 Ω | 5.378 Ω | 4.998 Ω | 5.496 Ω |
-| bit 2 | 4.976 Ω | 5.470 Ω | 5.093 Ω | 5.589 Ω |
-| bit 3 | 5.071 Ω | 5.563 Ω | 5.188 Ω | 5.681 Ω |
-| bit 4 | 5.166 Ω | 5.655 Ω | 5.283 Ω | 5.774 Ω |
-| bit 5 | 5.261 Ω | 5.748 Ω | 5.378 Ω | 5.866 Ω |
-| bit 6 | 5.356 Ω | 5.840 Ω | 5.473 Ω | 5.959 Ω |
-| bit 7 | 5.451 Ω | 5.933 Ω | 5.568 Ω | 6.051 Ω |
-| bit 8 (LSB) | 5.547 Ω | 6.025 Ω | 5.663 Ω | 6.144 Ω |
+| bit 1 (MSB) | 4.771 Ω | 5.269 Ω | 4.865 Ω | 5.364 Ω |
+| bit 2 | 4.863 Ω | 5.359 Ω | 4.956 Ω | 5.454 Ω |
+| bit 3 | 4.958 Ω | 5.451 Ω | 5.051 Ω | 5.546 Ω |
+| bit 4 | 5.053 Ω | 5.544 Ω | 5.146 Ω | 5.639 Ω |
+| bit 5 | 5.148 Ω | 5.636 Ω | 5.241 Ω | 5.731 Ω |
+| bit 6 | 5.243 Ω | 5.729 Ω | 5.336 Ω | 5.824 Ω |
+| bit 7 | 5.337 Ω | 5.821 Ω | 5.431 Ω | 5.916 Ω |
+| bit 8 (LSB) | 5.433 Ω | 5.914 Ω | 5.526 Ω | 6.009 Ω |
 
-From one bit to the next, Magic steps by 0.095 Ω and the own extractor by 0.0925 Ω. That is the TopMetal2 bus over the 41.2 µm bit pitch, 0.0925 Ω by Rs L / W at 0.011 Ω a square and 4.9 µm. Most of each figure is the switch's own path from its fingers to the bus, through its terminal strap, its TopVia1 tap and its TopVia2 cuts, and there the own extractor reads 0.48 Ω to 0.50 Ω more than Magic, 8.5 % at the LSB and 10.2 % at the MSB. The own extractor keeps every cut of a via array at the ITF's resistance per cut, and it meets the hand figure of a 2 by 2 via stack within 0.45 % above. This work did not trace how Magic counts the cuts of an array.
+From one bit to the next, Magic steps by 0.092 Ω to 0.095 Ω and the own extractor by 0.0925 Ω. That is the TopMetal2 bus over the 41.2 µm bit pitch, 0.0925 Ω by Rs L / W at 0.011 Ω a square and 4.9 µm. Each pin sits on the MSB's tap, so bit 1's figure holds no bus at all. Most of each figure is the switch's own path from its fingers to the bus, through its terminal strap, its TopVia1 tap and its TopVia2 cuts, and there the own extractor reads 0.48 Ω to 0.50 Ω more than Magic, 8.7 % at the LSB and 10.4 % at the MSB. The own extractor keeps every cut of a via array at the ITF's resistance per cut, and it meets the hand figure of a 2 by 2 via stack within 0.45 % above. This work did not trace how Magic counts the cuts of an array.
 
 tests/test_extract.py holds each step between neighbouring bits within 10 % of Magic's, and fails a step twice as large. Its comparison of every whole switch path within 10 % of Magic's fails at the MSB and is kept as a listed miss.
 
 | net | Magic total | own total |
 |---|---|---|
-| iout | 255.5 fF | 159.3 fF |
-| ioutb | 271.2 fF | 177.1 fF |
-| iref | 54.24 fF | 32.22 fF |
-| vg | 447.6 fF | 124.3 fF |
+| iout | 248.2 fF | 154.8 fF |
+| ioutb | 263.8 fF | 171.7 fF |
+| iref | 53.39 fF | 32.22 fF |
+| vg | 447.5 fF | 124.3 fF |
 
-The own extractor leaves out the capacitance between nets, and the terminal straps and TopMetal columns now stack several plates of different nets over each unit, so it reads between 28 % and 65 % of Magic's figure on these nets. signoff's pex check asks for at least half of Magic's capacitance over the whole ladder, which the committed layout meets as signoff's figures below show.
+The own extractor leaves out the capacitance between nets, and the terminal straps and TopMetal columns now stack several plates of different nets over each unit, so it reads between 28 % and 65 % of Magic's figure on these nets. signoff's pex check asks for at least half of Magic's capacitance over the whole ladder, and it passes on the committed layout with 1588 fF of wiring in the own netlist, in a run of `make signoff`.
 
-The DNL and INL sweeps of the two netlists agree within 0.003 LSB at every corner, and doc/ladder.md gives both.
+The DNL and INL sweeps of the two netlists agree within 0.002 LSB at every corner, and doc/ladder.md gives both.
 
 ### Speed
 
-The agreement run times `signoff extract build/magic.toml rung_ladder8` and `ditto-rung extract` on the same GDS, three times each in turn, from the command line. Its last run here took 3.03 s for signoff extract and 1.99 s for the own extractor, as medians, so the own extractor was 1.53 times as fast. The ratio moves with the load of the machine. The own netlist holds 17728 resistors, since it keeps every cut of a via array.
+The agreement run times `signoff extract build/magic.toml rung_ladder8` and `ditto-rung extract` on the same GDS, three times each in turn, from the command line. Its last run here took 3.43 s for signoff extract and 2.00 s for the own extractor, as medians, so the own extractor was 1.72 times as fast. The ratio moves with the load of the machine. The own netlist holds 17726 resistors, since it keeps every cut of a via array.
 
 ## Kit LVS
 

@@ -35,6 +35,8 @@ Every unit, dummies included, is drawn with the same straps, whatever its bit, i
 
 Where half a finger is lower than 1 µm, the plates reach past the unit's edges and the slot pitch grows to keep 0.6 µm between the plates of neighbouring slots. Each series step passes through two terminal straps and two taps, and each leg path through four, the leg unit's two and the switch's two. The termination path also passes four. The straps and taps therefore follow the first of the two rules below exactly.
 
+tests/test_straps.py measures the straps with the own extractor, from a unit's strips to the Metal5 pad of the first column, which every plate carries. Every unit it measures (series1, leg1, out1, series8, out8 and term) gives 4.457 Ω on its source side and 5.122 Ω on its drain side, and a copy with one Via2 cut fewer in the stack of series8 spreads them by 2.81 %, past the test's 1 %. The cut levels in parallel give 3.718 Ω for the source side by hand. The rest lies in the diffusion and the Metal1 of the strips, and in the spreading of the plate.
+
 ### Joins between units
 
 Two rules keep the joins from moving the division. Either the path through a leg and its switch carries twice the wiring of the series step beside it, or the difference between a series step's wiring and half its leg path's stays well below about 0.8 Ω at the lowest R_unit. The tiler follows the second rule for the joins. They run on TopMetal1, whose 0.018 Ω a square is a fifth of the lower metals', in columns 2.1 µm wide. A node's column reaches from its highest tap to its lowest, and a column is shared by nodes whose spans lie 1.64 µm apart. The joins then hold a few tenths of an ohm, and matching them to twice the series step would buy less than 0.02 LSB.
@@ -99,19 +101,19 @@ The command exits 0 when every corner ran, whether or not a corner meets the lim
 
 | corner | Magic DNL | own DNL | schematic DNL | Magic INL | own INL | schematic INL | limits |
 |---|---|---|---|---|---|---|---|
-| tt | −0.030 at 32 | −0.029 at 32 | −0.035 at 128 | +0.053 at 11 | +0.051 at 11 | +0.024 at 31 | met by all |
-| ss_cold | +0.034 at 1 | +0.033 at 1 | −0.017 at 128 | +0.061 at 11 | +0.059 at 21 | +0.009 at 63 | met by all |
-| ff_hot | −0.095 at 64 | −0.093 at 64 | −0.104 at 128 | +0.094 at 31 | +0.092 at 31 | +0.079 at 31 | met by all |
+| tt | −0.021 at 160 | −0.020 at 160 | −0.035 at 128 | +0.028 at 15 | +0.026 at 15 | +0.024 at 31 | met by all |
+| ss_cold | +0.020 at 128 | +0.022 at 128 | −0.017 at 128 | +0.037 at 133 | +0.037 at 133 | +0.009 at 63 | met by all |
+| ff_hot | −0.091 at 192 | −0.089 at 192 | −0.104 at 128 | +0.079 at 31 | +0.077 at 31 | +0.079 at 31 | met by all |
 
 The same run compares each extracted sweep with the schematic's code by code. The largest differences are these, in LSB:
 
 | corner | Magic INL | Magic DNL | own INL | own DNL |
 |---|---|---|---|---|
-| tt | +0.037 at 11 | +0.024 at 128 | +0.036 at 133 | +0.027 at 128 |
-| ss_cold | +0.056 at 21 | +0.036 at 128 | +0.054 at 21 | +0.038 at 128 |
-| ff_hot | +0.027 at 11 | +0.019 at 128 | +0.027 at 133 | +0.022 at 128 |
+| tt | +0.028 at 133 | +0.025 at 128 | +0.029 at 133 | +0.028 at 128 |
+| ss_cold | +0.043 at 133 | +0.037 at 128 | +0.043 at 133 | +0.039 at 128 |
+| ff_hot | +0.021 at 133 | +0.020 at 128 | +0.022 at 133 | +0.023 at 128 |
 
-Both extractions stay within 0.06 LSB of the schematic at every code and corner, and they agree with each other within 0.003 LSB in their worst figures. The full-scale current at tt, ss_cold and ff_hot is 84.676, 84.663 and 84.709 µA on Magic's netlist, and 84.675, 84.662 and 84.708 µA on the own one. doc/extraction.md compares the two netlists net by net.
+Both extractions stay within 0.043 LSB of the schematic at every code and corner, and they agree with each other within 0.002 LSB in their worst figures. The full-scale current at tt, ss_cold and ff_hot is 84.680, 84.668 and 84.712 µA on Magic's netlist, and 84.679, 84.667 and 84.711 µA on the own one. doc/extraction.md compares the two netlists net by net.
 
 The layout that came before, with its nodes joined on Metal3 tracks, its terminals on single Metal2 bars and its buses on Metal4, gave +0.452, +0.713 and +0.256 LSB of DNL at the major carry at tt, ss_cold and ff_hot on Magic's netlist, and missed the DNL limit at ss_cold. Its wiring did not scale with the units it joined.
 
@@ -123,17 +125,17 @@ An earlier design still, with fingers 1 µm wide and 4 µm long, vg at vdd and I
 
 | case | Magic tt | Magic ss_cold | Magic ff_hot | own tt | own ss_cold | own ff_hot |
 |---|---|---|---|---|---|---|
-| all wiring | +0.024 | +0.036 | +0.019 | +0.024 | +0.035 | +0.019 |
-| sum of the single nets | +0.025 | +0.036 | +0.019 | +0.024 | +0.036 | +0.020 |
+| all wiring | +0.025 | +0.037 | +0.019 | +0.025 | +0.036 | +0.019 |
+| sum of the single nets | +0.026 | +0.037 | +0.020 | +0.025 | +0.037 | +0.020 |
 | a1 alone | −0.584 | −0.949 | −0.392 | −0.660 | −1.071 | −0.443 |
 | n2 alone | +0.451 | +0.733 | +0.303 | +0.506 | +0.821 | +0.340 |
 | a2 alone | +0.163 | +0.255 | +0.115 | +0.184 | +0.288 | +0.130 |
 | n3 alone | +0.123 | +0.193 | +0.087 | +0.138 | +0.216 | +0.097 |
-| ioutb alone | −0.125 | −0.190 | −0.090 | −0.138 | −0.210 | −0.100 |
-| iout alone | −0.094 | −0.143 | −0.068 | −0.107 | −0.163 | −0.078 |
+| ioutb alone | −0.118 | −0.180 | −0.086 | −0.131 | −0.200 | −0.095 |
+| iout alone | −0.099 | −0.151 | −0.072 | −0.112 | −0.171 | −0.082 |
 | nets above 0.05 LSB alone | 6 | 7 | 6 | 6 | 8 | 6 |
 
-All wiring together moves the major carry by at most 0.036 LSB, well inside the layout-wiring budget of 0.1 LSB. Single nets still move it by up to 1.07 LSB, and the shifts cancel in pairs. A net alone carries the terminal straps of its own units and none of the others', so it adds resistance to one side of a division only. Node a1 holds the source strap of leg1 and the drain straps of out1 and outb1, which all sit in the MSB's leg path, while n2 holds straps in the series path. The straps hold a few ohms each, most of it in the via stacks and the diffusion contacts that the kit's PCell draws, and they scale R_unit only when every unit has its own. No layout with ohms of terminal wiring can bring each net alone under 0.05 LSB. That would need under about 0.3 Ω from each terminal's fingers to its join, and the PCell's diffusion contacts alone take about that much: 26 cuts of 17 Ω on each strip of the committed unit, 0.22 Ω on its three source strips and 0.33 Ω on its two drain strips. The criterion of 0.05 LSB a net is therefore missed, and the joins' own share is the one in the table of Joins between units.
+All wiring together moves the major carry by at most 0.037 LSB, well inside the layout-wiring budget of 0.1 LSB. Single nets still move it by up to 1.07 LSB, and the shifts cancel in pairs. A net alone carries the terminal straps of its own units and none of the others', so it adds resistance to one side of a division only. Node a1 holds the source strap of leg1 and the drain straps of out1 and outb1, which all sit in the MSB's leg path, while n2 holds straps in the series path. The straps hold a few ohms each, most of it in the via stacks and the diffusion contacts that the kit's PCell draws, and they scale R_unit only when every unit has its own. No layout with ohms of terminal wiring can bring each net alone under 0.05 LSB. That would need under about 0.3 Ω from each terminal's fingers to its join, and the PCell's diffusion contacts alone take about that much: 26 cuts of 17 Ω on each strip of the committed unit, 0.22 Ω on its three source strips and 0.33 Ω on its two drain strips. The criterion of 0.05 LSB a net is therefore missed, and the joins' own share is the one in the table of Joins between units.
 
 ## What the sweep leaves out
 
@@ -227,7 +229,7 @@ The ladder's layout depends only on the unit's polarity, width, length and finge
 
 Each unit works in a run folder of its own, such as build/study_layouts/nmos_36x3.7x4/. It holds the sizing report, the netlists, both layouts, the extracted ladder, the signoff configuration study_nmos_36x3.7x4.toml, signoff's output under signoff/, and steps.log with every command line and what the command printed. Two units run at once, and each signoff run takes two cores. The command prints one line a unit and writes the table below to build/study_layouts/layouts.md. It exits 0 when every unit passes, 3 when a unit fails drc, lvs or pex or a step refuses it, and 1 when a step or signoff cannot run.
 
-The latest run took 2 minutes 16 seconds on the shared 8-core machine and gave this table:
+The latest run took 1 minute 41 seconds on the shared 8-core machine and gave this table:
 
 Made by `ditto-rung study-layouts designs/sizing_study.toml -o build/study_layouts`.
 
@@ -255,4 +257,4 @@ These test cases fail and stay in as expected failures, so that a change which m
 | tests/test_profiles.py, `test_iout_wire_moves_the_peak_toward_lsb` | the model moves the INL peak toward full scale for a resistance in the iout wire | `unbuilt:model:inl_profiles` on signoff/pending |
 | tests/test_profiles.py, `test_ioutb_wire_moves_the_peak_toward_msb` | the model moves the INL peak toward code 0 for a resistance in the ioutb wire | `unbuilt:model:inl_profiles` on signoff/pending |
 | tests/test_equations.py, `test_epsilon_for_half_lsb_dnl` | `epsilon_for_dnl(0.5, 8)` gives 0.5 / 2^8 = 0.19531 %, which is not below the 0.195 % that the architecture's DNL budget states. The network model still gives 0.498 LSB of DNL at that mismatch | this page only, since signoff/pending takes no new rows but tool rows |
-| tests/test_extract.py, `test_ladder_switch_resistance_against_magic` | the own extractor reads each switch's path to its output 8.5 % to 10.2 % above Magic, past the test's 10 %, since the path now runs mostly through via arrays, where the two extractors differ (doc/extraction.md) | this page only |
+| tests/test_extract.py, `test_ladder_switch_resistance_against_magic` | the own extractor reads each switch's path to its output 8.7 % to 10.4 % above Magic, past the test's 10 %, since the path now runs mostly through via arrays, where the two extractors differ (doc/extraction.md) | this page only |

@@ -2,7 +2,7 @@
 
 The sizing step chooses the unit of `rung_ladder8` against two errors that pull in opposite directions. Mismatch falls as the unit's gate area grows, while the gate current of the thin-oxide units grows with that area and with the oxide voltage, and flows into the ladder nodes where it upsets the binary division. The step predicts both at every corner of the specification, checks each candidate against the budgets of its design file, and writes the prediction into the sizing report. A study runs a grid of candidates through the prediction, through ngspice on the schematic ladder and through the tiler.
 
-The design file designs/rung_ladder8.toml holds NMOS units of 36 µm by 3.7 µm in 4 fingers, a gate line that tracks VT 0.3 V above it, Ir of 85 µA and outputs held at 0.2 V. That unit was the study's best while the tiler could not draw the larger units. The tiler now draws every unit of the study, and the picker now takes NMOS units of 48 µm by 5 µm in 8 fingers with an overdrive of 0.25 V and Ir of 80 µA, the one candidate that meets every budget. The design file keeps the earlier unit until the unit is chosen again. That unit misses the DNL budget at ff_hot by 0.033 LSB, and after extraction its layout wiring costs more DNL than the gate current does. The DNL row of the specification therefore stays on signoff/pending.
+The design file designs/rung_ladder8.toml holds NMOS units of 36 µm by 3.7 µm in 4 fingers, a gate line that tracks VT 0.3 V above it, Ir of 85 µA and outputs held at 0.2 V. That unit was the study's best while the tiler could not draw the larger units. The tiler now draws every unit of the study, and the picker now takes NMOS units of 48 µm by 5 µm in 8 fingers with an overdrive of 0.25 V and Ir of 80 µA, the one candidate that meets every budget. The design file keeps the earlier unit until the unit is chosen again. That unit misses the DNL budget at ff_hot by 0.033 LSB, so the DNL row of the specification stays on signoff/pending. After extraction its layout wiring adds at most 0.037 LSB to the DNL at the major carry.
 
 ## Using the sizing step
 
@@ -182,11 +182,11 @@ The design file takes candidate 24, NMOS 36 µm by 3.7 µm in 4 fingers, overdri
 
 | corner | gate line, V | R_unit, Ω | node 1, V | DNL, LSB | DNL with 3 sigma, LSB | INL with 3 sigma and wiring, LSB | hold tolerance, mV |
 |---|---|---|---|---|---|---|---|
-| tt | 0.722 | 817 | 0.282 | −0.034 | 0.449 | 0.554 | 0.152 |
-| ss_cold | 0.798 | 521 | 0.249 | −0.009 | 0.424 | 0.711 | 0.097 |
-| ff_hot | 0.649 | 1152 | 0.329 | −0.118 | 0.533 | 0.523 | 0.215 |
+| tt | 0.722 | 817 | 0.282 | −0.034 | 0.449 | 0.270 | 0.152 |
+| ss_cold | 0.798 | 521 | 0.249 | −0.009 | 0.424 | 0.266 | 0.097 |
+| ff_hot | 0.649 | 1152 | 0.329 | −0.118 | 0.533 | 0.321 | 0.215 |
 
-These figures come from the sizing report of `ditto-rung size designs/rung_ladder8.toml`. The spread at tt is 0.138 LSB of DNL at one sigma, and the median worst of 30 and 300 samples is 0.315 LSB and 0.421 LSB. The specification's DNL row judges 30 samples, so the candidate would meet it with a median draw at every corner, but not at 3 sigma, which the architecture's DNL budget asks for. The tiler draws the cell 27.46 µm wide and 382.68 µm tall, and `signoff run signoff/rung_dac8.toml` passes its drc, lvs, pex, lef and rebuilt items on it.
+These figures come from the sizing report of `ditto-rung size designs/rung_ladder8.toml`. The INL holds no wiring term, since the design file's output_wiring_ohm is the drawn exit of the redrawn ladder, 0 Ω (The 8-bit ladder, Output buses). With the earlier allowance of 2 Ω it was 0.554, 0.711 and 0.523 LSB. The spread at tt is 0.138 LSB of DNL at one sigma, and the median worst of 30 and 300 samples is 0.315 LSB and 0.421 LSB. The specification's DNL row judges 30 samples, so the candidate would meet it with a median draw at every corner, but not at 3 sigma, which the architecture's DNL budget asks for. The tiler draws the cell 27.46 µm wide and 382.68 µm tall, and `signoff run signoff/rung_dac8.toml` passes its drc, lvs, pex, lef and rebuilt items on it.
 
 ### The picker's present choice
 
@@ -196,34 +196,11 @@ The picker weighs the ladder's budgets only. The reference's checks in the sizin
 
 ## After extraction
 
-`make ladder-sweep` swept the extracted ladder of the chosen candidate, and the same command on the schematic netlist gives the second set of figures:
+`make ladder-sweep` sweeps both extractions of the committed ladder and its schematic, and compares them code by code. The redrawn layout stays within 0.043 LSB of the schematic at every code and corner, and doc/ladder.md gives its figures and the wiring by net.
 
-| corner | extracted DNL, LSB | at code | extracted INL, LSB | at code | schematic DNL, LSB | schematic INL, LSB |
-|---|---|---|---|---|---|---|
-| tt | +0.452 | 128 | +0.476 | 131 | −0.035 | +0.024 |
-| ss_cold | +0.713 | 128 | +0.720 | 131 | −0.017 | +0.009 |
-| ff_hot | +0.256 | 128 | +0.370 | 11 | −0.104 | +0.079 |
+### Where the wiring error came from
 
-The extracted ladder misses the DNL limit at ss_cold without any mismatch, and the wiring, not the gate current, is the cause. The error is largest where R_unit is lowest, and it has the opposite sign to the gate-current error.
-
-### Where the wiring error comes from
-
-`make ladder-wiring` attributes the extracted error to the nets. For each corner it runs the extracted sweep with all wiring, with none, and with the wire resistors of one net alone, setting every other wire resistor to 1 mΩ. It prints the DNL at the major carry of each case and its shift from the case without wiring, and writes build/wiring/tt.csv and build/wiring/ss_cold.csv. It takes 8 to 20 minutes for both corners, by the load of the machine. Its run on the chosen ladder gave these shifts, in LSB:
-
-| nets | shift at tt | shift at ss_cold |
-|---|---|---|
-| a1, the MSB leg's node | −1.364 | −2.211 |
-| n2, the node below the MSB series unit | +1.213 | +1.967 |
-| a2 | +0.374 | +0.583 |
-| n3 | +0.333 | +0.520 |
-| ioutb | −0.252 | −0.383 |
-| a3 and n4 together | +0.182 | +0.281 |
-| iref | −0.060 | −0.111 |
-| all others, each | below 0.05 | below 0.05 |
-| sum of the single nets | +0.498 | +0.755 |
-| all wiring | +0.487 | +0.730 |
-
-The shifts add up, as first-order errors should. The wiring of the MSB leg and of the first series step each move the major carry by more than 1 LSB, and they cancel to within 0.15 LSB at tt. The wiring of the second cell does not cancel, and the ioutb bus adds its own share. For a matched ladder, the wiring in each leg and its switch must be twice that of the series step beside it, or well below 1 Ω in both. The tiler's metal3 jumpers and via pairs meet neither rule once R_unit falls under 1 kΩ. The earlier design, whose units had several times that resistance, lost under 0.1 LSB to its wiring (see The 8-bit ladder).
+The first drawn ladder missed the DNL limit at ss_cold after extraction, with +0.452, +0.713 and +0.256 LSB of DNL at the major carry at tt, ss_cold and ff_hot on Magic's netlist, against −0.035, −0.017 and −0.104 LSB on the schematic. `make ladder-wiring` attributed the error to the nets, with the wire resistors of one net alone in each run. The MSB leg's node a1 moved the major carry by −1.364 LSB at tt and −2.211 LSB at ss_cold, and n2 by +1.213 and +1.967 LSB. The second cell's nodes added +0.707 LSB at tt, and ioutb −0.252 LSB. All wiring together gave +0.487 LSB at tt and +0.730 LSB at ss_cold. That tiler joined its nodes on Metal3 tracks through pairs of Via2 cuts and took each terminal on one Metal2 bar, and its wiring did not scale with the units it joined once R_unit fell under 1 kΩ. The redrawn tiler gives every unit the same straps and joins the nodes on TopMetal1, and The 8-bit ladder describes it.
 
 tests/test_wiring.py checks the attribution against a hand calculation. With 5 Ω in the leg node a1 of an ideal 8-bit ladder of plain resistors, the sweep gives −0.31833 LSB at the major carry and the closed form −0.31835 LSB. A resistance of twice or half that value misses by more than 0.15 LSB.
 
@@ -232,7 +209,7 @@ The sweep refuses a run whose outputs' sum moves by more than 1 % of Ir across t
 ## Findings
 
 - The committed unit misses the DNL budget at ff_hot by 0.033 LSB on the schematic, before the layout's wiring, so `rung_dac8:spec:dnl*` stays on signoff/pending. Candidate 29, which the tiler now draws, meets it on paper by 0.004 LSB. The gate current at ff_hot and the spread at tt are of the same order, and neither the unit area, the overdrive nor Ir moves both down at once within the active-current budget.
-- The layout's wiring is the larger error for units of under 1 kΩ. A tiler that matches the wiring of each leg to twice that of its series step, or that lowers it well below 1 Ω, must come before the ladder can meet the DNL row after extraction.
+- The layout's wiring was the larger error for units of under 1 kΩ. With equal straps on every unit and the joins on TopMetal1, all wiring together now moves the major carry by at most 0.037 LSB at any corner.
 - The hold tolerance of the chosen candidate is 0.1 mV at ss_cold, which the receiver of the top block must hold.
 - The gate-line capacitance of a 133 µm² unit is not yet in any budget, and it loads the tracking line at wake-up.
 - The fit's long reference device reads short units' resistance 9.5 % low, and the NMOS node 1 comes out 17 % low above the output end. The headroom budget has a wide margin, so this does not change the choice.
