@@ -256,7 +256,7 @@ def read_table(path: str | Path) -> dict[int, tuple[float, float | None]]:
             raise CompareError(f"{path}:{number}: code {code} is out of order, repeated or lacks its DNL")
         table[code] = (inl, dnl)
     if len(table) < 2:
-        raise CompareError(f"{path}: holds {len(table)} codes, too few for a sweep")
+        raise CompareError(f"{path}: holds {len(table)} code{'' if len(table) == 1 else 's'}, too few for a sweep")
     return table
 
 

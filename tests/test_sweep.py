@@ -391,7 +391,7 @@ def test_compare_takes_the_largest_difference(tmp_path, order):
     ("garbled number", "code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb\n0,0,0,0,\n1,0,0,x,0\n", "cannot read"),
     ("wrong header", "code,inl\n0,0\n1,0\n", "not a sweep table"),
     ("repeated code", "code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb\n0,0,0,0,\n0,0,0,0,0\n", "out of order"),
-    ("one code", "code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb\n0,0,0,0,\n", "too few"),
+    ("single code", "code,iout_ua,ioutb_ua,inl_lsb,dnl_lsb\n0,0,0,0,\n", "too few"),
 ])
 def test_compare_refuses_a_bad_table(tmp_path, capsys, case, text, message):
     sweep_table(tmp_path / "b" / "tt", [0.0, 0.0, 0.0])

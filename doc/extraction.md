@@ -104,7 +104,7 @@ tests/test_extract.py holds each step between neighbouring bits within 10 % of M
 | iref | 53.39 fF | 32.22 fF |
 | vg | 447.5 fF | 124.3 fF |
 
-The own extractor leaves out the capacitance between nets, and the terminal straps and TopMetal columns now stack several plates of different nets over each unit, so it reads between 28 % and 65 % of Magic's figure on these nets. signoff's pex check asks for at least half of Magic's capacitance over the whole ladder, and it passes on the committed layout with 1588 fF of wiring in the own netlist, in a run of `make signoff`.
+The own extractor leaves out the capacitance between nets, and the terminal straps and TopMetal columns now stack several plates of different nets over each unit, so it reads between 28 % and 65 % of Magic's figure on these nets. signoff's pex check asks for at least half of Magic's capacitance over the whole ladder, and it passes on the committed layout with 1578 fF of wiring in the own netlist, in the run of `make test` that .ci/run made.
 
 The DNL and INL sweeps of the two netlists agree within 0.002 LSB at every corner, and doc/ladder.md gives both.
 

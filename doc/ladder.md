@@ -30,8 +30,8 @@ Every unit, dummies included, is drawn with the same straps, whatever its bit, i
 |---|---|
 | plates | a Metal2 plate over the source half and one over the drain half of the unit, 0.24 µm apart, the wide-line space of Metal2 to Metal5 |
 | Via1 | a column of up to 6 cuts on each strip, inside its own terminal's plate |
-| stacks | at each TopMetal1 column, a stack of 3 by 3 Via2, Via3 and Via4 cuts with Metal3 to Metal5 pads the height of the plate |
-| tap | 2 by 2 TopVia1 cuts from the Metal5 pad to the TopMetal1 column of the node |
+| stacks | at each TopMetal1 column, a stack of up to 3 by 3 Via2, Via3 and Via4 cuts with Metal3 to Metal5 pads the height of the plate |
+| tap | 2 by 2 TopVia1 cuts from the Metal5 pad to the TopMetal1 column of the node, or 2 by 1 where the plate is too low for two rows |
 
 Where half a finger is lower than 1 µm, the plates reach past the unit's edges and the slot pitch grows to keep 0.6 µm between the plates of neighbouring slots. Each series step passes through two terminal straps and two taps, and each leg path through four, the leg unit's two and the switch's two. The termination path also passes four. The straps and taps therefore follow the first of the two rules below exactly.
 
