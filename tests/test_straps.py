@@ -469,3 +469,78 @@ def test_large_unit_is_clean(tmp_path):
     verdict = re.search(r"^SIGNOFF PARTIAL .*$", result.stdout, re.M)
     assert verdict, output
     print(f"straps: {verdict.group(0)}")
+
+
+class Join:
+    """One node's TopMetal1 column with a port at each unit's TopVia1 landing."""
+
+    def __init__(self, cutout, net):
+        deck, dbu = cutout.found.deck, cutout.dbu
+        metal = cutout.shapes(net, deck.metals[TAP_METAL])
+        landings = {}
+        for cut in cutout.shapes(net, deck.vias[TAP_CUT]).each():
+            y = cut.bbox().center().y * dbu
+            slots = [name for name, base in cutout.origins.items()
+                     if base + cutout.plates["s"][0] <= y <= base + cutout.plates["d"][1]]
+            assert len(slots) == 1, f"a {TAP_CUT} cut of {net} at y = {y:.3f} um lies in {len(slots)} slots"
+            landings.setdefault(slots[0], db.Region()).insert(cut)
+        self.taps = {name: region.bbox() for name, region in landings.items()}
+        names = sorted(self.taps)
+        network, _ = extract.resistor_network(cutout.stack, {TAP_METAL: metal}, {}, {},
+                                              {TAP_METAL: [db.Polygon(self.taps[name]) for name in names]}, dbu)
+        self.nodes = {names[node.port_index()]: node.object_id() for node in network.each_node()
+                      if node.type().to_s() == "PolygonPort"}
+        self.wires = [(element.a().object_id(), element.b().object_id(), element.resistance())
+                      for element in network.each_element()]
+        self.sheet = cutout.stack.conductor(TAP_METAL).sheet_resistance
+        self.column = min(metal.bbox().width(), metal.bbox().height()) * dbu
+        self.dbu = dbu
+
+    def between(self, first, second):
+        """The own extractor's resistance between two landings, and Rs L / W from the centres' distance."""
+        own = parasitics.effective_resistance(self.wires, {self.nodes[first]}, self.nodes[second], first)
+        length = abs(self.taps[first].center().y - self.taps[second].center().y) * self.dbu
+        return own, self.sheet * length / self.column, length
+
+
+def test_joins_against_hand(committed):
+    # Measure the MSB cell's joins and a middle cell's, which repeats them
+    report, _, _, cutout = committed
+    bus_cut = cutout.stack.via_between(TAP_METAL, BUS_METAL)
+    figures = {}
+    for bit in (1, 4):
+        series = Join(cutout, f"n{bit + 1}")
+        leg = Join(cutout, f"a{bit}")
+        cases = {"series step": series.between(f"series{bit}", f"series{bit + 1}"),
+                 "node column to the leg": series.between(f"series{bit + 1}", f"leg{bit + 1}"),
+                 "leg node to the d switch": leg.between(f"leg{bit}", f"out{bit}"),
+                 "leg node to the d-bar switch": leg.between(f"leg{bit}", f"outb{bit}")}
+        for case, (own, hand, length) in cases.items():
+            print(f"straps: bit {bit}, {case}: {length:.2f} um of {TAP_METAL}, own {own:.4f} ohm, "
+                  f"hand {hand:.4f} ohm, {100 * (own / hand - 1):+.2f} %")
+            assert abs(own - hand) <= BUS_SHARE * hand
+            assert abs(own - 2 * hand) > BUS_SHARE * 2 * hand
+        figures[bit] = {case: own for case, (own, _, _) in cases.items()}
+
+    # Count the TopVia2 cuts under each switch, which the leg path adds
+    deck = cutout.found.deck
+    width = floorplan.unit_height(report)
+    per_slot = {}
+    for net in ("iout", "ioutb"):
+        for cut in cutout.shapes(net, deck.vias[BUS_CUT]).each():
+            y = cut.bbox().center().y * cutout.dbu
+            slot = [name for name, base in cutout.origins.items() if base <= y <= base + width]
+            per_slot[slot[0]] = per_slot.get(slot[0], 0) + 1
+    assert set(per_slot.values()) == {4}, per_slot
+    vias = bus_cut.resistance / 4
+    print(f"straps: each switch lands on its bus through 4 {BUS_CUT} cuts of {bus_cut.resistance:g} ohm, "
+          f"{vias:.3f} ohm")
+
+    # Work the series step less half the leg path out of the extracted joins
+    for found in figures.values():
+        assert found == pytest.approx(figures[1], rel=0.01)
+    for switch in ("d switch", "d-bar switch"):
+        leg = figures[1]["node column to the leg"] + figures[1][f"leg node to the {switch}"] + vias
+        difference = figures[1]["series step"] - leg / 2
+        print(f"straps: series step less half the leg path with the {switch} on: {difference:.4f} ohm")
+        assert abs(difference) < 0.8 / 4

@@ -53,7 +53,7 @@ The difference is worked out below from the drawn tap positions of the committed
 | series step less half the leg path, d switch on | | 0.108 Ω |
 | series step less half the leg path, d̄ switch on | | 0.063 Ω |
 
-The difference of 0.108 Ω is an eighth of the 0.8 Ω budget and costs about 0.013 LSB at the MSB of 521 Ω units. The d and d̄ paths of one cell differ by 0.088 Ω, which the switches' own mismatch exceeds. The termination path holds the 0.314 Ω join to its unit and the TopVia2 cuts, 0.589 Ω against a leg path's 0.41 Ω to 0.50 Ω, in a branch that carries Ir / 256.
+tests/test_straps.py measures the same joins of bits 1 and 4 with the own extractor on the drawn TopMetal1, meets every figure of the table within 0.01 %, and counts 4 TopVia2 cuts under every switch. The difference of 0.108 Ω is an eighth of the 0.8 Ω budget and costs about 0.013 LSB at the MSB of 521 Ω units. The d and d̄ paths of one cell differ by 0.088 Ω, which the switches' own mismatch exceeds. The termination path holds the 0.314 Ω join to its unit and the TopVia2 cuts, 0.589 Ω against a leg path's 0.41 Ω to 0.50 Ω, in a branch that carries Ir / 256.
 
 ### Output buses
 
