@@ -147,7 +147,7 @@ The review of the second change to the plan found five cases. This table holds t
    * - DR-12
      - medium
      - The layout-wiring row asked for 0.04 % of R_unit (0.2 Ω), mixing the error of the current split with ΔR / R_unit. An extra ohm in the MSB leg of 521 Ω units gives 0.122 LSB, so 0.1 LSB is about 0.8 Ω.
-     - Every unit carries the same terminal straps and taps, so each series step passes two and each leg path four, and the nodes are joined on TopMetal1, where a series step's join less half its leg path's holds 0.108 Ω by hand.
+     - Every unit carries the same terminal straps and taps, so each series step passes two and each leg path four, and the nodes are joined on TopMetal1, where a series step's join less half its leg path's holds 0.108 Ω, by hand and by the own extractor in tests/test_straps.py.
      - ``make ladder-wiring`` on both extractions at tt, ss_cold and ff_hot moves the major carry by at most 0.037 LSB with all wiring, within 0.1 LSB. Single nets move it by up to 1.07 LSB, since a net alone carries its own units' straps and none of the others', so the criterion of 0.05 LSB a net is missed. doc/ladder.md gives the figures and the reason.
 
 Findings of the ladder layout
