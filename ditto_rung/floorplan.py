@@ -4,6 +4,7 @@ import functools
 import math
 
 from ditto_rung import kit
+from ditto_rung.reach import farthest_point, nearby
 
 # Tie the drivers again in the outb slot once a slot is this tall, since tall
 # units spread one bit cell's drivers past the latch-up reach of a single tie
@@ -26,11 +27,6 @@ DBU = 0.001
 
 # Compare to within float noise only
 NOISE = 1e-9
-
-# Sample each Activ for its farthest point at this step, and climb from this many samples
-SAMPLE = 0.5
-CLIMBS = 6
-NEAREST = 8
 
 
 def slots(report):
@@ -152,8 +148,8 @@ def tie_pitch(report):
 def group_origins(report, name, groups=None):
     """The left end of each group of fingers of one unit, the first at zero."""
     groups = groups or finger_groups(report)
-    length = group_length(_device(report, name), groups)
-    return [k * (length + tie_pitch(report)) for k in range(groups)]
+    step = group_length(_device(report, name), groups) + tie_pitch(report)
+    return [k * step for k in range(groups)]
 
 
 def _unit_length(report, name, groups):
@@ -224,7 +220,6 @@ def inner_tie_places(report, groups=None):
     middle = (unit_height(report) - tie[3]) / 2
     places = []
     for name in slots(report):
-        length = group_length(_device(report, name), groups)
         for x in group_origins(report, name, groups)[1:]:
             places.append((x - BODY_TAP_GAP - tie[2], origins[name] + middle))
     return places
@@ -247,52 +242,6 @@ def finger_groups(report):
 def latch_up_rule(report):
     """The kit's latch-up rule for the units: LU.a for PMOS units in their well, LU.b for NMOS units."""
     return "LU_a" if report["polarity"] == "pmos" else "LU_b"
-
-
-def _distance(x, y, tie):
-    """The distance from a point to the nearest point of a tie's Activ."""
-    left, bottom, right, top = tie
-    return math.hypot(max(left - x, 0.0, x - right), max(bottom - y, 0.0, y - top))
-
-
-def _farthest(area, ties):
-    """The largest distance from any point of a rectangle to its nearest tie, and that point.
-
-    Sample the rectangle on a grid with its edges and corners, then climb from the best few points
-    with a pattern search whose step halves down to a tenth of the database unit. The farthest point
-    lies on a corner, on an edge where two ties are equally far, or inside where three are.
-    """
-    left, bottom, right, top = area
-
-    def nearest(x, y):
-        return min(_distance(x, y, tie) for tie in ties)
-
-    # Sample on a grid
-    steps_x = max(2, math.ceil((right - left) / SAMPLE))
-    steps_y = max(2, math.ceil((top - bottom) / SAMPLE))
-    points = [(left + (right - left) * i / steps_x, bottom + (top - bottom) * j / steps_y)
-              for i in range(steps_x + 1) for j in range(steps_y + 1)]
-    ranked = sorted(((nearest(x, y), x, y) for x, y in points), reverse=True)[:CLIMBS]
-
-    # Climb from the best samples
-    best = ranked[0]
-    directions = [(1, 0), (-1, 0), (0, 1), (0, -1), (1, 1), (1, -1), (-1, 1), (-1, -1)]
-    for value, x, y in ranked:
-        step = max((right - left) / steps_x, (top - bottom) / steps_y)
-        while step > DBU / 10:
-            moved = False
-            for dx, dy in directions:
-                nx = min(max(x + dx * step, left), right)
-                ny = min(max(y + dy * step, bottom), top)
-                found = nearest(nx, ny)
-                if found > value + NOISE:
-                    value, x, y, moved = found, nx, ny, True
-                    break
-            if not moved:
-                step /= 2
-        if value > best[0]:
-            best = (value, x, y)
-    return best
 
 
 def unit_areas(report, groups):
@@ -319,26 +268,26 @@ def latch_up_reach(report, groups=1):
 def _reach(ties, units):
     farthest, unit = 0.0, None
     for name, areas in units:
-        reach = max(_local_farthest(area, ties) for area in areas)
+        reach = max(_area_reach(area, ties) for area in areas)
         if reach > farthest + NOISE:
             farthest, unit = reach, name
     return farthest, unit
 
 
-def _local_farthest(area, ties):
-    """The farthest reach of one Activ, from the ties nearest to it, moved to its own origin.
+def _area_reach(area, ties):
+    """The farthest reach of one Activ, from the ties that can be nearest to it, moved to its own origin.
 
-    Repeated units see the same ties from the same places, so the moved case is looked up once.
+    Repeated units see the same ties from the same places, so the moved case is solved once.
     """
     left, bottom, right, top = area
-    near = sorted(ties, key=lambda tie: _distance((left + right) / 2, (bottom + top) / 2, tie))[:NEAREST]
-    moved = tuple(sorted(tuple(round(v - o, 6) for v, o in zip(tie, (left, bottom, left, bottom))) for tie in near))
-    return _farthest_cached((0.0, 0.0, round(right - left, 6), round(top - bottom, 6)), moved)
+    offset = (left, bottom, left, bottom)
+    moved = tuple(sorted(tuple(round(v - o, 6) for v, o in zip(tie, offset)) for tie in nearby(area, ties)))
+    return _moved_reach((0.0, 0.0, round(right - left, 6), round(top - bottom, 6)), moved)
 
 
 @functools.lru_cache(maxsize=4096)
-def _farthest_cached(area, ties):
-    return _farthest(area, ties)[0]
+def _moved_reach(area, ties):
+    return farthest_point([area], list(ties))[0]
 
 
 def reach_fault(report, groups):

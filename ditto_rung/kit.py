@@ -31,6 +31,7 @@ __all__ = [
     "deck_rule_file",
     "tech_lef",
     "lef_layers",
+    "region",
     "routing_layers",
     "rule",
     "deck_rule",
@@ -215,6 +216,16 @@ def layer(name: str, purpose: str = "drawing", path: Path | str | None = None) -
     if key not in layers:
         raise KitError(f"{path}: the kit's layer properties have no layer {key}")
     return layers[key]
+
+
+def region(layout, cell, name: str, purpose: str = "drawing"):
+    """The merged shapes of one kit layer in a cell and every cell under it, in the cell's coordinates."""
+    import klayout.db as db
+
+    index = layout.find_layer(*layer(name, purpose))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def tech_lef() -> Path:

@@ -167,14 +167,14 @@ class LadderPlacement:
         # Lay out the TopMetal1 columns and the plates under them
         plates = floorplan.strap_plates(self.report)
         self.plates = plates
-        taps = self.taps(order)
+        pads = self.pads(order)
+        taps = {net: places for net, places in pads.items() if net not in ("iout", "ioutb")}
         columns = self.columns(taps)
         x_first = min(self.units[name].strips[0][0].center().x for name in order) - PAD_M1 / 2
         self.columns_at = {net: x_first + COLUMN_START + column for net, column in columns.items()}
         node_columns = max(columns.values(), default=-COLUMN / 2) + COLUMN / 2
         pad_x = {"iout": x_first + COLUMN_START + node_columns + COLUMN_SPACE + PAD_COLUMN / 2}
         pad_x["ioutb"] = pad_x["iout"] + max(PAD_COLUMN + COLUMN_SPACE, BUS + BUS_SPACE)
-        self.pad_x = pad_x
         stack_columns = [(x, COLUMN) for x in sorted(set(self.columns_at.values()))]
         stack_columns += [(x, PAD_COLUMN) for x in pad_x.values()]
         plate_right = max(x_first + longest + PAD_M1, pad_x["ioutb"] + max(PAD_COLUMN, BUS) / 2)
@@ -291,7 +291,7 @@ class LadderPlacement:
 
         # Run the output buses on TopMetal2 over their pads, with each pin on the MSB's tap
         for net, x in pad_x.items():
-            places = self.bus_taps(order, net)
+            places = [(y, max(height, BUS_CUT + 2 * BUS_CUT_IN_TOP)) for y, height in pads[net]]
             for y, height in places:
                 canvas.box("topmetal1", x - PAD_COLUMN / 2, y - height / 2, x + PAD_COLUMN / 2, y + height / 2)
                 self.tap(x, y, PAD_COLUMN)
@@ -315,7 +315,8 @@ class LadderPlacement:
             canvas.place(tap, x, y)
             middle = x + (tie[0] + tie[2]) / 2
             base = max(b for b in self.origin.values() if b <= y)
-            canvas.box("metal1", middle - INNER_STRAP / 2, base - INNER_LINE[1], middle + INNER_STRAP / 2, y + tie[3] / 2)
+            canvas.box("metal1", middle - INNER_STRAP / 2, base - INNER_LINE[1],
+                       middle + INNER_STRAP / 2, y + tie[3] / 2)
         for name in order if inner else []:
             base = self.origin[name]
             first = min(x for x, y in inner if base <= y < base + width)
@@ -347,8 +348,8 @@ class LadderPlacement:
         low, high = self.plates[terminal]
         return base + low, base + high
 
-    def taps(self, order):
-        """The TopMetal1 pads of each node, as (centre, height) of the plates they sit on, top first."""
+    def pads(self, order):
+        """The TopMetal1 pads of each net but the off rail, as (centre, height) of their plates, top first."""
         off_rail = self.report["off_rail"]
         found = {}
         for name in order:
@@ -356,25 +357,12 @@ class LadderPlacement:
             if device["role"] == "dummy":
                 continue
             for terminal in ("d", "s"):
-                net = device[terminal]
-                if net in ("iout", "ioutb", off_rail):
-                    continue
-                low, high = self.plate(self.origin[name], terminal)
-                found.setdefault(net, []).append(((low + high) / 2, max(high - low, TOP_MIN)))
-        return found
-
-    def bus_taps(self, order, net):
-        """The TopMetal1 pads under one output bus, as (centre, height), top first."""
-        found = []
-        for name in order:
-            device = self.devices[name]
-            for terminal in ("d", "s"):
-                if device[terminal] == net and device["role"] != "dummy":
+                if device[terminal] != off_rail:
                     low, high = self.plate(self.origin[name], terminal)
-                    height = max(high - low, TOP_MIN, BUS_CUT + 2 * BUS_CUT_IN_TOP)
-                    found.append(((low + high) / 2, height))
-        if not found:
-            raise TilerError(f"no unit reaches the output {net}")
+                    found.setdefault(device[terminal], []).append(((low + high) / 2, max(high - low, TOP_MIN)))
+        for net in ("iout", "ioutb"):
+            if net not in found:
+                raise TilerError(f"no unit reaches the output {net}")
         return found
 
     def columns(self, taps):

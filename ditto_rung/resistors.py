@@ -46,14 +46,6 @@ def _read(gds: str, cell_name: str):
     return layout, cell
 
 
-def _region(layout, cell, name: str):
-    """The merged shapes of one kit layer in the cell and everything under it."""
-    index = layout.find_layer(*kit.layer(name))
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def measure(gds_path: str | Path, cell_name: str) -> list[Body]:
     """The rppd bodies drawn in the flattened cell, bottom left first.
 
@@ -65,9 +57,9 @@ def measure(gds_path: str | Path, cell_name: str) -> list[Body]:
     unit = layout.dbu
 
     # Leave out rhigh and rsil bodies, which the kit's LVS tells by nSD and the RES marker
-    polyres = _region(layout, cell, "PolyRes")
-    bodies = polyres.not_overlapping(_region(layout, cell, "nSD")).not_overlapping(_region(layout, cell, "RES"))
-    heads = _region(layout, cell, "GatPoly")
+    polyres = kit.region(layout, cell, "PolyRes")
+    bodies = polyres.not_overlapping(kit.region(layout, cell, "nSD")).not_overlapping(kit.region(layout, cell, "RES"))
+    heads = kit.region(layout, cell, "GatPoly")
 
     found = []
     for polygon in bodies.each():

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import fit, floorplan, kit, predict, runs, sizing
+from . import files, fit, floorplan, kit, predict, runs, sizing
 from .corners import read_specification
 from .design import DesignError
 from .study import Study, design_of
@@ -229,10 +229,7 @@ def _working_folder() -> Path:
 
 
 def _drawn_size(gds: Path, cell: str) -> tuple[float, float]:
-    import klayout.db as db
-
-    layout = db.Layout()
-    layout.read(str(gds))
+    layout = files.read_layout(gds, DesignError)
     box = layout.cell(cell).dbbox()
     return box.width(), box.height()
 

@@ -73,7 +73,7 @@ The design file's output_wiring_ohm is the drawn exit, 0 Ω. The route from each
 
 ### Ties between fingers
 
-A body tie sits right of every other unit. Where the fingers of a unit reach past the kit's latch-up reach of those ties (LU.b, 20 µm, for NMOS units, and LU.a for PMOS units), the tiler draws every unit in the fewest equal groups of fingers that brings every part within reach. A tie sits halfway up the unit between neighbouring groups, 0.6 µm from each, and a Metal1 line under the unit joins it to the strap on the right. The schematic keeps one device a unit, and LVS merges the groups as parallel devices. The kit LVS view counts every tie that the floorplan places. ditto_rung/floorplan.py finds the farthest point of each group from its nearest tie by sampling every Activ and climbing from the best samples. For side ties alone that search meets the closed form within 0.5 nm, as tests/test_floorplan.py checks, and the project's own LU.b measurement (doc/rules.md) judges the drawn layout apart from it.
+A body tie sits right of every other unit. Where the fingers of a unit reach past the kit's latch-up reach of those ties (LU.b, 20 µm, for NMOS units, and LU.a for PMOS units), the tiler draws every unit in the fewest equal groups of fingers that brings every part within reach. A tie sits halfway up the unit between neighbouring groups, 0.6 µm from each, and a Metal1 line under the unit joins it to the strap on the right. The schematic keeps one device a unit, and LVS merges the groups as parallel devices. The kit LVS view counts every tie that the floorplan places. ditto_rung/floorplan.py finds the farthest point of each group from its nearest tie with the exact solver of ditto_rung/reach.py, which the project's own LU.b measurement (doc/rules.md) also uses. The floorplan gives it the predicted Activ and ties, and the measurement the drawn ones. For side ties alone it meets the closed form within 0.5 nm, as tests/test_floorplan.py checks, and tests/test_rules.py holds it to a dense grid.
 
 The committed units reach 19.87 µm with side ties alone and are drawn whole. The study's 48 µm by 5 µm units in 8 fingers reach 44.48 µm with side ties alone, and 22.57 µm in 2 groups. The tiler draws them in 4 groups of 2 fingers, which reach 11.95 µm.
 

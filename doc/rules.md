@@ -36,7 +36,7 @@ LU.b requires every point of N+ Activ outside an n-well to lie within 20 µm of 
 
 The deck also cuts the p-well by 1 nm along the edges of DigiSub. The measurement leaves that cut out, since neither cell draws DigiSub.
 
-The distance is Euclidean, to the nearest point of any tie, and the measurement finds its true maximum over every N+ area. It cuts each N+ rectangle along every tie edge that crosses it. Within one part, the distance to each tie then runs to one corner of the tie or to one of its sides, and neither has a peak inside the part. The farthest point of a part therefore lies at one of its corners, at a point of one of its edges where two ties are equally far, or at an inside point where three ties are equally far. The measurement solves for each such point and keeps the largest distance. It skips the ties that cannot be the nearest anywhere in a part, since no point of the part lies farther from a tie than its farthest corner does. A point exactly at the reach holds. The method takes Manhattan shapes only, and refuses an N+ area or a tie with a slanted edge.
+The distance is Euclidean, to the nearest point of any tie, and the measurement finds its true maximum over every N+ area. It cuts each N+ rectangle along every tie edge that crosses it. Within one part, the distance to each tie then runs to one corner of the tie or to one of its sides, and neither has a peak inside the part. The farthest point of a part therefore lies at one of its corners, at a point of one of its edges where two ties are equally far, or at an inside point where three ties are equally far. The measurement solves for each such point and keeps the largest distance. It skips the ties that cannot be the nearest anywhere in a part, since no point of the part lies farther from a tie than its farthest corner does. A point exactly at the reach holds. The method takes Manhattan shapes only, and refuses an N+ area or a tie with a slanted edge. The solver lives in ditto_rung/reach.py, and the ladder's floorplan uses it too on the Activ and the ties that it predicts.
 
 The kit's deck checks less than the rule says. It grows the ties by the reach in steps of 0.5 µm and flags only an N+ area that touches none of them, so an area that reaches a tie with one corner passes there. The measurement holds every point of the area.
 
