@@ -12,6 +12,7 @@ DITTO := $(PYTHON) -m ditto_rung.cli
 BUILD := build
 CELLS := rung_ladder8
 REFERENCE := rung_bias
+GATE := rung_gate
 REPORT := $(BUILD)/sizing/rung_ladder8.json
 SOURCES := $(wildcard ditto_rung/*.py)
 
@@ -34,8 +35,8 @@ all: signoff
 
 views: netlists layouts lefs
 sizing: $(SIZING)
-netlists: $(NETLISTS) $(BUILD)/netlist/$(REFERENCE).spice
-layouts: $(LAYOUTS) $(BUILD)/gds/$(REFERENCE).gds
+netlists: $(NETLISTS) $(BUILD)/netlist/$(REFERENCE).spice $(BUILD)/netlist/$(GATE).spice
+layouts: $(LAYOUTS) $(BUILD)/gds/$(REFERENCE).gds $(BUILD)/gds/$(GATE).gds
 lefs: $(LEFS)
 extractions: $(EXTRACTIONS)
 
@@ -43,12 +44,12 @@ extractions: $(EXTRACTIONS)
 $(BUILD)/sizing/%.json: designs/%.toml $(FIT) $(REFERENCE_FIT) $(LIMITS) $(SOURCES)
 	$(DITTO) size $< -o $@
 
-# Write and draw the reference from the ladder's report, which sizes both
-$(BUILD)/netlist/$(REFERENCE).spice: $(REPORT) $(SOURCES)
-	$(DITTO) netlist $< --cell $(REFERENCE) -o $@
+# Write and draw the reference and the gate-line driver from the ladder's report, which sizes all three
+$(BUILD)/netlist/$(REFERENCE).spice $(BUILD)/netlist/$(GATE).spice: $(BUILD)/netlist/%.spice: $(REPORT) $(SOURCES)
+	$(DITTO) netlist $< --cell $* -o $@
 
-$(BUILD)/gds/$(REFERENCE).gds: $(REPORT) $(SOURCES)
-	$(DITTO) layout $< --cell $(REFERENCE) -o $@
+$(BUILD)/gds/$(REFERENCE).gds $(BUILD)/gds/$(GATE).gds: $(BUILD)/gds/%.gds: $(REPORT) $(SOURCES)
+	$(DITTO) layout $< --cell $* -o $@
 
 # Write each schematic netlist
 $(BUILD)/netlist/%.spice: $(BUILD)/sizing/%.json $(SOURCES)

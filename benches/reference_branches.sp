@@ -1,5 +1,5 @@
 * reference_branches: power-down current of the reference by branch, schematic only
-Xdut iref vg pd vdd 0 rung_bias
+Xdut iref nbias vg pd vdd 0 rung_bias
 
 * Supply, pd asserted, iref held inside the ladder's node 1 range
 Vdd vdd 0 {vdd}

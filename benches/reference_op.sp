@@ -1,5 +1,5 @@
 * reference_op: operating point of the power-down reference
-Xdut iref vg pd vdd 0 rung_bias
+Xdut iref nbias vg pd vdd 0 rung_bias
 
 * Supply, pd released, iref held inside the ladder's node 1 range
 Vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * reference_pd: supply current of the power-down reference with pd asserted
-Xdut iref vg pd vdd 0 rung_bias
+Xdut iref nbias vg pd vdd 0 rung_bias
 
 * Supply, pd asserted, iref held inside the ladder's node 1 range
 Vdd vdd 0 {vdd}

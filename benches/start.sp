@@ -1,37 +1,37 @@
 * start: start-up of the power-down reference from every tested state
 
 * Reference at the operating point
-Xref iref_ref vg_ref pd_ref vdd_ref 0 rung_bias
+Xref iref_ref nbias_ref vg_ref pd_ref vdd_ref 0 rung_bias
 Vdd_ref vdd_ref 0 {vdd}
 Vpd_ref pd_ref 0 0
 Viref_ref iref_ref 0 0.3
 Rvg_ref vg_ref 0 1g
 
 * Operating point started from the zero-current state
-Xnodeset iref_nodeset vg_nodeset pd_nodeset vdd_nodeset 0 rung_bias
+Xnodeset iref_nodeset nbias_nodeset vg_nodeset pd_nodeset vdd_nodeset 0 rung_bias
 Vdd_nodeset vdd_nodeset 0 {vdd}
 Vpd_nodeset pd_nodeset 0 0
 Viref_nodeset iref_nodeset 0 0.3
 Rvg_nodeset vg_nodeset 0 1g
-.nodeset v(xnodeset.n1)=0 v(xnodeset.nr)=0 v(xnodeset.p)={vdd} v(xnodeset.vint)={vdd}
+.nodeset v(xnodeset.nbias)=0 v(xnodeset.nr)=0 v(xnodeset.p)={vdd} v(xnodeset.vint)={vdd}
 .nodeset v(xnodeset.pc)={vdd} v(xnodeset.c)={vdd}
 
 * Supply ramped in 1 ns
-Xfast iref_fast vg_fast pd_fast vdd_fast 0 rung_bias
+Xfast iref_fast nbias_fast vg_fast pd_fast vdd_fast 0 rung_bias
 Vdd_fast vdd_fast 0 pwl(0 0 1n {vdd})
 Vpd_fast pd_fast 0 0
 Viref_fast iref_fast 0 0.3
 Rvg_fast vg_fast 0 1g
 
 * Supply ramped in 100 us
-Xslow iref_slow vg_slow pd_slow vdd_slow 0 rung_bias
+Xslow iref_slow nbias_slow vg_slow pd_slow vdd_slow 0 rung_bias
 Vdd_slow vdd_slow 0 pwl(0 0 100u {vdd})
 Vpd_slow pd_slow 0 0
 Viref_slow iref_slow 0 0.3
 Rvg_slow vg_slow 0 1g
 
 * Power-down asserted from the start, released at 1 us, asserted at 3 us, released at 4 us, 2 ns edges
-Xtoggle iref_toggle vg_toggle pd_toggle vdd_toggle 0 rung_bias
+Xtoggle iref_toggle nbias_toggle vg_toggle pd_toggle vdd_toggle 0 rung_bias
 Vdd_toggle vdd_toggle 0 {vdd}
 Vpd_toggle pd_toggle 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 3u 0 3.002u {vdd} 4u {vdd} 4.002u 0)
 Viref_toggle iref_toggle 0 0.3

@@ -100,7 +100,7 @@ def _reference_fit(args: argparse.Namespace) -> int:
 
     # Refuse an output on any file read so far, before the runs
     check_output(args.output, [args.design, *args.corners])
-    reference_fit.run(corners, reference.geometry_of(loaded.reference), args.runs, args.output)
+    reference_fit.run(corners, reference.design_geometry(loaded), args.runs, args.output)
     return 0
 
 

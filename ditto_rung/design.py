@@ -22,6 +22,8 @@ __all__ = [
     "Budget",
     "Size",
     "Reference",
+    "Gate",
+    "GATE_SIZES",
     "REFERENCE_SIZES",
     "POLARITIES",
     "GATE_LINES",
@@ -133,6 +135,26 @@ class Reference:
     sizes: dict[str, Size]
 
 
+# Sized devices of the gate-line driver and their polarity
+GATE_SIZES = {
+    "source": "pmos",
+    "input": "nmos",
+    "pass": "pmos",
+    "switch": "nmos",
+    "clamp": "nmos",
+}
+
+
+@dataclass(frozen=True)
+class Gate:
+    sink_stack: int
+    source_ratio: int
+    tail_sinks: int
+    dummies: int
+    resistor_segments: int
+    sizes: dict[str, Size]
+
+
 @dataclass(frozen=True)
 class Design:
     path: str
@@ -146,6 +168,7 @@ class Design:
     layout: Layout
     budget: Budget
     reference: Reference | None = None
+    gate: Gate | None = None
 
 
 # Kind of each key, by table
@@ -180,13 +203,22 @@ SCHEMA: dict[str, dict[str, str]] = {
         "resistor_w_um": "float",
         **{name: "size" for name in REFERENCE_SIZES},
     },
+    "gate": {
+        "sink_stack": "int",
+        "source_ratio": "int",
+        "tail_sinks": "int",
+        "dummies": "int",
+        "resistor_segments": "int",
+        **{name: "size" for name in GATE_SIZES},
+    },
 }
 
 # Tables that a design may leave out
-OPTIONAL_TABLES = ("reference",)
+OPTIONAL_TABLES = ("reference", "gate")
 
 # Bound the reference's counts at what its placement draws
 REFERENCE_RATIOS = {"pair_ratio": (2, 8), "mirror_ratio": (1, 16), "load_stack": (1, 4), "dummies": (0, 2)}
+GATE_COUNTS = {"sink_stack": (1, 16), "source_ratio": (1, 16), "tail_sinks": (1, 8), "dummies": (0, 2), "resistor_segments": (1, 16)}
 
 BITS_MIN = 2
 BITS_MAX = 12
@@ -472,6 +504,7 @@ def load(path: str | Path) -> Design:
     folder = Path(path).resolve().parent
     files = {key: str(folder / design[key]) for key in ("fit", "limits")}
     reference = _reference(reader, values.get("reference"), ladder, folder)
+    gate = _gate(reader, values.get("gate"), ladder, reference)
 
     return Design(
         path=path,
@@ -485,6 +518,7 @@ def load(path: str | Path) -> Design:
         layout=Layout(**layout),
         budget=Budget(**budget),
         reference=reference,
+        gate=gate,
     )
 
 
@@ -534,3 +568,33 @@ def _reference(reader: _Reader, values: dict | None, ladder: dict, folder: Path)
         resistor_w_um=width,
         sizes=sizes,
     )
+
+
+def _gate(reader: _Reader, values: dict | None, ladder: dict, reference: Reference | None) -> Gate | None:
+    """The checked [gate] table, or None where the design has none."""
+    if values is None:
+        return None
+
+    # Drive a tracking line only, biased from the reference
+    if ladder["gate_line"] != "tracking":
+        raise reader.error("[gate] ", "the driver makes a tracking gate line; leave the table out for "
+                                      "a line on the rail")
+    if reference is None:
+        raise reader.error("[gate] ", "the driver is biased from the reference; add a [reference] table")
+
+    # Check the counts
+    for key, (low, high) in GATE_COUNTS.items():
+        if not low <= values[key] <= high:
+            raise reader.error("[gate] ", f"{key}: {values[key]} is out of range ({low} to {high})")
+
+    # Check each size against the kit
+    sizes = {}
+    for name, polarity in GATE_SIZES.items():
+        size = values[name]
+        fault = size_fault(kit.model(polarity), size.w_um, size.l_um, size.fingers, unit=False,
+                           fingers_max=kit.limits(kit.model(polarity)).fingers_max)
+        if fault:
+            field, why = fault
+            raise reader.error("[gate] ", f"{name}.{field if field == 'fingers' else field + '_um'}: {why}")
+        sizes[name] = size
+    return Gate(sizes=sizes, **{key: values[key] for key in GATE_COUNTS})

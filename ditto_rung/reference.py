@@ -21,6 +21,7 @@ __all__ = [
     "HandPoint",
     "Core",
     "geometry_of",
+    "design_geometry",
     "scaled",
     "resistor_ohm",
     "resistor_length",
@@ -33,7 +34,7 @@ __all__ = [
 ]
 
 CELL = "rung_bias"
-PORTS = ("iref", "vg", "pd", "vdd", "vss")
+PORTS = ("iref", "nbias", "vg", "pd", "vdd", "vss")
 ROLES = ("pair", "mirror", "output", "cascode", "bias", "startup", "powerdown", "dummy", "resistor")
 
 # Name the device that carries each size of the design, and the source resistor
@@ -57,10 +58,20 @@ class ReferenceError(DesignError):
     """The reference cannot be sized: no current solves it, or a device leaves saturation."""
 
 
-def geometry_of(reference: Reference) -> Geometry:
+def geometry_of(reference: Reference, unit: tuple[float, float, int] | None = None) -> Geometry:
+    """The fit's devices: the reference's pair and mirror, and the ladder's unit where a driver replicates it."""
     pair, mirror = reference.sizes["pair"], reference.sizes["mirror"]
     return Geometry(pair.w_um, pair.l_um, pair.fingers, mirror.w_um, mirror.l_um, mirror.fingers,
-                    reference.resistor_w_um)
+                    reference.resistor_w_um, unit)
+
+
+def design_geometry(design: Design) -> Geometry:
+    """The fit geometry that a design needs, with the unit once it has a gate-line driver."""
+    assert design.reference is not None
+    if design.gate is None:
+        return geometry_of(design.reference)
+    ladder = design.ladder
+    return geometry_of(design.reference, (ladder.unit_w_um, ladder.unit_l_um, ladder.fingers))
 
 
 def scaled(model: Ekv, aspect: float) -> Ekv:
@@ -244,14 +255,14 @@ def devices(reference: Reference, length_um: float) -> list[dict]:
     found = []
 
     # Add the pair, one diode and K devices over the source resistor, with dummies
-    found.append(_device("pair1", "pair", nmos, sizes["pair"], "n1", "n1", "vss", "vss"))
+    found.append(_device("pair1", "pair", nmos, sizes["pair"], "nbias", "nbias", "vss", "vss"))
     for k in range(1, reference.pair_ratio + 1):
-        found.append(_device(f"pair2_{k}", "pair", nmos, sizes["pair"], "p", "n1", "nr", "vss"))
+        found.append(_device(f"pair2_{k}", "pair", nmos, sizes["pair"], "p", "nbias", "nr", "vss"))
     for k in range(1, 2 * reference.dummies + 1):
         found.append(_device(f"pairdummy{k}", "dummy", nmos, sizes["pair"], "vss", "vss", "vss", "vss"))
 
     # Add the core mirror and the start-up sense device, all on the mirror unit
-    found.append(_device("mirror1", "mirror", pmos, sizes["mirror"], "n1", "p", "vint", "vdd"))
+    found.append(_device("mirror1", "mirror", pmos, sizes["mirror"], "nbias", "p", "vint", "vdd"))
     found.append(_device("mirror2", "mirror", pmos, sizes["mirror"], "p", "p", "vint", "vdd"))
     found.append(_device("sense", "startup", pmos, sizes["mirror"], "x", "p", "vint", "vdd"))
     for k in range(1, reference.mirror_ratio + 1):
@@ -266,19 +277,19 @@ def devices(reference: Reference, length_um: float) -> list[dict]:
         found.append(_device(f"cascodedummy{k}", "dummy", pmos, sizes["cascode"], "vdd", "vdd", "vdd", "vdd"))
 
     # Add the cascode bias branch
-    found.append(_device("biasn", "bias", nmos, sizes["bias_nmos"], "pc", "n1", "vss", "vss"))
+    found.append(_device("biasn", "bias", nmos, sizes["bias_nmos"], "pc", "nbias", "vss", "vss"))
     found.append(_device("biasp", "bias", pmos, sizes["bias_pmos"], "pc", "pc", "vint", "vdd"))
 
-    # Add the start-up load stack and the injector into n1. Gate the load from vint, not vdd,
+    # Add the start-up load stack and the injector into nbias. Gate the load from vint, not vdd,
     # since with pd asserted a gate on vdd leaks about 11 nA a device at ff_hot.
     nodes = ["x", *(f"l{k}" for k in range(1, reference.load_stack)), "vss"]
     for k in range(1, reference.load_stack + 1):
         found.append(_device(f"load{k}", "startup", nmos, sizes["load"], nodes[k - 1], "vint", nodes[k], "vss"))
-    found.append(_device("inject", "startup", pmos, sizes["inject"], "n1", "x", "vint", "vdd"))
+    found.append(_device("inject", "startup", pmos, sizes["inject"], "nbias", "x", "vint", "vdd"))
 
     # Add the power-down devices: the supply header, the core clamp and the gate line pull-down
     found.append(_device("header", "powerdown", pmos, sizes["header"], "vint", "pd", "vdd", "vdd"))
-    found.append(_device("clamp", "powerdown", nmos, sizes["clamp"], "n1", "pd", "vss", "vss"))
+    found.append(_device("clamp", "powerdown", nmos, sizes["clamp"], "nbias", "pd", "vss", "vss"))
     found.append(_device("gateoff", "powerdown", nmos, sizes["gate_off"], "vg", "pd", "vss", "vss"))
 
     # Add the source resistor, its body on the substrate
@@ -301,7 +312,7 @@ def size(design: Design, node1: dict[str, float], corners) -> dict:
     reference = design.reference
     assert reference is not None
     table = load_fit(reference.device_fit)
-    geometry = geometry_of(reference)
+    geometry = design_geometry(design)
     if not geometry_matches(table, geometry):
         raise ReferenceError(f"{table.path}: the fit is of {table.geometry}, not of the design's "
                              f"{geometry.line()}; run make reference-fit")

@@ -57,7 +57,7 @@ CELSIUS = 273.15
 
 DECK = "reference_fit.cir"
 FILES = {"nmos": "nmos.txt", "pmos": "pmos.txt", "nmos_held": "nmos_held.txt", "pmos_held": "pmos_held.txt",
-         "rppd": "rppd.txt"}
+         "unit": "unit.txt", "unit_held": "unit_held.txt", "rppd": "rppd.txt"}
 QUANTITIES = ("ekv_is_a", "ekv_vt0_v", "ekv_n", "ekv_sigma", "rppd_ohm_per_um", "rppd_end_ohm")
 
 # Give the golden-section search over log IS a fixed count
@@ -79,11 +79,16 @@ class Geometry:
     pmos_l_um: float
     pmos_fingers: int
     resistor_w_um: float
+    unit: tuple[float, float, int] | None = None
 
     def line(self) -> str:
-        return (f"nmos w={self.nmos_w_um:g} l={self.nmos_l_um:g} ng={self.nmos_fingers}; "
+        text = (f"nmos w={self.nmos_w_um:g} l={self.nmos_l_um:g} ng={self.nmos_fingers}; "
                 f"pmos w={self.pmos_w_um:g} l={self.pmos_l_um:g} ng={self.pmos_fingers}; "
                 f"rppd w={self.resistor_w_um:g}")
+        if self.unit is not None:
+            w, l, ng = self.unit
+            text += f"; unit w={w:g} l={l:g} ng={ng}"
+        return text
 
 
 def thermal_voltage(celsius: float) -> float:
@@ -233,6 +238,7 @@ def deck(corner: Corner, geometry: Geometry) -> str:
         f"Vdph sph dph {DRAIN_HELD_V:g}",
         f"Xph dph gph sph 0 {pmos} {p_size}",
         "",
+        *(_unit_lines(geometry.unit) if geometry.unit is not None else []),
         "* Source resistor at two lengths",
         *(f"Vr{k} r{k} 0 {RESISTOR_V:g}\nXr{k} r{k} 0 0 rppd w={geometry.resistor_w_um:g}u l={length:g}u"
           for k, length in enumerate(RESISTOR_LENGTHS_UM, start=1)),
@@ -249,12 +255,41 @@ def deck(corner: Corner, geometry: Geometry) -> str:
         f"wrdata {FILES['pmos']} v(sp) i(vgp)",
         f"dc Vgph {_sweep(GATE_MV)} Vsph {_sweep(SOURCE_MV)}",
         f"wrdata {FILES['pmos_held']} v(sph) i(vdph)",
+        *(_unit_sweeps() if geometry.unit is not None else []),
         f"dc Vr1 {RESISTOR_V:g} {RESISTOR_V:g} 1",
         f"wrdata {FILES['rppd']} i(vr1) i(vr2)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def _unit_lines(size: tuple[float, float, int]) -> list[str]:
+    """The ladder's unit as a diode and with its drain held, for the gate-line driver's replica."""
+    w, l, ng = size
+    text = f"w={w:g}u l={l:g}u ng={ng}"
+    return [
+        "* Ladder unit diode, for the gate-line replica",
+        "Vsu su 0 0",
+        "Vgu gu 0 0",
+        f"Xu gu gu su 0 {kit.model('nmos')} {text}",
+        "",
+        "* Ladder unit with its drain held above the source",
+        "Vsuh suh 0 0",
+        "Vguh guh 0 0",
+        f"Vduh duh suh {DRAIN_HELD_V:g}",
+        f"Xuh duh guh suh 0 {kit.model('nmos')} {text}",
+        "",
+    ]
+
+
+def _unit_sweeps() -> list[str]:
+    return [
+        f"dc Vgu {_sweep(GATE_MV)} Vsu {_sweep(SOURCE_MV)}",
+        f"wrdata {FILES['unit']} v(su) i(vgu)",
+        f"dc Vguh {_sweep(GATE_MV)} Vsuh {_sweep(SOURCE_MV)}",
+        f"wrdata {FILES['unit_held']} v(suh) i(vduh)",
+    ]
 
 
 def _rows(path: Path, columns: tuple[str, ...], count: int) -> list[list[float]]:
@@ -277,23 +312,26 @@ class CornerFit:
     pmos: Ekv
     resistor_ohm_per_um: float
     resistor_end_ohm: float
+    unit: Ekv | None = None
 
     def resistance(self, length_um: float) -> float:
         return self.resistor_ohm_per_um * length_um + self.resistor_end_ohm
 
 
-def read_corner(folder: Path, corner: Corner) -> CornerFit:
-    """Fit one corner's deck output."""
+def read_corner(folder: Path, corner: Corner, unit: bool = False) -> CornerFit:
+    """Fit one corner's deck output, with the ladder's unit where the deck swept it."""
     ut = thermal_voltage(corner.temp)
     models = {}
-    for device, sign in (("nmos", 1.0), ("pmos", -1.0)):
+    devices = (("nmos", 1.0), ("pmos", -1.0)) + ((("unit", 1.0),) if unit else ())
+    for device, sign in devices:
+        x = device[0]
         points = []
         for held in (False, True):
             name = f"{device}_held" if held else device
             path = folder / FILES[name]
             suffix = "h" if held else ""
-            source_name = f"v(s{device[0]}{suffix})"
-            current_name = f"i(vd{device[0]}h)" if held else f"i(vg{device[0]})"
+            source_name = f"v(s{x}{suffix})"
+            current_name = f"i(vd{x}h)" if held else f"i(vg{x})"
             table = _rows(path, ("v-sweep", source_name, current_name), len(GATE_MV) * len(SOURCE_MV))
             for k, source_mv in enumerate(SOURCE_MV):
                 for j, gate_mv in enumerate(GATE_MV):
@@ -316,7 +354,8 @@ def read_corner(folder: Path, corner: Corner) -> CornerFit:
     (l1, l2), (r1, r2) = RESISTOR_LENGTHS_UM, ohms
     per_um = (r2 - r1) / (l2 - l1)
     end = r1 - per_um * l1
-    return CornerFit(corner.name, corner.temp, corner.vdd, models["nmos"], models["pmos"], per_um, end)
+    return CornerFit(corner.name, corner.temp, corner.vdd, models["nmos"], models["pmos"], per_um, end,
+                     models.get("unit"))
 
 
 def _number(value: float) -> str:
@@ -333,7 +372,9 @@ def table_text(fits: Sequence[CornerFit], geometry: Geometry) -> str:
         HEADER,
     ]
     for c in fits:
-        for device, model in (("nmos", c.nmos), ("pmos", c.pmos)):
+        for device, model in (("nmos", c.nmos), ("pmos", c.pmos), ("unit", c.unit)):
+            if model is None:
+                continue
             lines += [f"ekv_is_a,{device},{c.corner},,{_number(model.specific_a)}",
                       f"ekv_vt0_v,{device},{c.corner},,{_number(model.vt0_v)}",
                       f"ekv_n,{device},{c.corner},,{_number(model.slope)}",
@@ -361,7 +402,7 @@ def run(corners: Sequence[Corner], geometry: Geometry, runs_folder: str | Path,
 
     # Fit and write
     try:
-        fits = [read_corner(folders[corner.name], corner) for corner in corners]
+        fits = [read_corner(folders[corner.name], corner, geometry.unit is not None) for corner in corners]
     except ReferenceFitError as e:
         raise ngspice.RunError(str(e)) from None
     for c in fits:
@@ -452,11 +493,14 @@ def load(path: str | Path) -> ReferenceFit:
         models = {device: Ekv(get("ekv_is_a", device), get("ekv_vt0_v", device), get("ekv_n", device), ut,
                               get("ekv_sigma", device))
                   for device in ("nmos", "pmos")}
+        if any(device == "unit" for _, device in entry):
+            models["unit"] = Ekv(get("ekv_is_a", "unit"), get("ekv_vt0_v", "unit"), get("ekv_n", "unit"), ut,
+                                 get("ekv_sigma", "unit"))
         for device, model in models.items():
             if not (model.specific_a > 0 and model.slope > 0):
                 raise ReferenceFitError(f"{path}: corner {corner}: the {device} EKV figures are not positive")
         corners[corner] = CornerFit(corner, temp, supplies[corner], models["nmos"], models["pmos"],
-                                    get("rppd_ohm_per_um", "rppd"), get("rppd_end_ohm", "rppd"))
+                                    get("rppd_ohm_per_um", "rppd"), get("rppd_end_ohm", "rppd"), models.get("unit"))
     if not corners:
         raise ReferenceFitError(f"{path}: the table holds no corner")
     return ReferenceFit(path, geometry, corners)

@@ -8,8 +8,10 @@ import re
 from pathlib import Path
 
 from . import files, floorplan, kit
+from . import gate as driver_cell
 from . import reference as bias
-from .design import BITS_MAX, BITS_MIN, GATE_LINES, POLARITIES, TILER, DesignError, Reference, Size, show, size_fault
+from .design import (BITS_MAX, BITS_MIN, GATE_LINES, GATE_SIZES, POLARITIES, TILER, DesignError, Gate, Reference, Size,
+                     show, size_fault)
 
 __all__ = [
     "GENERATOR",
@@ -37,7 +39,7 @@ TERMINALS = ("d", "g", "s", "b")
 
 # Name the keys that the size step writes, at each level of the report
 TOP_KEYS = ("generator", "design", "cell", "kit", "bits", "polarity", "ir_ua", "v_hold", "off_rail", "gate_line",
-            "unit", "driver", "layout", "fit", "limits", "prediction", "ports", "devices", "reference")
+            "unit", "driver", "layout", "fit", "limits", "prediction", "ports", "devices", "reference", "gate")
 SIZE_KEYS = ("model", "w_um", "l_um", "fingers")
 DEVICE_KEYS = ("name", "role", "bit", *SIZE_KEYS, *TERMINALS)
 PREDICTION_KEYS = ("corners", "spread", "hold_mv", "checks", "margin", "meets_every_budget", "least_margin")
@@ -49,6 +51,9 @@ CHECK_KEYS = ("name", "figure", "limit", "sense", "margin")
 REFERENCE_KEYS = ("cell", "ports", "pair_ratio", "mirror_ratio", "device_fit", "resistor", "hand", "bench_iref_v",
                   "bench", "checks", "meets_every_budget", "devices")
 RESISTOR_KEYS = ("model", "w_um", "l_um", "ohm", "kit_ohm")
+GATE_KEYS = ("cell", "ports", "sink_stack", "source_ratio", "tail_sinks", "resistor", "target_v", "tolerance_mv", "tolerance_corner",
+             "hand", "checks", "meets_every_budget", "devices")
+GATE_RESISTOR_KEYS = ("model", "w_um", "segment_l_um", "segments", "ohm")
 POINT_KEYS = ("vdd", "core_ua", "branch_ua", "ir_ua", "bias_ua", "resistor_ohm", "gate_v", "mirror_vsg_v",
               "resistor_v", "cascode_gate_v", "output_drain_v", "iref_v", "rooms_v")
 
@@ -222,6 +227,10 @@ def load_report(path: str | Path) -> dict:
     _check_prediction(check, report)
     if "reference" in report:
         _check_reference(check, check.table(report, "reference", ""))
+    if "gate" in report:
+        if "reference" not in report:
+            raise check.fail("gate", "the driver is biased from the reference, and the report holds none")
+        _check_gate(check, check.table(report, "gate", ""), report)
 
     # Resolve the files that the report names against its own folder
     folder = Path(path).resolve().parent
@@ -521,4 +530,114 @@ def _check_reference(check: _Check, section: dict) -> None:
     # Check the names of the hand model's figures
     for key in ("hand", "bench"):
         check.tables(section, key, where, POINT_KEYS)
+    _check_list(check, section, "checks", where, CHECK_KEYS)
+
+
+def _check_device(check: _Check, device, place: str, roles) -> tuple[str, dict]:
+    """Check one transistor or rppd entry on its own and return its name."""
+    if not isinstance(device, dict):
+        raise check.fail(place, f"expected an object, got {show(device)}")
+    name = check.text(device, "name", place, token=True)
+    place = f"{place} ({name})"
+    role = check.text(device, "role", place)
+    if role not in roles:
+        raise check.fail(place, f"role {show(role)} is not one of {', '.join(roles)}")
+    model = check.text(device, "model", place)
+
+    # Check a resistor against the kit's rppd minimum and grid
+    if role == "resistor":
+        check.keys(device, REFERENCE_RESISTOR_KEYS, place)
+        if model != "rppd":
+            raise check.fail(place, f"model {show(model)}: expected \"rppd\"")
+        sheet = kit.resistor_sheet()
+        grid = kit.rule("grid")
+        for field, least in (("w_um", sheet.width_min_um), ("l_um", sheet.length_min_um)):
+            value = check.number(device, field, place)
+            if value < least - 1e-9 or abs(value / grid - round(value / grid)) > 1e-6:
+                raise check.fail(place, f"{field}: {show(value)} um is below the kit minimum of {least:g} um "
+                                        f"or off the {grid:g} um grid")
+        for terminal in RESISTOR_TERMINALS:
+            check.text(device, terminal, place, token=True)
+        return name, device
+
+    # Check a transistor against its PCell
+    check.keys(device, REFERENCE_DEVICE_KEYS, place)
+    if model not in kit.PCELLS:
+        raise check.fail(place, f"model {show(model)} is not one of {', '.join(kit.PCELLS)}")
+    w_um = check.number(device, "w_um", place)
+    l_um = check.number(device, "l_um", place)
+    fingers = check.whole(device, "fingers", place, 1)
+    fault = size_fault(model, w_um, l_um, fingers, unit=False, fingers_max=kit.limits(model).fingers_max)
+    if fault:
+        field, why = fault
+        raise check.fail(place, f"{field if field == 'fingers' else field + '_um'}: {why}")
+    for terminal in TERMINALS:
+        check.text(device, terminal, place, token=True)
+    return name, device
+
+
+def _check_gate(check: _Check, section: dict, report: dict) -> None:
+    """Check the driver's cell, ports and devices: each size within the kit, each net where the circuit puts it."""
+    where = "gate"
+    check.keys(section, GATE_KEYS, where)
+    cell = check.text(section, "cell", where, token=True)
+    if cell != driver_cell.CELL:
+        raise check.fail(where, f"cell: expected {show(driver_cell.CELL)}, got {show(cell)}")
+    port_list = check.get(section, "ports", where)
+    if port_list != list(driver_cell.PORTS):
+        raise check.fail(where, f"ports: expected {' '.join(driver_cell.PORTS)}, got "
+                                f"{port_list if isinstance(port_list, list) else show(port_list)}")
+    sink_stack = check.whole(section, "sink_stack", where, 1)
+    source_ratio = check.whole(section, "source_ratio", where, 1)
+    tail_sinks = check.whole(section, "tail_sinks", where, 1)
+    resistor = check.table(section, "resistor", where)
+    check.keys(resistor, GATE_RESISTOR_KEYS, "gate.resistor")
+    segments = check.whole(resistor, "segments", "gate.resistor", 1)
+    devices = check.get(section, "devices", where)
+    if not isinstance(devices, list) or not devices:
+        raise check.fail(where, f"devices: expected a list of devices, got {show(devices)}")
+
+    # Check each device on its own
+    found: dict[str, dict] = {}
+    for k, device in enumerate(devices):
+        name, entry = _check_device(check, device, f"gate.devices[{k}]", driver_cell.ROLES)
+        if name in found:
+            raise check.fail(f"gate.devices[{k}] ({name})", "the name is used twice")
+        found[name] = entry
+
+    # Rebuild the circuit from the counts, and hold every name, role, model and net to it in order
+    dummies = sum(1 for name in found if re.fullmatch(r"replicadummy\d+", name)) // 2
+    if "replica" not in found:
+        raise check.fail(where, "devices: the replica is missing")
+    any_size = Size(1.0, 1.0, 1)
+    design = Gate(sink_stack, source_ratio, tail_sinks, dummies, segments, {name: any_size for name in GATE_SIZES})
+    unit = {key: found["replica"][key] for key in ("model", "w_um", "l_um", "fingers")}
+    expected = driver_cell.devices(design, unit, any_size, 1.0, 1.0)
+    known = {device["name"] for device in expected}
+    for name in found:
+        if name not in known:
+            raise check.fail(where, f"devices: {name} is not a device of {driver_cell.CELL} with sinks of "
+                                    f"{sink_stack}, a source ratio of {source_ratio}, {tail_sinks} tail sinks and "
+                                    f"{segments} shift segments")
+    for k, wanted in enumerate(expected):
+        name = wanted["name"]
+        if name not in found:
+            raise check.fail(where, f"devices: {name} is missing")
+        if devices[k]["name"] != name:
+            raise check.fail(f"gate.devices[{k}]", f"expected {name}, got {devices[k]['name']}")
+        place = f"gate.devices[{k}] ({name})"
+        for key in ("role", "model", "d", "g", "s", "b", "p", "n"):
+            if key in wanted and found[name].get(key) != wanted[key]:
+                raise check.fail(place, f"{key} is {show(found[name].get(key))}, where {driver_cell.CELL} has "
+                                        f"{show(wanted[key])}")
+
+    # Hold the replica to the ladder's unit, which it copies
+    ladder_unit = report["unit"]
+    for key in ("model", "w_um", "l_um", "fingers"):
+        for name in [n for n in found if n == "replica" or n.startswith("replicadummy")]:
+            if found[name][key] != ladder_unit[key]:
+                raise check.fail(f"gate ({name})", f"{key} is {show(found[name][key])}, where the ladder's unit has "
+                                                   f"{show(ladder_unit[key])}")
+
+    # Check the names of the hand model's figures
     _check_list(check, section, "checks", where, CHECK_KEYS)

@@ -7,6 +7,7 @@ import os
 from pathlib import Path
 
 from . import fit, kit, predict
+from . import gate as driver_cell
 from . import reference as bias
 from .corners import read_specification
 from .design import Design
@@ -84,10 +85,14 @@ def size(design: Design, design_path: str | None = None) -> dict:
     prediction = predict.predict(predict.candidate_of(design), design, table, specification)
     volts = {found.corner: round(found.gate_line_v, 6) for found in prediction.corners}
 
-    # Size the reference against the ladder's node 1 at each corner
-    reference = None
+    # Size the reference against the ladder's node 1 at each corner, and the driver from the reference
+    reference = gate = None
     if design.reference is not None:
-        reference = _reference_section(design, prediction, specification)
+        node1 = {found.corner: found.node1_v for found in prediction.corners}
+        sized = bias.size(design, node1, specification.corners)
+        reference = _reference_section(design, prediction, specification, sized)
+        if design.gate is not None:
+            gate = _gate_section(design, prediction, specification, sized, table)
 
     report = {
         "generator": GENERATOR,
@@ -111,6 +116,8 @@ def size(design: Design, design_path: str | None = None) -> dict:
     }
     if reference is not None:
         report["reference"] = reference
+    if gate is not None:
+        report["gate"] = gate
     return report
 
 
@@ -134,11 +141,9 @@ def _point(point) -> dict:
     }
 
 
-def _reference_section(design: Design, prediction, specification) -> dict:
+def _reference_section(design: Design, prediction, specification, sized: dict) -> dict:
     """The reference's devices, resistor, hand model and budgets for the report."""
-    node1 = {found.corner: found.node1_v for found in prediction.corners}
     pinch = {found.corner: found.linear_ratio for found in prediction.corners}
-    sized = bias.size(design, node1, specification.corners)
     length, table = sized["length_um"], sized["table"]
     target = design.ladder.ir_ua
 
@@ -174,6 +179,77 @@ def _reference_section(design: Design, prediction, specification) -> dict:
     }
 
 
+def _ladder_figures(found) -> dict:
+    """The ladder's predicted figures at one corner, or the reason that it fails there."""
+    if isinstance(found, str):
+        return {"fails": found}
+    return {"gate_line_v": round(found.gate_line_v, 6), "overdrive_v": round(found.overdrive_v, 6),
+            "r_unit_ohm": round(found.r_unit, 3), "node1_v": round(found.node1_v, 6),
+            "ir_over_pinch_off": round(found.linear_ratio, 6), "dnl_lsb": round(found.dnl, 6),
+            "inl_lsb": round(found.inl, 6), "hold_mv": round(found.hold_v * 1e3, 6)}
+
+
+def _gate_point(point, ladder: dict) -> dict:
+    """The driver's hand model at one corner, in uA and V, with the ladder at the line it makes."""
+    return {
+        "vdd": point.vdd,
+        "level_v": round(point.level_v, 5),
+        "replica_gate_v": round(point.replica_gate_v, 5),
+        "shift_ohm": round(point.resistance, 1),
+        "overdrive_v": round(ladder["overdrive_v"], 5),
+        "replica_ua": round(point.replica * 1e6, 4),
+        "sink_ua": round(point.sink * 1e6, 4),
+        "tail_ua": round(point.tail * 1e6, 4),
+        "bleed_ua": round(point.bleed * 1e6, 4),
+        "quiescent_ua": round(point.quiescent * 1e6, 4),
+        "tail_v": round(point.tail_v, 5),
+        "mirror_v": round(point.mirror_v, 5),
+        "drive_v": round(point.drive_v, 5),
+        "rooms_v": {name: round(room, 5) for name, room in point.rooms.items()},
+        "ladder_ir_ua": round(ladder["ir_ua"], 4),
+        "ladder_driven": _ladder_figures(ladder["driven"]),
+        "ladder_fixed": _ladder_figures(ladder["fixed"]),
+    }
+
+
+def _gate_section(design: Design, prediction, specification, sized: dict, table) -> dict:
+    """The gate-line driver's devices, shift resistor, hand model and budget for the report."""
+    gate = design.gate
+    typical = prediction.corners[0]
+    found = driver_cell.size(design, table, sized["table"], sized["hand"], specification.corners,
+                             typical.gate_line_v)
+    points, ladders = found["points"], found["ladder"]
+    band, band_corner = driver_cell.tolerance(ladders)
+
+    # Count the driver and its replica in the active supply with Ir and the reference core
+    name = specification.corners[0].name
+    hand = sized["hand"][name]
+    active = (hand.core.branch1 + hand.core.branch2 + hand.bias + hand.ir + points[name].quiescent) * 1e6
+    checks = [predict.Check(f"Ir, the reference core and the driver at {name}, uA", active,
+                            design.budget.active_ua)]
+
+    ladder = design.ladder
+    unit = {"model": kit.model(ladder.polarity), "w_um": ladder.unit_w_um, "l_um": ladder.unit_l_um,
+            "fingers": ladder.fingers}
+    width = design.reference.resistor_w_um
+    return {
+        "cell": driver_cell.CELL,
+        "ports": list(driver_cell.PORTS),
+        "sink_stack": gate.sink_stack,
+        "source_ratio": gate.source_ratio,
+        "tail_sinks": gate.tail_sinks,
+        "resistor": {"model": "rppd", "w_um": width, "segment_l_um": found["segment_um"],
+                     "segments": gate.resistor_segments, "ohm": round(found["resistance"], 1)},
+        "target_v": round(typical.gate_line_v, 6),
+        "tolerance_mv": round(band * 1e3, 3),
+        "tolerance_corner": band_corner,
+        "hand": {corner: _gate_point(point, ladders[corner]) for corner, point in points.items()},
+        "checks": [_check(check) for check in checks],
+        "meets_every_budget": all(check.met for check in checks),
+        "devices": driver_cell.devices(gate, unit, design.reference.sizes["pair"], width, found["segment_um"]),
+    }
+
+
 def to_json(report: dict, path: str | Path) -> str:
     """Report text for a report file at path, indented, with one device to a line.
 
@@ -183,7 +259,7 @@ def to_json(report: dict, path: str | Path) -> str:
     report = relative_paths(report, Path(path).resolve().parent)
 
     # Indent everything but the devices
-    head = {k: v for k, v in report.items() if k not in ("devices", "reference")}
+    head = {k: v for k, v in report.items() if k not in ("devices", "reference", "gate")}
     text = json.dumps(head, indent=2)
     assert text.endswith("\n}")
 
@@ -191,13 +267,14 @@ def to_json(report: dict, path: str | Path) -> str:
     devices = ",\n".join("    " + json.dumps(device) for device in report.get("devices", []))
     text = text[:-2] + ',\n  "devices": [\n' + devices + "\n  ]"
 
-    # Append the reference the same way, its devices one to a line
-    if "reference" in report:
-        section = {k: v for k, v in report["reference"].items() if k != "devices"}
-        inner = json.dumps(section, indent=2).replace("\n", "\n  ")
-        assert inner.endswith("\n  }")
-        devices = ",\n".join("      " + json.dumps(device) for device in report["reference"]["devices"])
-        text += ',\n  "reference": ' + inner[:-4] + ',\n    "devices": [\n' + devices + "\n    ]\n  }"
+    # Append the reference and the driver the same way, their devices one to a line
+    for key in ("reference", "gate"):
+        if key in report:
+            section = {k: v for k, v in report[key].items() if k != "devices"}
+            inner = json.dumps(section, indent=2).replace("\n", "\n  ")
+            assert inner.endswith("\n  }")
+            devices = ",\n".join("      " + json.dumps(device) for device in report[key]["devices"])
+            text += f',\n  "{key}": ' + inner[:-4] + ',\n    "devices": [\n' + devices + "\n    ]\n  }"
     return text + "\n}\n"
 
 

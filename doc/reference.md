@@ -26,14 +26,14 @@ The diagram shows one device of each repeated group. The supply header feeds eve
      [mirror1]  [mirror2]   [sense]   [out x10]    [biasp]      [inject]
       gate p    gate=drain p  gate p    gate p      gate=drain pc  gate x
           |          |         |         | c           |            |
-          n1         p         x     [cascode x10]    pc           n1
+        nbias        p         x     [cascode x10]    pc         nbias
           |          |         |      gate pc |        |
       [pair1]   [pair2 x4]  [load x3]       iref    [biasn]
-    gate=drain n1 gate n1   gates vint              gate n1
+  gate=drain nbias gate nbias gates vint            gate nbias
           |          |         |                       |
          vss        nr        vss                     vss
                      |
-                 [rsource]         [clamp] n1 to vss, gate pd
+                 [rsource]         [clamp] nbias to vss, gate pd
                      |             [gateoff] vg to vss, gate pd
                     vss
 ```
@@ -42,20 +42,20 @@ The devices, as the committed design file sizes them and the sizing report lists
 
 | device | role | model | W, µm | L, µm | fingers | drain | gate | source | body |
 |---|---|---|---|---|---|---|---|---|---|
-| pair1 | pair, diode | sg13_lv_nmos | 4 | 2 | 1 | n1 | n1 | vss | vss |
-| pair2_1 to pair2_4 | pair, K = 4 | sg13_lv_nmos | 4 | 2 | 1 | p | n1 | nr | vss |
+| pair1 | pair, diode | sg13_lv_nmos | 4 | 2 | 1 | nbias | nbias | vss | vss |
+| pair2_1 to pair2_4 | pair, K = 4 | sg13_lv_nmos | 4 | 2 | 1 | p | nbias | nr | vss |
 | rsource | source resistor | rppd | 1 | 42.135 | | nr | | vss | vss |
-| mirror1 | core mirror | sg13_lv_pmos | 8 | 1 | 2 | n1 | p | vint | vdd |
+| mirror1 | core mirror | sg13_lv_pmos | 8 | 1 | 2 | nbias | p | vint | vdd |
 | mirror2 | core mirror, diode | sg13_lv_pmos | 8 | 1 | 2 | p | p | vint | vdd |
 | out1 to out10 | output mirror | sg13_lv_pmos | 8 | 1 | 2 | c | p | vint | vdd |
 | cascode1 to cascode10 | output cascode | sg13_lv_pmos | 8 | 0.5 | 2 | iref | pc | c | vdd |
-| biasn | cascode bias | sg13_lv_nmos | 0.5 | 2 | 1 | pc | n1 | vss | vss |
+| biasn | cascode bias | sg13_lv_nmos | 0.5 | 2 | 1 | pc | nbias | vss | vss |
 | biasp | cascode bias, diode | sg13_lv_pmos | 0.15 | 1.5 | 1 | pc | pc | vint | vdd |
 | sense | start-up sense | sg13_lv_pmos | 8 | 1 | 2 | x | p | vint | vdd |
 | load1 to load3 | start-up load, in series from x to vss | sg13_lv_nmos | 0.15 | 10 | 1 | | vint | | vss |
-| inject | start-up injector | sg13_lv_pmos | 1 | 0.13 | 1 | n1 | x | vint | vdd |
+| inject | start-up injector | sg13_lv_pmos | 1 | 0.13 | 1 | nbias | x | vint | vdd |
 | header | power-down | sg13_lv_pmos | 40 | 0.4 | 8 | vint | pd | vdd | vdd |
-| clamp | power-down | sg13_lv_nmos | 0.5 | 0.13 | 1 | n1 | pd | vss | vss |
+| clamp | power-down | sg13_lv_nmos | 0.5 | 0.13 | 1 | nbias | pd | vss | vss |
 | gateoff | power-down | sg13_lv_nmos | 2 | 0.13 | 1 | vg | pd | vss | vss |
 
 One dummy closes each end of the pair row, the mirror row and the cascode row, with every terminal on vss (NMOS) or vdd (PMOS). `ditto-rung netlist build/sizing/rung_ladder8.json --cell rung_bias` writes the subcircuit, each repeated device as its own instance.
@@ -64,9 +64,9 @@ One dummy closes each end of the pair row, the mirror row and the cascode row, w
 
 With pd low, the header joins vint to vdd. The beta multiplier settles where the pair's gates meet. pair1 carries branch 1 as a diode, and the four pair2 devices carry branch 2 at a quarter of the current density with their sources raised by the drop across rsource. mirror2 sets the mirror's gate p from branch 2, and mirror1 copies it into branch 1. The ten output devices copy branch 2 into c, and the cascodes, biased at pc by the biasn and biasp branch, pass it to iref.
 
-The start-up branch acts only while the core is off. With no current in the core, p sits at vint, so sense is off and the load stack pulls x low. inject then pulls n1 up until the core runs. Once it runs, sense lifts x to within a few tens of mV of vint, and inject is off. The load draws about 1 µA from sense while the core runs.
+The start-up branch acts only while the core is off. With no current in the core, p sits at vint, so sense is off and the load stack pulls x low. inject then pulls nbias up until the core runs. Once it runs, sense lifts x to within a few tens of mV of vint, and inject is off. The load draws about 1 µA from sense while the core runs.
 
-With pd high, the header cuts vint from vdd, so the core, the output mirror, the bias branch and the start-up branch all lose their supply together. clamp holds n1 at vss, so that every release starts from the all-off state, and gateoff pulls the ladder's gate line to vss, which turns off every ladder unit and every switch driver. Only PMOS devices hold the supply while pd is asserted. The load's gates sit on vint rather than vdd, because a gate on vdd leaked about 11 nA a device through the oxide at ff, 85 °C, 1.32 V in a schematic prototype run, whose deck is not kept.
+With pd high, the header cuts vint from vdd, so the core, the output mirror, the bias branch and the start-up branch all lose their supply together. clamp holds nbias at vss, so that every release starts from the all-off state, and gateoff pulls the ladder's gate line to vss, which turns off every ladder unit and every switch driver. Only PMOS devices hold the supply while pd is asserted. The load's gates sit on vint rather than vdd, because a gate on vdd leaked about 11 nA a device through the oxide at ff, 85 °C, 1.32 V in a schematic prototype run, whose deck is not kept.
 
 ## Sizing
 
@@ -189,7 +189,7 @@ The start deck holds five copies of rung_bias, each with its own supply, pd and 
 | case | what it runs | settled current taken at |
 |---|---|---|
 | reference | DC supply, pd low | the .op, the reference for every share |
-| nodeset | DC supply, pd low, `.nodeset` of n1 and nr at 0 V and p, vint, pc and c at vdd | the .op |
+| nodeset | DC supply, pd low, `.nodeset` of nbias and nr at 0 V and p, vint, pc and c at vdd | the .op |
 | fast | supply ramped from 0 V in 1 ns | 5 µs |
 | slow | supply ramped from 0 V in 100 µs | 110 µs |
 | release | pd high from the start, released at 1 µs, asserted at 3 µs, released at 4 µs | 2.9 µs and 10 µs |
