@@ -22,6 +22,9 @@ __all__ = [
     "hand_error_pct",
     "settle_time",
     "settled_shares",
+    "GateTargets",
+    "gate_targets",
+    "line_settle_time",
 ]
 
 # Name the log that signoff keeps of each deck run
@@ -259,18 +262,10 @@ def settled_shares(reference, settled: dict) -> Shares:
 
 def _bench_point(report_path, corner: str) -> tuple[Path, dict, dict]:
     """The reference section and one corner's bench entry of a sizing report."""
-    path = Path(report_path)
-    try:
-        report = json.loads(path.read_text())
-    except OSError as error:
-        raise FigureError(f"cannot read sizing report {path}: {error.strerror or error}") from None
-    except UnicodeDecodeError:
-        raise FigureError(f"sizing report {path} is not text") from None
-    except (ValueError, RecursionError) as error:
-        raise FigureError(f"sizing report {path} is not JSON: {error}") from None
+    path, report = _read_report(report_path)
 
     # Walk to the corner's bench entry
-    reference = report.get("reference") if isinstance(report, dict) else None
+    reference = report.get("reference")
     if not isinstance(reference, dict):
         raise FigureError(f"sizing report {path} has no reference section")
     bench = reference.get("bench")
@@ -312,3 +307,73 @@ def hand_prediction(report_path, corner: str) -> tuple[float, float]:
     if ir_ua <= 0:
         raise FigureError(f"reference.bench.{corner}.ir_ua is {ir_ua:g}, not positive")
     return ir_ua, iref_v
+
+
+@dataclass(frozen=True)
+class GateTargets:
+    """What the gate bench is judged against, from the sizing report."""
+
+    v_hold: float
+    tolerance_mv: float
+    level_v: float | None  # the driver's hand model, at the specification's corners only
+    line_v: float | None  # the ladder's fixed-overdrive gate line, likewise
+
+
+def _read_report(report_path) -> tuple[Path, dict]:
+    path = Path(report_path)
+    try:
+        report = json.loads(path.read_text())
+    except OSError as error:
+        raise FigureError(f"cannot read sizing report {path}: {error.strerror or error}") from None
+    except UnicodeDecodeError:
+        raise FigureError(f"sizing report {path} is not text") from None
+    except (ValueError, RecursionError) as error:
+        raise FigureError(f"sizing report {path} is not JSON: {error}") from None
+    if not isinstance(report, dict):
+        raise FigureError(f"sizing report {path} is not a JSON object")
+    return path, report
+
+
+def gate_targets(report_path, corner: str) -> GateTargets:
+    """The hold potential, the line's tolerance and, where the report models the corner, its level."""
+    path, report = _read_report(report_path)
+    gate = report.get("gate")
+    if not isinstance(gate, dict):
+        raise FigureError(f"sizing report {path} has no gate section")
+    if not corner:
+        raise FigureError("no corner is named (SIGNOFF_CORNER is not set)")
+    v_hold = finite(_value(path, report, "v_hold", "v_hold"), "v_hold")
+    tolerance_mv = finite(_value(path, gate, "tolerance_mv", "gate.tolerance_mv"), "gate.tolerance_mv")
+    if tolerance_mv <= 0:
+        raise FigureError(f"gate.tolerance_mv is {tolerance_mv:g}, not positive")
+
+    # Take the level and the line where the report sizes this corner
+    level_v = line_v = None
+    hand = gate.get("hand")
+    if not isinstance(hand, dict):
+        raise FigureError(f"sizing report {path} has no gate.hand section")
+    if corner in hand:
+        where = f"gate.hand.{corner}.level_v"
+        level_v = finite(_value(path, hand[corner], "level_v", where), where)
+    line = report.get("gate_line")
+    volts = line.get("volts") if isinstance(line, dict) else None
+    if isinstance(volts, dict) and corner in volts:
+        line_v = finite(volts[corner], f"gate_line.volts.{corner}")
+    return GateTargets(v_hold, tolerance_mv, level_v, line_v)
+
+
+def _value(path: Path, table, key: str, where: str):
+    if not isinstance(table, dict) or key not in table:
+        raise FigureError(f"sizing report {path} gives no {where}")
+    return table[key]
+
+
+def line_settle_time(times, values, level: float, tolerance_v: float, start: float) -> float:
+    """The time after start from which the line stays within tolerance_v of its level, in volts either way."""
+    level = finite(level, "the level")
+    tolerance_v = finite(tolerance_v, "the tolerance")
+    if not level > 0:
+        raise FigureError(f"the level {level:g} V is not above 0 V")
+    if not 0 < tolerance_v < level:
+        raise FigureError(f"the tolerance {tolerance_v:g} V is not between 0 V and the level")
+    return settle_time(times, values, level, tolerance_v / level, start)

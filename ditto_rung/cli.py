@@ -255,7 +255,12 @@ def _sweep(args: argparse.Namespace) -> int:
     # Sweep each corner, then list the results together
     check_runs(args.runs, [args.report, args.netlist, args.limits])
     specification = read_specification(args.limits)
-    results = sweep.run(args.report, args.netlist, specification, args.runs, args.corner)
+    blocks = None
+    if (args.reference is None) != (args.gate is None):
+        raise ArgumentError("give --reference and --gate together, or neither")
+    if args.reference is not None:
+        blocks = (args.reference, args.gate)
+    results = sweep.run(args.report, args.netlist, specification, args.runs, args.corner, blocks)
     print(f"sweep: {args.netlist}, INL against the end-point line and DNL, in LSB")
     for result in results:
         print(sweep.summary_line(result, specification))
@@ -489,6 +494,9 @@ def _parser() -> argparse.ArgumentParser:
     sweep.add_argument("--runs", required=True, help="folder that gets one run folder a corner")
     sweep.add_argument("--corner", action="append",
                        help="corner to sweep, repeatable (default: every corner of the limits)")
+    sweep.add_argument("--reference", help="netlist of the reference, to make Ir with it (with --gate)")
+    sweep.add_argument("--gate", help="netlist of the gate-line driver, to make the gate line with it "
+                                      "(with --reference)")
     sweep.set_defaults(func=_sweep)
 
     # Add the sweep comparison

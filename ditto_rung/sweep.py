@@ -73,23 +73,43 @@ def _bit_source(k: int, high: float) -> str:
             f"- 2 * floor((v(code) + 0.25) / {2 << k}))")
 
 
-def deck(report: dict, netlist: str | Path, corner: Corner) -> str:
-    """The ngspice deck of one corner's sweep over every code."""
+def _instance(name: str, section: dict) -> str:
+    """One block of the report's sections, its ports on the nets of the same names, pd released."""
+    nets = ["0" if port == "vss" else port for port in section["ports"]]
+    return f"{name} {' '.join(nets)} {section['cell']}"
+
+
+def deck(report: dict, netlist: str | Path, corner: Corner, blocks: tuple[Path, Path] | None = None) -> str:
+    """The ngspice deck of one corner's sweep over every code.
+
+    With blocks, the netlists of the reference and the gate-line driver, those two make Ir and the
+    gate line in place of the ideal sources.
+    """
     bits, cell, polarity = report["bits"], report["cell"], report["polarity"]
     ir = report["ir_ua"] * 1e-6
     hold = report["v_hold"]
     last = (1 << bits) - 1
-
-    # Hold the gate line at the sizing's potential for this corner
-    volts = report["gate_line"]["volts"]
-    if corner.name not in volts:
-        raise SpecificationError(f"the sizing report gives no gate line potential at corner {corner.name} "
-                                 f"(it gives {', '.join(volts)})")
-    gate = f"Vvg vg 0 {volts[corner.name]:.6g}"
-
-    # Feed Ir in the units' sense
-    reference = f"Iref 0 iref {ir:.9g}" if polarity == "nmos" else f"Iref iref 0 {ir:.9g}"
     nets = ["0" if port == "vss" else port for port in report["ports"]]
+    options = []
+
+    if blocks is None:
+        # Hold the gate line at the sizing's potential for this corner and feed Ir in the units' sense
+        volts = report["gate_line"]["volts"]
+        if corner.name not in volts:
+            raise SpecificationError(f"the sizing report gives no gate line potential at corner {corner.name} "
+                                     f"(it gives {', '.join(volts)})")
+        sources = [f"Vvg vg 0 {volts[corner.name]:.6g}",
+                   f"Iref 0 iref {ir:.9g}" if polarity == "nmos" else f"Iref iref 0 {ir:.9g}"]
+        includes = []
+    else:
+        # Make Ir and the gate line with the reference and the driver, pd released
+        if "reference" not in report or "gate" not in report:
+            raise DesignError("the sizing report holds no reference or no gate-line driver to sweep with")
+        sources = ["Vpd pd 0 0", _instance("Xreference", report["reference"]), _instance("Xgate", report["gate"])]
+        includes = [f".include {Path(path).resolve()}" for path in blocks]
+        # Give each code more Newton steps from the last, since a fresh start by gmin stepping
+        # can settle the driver's loop on a wrong point
+        options.append("option itl2=400")
 
     lines = [
         f"* {cell} code sweep at {corner.name}",
@@ -97,12 +117,12 @@ def deck(report: dict, netlist: str | Path, corner: Corner) -> str:
         f".lib {kit.corner_library('res')} res_{corner.res}",
         f".lib {kit.corner_library('cap')} cap_{corner.cap}",
         f".include {Path(netlist).resolve()}",
+        *includes,
         f".temp {corner.temp:g}",
         "",
         "* Supply, gate line and reference current",
         f"Vdd vdd 0 {corner.vdd:g}",
-        gate,
-        reference,
+        *sources,
         "",
         "* Outputs held at v_hold",
         f"Viout iout 0 {hold:g}",
@@ -121,6 +141,7 @@ def deck(report: dict, netlist: str | Path, corner: Corner) -> str:
         # Shunt every node with 1 Tohm, since the extracted ladder's first operating point
         # may defeat gmin and source stepping; the shunts draw below 0.01 LSB in all
         "option rshunt=1e12",
+        *options,
         f"dc vcode 0 {last} 1",
         f"wrdata {DATA} {' '.join(COLUMNS)}",
         ".endc",
@@ -129,9 +150,18 @@ def deck(report: dict, netlist: str | Path, corner: Corner) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _check_current(report: dict, iout, ioutb, folder: Path) -> None:
-    """Refuse a sweep whose outputs do not add up to Ir at every code."""
-    ir = report["ir_ua"] * 1e-6
+def expected_sum(report: dict, corner: str, driven: bool) -> float:
+    """The outputs' sum in A: the ideal Ir, or the reference's Ir and the replica's current from the hand models."""
+    if not driven:
+        return report["ir_ua"] * 1e-6
+    hand = report["gate"]["hand"]
+    if corner not in hand:
+        raise SpecificationError(f"the sizing report gives no hand model of the driver at corner {corner}")
+    return (hand[corner]["ladder_ir_ua"] + hand[corner]["replica_ua"]) * 1e-6
+
+
+def _check_current(report: dict, iout, ioutb, folder: Path, ir: float) -> None:
+    """Refuse a sweep whose outputs do not add up to the expected sum at every code."""
     sense = -1.0 if report["polarity"] == "pmos" else 1.0
     sums = [sense * (a + b) for a, b in zip(iout, ioutb)]
 
@@ -146,20 +176,34 @@ def _check_current(report: dict, iout, ioutb, folder: Path) -> None:
     # Check the mean against Ir
     missed = sum(sums) / len(sums) - ir
     if abs(missed) > MISSED_SHARE * ir:
-        raise SweepError(f"the outputs miss Ir {report['ir_ua']:g} uA by {missed * 1e6:+.3f} uA on average, "
+        raise SweepError(f"the outputs miss {ir * 1e6:.3f} uA by {missed * 1e6:+.3f} uA on average, "
                          f"so the ladder or the bench is wrong (see {folder / ngspice.LOG})")
 
 
-def run(report_path: str | Path, netlist: str | Path, specification: Specification,
-        runs_folder: str | Path, names: list[str] | None = None) -> list[CornerResult]:
-    """Sweep every code at each named corner, one ngspice process a corner, and measure each."""
-    report = load_report(report_path)
-    netlist = Path(netlist)
+def _check_netlist(netlist: Path, cell: str) -> None:
     if not netlist.is_file():
         raise DesignError(f"{netlist}: the netlist to sweep is missing")
-    if not re.search(rf"^\s*\.subckt\s+{re.escape(report['cell'])}\s",
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s",
                      files.read_bytes(netlist).decode("utf-8", errors="replace"), re.I | re.M):
-        raise DesignError(f"{netlist}: no subcircuit {report['cell']}")
+        raise DesignError(f"{netlist}: no subcircuit {cell}")
+
+
+def run(report_path: str | Path, netlist: str | Path, specification: Specification,
+        runs_folder: str | Path, names: list[str] | None = None,
+        blocks: tuple[Path, Path] | None = None) -> list[CornerResult]:
+    """Sweep every code at each named corner, one ngspice process a corner, and measure each.
+
+    blocks names the netlists of the reference and the driver, to make Ir and the gate line with them.
+    """
+    report = load_report(report_path)
+    netlist = Path(netlist)
+    _check_netlist(netlist, report["cell"])
+    if blocks is not None:
+        if "reference" not in report or "gate" not in report:
+            raise DesignError(f"{report_path}: the report holds no reference or no gate-line driver")
+        blocks = (Path(blocks[0]), Path(blocks[1]))
+        for path, key in zip(blocks, ("reference", "gate")):
+            _check_netlist(path, report[key]["cell"])
     program = ngspice.find()
 
     # Pick the corners
@@ -172,7 +216,7 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
     corners = [known[name] for name in dict.fromkeys(names)] if names else list(specification.corners)
 
     # Write every deck before any run starts, so that a fault leaves no ngspice running
-    decks = [(corner, deck(report, netlist, corner)) for corner in corners]
+    decks = [(corner, deck(report, netlist, corner, blocks)) for corner in corners]
     spiceinit = ngspice.spiceinit()
     folders = runs.prepare_all(runs_folder, [corner.name for corner in corners], "sweep")
 
@@ -194,7 +238,8 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
                 table = read_sweep(folder / DATA, report["bits"], COLUMNS)
                 iout = table[COLUMNS[0]]
                 linearity = measure(iout)
-                _check_current(report, iout, table[COLUMNS[1]], folder)
+                _check_current(report, iout, table[COLUMNS[1]], folder,
+                               expected_sum(report, corner.name, blocks is not None))
             except (SweepError, ngspice.RunError) as e:
                 failures.append(f"{corner.name}: {e}")
                 print(f"sweep: {corner.name}: failed: {e}", flush=True)
