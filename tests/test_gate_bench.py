@@ -1,0 +1,186 @@
+"""Gate bench tests."""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ditto_rung import sweep
+from ditto_rung.benchfigures import FigureError, gate_targets, line_settle_time, read_figures
+from ditto_rung.corners import Corner
+from ditto_rung.report import load_report
+
+ROOT = Path(__file__).resolve().parents[1]
+POST = ROOT / "benches" / "gate_post.py"
+
+LEVEL = 0.72
+TOLERANCE_MV = 5.0
+
+RUN_LOG = f"""
+pd_na = 3.1
+hold_v = 0.2
+level_v = {LEVEL}
+quiescent_ua = 8.8
+iout_ua = 42.25
+droop_mv = 139.0
+"""
+
+
+def report(folder, **changes):
+    """A sizing report with only what the gate bench reads."""
+    data = {"v_hold": 0.2, "gate_line": {"volts": {"tt": 0.7216}},
+            "gate": {"tolerance_mv": TOLERANCE_MV, "hand": {"tt": {"level_v": 0.7215}}}}
+    for key, value in changes.items():
+        data[key] = value
+    path = folder / "sizing.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def trace(run, line, iout_entry_s=1.2e-6):
+    """A line that enters its level's band as given, and iout that settles at iout_entry_s."""
+    rows = ["time vg_v iout_trace_ua"]
+    for t, v in line:
+        current = 42.25 if t >= iout_entry_s else 0.0
+        rows.append(f"{t:.9e} {v:.9e} {current:.9e}")
+    (run / "gate_vg.txt").write_text("\n".join(rows) + "\n")
+
+
+def fake_run(folder, text=RUN_LOG):
+    run = folder / "run"
+    run.mkdir(exist_ok=True)
+    (run / "run.log").write_text(text)
+    return run
+
+
+def run_post(run, report_path, corner="tt"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_CORNER=corner)
+    return subprocess.run([sys.executable, str(POST), str(report_path)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+# Line settling against its tolerance
+
+@pytest.mark.parametrize("miss_mv, settles", [(4.9, True), (5.1, False)])
+def test_line_settle_edge(miss_mv, settles):
+    # A line that sits just inside or just past the tolerance from 1.5 us on
+    times = [0.0, 1.0e-6, 1.5e-6, 5.9e-6]
+    values = [0.0, 0.0, LEVEL + miss_mv * 1e-3, LEVEL + miss_mv * 1e-3]
+    found = line_settle_time(times, values, LEVEL, TOLERANCE_MV * 1e-3, 1.0e-6)
+    expected = 0.5e-6 * (LEVEL - TOLERANCE_MV * 1e-3) / (LEVEL + miss_mv * 1e-3) if settles else 4.9e-6
+    assert found == pytest.approx(expected, rel=1e-6)
+    print(f"gate bench: a line {miss_mv} mV off its level settles in {found * 1e6:.4f} us")
+
+
+def test_line_that_leaves_again():
+    # The line enters, overshoots past the band, and enters again at 3 us
+    times = [0.0, 1.0e-6, 1.5e-6, 2.0e-6, 2.5e-6, 3.0e-6, 5.9e-6]
+    values = [0.0, 0.0, LEVEL, LEVEL + 0.02, LEVEL + 0.02, LEVEL, LEVEL]
+    found = line_settle_time(times, values, LEVEL, TOLERANCE_MV * 1e-3, 1.0e-6)
+    entry = 2.5e-6 + 0.5e-6 * (0.02 - 0.005) / 0.02
+    assert found == pytest.approx(entry - 1.0e-6, rel=1e-6)
+    print(f"gate bench: a line that overshoots settles from its last entry, {found * 1e6:.4f} us")
+
+
+@pytest.mark.parametrize("level, tolerance", [(0.0, 0.005), (LEVEL, 0.0), (LEVEL, LEVEL), (float("nan"), 0.005)])
+def test_line_settle_refuses(level, tolerance):
+    with pytest.raises(FigureError):
+        line_settle_time([0.0, 1e-6, 2e-6], [0.0, 0.5, 0.7], level, tolerance, 0.0)
+    print(f"gate bench: a level of {level} V with a tolerance of {tolerance} V is refused")
+
+
+# Targets from the report
+
+def test_targets_from_report(tmp_path):
+    found = gate_targets(report(tmp_path), "tt")
+    assert (found.v_hold, found.tolerance_mv, found.level_v, found.line_v) == (0.2, 5.0, 0.7215, 0.7216)
+    crossing = gate_targets(report(tmp_path), "tt_bcs")
+    assert crossing.level_v is None and crossing.line_v is None
+    print("gate bench: the report gives the level and the line at tt and neither at a crossing")
+
+
+@pytest.mark.parametrize("case", ["no gate", "no tolerance", "zero tolerance", "not json", "no corner"])
+def test_targets_refused(tmp_path, case):
+    path = report(tmp_path)
+    corner = "tt"
+    if case == "no gate":
+        path = report(tmp_path, gate=None)
+    elif case == "no tolerance":
+        path = report(tmp_path, gate={"hand": {}})
+    elif case == "zero tolerance":
+        path = report(tmp_path, gate={"tolerance_mv": 0.0, "hand": {}})
+    elif case == "not json":
+        path.write_text("{")
+    else:
+        corner = ""
+    with pytest.raises(FigureError):
+        gate_targets(path, corner)
+    print(f"gate bench: a report with {case} is refused")
+
+
+# Post script
+
+def test_post_prints(tmp_path):
+    run = fake_run(tmp_path)
+    trace(run, [(0.0, 0.0), (1.0e-6, 0.0), (1.4e-6, LEVEL), (5.9e-6, LEVEL), (10e-6, LEVEL)])
+    result = run_post(run, report(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = read_figures(result.stdout, ["settle_us", "iout_settle_us", "level_err_mv", "line_err_mv"])
+    expected = (1.4e-6 - 1.001e-6) * (1 - 0.4e-6 / (1.4e-6 - 1.0e-6) * TOLERANCE_MV * 1e-3 / LEVEL)
+    assert figures["settle_us"] == pytest.approx(expected * 1e6, rel=1e-3)
+    assert figures["level_err_mv"] == pytest.approx(-1.5)
+    assert figures["line_err_mv"] == pytest.approx(-1.6)
+    print(f"gate post: settle_us {figures['settle_us']:g}, level_err_mv {figures['level_err_mv']:g}")
+
+
+def test_post_never_settles(tmp_path):
+    # A line that stays 20 mV high gives the whole window
+    run = fake_run(tmp_path)
+    trace(run, [(0.0, 0.0), (1.0e-6, 0.0), (1.4e-6, LEVEL + 0.02), (5.9e-6, LEVEL + 0.02)])
+    result = run_post(run, report(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = read_figures(result.stdout, ["settle_us"])
+    assert figures["settle_us"] == pytest.approx(4.899, abs=1e-3)
+    print("gate post: a line that never enters its band gives the window, 4.899 us")
+
+
+@pytest.mark.parametrize("case", ["missing trace", "garbled trace", "missing figure", "other hold"])
+def test_post_refuses(tmp_path, case):
+    text = RUN_LOG
+    if case == "missing figure":
+        text = text.replace(f"level_v = {LEVEL}\n", "")
+    if case == "other hold":
+        text = text.replace("hold_v = 0.2", "hold_v = 0.25")
+    run = fake_run(tmp_path, text)
+    if case != "missing trace":
+        trace(run, [(0.0, 0.0), (1.0e-6, 0.0), (1.4e-6, LEVEL), (5.9e-6, LEVEL)])
+    if case == "garbled trace":
+        path = run / "gate_vg.txt"
+        path.write_text(path.read_text().replace(f"{LEVEL:.9e}", "x", 1))
+    result = run_post(run, report(tmp_path))
+    assert result.returncode != 0 and "settle_us" not in result.stdout
+    print(f"gate post: a run with a {case} exits {result.returncode}: {result.stderr.strip()}")
+
+
+# Sweep with the reference and the driver
+
+def test_driven_sweep_deck():
+    path = ROOT / "build" / "sizing" / "rung_ladder8.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make views")
+    loaded = load_report(path)
+    corner = Corner("tt", "tt", 1.2, 27.0, "typ", "typ")
+    text = sweep.deck(loaded, "ladder.spice", corner, (Path("bias.spice"), Path("gate.spice")))
+    assert "Vvg" not in text and "Iref" not in text
+    assert "Xreference iref nbias vg pd vdd 0 rung_bias" in text
+    assert "Xgate vg ioutb nbias pd vdd 0 rung_gate" in text
+    assert "Vpd pd 0 0" in text
+    ideal = sweep.deck(loaded, "ladder.spice", corner)
+    assert "Vvg vg 0" in ideal and "Xgate" not in ideal
+    hand = loaded["gate"]["hand"]["tt"]
+    assert sweep.expected_sum(loaded, "tt", True) == pytest.approx((hand["ladder_ir_ua"] + hand["replica_ua"]) * 1e-6)
+    assert sweep.expected_sum(loaded, "tt", False) == pytest.approx(loaded["ir_ua"] * 1e-6)
+    print("gate bench: the driven sweep holds the reference and the driver in place of the ideal sources")
