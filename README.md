@@ -1,6 +1,6 @@
 # ditto-rung
 
-ditto-rung sizes, netlists, lays out and signs off MOS-only current-mode R-2R ladder DACs on the IHP SG13G2 PDK. It uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos and the rppd resistor, and draws every block from the kit's SG13_dev PCells. The first blocks are `rung_ladder8`, the 8-bit ladder with its switch drivers, and `rung_bias`, the power-down reference that feeds it.
+ditto-rung sizes, netlists, lays out and signs off MOS-only current-mode R-2R ladder DACs on the IHP SG13G2 PDK. It uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos and the rppd resistor, and draws every block from the kit's SG13_dev PCells. The first blocks are `rung_ladder8`, the 8-bit ladder with its switch drivers, `rung_bias`, the power-down reference that feeds it, and `rung_gate`, the driver that makes the ladder's gate line.
 
 ## Set-up and use
 
@@ -34,8 +34,8 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 | fit | `ditto-rung fit --limits signoff/rung_dac8.limits.toml --runs build/fit -o designs/process_fit.csv` | the process fit table of both device kinds at every corner, committed |
 | reference-fit | `make reference-fit`, which runs `ditto-rung reference-fit designs/rung_ladder8.toml --corners signoff/reference_study.toml --runs build/reference_fit -o designs/reference_fit.csv` | the single-device fit of the reference's nmos, pmos and rppd at every corner, committed |
 | size | `ditto-rung size designs/rung_ladder8.toml -o build/sizing/rung_ladder8.json` | sizing report with every device of the ladder and the reference, its kind, W, L, fingers and nets, the gate line of each corner, the predicted linearity against the budgets and the reference's hand model |
-| netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS; with `--view kit-lvs`, the view that the kit's KLayout LVS reads; with `--cell rung_bias`, the reference |
-| layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells; with `--cell rung_bias`, the reference |
+| netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS; with `--view kit-lvs`, the view that the kit's KLayout LVS reads; with `--cell rung_bias` or `--cell rung_gate`, the reference or the gate-line driver |
+| layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells; with `--cell rung_bias` or `--cell rung_gate`, the reference or the gate-line driver |
 | resistors | `ditto-rung resistors build/gds/rung_bias.gds --report build/sizing/rung_ladder8.json --cell rung_bias` | each drawn rppd body's length and width against the sizing report |
 | rules | `ditto-rung rules build/gds/rung_ladder8.gds --cell rung_ladder8 -o build/rules/rung_ladder8.json` | the worst margin of LU.b and of the spacing beside wide lines on each metal, from the project's own measurement |
 | extract | `ditto-rung extract build/gds/rung_ladder8.gds build/netlist/rung_ladder8.spice -o build/rc/rung_ladder8.spice` | flat netlist with the devices, wire resistance and capacitance to the substrate, which signoff signs off on |
@@ -107,7 +107,21 @@ A body tie sits just right of every other unit, and a Metal1 strap on the right 
 | port | direction | function |
 |---|---|---|
 | iref | output | Ir, sourced into the ladder's node 1 |
+| nbias | output | the core's NMOS gate, which biases `rung_gate` |
 | vg | output | the ladder's gate line, pulled to vss while pd is asserted |
+| pd | input | power-down, asserted high |
+| vdd | supply | 1.2 V nominal |
+| vss | supply | ground and substrate |
+
+## The gate-line driver cell
+
+`rung_gate` holds the ladder's gate line at v_hold plus the unit's VT plus an overdrive that tracks the reference's Ir. A replica of the ladder's unit, fed a copy of the reference core's current through an rppd level shift, sets the level, and an amplifier with a PMOS pass device holds vg at it. While pd is asserted it pulls vg to vss. The design file's [gate] table sizes it, and the size step writes it into the same report as the ladder. doc/gate.md gives the schematic, the equations, the benches and their figures.
+
+| port | direction | function |
+|---|---|---|
+| vg | output | the ladder's gate line |
+| ioutb | input | the replica's source, held at v_hold by the receiver with the ladder's ioutb |
+| nbias | input | the reference core's NMOS gate |
 | pd | input | power-down, asserted high |
 | vdd | supply | 1.2 V nominal |
 | vss | supply | ground and substrate |

@@ -7,7 +7,8 @@
 | port | direction | function |
 |---|---|---|
 | iref | output | Ir, sourced into the ladder's node 1 |
-| vg | output | the ladder's gate line, pulled to vss while pd is asserted. Its driver comes with the top block |
+| nbias | output | the core's NMOS gate, which biases the gate-line driver `rung_gate` |
+| vg | output | the ladder's gate line, pulled to vss while pd is asserted. `rung_gate` drives it while pd is low |
 | pd | input | power-down, asserted high |
 | vdd | supply | 1.2 V nominal |
 | vss | supply | ground and substrate |

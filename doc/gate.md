@@ -1,0 +1,143 @@
+# The gate-line driver
+
+`rung_gate` makes the ladder's gate line vg on chip. A replica of the ladder's unit, biased from the reference, sets the level, and an amplifier with a PMOS pass device holds vg at it. The level tracks the reference's Ir, so that the ladder stays at the same share of its pinch-off current at every corner. While pd is asserted, the driver pulls vg to vss and draws only leakage. The size step sizes it from the [gate] table of designs/rung_ladder8.toml and writes it into the same sizing report as the ladder and the reference.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vg | output | the ladder's gate line, held at the level while pd is low and at vss while pd is high |
+| ioutb | input | the replica's source. The receiver holds it at v_hold, and the replica's current is counted in ioutb's figures |
+| nbias | input | the reference core's NMOS gate, from the port of the same name on `rung_bias` |
+| pd | input | power-down, asserted high |
+| vdd | supply | 1.2 V nominal |
+| vss | supply | ground and substrate |
+
+## Schematic
+
+The diagram shows one device of each repeated group. Each sink is a stack of eight devices of the reference pair's size in series, with every gate on nbias.
+
+```
+                                     vdd
+          +-----------+-----------+---+----------+-----------+
+          |           |           |              |           |
+    [source_diode] [source x4] [load_diode]  [load_out]   [pass]
+     gate=drain pbias gate pbias gate=drain mirror gate mirror gate drive
+          |           |           |              |           |
+        pbias       level       mirror         drive         vg --+-- to the ladder
+          |           |           |              |           |    |
+   [sink_replica]  [shift x6]  [input_line]  [input_level]  [sink_bleed]
+     gate nbias       |         gate vg      gate level     gate nbias
+          |        replica        |              |           |
+         vss          |           +---- tail ----+          vss
+                  [replica]             |
+                gate=drain replica  [sink_tail x2]
+                      |              gate nbias
+                    ioutb               |
+                                       vss
+
+   power-down: invert_p and invert_n make pdb from pd, drive_off and bias_off pull drive and
+   pbias to vdd while pdb is low, and clamp pulls vg to vss while pd is high
+```
+
+The devices, as the committed design file sizes them and the sizing report lists them:
+
+| device | role | model | W, µm | L, µm | fingers | drain | gate | source | body |
+|---|---|---|---|---|---|---|---|---|---|
+| sink_replica_1 to _8 | replica sink, a stack | sg13_lv_nmos | 4 | 2 | 1 | pbias to vss | nbias | | vss |
+| sink_tail1_1 to sink_tail2_8 | amplifier tail, two stacks | sg13_lv_nmos | 4 | 2 | 1 | tail to vss | nbias | | vss |
+| sink_bleed_1 to _8 | line bleed, a stack | sg13_lv_nmos | 4 | 2 | 1 | vg to vss | nbias | | vss |
+| source_diode | replica mirror, diode | sg13_lv_pmos | 2 | 1 | 1 | pbias | pbias | vdd | vdd |
+| source1 to source4 | replica mirror | sg13_lv_pmos | 2 | 1 | 1 | level | pbias | vdd | vdd |
+| shift1 to shift6 | level shift, rppd | rppd | 1 | 42.63 | | level to replica | | | vss |
+| replica | replica of the ladder's unit, diode | sg13_lv_nmos | 36 | 3.7 | 4 | replica | replica | ioutb | vss |
+| replicadummy1, 2 | dummies | sg13_lv_nmos | 36 | 3.7 | 4 | vss | vss | vss | vss |
+| input_line | amplifier input | sg13_lv_nmos | 2 | 1 | 1 | mirror | vg | tail | vss |
+| input_level | amplifier input | sg13_lv_nmos | 2 | 1 | 1 | drive | level | tail | vss |
+| load_diode | amplifier load, diode | sg13_lv_pmos | 2 | 1 | 1 | mirror | mirror | vdd | vdd |
+| load_out | amplifier load | sg13_lv_pmos | 2 | 1 | 1 | drive | mirror | vdd | vdd |
+| pass | pass device | sg13_lv_pmos | 2 | 0.5 | 1 | vg | drive | vdd | vdd |
+| invert_p, invert_n | pd inverter | both | 0.5 | 0.13 | 1 | pdb | pd | vdd or vss | vdd or vss |
+| drive_off | pass switch | sg13_lv_pmos | 0.5 | 0.13 | 1 | drive | pdb | vdd | vdd |
+| bias_off | mirror switch | sg13_lv_pmos | 0.5 | 0.13 | 1 | pbias | pdb | vdd | vdd |
+| clamp | line clamp | sg13_lv_nmos | 2 | 0.13 | 1 | vg | pd | vss | vss |
+
+`ditto-rung netlist build/sizing/rung_ladder8.json --cell rung_gate` writes the subcircuit, each repeated device as its own instance.
+
+## Operation
+
+With pd low, each sink copies the reference's core branch over the stack's length, so that one sink carries an eighth of it. source_diode takes the replica sink's current, and the four sources copy it into the replica branch. That current flows through the six shift segments and the replica unit into ioutb. The replica is a diode with its source at v_hold, so the node replica sits at v_hold plus the unit's VT with the body effect, plus a small weak-inversion term. The shift adds its drop, and the node level is the target of the line:
+
+    level = VG(replica unit, diode, I_replica, VS = v_hold) + I_replica R_shift
+
+The amplifier compares vg with level. When vg is low, input_level takes more of the tail and pulls drive down, and the pass device sources current into vg. The pass device is driven from the amplifier alone, so its pull-up is not limited by a bias current. While vg charges, it can deliver far more than its quiescent current, and the 40 pF of the line set the loop's dominant pole. sink_bleed draws a small constant current from vg, which keeps the pass device conducting and pulls the line back after an overshoot.
+
+With pd high, invert_p and invert_n drive pdb low. drive_off pulls drive to vdd and turns the pass device off, bias_off turns off the replica's sources, and clamp pulls vg to vss, which turns off every ladder unit and every switch driver. The reference's clamp holds nbias at vss at the same time, so every sink is off.
+
+### How the level tracks the corners
+
+A fixed overdrive above VT would keep the ladder's resistance near its typical value, but the ladder's pinch-off current moves with µCox and the reference's Ir moves with the corner. At ff_hot the reference gives 131.7 µA, and the ladder sized for 85 µA at a 0.3 V overdrive pinches off at 119 µA.
+
+The driver takes its overdrive from the shift's drop instead. Its current is a copy of the reference core, and the shift is rppd like the core's source resistor, so the drop is a fixed share of the core's own overdrive. The core is a beta multiplier, whose current goes as 1 / (µCox R²), so the drop goes as 1 / (µCox R). The ladder's pinch-off current goes as µCox times the square of the overdrive, so the ratio of the reference's Ir to the ladder's pinch-off current stays near its typical value at every corner. The cost is a line that rises with temperature, and with it the gate current of the units.
+
+The size step sizes the shift so that the line sits at the sizing's gate line at tt, v_hold + VT + overdrive_v. The table gives the hand model at each corner and the ladder's prediction at the line that it makes, with the reference's Ir at that corner. Beside it stands the ladder with the fixed 0.3 V overdrive at the same Ir. Made by `make views`, which runs `ditto-rung size designs/rung_ladder8.toml`.
+
+| corner | level, V | overdrive, V | replica, µA | driver, µA | reference's Ir, µA | Ir over pinch-off, driven | Ir over pinch-off, fixed line | gate-current DNL, driven, LSB | gate-current DNL, fixed line, LSB |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.722 | 0.300 | 4.41 | 8.81 | 85.0 | 0.503 | 0.503 | −0.034 | −0.034 |
+| ss_cold | 0.678 | 0.180 | 2.63 | 5.29 | 50.5 | 0.509 | 0.192 | −0.005 | −0.016 |
+| ff_hot | 0.792 | 0.443 | 6.81 | 13.56 | 131.7 | 0.508 | pinches off | −0.247 | pinches off |
+
+The driver's current counts the replica's, which leaves through ioutb. The gate-current DNL is the network model's term alone, without mismatch, wiring or the hold difference.
+
+The driven line keeps Ir at 0.503 to 0.509 of the pinch-off current at all three corners, where the fixed line would give 0.192 at ss_cold and pinch off at ff_hot. At ff_hot the line sits 0.143 V above the fixed one, and the units' gate current costs 0.247 LSB of DNL at 131.7 µA, against 0.118 LSB for the fixed line at 85 µA in the ladder's own prediction. The unit study chose the unit against the fixed line. Choosing it again against the driven line and the reference's Ir at each corner is left to the study of the unit.
+
+### Tolerance of the level
+
+The ladder's division does not depend on vg as long as every unit sees the same line, so a small error of the level moves only the gate current and the unit's resistance. The size step steps the line by 5 mV either way at each corner and finds how far the ladder's predicted worst DNL and INL move. It takes as the tolerance the band in which neither moves by more than 0.01 LSB at any corner. The gate current grows fastest at ff_hot, which gives a tolerance of 5.19 mV there. The bench times the line into that band.
+
+## Sizing
+
+### Design file
+
+The [gate] table of the design file holds these keys:
+
+| key | meaning |
+|---|---|
+| sink_stack | pair devices in series in each sink, 1 to 16 |
+| source_ratio | replica sources over source_diode, 1 to 16 |
+| tail_sinks | sinks in the amplifier's tail, 1 to 8 |
+| dummies | dummy units at each end of the replica, 0 to 2 |
+| resistor_segments | rppd segments of the shift, 1 to 16. The size step sets their length |
+| source, input, pass, switch, clamp | each device's size as {w_um, l_um, fingers}, within the kit's PCell limits |
+
+The sinks take the reference pair's size and the replica the ladder's unit, from their own tables. The shift takes the reference resistor's width, for which the fit holds rppd. The table needs a [reference] table and a tracking gate line.
+
+### Equations
+
+The hand model uses the EKV law and the single-device fit of the reference, described in The power-down reference. The fit also sweeps one ladder unit as a diode and with its drain held, so that the replica has its own fitted law. A stack of pair devices takes the pair's law with its specific current over the stack's count. The model holds each sink's drain at the pair diode's potential, since the fit's drain term overstates how far a saturated pair device follows its drain.
+
+At each corner the model settles the replica branch, the amplifier's tail and the bleed, and checks every device of the current paths for room above saturation:
+
+| device | room |
+|---|---|
+| replica sink | vdd − VSG(source_diode) − its saturation voltage |
+| replica sources | vdd − level − their saturation voltage |
+| amplifier tail | tail − its saturation voltage |
+| amplifier inputs | the lower of mirror and drive, less tail, less their saturation voltage |
+| amplifier output load | vdd − drive − its saturation voltage |
+| bleed sink | level − its saturation voltage |
+
+### What the size step refuses
+
+The size step exits with status 2 and writes nothing when:
+
+- the reference fit holds no ladder unit (run `make reference-fit`),
+- no shift between 1 kΩ and 1 MΩ puts the line at the sizing's gate line at tt,
+- a shift segment would be shorter than the kit's minimum,
+- at any corner of the specification a device of the driver has no room above saturation, so that the driver cannot reach its level within that corner's supply. The message names the corner and the device,
+- the ladder pinches off at the driver's line with the reference's Ir at any corner.
+
+### Supply budget
+
+The driver's current joins the reference core and Ir in the size step's active-current check. At tt the three draw 112.3 µA against the design's 105 µA, so the check is not met, and the report says so. The reference's spread and the supply rows are the reference study's to close.
