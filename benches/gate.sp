@@ -20,6 +20,10 @@ Vmsb d7 0 pwl(0 {vdd} 6u {vdd} 6.002u 0 8u 0 8.002u {vdd})
 .control
 set num_threads=1
 
+* Shunt every node with 1 Tohm, since with pd asserted the ladder's nodes float on leakage alone and
+* the cold operating point lands off its currents by some 100 nA without; the shunts draw about 1 pA a node
+option rshunt=1e12
+
 * Take the currents with pd asserted
 op
 let pd_na = -i(vddgate) * 1e9
