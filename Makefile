@@ -101,12 +101,14 @@ kit-lvs: $(LAYOUTS) $(KIT_VIEWS)
 	done
 
 # Hold each drawn rppd body to the length and width of the sizing report
-resistors: $(BUILD)/gds/$(REFERENCE).gds $(REPORT)
-	$(DITTO) resistors $< --report $(REPORT) --cell $(REFERENCE)
+resistors: $(BUILD)/gds/$(REFERENCE).gds $(BUILD)/gds/$(GATE).gds $(REPORT)
+	@for cell in $(REFERENCE) $(GATE); do \
+		$(DITTO) resistors $(BUILD)/gds/$$cell.gds --report $(REPORT) --cell $$cell || exit $$?; \
+	done
 
 # Measure latch-up reach and the spacing beside wide lines on every cell, failing on a violation
-rules: $(LAYOUTS) $(BUILD)/gds/$(REFERENCE).gds
-	@for cell in $(CELLS) $(REFERENCE); do \
+rules: $(LAYOUTS) $(BUILD)/gds/$(REFERENCE).gds $(BUILD)/gds/$(GATE).gds
+	@for cell in $(CELLS) $(REFERENCE) $(GATE); do \
 		$(DITTO) rules $(BUILD)/gds/$$cell.gds --cell $$cell -o $(BUILD)/rules/$$cell.json || exit $$?; \
 	done
 

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ditto_rung import kit  # noqa: E402
 from ditto_rung.canvas import TilerError  # noqa: E402
 from ditto_rung.bias_placement import BiasPlacement  # noqa: E402
+from ditto_rung.gate_placement import GatePlacement  # noqa: E402
 from ditto_rung.ladder_placement import LadderPlacement  # noqa: E402
 
 
@@ -22,6 +23,8 @@ def placements(report):
     found = {report["cell"]: LadderPlacement}
     if "reference" in report:
         found[report["reference"]["cell"]] = BiasPlacement
+    if "gate" in report:
+        found[report["gate"]["cell"]] = GatePlacement
     return found
 
 

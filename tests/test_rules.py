@@ -462,3 +462,14 @@ def test_committed_reference_holds(report_path, tmp_path, capsys):
     assert status == 0, out
     assert "rules: LU.b on Activ: worst margin" in out
     print("rules: the committed reference holds every rule")
+
+
+def test_committed_gate_driver_holds(report_path, tmp_path, capsys):
+    gds = tmp_path / "rung_gate.gds"
+    assert main(["layout", str(report_path), "--cell", "rung_gate", "-o", str(gds)]) == 0
+    status = main(["rules", str(gds), "--cell", "rung_gate"])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert "rules: LU.b on Activ: worst margin" in out
+    assert "rules: M3.e on Metal3: worst margin" in out
+    print("rules: the committed gate-line driver holds every rule")

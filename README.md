@@ -1,6 +1,6 @@
 # ditto-rung
 
-ditto-rung sizes, netlists, lays out and signs off MOS-only current-mode R-2R ladder DACs on the IHP SG13G2 PDK. It uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos and the rppd resistor, and draws every block from the kit's SG13_dev PCells. The first blocks are `rung_ladder8`, the 8-bit ladder with its switch drivers, and `rung_bias`, the power-down reference that feeds it.
+ditto-rung sizes, netlists, lays out and signs off MOS-only current-mode R-2R ladder DACs on the IHP SG13G2 PDK. It uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos and the rppd resistor, and draws every block from the kit's SG13_dev PCells. The first blocks are `rung_ladder8`, the 8-bit ladder with its switch drivers, `rung_bias`, the power-down reference that feeds it, and `rung_gate`, the driver of the ladder's gate line.
 
 ## Set-up and use
 
@@ -23,7 +23,7 @@ To use the command line without `.ci/run`, make the environment and install the 
 
 You can also run every step as `python3 -m ditto_rung.cli COMMAND` from the clone's root, which runs that clone's code without any installation once numpy, matplotlib and klayout are there.
 
-`make test` builds every netlist and layout from source, runs pytest, runs the kit's KLayout LVS on the ladder, holds the reference's drawn rppd body to the sizing report, measures LU.b and the spacing beside wide lines on both cells, models the INL profiles, runs the ladder's linearity sweep on both extractions and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
+`make test` builds every netlist and layout from source, runs pytest, runs the kit's KLayout LVS on the ladder, holds the drawn rppd bodies of the reference and the gate-line driver to the sizing report, measures LU.b and the spacing beside wide lines on every cell, models the INL profiles, runs the ladder's linearity sweep on both extractions and runs `signoff run signoff/rung_dac8.toml` whole. It then prints signoff/pending and repeats signoff's verdict after the list, as the last line of the recipe. It keeps signoff's output in build/signoff.log and exits with signoff's status, so it fails when signoff fails. If signoff prints no verdict, `make test` says so and fails.
 
 ## The flow
 
@@ -34,8 +34,8 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 | fit | `ditto-rung fit --limits signoff/rung_dac8.limits.toml --runs build/fit -o designs/process_fit.csv` | the process fit table of both device kinds at every corner, committed |
 | reference-fit | `make reference-fit`, which runs `ditto-rung reference-fit designs/rung_ladder8.toml --corners signoff/reference_study.toml --runs build/reference_fit -o designs/reference_fit.csv` | the single-device fit of the reference's nmos, pmos and rppd at every corner, committed |
 | size | `ditto-rung size designs/rung_ladder8.toml -o build/sizing/rung_ladder8.json` | sizing report with every device of the ladder and the reference, its kind, W, L, fingers and nets, the gate line of each corner, the predicted linearity against the budgets and the reference's hand model |
-| netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS; with `--view kit-lvs`, the view that the kit's KLayout LVS reads; with `--cell rung_bias`, the reference |
-| layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells; with `--cell rung_bias`, the reference |
+| netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS; with `--view kit-lvs`, the view that the kit's KLayout LVS reads; with `--cell rung_bias`, the reference; with `--cell rung_gate`, the gate-line driver |
+| layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells; with `--cell rung_bias`, the reference; with `--cell rung_gate`, the gate-line driver |
 | resistors | `ditto-rung resistors build/gds/rung_bias.gds --report build/sizing/rung_ladder8.json --cell rung_bias` | each drawn rppd body's length and width against the sizing report |
 | rules | `ditto-rung rules build/gds/rung_ladder8.gds --cell rung_ladder8 -o build/rules/rung_ladder8.json` | the worst margin of LU.b and of the spacing beside wide lines on each metal, from the project's own measurement |
 | extract | `ditto-rung extract build/gds/rung_ladder8.gds build/netlist/rung_ladder8.spice -o build/rc/rung_ladder8.spice` | flat netlist with the devices, wire resistance and capacitance to the substrate, which signoff signs off on |
@@ -112,6 +112,10 @@ A body tie sits just right of every other unit, and a Metal1 strap on the right 
 | vdd | supply | 1.2 V nominal |
 | vss | supply | ground and substrate |
 
+## The gate-line driver cell
+
+`rung_gate` holds the ladder's gate line vg at the level of a replica of the ladder's unit, shifted up by an rppd resistor, and clamps it to vss while pd is asserted. The design file's [gate] table sizes it, and the size step writes it into the same report as the ladder. doc/gate.md gives its ports, its layout and its sign-off.
+
 ## Linearity sweep
 
 `make ladder-sweep` extracts the ladder with `signoff extract` and with the own extractor, and runs all 256 codes of each extracted netlist and of the schematic at each corner of the specification, with an ideal Ir into iref, vg at the gate line that the sizing report gives for the corner and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits, and then the largest code-by-code difference of each extracted sweep from the schematic's. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench and the command. `make ladder-wiring` reruns both extracted sweeps with the wiring of one net at a time, at every corner. A compare command that reads a missing or garbled sweep table exits 2. doc/ladder.md gives the latest results of both.
@@ -126,7 +130,7 @@ The size step checks the design file's unit against the budgets of the design's 
 
 ## Sign-off
 
-signoff/rung_dac8.toml includes the locked specification in signoff/rung_dac8.limits.toml and lists each drawn cell. It points the ladder at the own extracted netlist, build/rc/rung_ladder8.spice, so that signoff's pex check and its benches use it. The reference is signed off on Magic's extraction, since the own extractor does not know rppd yet. The benches reference_op and start hold rung_bias until the top block exists. doc/extraction.md describes the extractor and compares it with Magic. Run `make signoff`, or `signoff run signoff/rung_dac8.toml` from the project root. The last line of signoff's output is its verdict:
+signoff/rung_dac8.toml includes the locked specification in signoff/rung_dac8.limits.toml and lists each drawn cell. It points the ladder at the own extracted netlist, build/rc/rung_ladder8.spice, so that signoff's pex check and its benches use it. The reference and the gate-line driver are signed off on Magic's extraction, since the own extractor does not know rppd yet. The benches reference_op and start hold rung_bias until the top block exists. doc/extraction.md describes the extractor and compares it with Magic. Run `make signoff`, or `signoff run signoff/rung_dac8.toml` from the project root. The last line of signoff's output is its verdict:
 
 | verdict | exit status | meaning |
 |---|---|---|
@@ -138,6 +142,6 @@ signoff/rung_dac8.toml includes the locked specification in signoff/rung_dac8.li
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 as well, so a zero exit status alone does not mean that the design is signed off. signoff/pending lists every row that is not met yet and every cell, view and fault that is not built yet, each with its reason.
 
-Beside the sign-off, `make rules` measures the latch-up reach LU.b and the spacing beside wide lines on both cells with the project's own code. doc/rules.md gives the method, the kit's values that it reads and the worst margins of both cells.
+Beside the sign-off, `make rules` measures the latch-up reach LU.b and the spacing beside wide lines on every cell with the project's own code. doc/rules.md gives the method, the kit's values that it reads and the worst margins of each cell.
 
 The lock check compares the project's copies of the locked files with the specification's lock folder beside the project, and checks that signoff/rung_dac8.toml includes the locked limits. It compares only where that folder is there. In a checkout without it the check has nothing to judge, and a SIGNOFF PASS there says nothing about the lock. To refresh the locked files from the specification, run `rsync -rl --exclude pending ../shared/lock/ .` from the project root.

@@ -151,7 +151,7 @@ tests/test_reference.py compares the fit with second ngspice runs at biases that
 
 ## Layout
 
-The layout is drawn from SG13_dev PCells by the reference's own placement module on the shared drawing canvas. You build it with `make layouts` or `ditto-rung layout build/sizing/rung_ladder8.json --cell rung_bias -o build/gds/rung_bias.gds`. It is 110.87 µm wide and 60.00 µm tall, 6652 µm² in signoff's figure.
+The layout is drawn from SG13_dev PCells on the shared drawing canvas by the row placer of ditto_rung/row_placement.py, which the gate-line driver uses as well, with the rows that ditto_rung/bias_placement.py gives. You build it with `make layouts` or `ditto-rung layout build/sizing/rung_ladder8.json --cell rung_bias -o build/gds/rung_bias.gds`. It is 110.87 µm wide and 60.00 µm tall, 6652 µm² in signoff's figure.
 
 The devices stand in five rows, from the bottom:
 
@@ -165,7 +165,7 @@ The devices stand in five rows, from the bottom:
 
 The pair is common-centroid about pair1, and the output mirror about mirror1, mirror2 and sense. A ptap1 or ntap1 stands at both ends of each MOS row and after every 12 µm of row, well inside the 20 µm reach of rules LU.a and LU.b. One n-well covers rows 3 to 5 and reaches 1.5 µm past every ntap's buried layer.
 
-Each device takes its upper terminal and its gate up to the routing channel above its row on Metal2, and its lower terminal down to the channel below on Metal4. Each channel holds one Metal3 track for each net that it serves, and a Metal4 trunk left of the rows joins each net that two channels carry. The ports are labelled on the Metal4 trunks (vdd, vss, pd) and on the Metal3 tracks (iref, vg).
+Each device takes its upper terminal and its gate up to the routing channel above its row on Metal2, and its lower terminal down to the channel below on Metal4. Each channel holds one Metal3 track for each net that it serves, and a Metal4 trunk left of the rows joins each net that two channels carry. The ports are labelled on the Metal4 trunks (nbias, vdd, vss, pd) and on the Metal3 tracks (iref, vg).
 
 signoff's LVS does not compare resistor bodies, so `make resistors` measures the drawn rppd body, the PolyRes shape between its two GatPoly heads, with klayout.db and holds its length and width to the sizing report to within half the 5 nm grid. tests/test_resistors.py draws a body one grid step short, one long and one narrow, and a layout with no resistor, and each fails. tests/test_bias_layout.py checks that each length's total width in the GDS equals the report's, that every port is labelled, and that a changed header length and resistor length in the report reach the GDS.
 

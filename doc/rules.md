@@ -14,7 +14,7 @@ Without `--cell`, the command measures the layout's one top cell. It prints one 
 
 The margin is the measured space less the required space, or the reach less the largest distance to a tie, so a negative margin is a violation. The place is in um in the cell's coordinates. For LU.b it is the point farthest from any tie, and for a spacing rule it is the middle of the narrowest gap. A rule with nothing to judge, such as a layer without wide lines, says so and why, and never shows a margin. With `-o`, the command also writes the findings as JSON, one entry a rule with its status, required value, measured value, margin and place.
 
-`make rules` runs the command on both cells and writes build/rules/rung_ladder8.json and build/rules/rung_bias.json. `make test` runs it after pytest and fails on a violation.
+`make rules` runs the command on every cell and writes build/rules/rung_ladder8.json, build/rules/rung_bias.json and build/rules/rung_gate.json. `make test` runs it after pytest and fails on a violation.
 
 | exit status | meaning |
 |---|---|
@@ -34,7 +34,7 @@ LU.b requires every point of N+ Activ outside an n-well to lie within 20 µm of 
 | N+ Activ | Activ without pSD or nSD.block, outside NWell and PWell.block, with the channel under GatPoly included |
 | substrate tie | Activ under pSD, outside NWell and PWell.block |
 
-The deck also cuts the p-well by 1 nm along the edges of DigiSub. The measurement leaves that cut out, since neither cell draws DigiSub.
+The deck also cuts the p-well by 1 nm along the edges of DigiSub. The measurement leaves that cut out, since no cell draws DigiSub.
 
 The distance is Euclidean, to the nearest point of any tie, and the measurement finds its true maximum over every N+ area. It cuts each N+ rectangle along every tie edge that crosses it. Within one part, the distance to each tie then runs to one corner of the tie or to one of its sides, and neither has a peak inside the part. The farthest point of a part therefore lies at one of its corners, at a point of one of its edges where two ties are equally far, or at an inside point where three ties are equally far. The measurement solves for each such point and keeps the largest distance. It skips the ties that cannot be the nearest anywhere in a part, since no point of the part lies farther from a tie than its farthest corner does. A point exactly at the reach holds. The method takes Manhattan shapes only, and refuses an N+ area or a tie with a slanted edge. The solver lives in ditto_rung/reach.py, and the ladder's floorplan uses it too on the Activ and the ties that it predicts.
 
@@ -70,11 +70,11 @@ To find the worst margin, the measurement searches outward from just past the re
 
 `make rules` on the committed design gave these worst margins, each with its place in the cell.
 
-| rule | rung_ladder8 | rung_bias |
-|---|---|---|
-| LU.b | 0.132 µm at (0.000, -360.110) | 11.288 µm at (8.875, 12.050) |
-| M1.e | 0.590 µm at (16.955, -180.255) | not applicable, since no wide part is longer than 0.6 µm |
-| M3.e | 0.010 µm at (1.225, -304.500) | 0.310 µm at (43.625, 5.325) |
-| M4.e | 0.560 µm at (6.900, -169.325) | 0.560 µm at (-11.450, 33.100) |
+| rule | rung_ladder8 | rung_bias | rung_gate |
+|---|---|---|---|
+| LU.b | 0.132 µm at (0.000, -360.110) | 11.288 µm at (8.875, 12.050) | 6.951 µm at (10.915, 36.000) |
+| M1.e | 0.590 µm at (16.955, -180.255) | not applicable, since no wide part is longer than 0.6 µm | not applicable, since no wide part faces other metal over a run above 1 µm |
+| M3.e | 0.010 µm at (1.225, -304.500) | 0.310 µm at (43.625, 5.325) | 0.310 µm at (42.510, 4.375) |
+| M4.e | 0.560 µm at (6.900, -169.325) | 0.560 µm at (-11.450, 33.100) | 0.560 µm at (-4.450, 45.100) |
 
-Every other rule has nothing to judge in either cell: neither draws a line wider than 0.39 µm on Metal2 or Metal5, a line wider than 10 µm on any metal, or TopMetal2. The ladder's LU.b margin lies on the left edge of the N+ Activ at the bottom of the row, where two body ties on the right stand equally far. Its M3.e margin is a space of 0.25 µm beside a wide Metal3 line.
+Every other rule has nothing to judge in any of the cells: none draws a line wider than 0.39 µm on Metal2 or Metal5, a line wider than 10 µm on any metal, or TopMetal2. The ladder's LU.b margin lies on the left edge of the N+ Activ at the bottom of the row, where two body ties on the right stand equally far. Its M3.e margin is a space of 0.25 µm beside a wide Metal3 line.
