@@ -28,7 +28,7 @@ FIT := designs/process_fit.csv
 REFERENCE_FIT := designs/reference_fit.csv
 STUDY_CONFIG := signoff/reference_study.toml
 
-.PHONY: all views sizing netlists layouts lefs extractions kit-lvs resistors rules extraction-agreement ladder-sweep ladder-wiring profiles fit reference-fit study study-layouts signoff pytest test clean
+.PHONY: all views sizing netlists layouts lefs extractions kit-lvs resistors rules extraction-agreement ladder-sweep ladder-wiring gate-sweep gate-study profiles fit reference-fit study study-layouts signoff pytest test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -121,6 +121,23 @@ ladder-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.
 	$(DITTO) sweep $< --netlist $(BUILD)/netlist/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep/schematic
 	$(DITTO) compare $(BUILD)/sweep/magic $(BUILD)/sweep/schematic
 	$(DITTO) compare $(BUILD)/sweep/own $(BUILD)/sweep/schematic
+
+# Sweep the extracted ladder once more with Ir and the gate line from the extracted reference and driver
+gate-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/rc/rung_ladder8.spice $(BUILD)/extracted/$(REFERENCE).spice \
+		$(BUILD)/extracted/$(GATE).spice
+	$(DITTO) sweep $< --netlist $(BUILD)/rc/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep/driven \
+		--reference $(BUILD)/extracted/$(REFERENCE).spice --gate $(BUILD)/extracted/$(GATE).spice
+
+# Run the gate bench on the extracted cells at the specification's corners and every corner of the gate study
+GATE_STUDY := signoff/gate_study.toml
+gate-study: views extractions
+	@mkdir -p $(BUILD)/gate_study
+	@for corner in tt ss_cold ff_hot $$(sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' $(GATE_STUDY)); do \
+		echo "gate-study: $$corner"; \
+		signoff sim $(GATE_STUDY) gate --corner $$corner --out $(BUILD)/gate_study/$$corner \
+			> $(BUILD)/gate_study/$$corner.log 2>&1 || { cat $(BUILD)/gate_study/$$corner.log; exit 1; }; \
+		grep '^gate ' $(BUILD)/gate_study/$$corner.log; \
+	done
 
 # Rank each net's wiring by the DNL it adds at the major carry, at every corner and on both extractions
 WIRING_CORNERS := tt ss_cold ff_hot

@@ -128,7 +128,7 @@ Designing and characterising ``rung_bias`` found these cases, each with a schema
 Review of the second change
 ---------------------------
 
-The review of the second change to the plan found five cases. This table holds the two that the ladder's layout answers. The others stand with the parts that they concern.
+The review of the second change to the plan found five cases. This table holds the two that the ladder's layout answers and the one that the gate-line driver answers. The others stand with the parts that they concern.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +149,11 @@ The review of the second change to the plan found five cases. This table holds t
      - The layout-wiring row asked for 0.04 % of R_unit (0.2 Ω), mixing the error of the current split with ΔR / R_unit. An extra ohm in the MSB leg of 521 Ω units gives 0.122 LSB, so 0.1 LSB is about 0.8 Ω.
      - Every unit carries the same terminal straps and taps, so each series step passes two and each leg path four, and the nodes are joined on TopMetal1, where a series step's join less half its leg path's holds 0.108 Ω, by hand and by the own extractor in tests/test_straps.py.
      - ``make ladder-wiring`` on both extractions at tt, ss_cold and ff_hot moves the major carry by at most 0.037 LSB with all wiring, within 0.1 LSB. Single nets move it by up to 1.07 LSB, since a net alone carries its own units' straps and none of the others', so the criterion of 0.05 LSB a net is missed. doc/ladder.md gives the figures and the reason.
+   * - DR-13
+     - medium
+     - No budget counted the gate-line driver. The line takes 12.1, 12.5 and 11.8 pC from 0 V at mid-scale, about 40 pF near the top, so a driver must average 14.5 µA in the 0.86 µs that the reference leaves at ss_cold. Biased from the reference, it would need 24.6 µA at tt and about 36 µA at ff, 85 °C, 1.2 V.
+     - ``rung_gate`` drives the line through a PMOS pass device that an amplifier controls, so that its pull-up is not a bias current. Its replica is fed a copy of the reference core, and the size step counts the driver's current, the replica's included, with Ir and the core in its active-current check, 112.3 µA at tt against the design file's 105 µA, which is not met.
+     - ``signoff sim signoff/gate_study.toml gate --corner C``, which ``make gate-study`` runs at every corner, puts the gate bench on the extracted cells. The driver charges the line with up to 67.6 to 105.1 µA, eight to fourteen times its quiescent current, and iout holds within half an LSB 0.50 to 0.71 µs after a 2 ns pd edge at the three corners and at most 0.78 µs at the crossings. Its quiescent current at 1.2 V is 8.68, 5.34 and 13.23 µA at tt, ss_cold and ff_hot. doc/gate.md gives the figures. The wake row with both pd edges and the supply row are measured on the top block, and stand under ``rung_dac8:spec:wake*`` and ``rung_dac8:spec:idd_active*``.
 
 Findings of the ladder layout
 -----------------------------

@@ -96,38 +96,6 @@ The driven line keeps Ir at 0.503 to 0.509 of the pinch-off current at all three
 
 The ladder's division does not depend on vg as long as every unit sees the same line, so a small error of the level moves only the gate current and the unit's resistance. The size step steps the line by 5 mV either way at each corner and finds how far the ladder's predicted worst DNL and INL move. It takes as the tolerance the band in which neither moves by more than 0.01 LSB at any corner. The gate current grows fastest at ff_hot, which gives a tolerance of 5.19 mV there. The bench times the line into that band.
 
-## Layout
-
-The layout is drawn from SG13_dev PCells on the shared drawing canvas by the row placer of ditto_rung/row_placement.py, which the reference uses as well. ditto_rung/gate_placement.py gives the rows and takes every size from the report's gate section. You build it with `make layouts` or with this command:
-
-    ditto-rung layout build/sizing/rung_ladder8.json --cell rung_gate -o build/gds/rung_gate.gds
-
-With the committed design it is 113.62 µm wide and 90.45 µm tall, 10277 µm² in signoff's figure. The devices stand in seven rows, from the bottom:
-
-| row | devices |
-|---|---|
-| 1 | shift1 and shift2, on their sides |
-| 2 | shift3 and shift4 |
-| 3 | shift5 and shift6 |
-| 4 | replicadummy1, replica, replicadummy2, then input_line, input_level, clamp and invert_n |
-| 5 | the stacks sink_replica and sink_tail1 |
-| 6 | the stacks sink_tail2 and sink_bleed |
-| 7 | source1, source2, source_diode, source3, source4, load_diode, load_out, pass, bias_off, drive_off and invert_p |
-
-The replica and its two dummies have the ladder unit's W, L and fingers, which the report reader holds them to. A ptap1 stands between the replica and each dummy, as body ties stand between the ladder's units, since three units in a row with ties only at its ends would reach past the 20 µm of LU.b. The source mirror is centred on source_diode.
-
-Each sink stack is drawn from its foot on vss up to its top. The drain strip of each device faces the source strip of the next one, and a Metal1 link across the gap joins them, so the nets inside a stack take no channel track. Where a substrate tie stands between two devices of a stack, the net between them goes to a track instead. Every other device of a stack is turned so that its source is its upper terminal, which puts such a net in one channel and spares it a trunk.
-
-The rest of the routing follows the reference's. Each device takes its upper terminal and its gate up to the channel above its row on Metal2, and its lower terminal down to the channel below on Metal4. Each channel holds one Metal3 track for each net that it serves, and a Metal4 trunk left of the rows joins each net that two channels carry. The ports are labelled on the Metal4 trunks (nbias, pd, vdd, vg, vss) and on the Metal3 track of ioutb.
-
-## Sign-off
-
-rung_gate is a [[cell]] of signoff/rung_dac8.toml with parasitics rc. Like the reference, it is signed off on Magic's extraction, because the own extractor does not know rppd yet. Its drc, lvs and pex pass in `signoff run signoff/rung_dac8.toml --only drc,lvs,pex`. LVS matches 56 devices and 6 ports, and pex reads 394.7 fF of wiring capacitance.
-
-`make resistors` holds the six drawn rppd bodies to the report's segment length and width, and `make rules` measures LU.b and the spacing beside wide lines on the cell. doc/rules.md gives its worst margins.
-
-tests/test_gate_layout.py checks that every port is labelled, that the replica sits between its dummies in one row with the ladder unit's finger width, and that no tie stands beside another. It changes the pass device's width and the segments' length in a copy of the report and finds both in the netlist and in the drawn GDS. A report whose gate section lacks a device or holds a garbled one is refused by both the netlist and the layout step with exit status 2.
-
 ## Sizing
 
 ### Design file
@@ -173,3 +141,77 @@ The size step exits with status 2 and writes nothing when:
 ### Supply budget
 
 The driver's current joins the reference core and Ir in the size step's active-current check. At tt the three draw 112.3 µA against the design's 105 µA, so the check is not met, and the report says so. The reference's spread and the supply rows are the reference study's to close.
+
+## Layout
+
+The layout is drawn from SG13_dev PCells on the shared drawing canvas by the row placer of ditto_rung/row_placement.py, which the reference uses as well. ditto_rung/gate_placement.py gives the rows and takes every size from the report's gate section. You build it with `make layouts` or with this command:
+
+    ditto-rung layout build/sizing/rung_ladder8.json --cell rung_gate -o build/gds/rung_gate.gds
+
+With the committed design it is 113.62 µm wide and 90.45 µm tall, 10277 µm² in signoff's figure. The devices stand in seven rows, from the bottom:
+
+| row | devices |
+|---|---|
+| 1 | shift1 and shift2, on their sides |
+| 2 | shift3 and shift4 |
+| 3 | shift5 and shift6 |
+| 4 | replicadummy1, replica, replicadummy2, then input_line, input_level, clamp and invert_n |
+| 5 | the stacks sink_replica and sink_tail1 |
+| 6 | the stacks sink_tail2 and sink_bleed |
+| 7 | source1, source2, source_diode, source3, source4, load_diode, load_out, pass, bias_off, drive_off and invert_p |
+
+The replica and its two dummies have the ladder unit's W, L and fingers, which the report reader holds them to. A ptap1 stands between the replica and each dummy, as body ties stand between the ladder's units, since three units in a row with ties only at its ends would reach past the 20 µm of LU.b. The source mirror is centred on source_diode.
+
+Each sink stack is drawn from its foot on vss up to its top. The drain strip of each device faces the source strip of the next one, and a Metal1 link across the gap joins them, so the nets inside a stack take no channel track. Where a substrate tie stands between two devices of a stack, the net between them goes to a track instead. Every other device of a stack is turned so that its source is its upper terminal, which puts such a net in one channel and spares it a trunk.
+
+The rest of the routing follows the reference's. Each device takes its upper terminal and its gate up to the channel above its row on Metal2, and its lower terminal down to the channel below on Metal4. Each channel holds one Metal3 track for each net that it serves, and a Metal4 trunk left of the rows joins each net that two channels carry. The ports are labelled on the Metal4 trunks (nbias, pd, vdd, vg, vss) and on the Metal3 track of ioutb.
+
+## Sign-off
+
+rung_gate is a [[cell]] of signoff/rung_dac8.toml with parasitics rc. Like the reference, it is signed off on Magic's extraction, because the own extractor does not know rppd yet. Its drc, lvs and pex pass in `signoff run signoff/rung_dac8.toml --only drc,lvs,pex`. LVS matches 56 devices and 6 ports, and pex reads 394.7 fF of wiring capacitance.
+
+`make resistors` holds the six drawn rppd bodies to the report's segment length and width, and `make rules` measures LU.b and the spacing beside wide lines on the cell. doc/rules.md gives its worst margins.
+
+tests/test_gate_layout.py checks that every port is labelled, that the replica sits between its dummies in one row with the ladder unit's finger width, and that no tie stands beside another. It changes the pass device's width and the segments' length in a copy of the report and finds both in the netlist and in the drawn GDS. A report whose gate section lacks a device or holds a garbled one is refused by both the netlist and the layout step with exit status 2.
+
+## Benches
+
+The gate bench, benches/gate.sp, holds the extracted `rung_gate`, the extracted `rung_bias` and the ladder on the own extractor's netlist. The reference feeds Ir into node 1 and biases the driver, both outputs are held at v_hold, and the driver has a supply source of its own, so that its current is read alone. It runs as follows:
+
+1. An .op with pd asserted gives the driver's current `pd_na` and that of the reference and the ladder together, `pd_others_na`. Every node is shunted by 1 TΩ, since with pd asserted the ladder's nodes float on leakage alone, and the cold operating point otherwise lands some 100 nA off its currents.
+2. A transient releases pd at 1 µs with a 2 ns edge, the code at mid-scale. At 5.9 µs the bench takes the level `level_v`, the driver's current `quiescent_ua` and iout. The driver's largest current while the line charges is `charge_ua`.
+3. The code steps to 0 at 6 µs and to 255 at 8 µs. `droop_mv` is the line's level just before the second step less its lowest potential after it.
+
+The post script benches/gate_post.py reads the line's trace and the sizing report. It gives `settle_us`, the time from the midpoint of the pd edge after which the line stays within the tolerance of its level at 5.9 µs, and `iout_settle_us`, the same for iout within half an LSB of its mid-scale current. A line that never settles gives the whole window of 4.899 µs. At the specification's corners it also gives `level_err_mv`, the level less the driver's hand model, and `line_err_mv`, the level less the ladder's fixed-overdrive line. It refuses a run whose outputs are held away from the report's v_hold.
+
+`make gate-study` runs the bench at the specification's corners and at every corner of signoff/gate_study.toml, each with `signoff sim signoff/gate_study.toml gate --corner C`, one after the other. The figures below were made by those commands, three corners at a time.
+
+### At the specification's corners
+
+| corner | level, V | hand model, V | level error, mV | droop, mV | settle, µs | iout settle, µs | largest charging current, µA | quiescent, µA | hand model, µA |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.7203 | 0.7216 | −1.3 | 106.7 | 0.555 | 0.533 | 85.8 | 8.68 | 8.81 |
+| ss_cold | 0.6651 | 0.6779 | −12.8 | 71.7 | 0.997 | 0.707 | 67.6 | 4.91 | 5.29 |
+| ff_hot | 0.8015 | 0.7922 | +9.4 | 127.7 | 0.445 | 0.501 | 105.1 | 13.91 | 13.56 |
+
+The level stays within 13 mV of the hand model. The hand model leaves out the amplifier's offset and takes the core's gate from the reference's own hand model, and this run does not tell the two apart. The reference's Ir, read from iout at mid-scale, is 0.6 %, 1.8 % and 0.7 % below its hand model at tt, ss_cold and ff_hot. At ss_cold the line is 13 mV low, which with the reference's Ir there moves the ladder from 0.509 to 0.575 of its pinch-off current in the size step's prediction.
+
+The driver charges the line with up to 67.6 to 105.1 µA, eight to fourteen times its quiescent current, so its pull-up is not held to a bias current. The line overshoots its level by 2 to 12 mV and falls back through the bleed, which is why it takes up to 1 µs at ss_cold to hold within 5.19 mV. iout holds within half an LSB earlier, between 0.50 and 0.71 µs after the edge, since every unit sees the same line while it settles. The code step from 0 to 255 turns eight switch gates on from the line at once, and the line droops by 72 to 128 mV for a few nanoseconds before the driver restores it.
+
+### At the crossings, at 85 °C and 1.32 V, and at 1.2 V
+
+| corner | process, supply, temperature, passives | level, V | droop, mV | settle, µs | iout settle, µs | quiescent, µA | current with pd asserted, nA | reference and ladder with pd asserted, nA |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_bcs | ss, 1.08 V, −40 °C, bcs | 0.6878 | 67.2 | 0.800 | 0.705 | 6.47 | 0.05 | 0.14 |
+| ff_hot_low | ff, 1.08 V, 85 °C, wcs | 0.7125 | 105.6 | 0.712 | 0.781 | 9.57 | 11.9 | 14.2 |
+| ss_hot_bcs | ss, 1.32 V, 85 °C, bcs | 0.8365 | 110.8 | 0.550 | 0.609 | 12.80 | 1.23 | 3.40 |
+| tt_bcs | tt, 1.2 V, 27 °C, bcs | 0.7373 | 102.6 | 0.483 | 0.546 | 10.00 | 0.40 | 0.33 |
+| tt_wcs | tt, 1.2 V, 27 °C, wcs | 0.7058 | 109.4 | 0.632 | 0.524 | 7.64 | 0.40 | 0.33 |
+| tt_hot_high | tt, 1.32 V, 85 °C | 0.7959 | 126.2 | 0.470 | 0.532 | 11.54 | 3.82 | 5.97 |
+| ss_hot_high | ss, 1.32 V, 85 °C | 0.8139 | 116.9 | 0.522 | 0.587 | 11.08 | 1.23 | 3.40 |
+| ff_hot_high | ff, 1.32 V, 85 °C | 0.7793 | 130.9 | 0.420 | 0.480 | 12.08 | 12.43 | 14.89 |
+| tt_active | tt, 1.2 V, 27 °C | 0.7203 | 106.7 | 0.555 | 0.533 | 8.68 | 0.40 | 0.33 |
+| ss_cold_active | ss, 1.2 V, −40 °C, wcs | 0.6851 | 88.5 | 1.210 | 0.620 | 5.34 | 0.06 | 0.16 |
+| ff_hot_active | ff, 1.2 V, 85 °C, bcs | 0.7768 | 114.8 | 0.581 | 0.637 | 13.23 | 12.15 | 14.54 |
+
+The three corners at 1.2 V give the driver's quiescent current at the supply of the idd_active row: 8.68, 5.34 and 13.23 µA, the replica's current included. The three corners at 85 °C and 1.32 V give its current with pd asserted: 3.82, 1.23 and 12.43 nA, about a fortieth of the idd_pd row's 0.5 µA. The driver works at every crossing. The slowest settling of the line is 1.21 µs at ss_cold with 1.2 V, and the slowest of iout 0.78 µs at ff_hot with 1.08 V. The wake row itself is measured on the top block, with both pd edges.
