@@ -245,7 +245,7 @@ def _drop_layout(text: str) -> str:
 @pytest.mark.parametrize("change,fragment", [
     (_drop_layout, "table [layout] is missing"),
     (lambda t: t + "\n[extra]\nx = 1\n", "unknown table [extra] (known: [design], [ladder], "
-                                          "[driver], [layout], [budget], [reference])"),
+                                          "[driver], [layout], [budget], [reference], [gate])"),
     (lambda t: t.replace("[ladder]", "[[ladder]]"), "[ladder] must be a table, got an array"),
 ], ids=["missing table", "unknown table", "array table"])
 def test_table_faults(tmp_path, capsys, change, fragment):
@@ -257,6 +257,8 @@ def test_table_faults(tmp_path, capsys, change, fragment):
 
 
 # Range limits: id, rejected edits, accepted edits, fragment of the rejection
+# The driver cannot reach its level with 1 uA of Ir or with v_hold at 0 V, so those accepted
+# edits leave it out. The driver's own refusals are in tests/test_gate.py.
 LIMITS = [
     ("bits low", {"bits": 1}, {"bits": 2}, "[design] bits: 1 is out of range (2 to 12)"),
     ("bits high", {"bits": 13}, {"bits": 12}, "[design] bits: 13 is out of range (2 to 12)"),
@@ -281,8 +283,8 @@ LIMITS = [
      "[ladder] unit_l_um: 4.002 um is not on the 0.005 um grid"),
     ("unit w", {"unit_w_um": 0}, {"unit_w_um": 3.6, "ir_ua": 10.0}, "[ladder] unit_w_um: must be positive"),
     ("ir zero", {"ir_ua": 0.0}, {"ir_ua": 0.001, "no_reference": True}, "[ladder] ir_ua: must be positive, got 0.0"),
-    ("ir negative", {"ir_ua": -60}, {"ir_ua": 1}, "[ladder] ir_ua: must be positive, got -60"),
-    ("v_hold low", {"v_hold": -0.01}, {"v_hold": 0.0},
+    ("ir negative", {"ir_ua": -60}, {"ir_ua": 1, "no_gate": True}, "[ladder] ir_ua: must be positive, got -60"),
+    ("v_hold low", {"v_hold": -0.01}, {"v_hold": 0.0, "no_gate": True},
      "[ladder] v_hold: -0.01 V is out of range (0 to 1.32 V)"),
     ("driver nmos w", {"nmos_w_um": 0.145}, {"nmos_w_um": 0.15},
      "[driver] nmos_w_um: finger width 0.145 um is below the kit minimum of 0.15 um"),

@@ -69,7 +69,13 @@ def resized(report, w_um=None, l_um=None):
     """Copy a report with every unit given a new width or length."""
     sizes = {key: value for key, value in (("w_um", w_um), ("l_um", l_um)) if value is not None}
     devices = [dict(d, **sizes) if d["role"] != "driver" else d for d in report["devices"]]
-    return dict(report, unit=dict(report["unit"], **sizes), devices=devices)
+    resized_report = dict(report, unit=dict(report["unit"], **sizes), devices=devices)
+
+    # Resize the driver's replica and its dummies, which copy the unit
+    if "gate" in report:
+        copies = [dict(d, **sizes) if d["role"] in ("replica", "dummy") else d for d in report["gate"]["devices"]]
+        resized_report["gate"] = dict(report["gate"], devices=copies)
+    return resized_report
 
 
 def lengthened(report, lengths):

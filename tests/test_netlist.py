@@ -428,8 +428,9 @@ def test_rerun_replaces_output_atomically(tmp_path):
 @pytest.mark.parametrize("polarity", ["nmos", "pmos"])
 def test_ngspice_code_steering(tmp_path, polarity):
     """Smoke test at tt: each code's share of the current in iout is about code/256."""
-    # Use a small Ir that the PMOS units carry too, and leave the linearity to signoff
-    _, _, _, report_path, spice = build(tmp_path, polarity, ir_ua=5.0)
+    # Use a small Ir that the PMOS units carry too, and leave the linearity to signoff.
+    # Leave the gate-line driver out, since it cannot reach its level with so little current.
+    _, _, _, report_path, spice = build(tmp_path, polarity, ir_ua=5.0, no_gate=True)
 
     # Sweep the schematic at tt with the project's sweep
     specification = corners.read_specification(LIMITS)

@@ -65,6 +65,11 @@ def fingers(report, count, l_um=None):
         if device["role"] != "driver":
             device.update(size)
 
+    # Resize the driver's replica and its dummies, which copy the unit
+    for device in report.get("gate", {}).get("devices", []):
+        if device["role"] in ("replica", "dummy"):
+            device.update(size)
+
 
 def too_many_dummies(report):
     dummies(report, 5)

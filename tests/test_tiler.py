@@ -218,7 +218,13 @@ def test_unsupported_arrangement_fails(built, tmp_path, capsys):
 def with_unit_width(report, w_um):
     """Copy a report with every unit widened or narrowed to w_um."""
     devices = [dict(d, w_um=w_um) if d["role"] != "driver" else d for d in report["devices"]]
-    return dict(report, unit=dict(report["unit"], w_um=w_um), devices=devices)
+    widened = dict(report, unit=dict(report["unit"], w_um=w_um), devices=devices)
+
+    # Resize the driver's replica and its dummies, which copy the unit
+    if "gate" in report:
+        copies = [dict(d, w_um=w_um) if d["role"] in ("replica", "dummy") else d for d in report["gate"]["devices"]]
+        widened["gate"] = dict(report["gate"], devices=copies)
+    return widened
 
 
 def test_finger_width_limit(built, tmp_path, capsys):
