@@ -209,7 +209,7 @@ def hand_point(corner: str, fitted: CornerFit, reference: HandPoint, design: Des
 
 def _room_text(point: GatePoint) -> str:
     name, room = point.worst_room
-    return f"the {name} have {room * 1000:+.0f} mV of room above saturation"
+    return f"{room * 1000:+.0f} mV of room above saturation in the {name}"
 
 
 def _ladder(design: Design, table: fit.ProcessFit, corner, ir_ua: float, overdrive: float):
