@@ -479,7 +479,9 @@ def load(path: str | Path) -> ReferenceFit:
             raise ReferenceFitError(f"{where}: a second {quantity} row for {device}")
         entry[(quantity, device)] = number_value
 
-    # Build each corner, refusing a missing quantity
+    # Build each corner, refusing a missing quantity. Require the unit's rows at every corner where the
+    # geometry names a unit, and refuse them where it names none.
+    has_unit = re.search(r"; unit w=", geometry) is not None
     corners = {}
     for corner, temp in temps.items():
         entry = values.get(corner, {})
@@ -493,7 +495,9 @@ def load(path: str | Path) -> ReferenceFit:
         models = {device: Ekv(get("ekv_is_a", device), get("ekv_vt0_v", device), get("ekv_n", device), ut,
                               get("ekv_sigma", device))
                   for device in ("nmos", "pmos")}
-        if any(device == "unit" for _, device in entry):
+        if not has_unit and any(device == "unit" for _, device in entry):
+            raise ReferenceFitError(f"{path}: corner {corner} holds unit rows, but the Geometry line names no unit")
+        if has_unit:
             models["unit"] = Ekv(get("ekv_is_a", "unit"), get("ekv_vt0_v", "unit"), get("ekv_n", "unit"), ut,
                                  get("ekv_sigma", "unit"))
         for device, model in models.items():
