@@ -54,6 +54,9 @@ RESISTOR_KEYS = ("model", "w_um", "l_um", "ohm", "kit_ohm")
 GATE_KEYS = ("cell", "ports", "sink_stack", "source_ratio", "tail_sinks", "resistor", "target_v", "tolerance_mv", "tolerance_corner",
              "hand", "checks", "meets_every_budget", "devices")
 GATE_RESISTOR_KEYS = ("model", "w_um", "segment_l_um", "segments", "ohm")
+GATE_POINT_KEYS = ("vdd", "level_v", "replica_gate_v", "shift_ohm", "overdrive_v", "replica_ua", "sink_ua", "tail_ua",
+                   "bleed_ua", "quiescent_ua", "tail_v", "mirror_v", "drive_v", "rooms_v", "ladder_ir_ua",
+                   "ladder_driven", "ladder_fixed")
 POINT_KEYS = ("vdd", "core_ua", "branch_ua", "ir_ua", "bias_ua", "resistor_ohm", "gate_v", "mirror_vsg_v",
               "resistor_v", "cascode_gate_v", "output_drain_v", "iref_v", "rooms_v")
 
@@ -580,6 +583,8 @@ def _check_gate(check: _Check, section: dict, report: dict) -> None:
     """Check the driver's cell, ports and devices: each size within the kit, each net where the circuit puts it."""
     where = "gate"
     check.keys(section, GATE_KEYS, where)
+    for key in GATE_KEYS:
+        check.get(section, key, where)
     cell = check.text(section, "cell", where, token=True)
     if cell != driver_cell.CELL:
         raise check.fail(where, f"cell: expected {show(driver_cell.CELL)}, got {show(cell)}")
@@ -592,7 +597,13 @@ def _check_gate(check: _Check, section: dict, report: dict) -> None:
     tail_sinks = check.whole(section, "tail_sinks", where, 1)
     resistor = check.table(section, "resistor", where)
     check.keys(resistor, GATE_RESISTOR_KEYS, "gate.resistor")
+    for key in GATE_RESISTOR_KEYS:
+        check.get(resistor, key, "gate.resistor")
+    if resistor["model"] != "rppd":
+        raise check.fail("gate.resistor", f"model {show(resistor['model'])}: expected \"rppd\"")
     segments = check.whole(resistor, "segments", "gate.resistor", 1)
+    for key in ("w_um", "segment_l_um", "ohm"):
+        check.number(resistor, key, "gate.resistor")
     devices = check.get(section, "devices", where)
     if not isinstance(devices, list) or not devices:
         raise check.fail(where, f"devices: expected a list of devices, got {show(devices)}")
@@ -605,14 +616,22 @@ def _check_gate(check: _Check, section: dict, report: dict) -> None:
             raise check.fail(f"gate.devices[{k}] ({name})", "the name is used twice")
         found[name] = entry
 
-    # Rebuild the circuit from the counts, and hold every name, role, model and net to it in order
-    dummies = sum(1 for name in found if re.fullmatch(r"replicadummy\d+", name)) // 2
+    # Hold the replica and its dummies to the ladder's unit, which they copy
     if "replica" not in found:
         raise check.fail(where, "devices: the replica is missing")
+    ladder_unit = report["unit"]
+    unit = {key: ladder_unit[key] for key in SIZE_KEYS}
+    for name in [n for n in found if n == "replica" or n.startswith("replicadummy")]:
+        for key in SIZE_KEYS:
+            if found[name].get(key) != unit[key]:
+                raise check.fail(f"gate ({name})", f"{key} is {show(found[name].get(key))}, where the ladder's unit "
+                                                   f"has {show(unit[key])}")
+
+    # Rebuild the circuit from the counts, and hold every name, role, model and net to it in order
+    dummies = sum(1 for name in found if re.fullmatch(r"replicadummy\d+", name)) // 2
     any_size = Size(1.0, 1.0, 1)
-    design = Gate(sink_stack, source_ratio, tail_sinks, dummies, segments, {name: any_size for name in GATE_SIZES})
-    unit = {key: found["replica"][key] for key in ("model", "w_um", "l_um", "fingers")}
-    expected = driver_cell.devices(design, unit, any_size, 1.0, 1.0)
+    shape = Gate(sink_stack, source_ratio, tail_sinks, dummies, segments, {name: any_size for name in GATE_SIZES})
+    expected = driver_cell.devices(shape, unit, any_size, 1.0, 1.0)
     known = {device["name"] for device in expected}
     for name in found:
         if name not in known:
@@ -626,18 +645,33 @@ def _check_gate(check: _Check, section: dict, report: dict) -> None:
         if devices[k]["name"] != name:
             raise check.fail(f"gate.devices[{k}]", f"expected {name}, got {devices[k]['name']}")
         place = f"gate.devices[{k}] ({name})"
-        for key in ("role", "model", "d", "g", "s", "b", "p", "n"):
-            if key in wanted and found[name].get(key) != wanted[key]:
+        for key, value in wanted.items():
+            if key not in ("w_um", "l_um", "fingers") and found[name].get(key) != value:
                 raise check.fail(place, f"{key} is {show(found[name].get(key))}, where {driver_cell.CELL} has "
-                                        f"{show(wanted[key])}")
+                                        f"{show(value)}")
 
-    # Hold the replica to the ladder's unit, which it copies
-    ladder_unit = report["unit"]
-    for key in ("model", "w_um", "l_um", "fingers"):
-        for name in [n for n in found if n == "replica" or n.startswith("replicadummy")]:
-            if found[name][key] != ladder_unit[key]:
-                raise check.fail(f"gate ({name})", f"{key} is {show(found[name][key])}, where the ladder's unit has "
-                                                   f"{show(ladder_unit[key])}")
+    # Take each size from the device that carries it, the sinks' from the reference's pair and the
+    # segments' from the first, and hold every device to them
+    sizes = {size: Size(found[name]["w_um"], found[name]["l_um"], found[name]["fingers"])
+             for size, name in driver_cell.SIZED_BY.items()}
+    pair = next(device for device in report["reference"]["devices"] if device["name"] == bias.SIZED_BY["pair"])
+    segment = found["shift1"]
+    design = Gate(sink_stack, source_ratio, tail_sinks, dummies, segments, sizes)
+    sized = driver_cell.devices(design, unit, Size(pair["w_um"], pair["l_um"], pair["fingers"]), segment["w_um"],
+                                segment["l_um"])
+    for k, wanted in enumerate(sized):
+        name = wanted["name"]
+        for key in ("w_um", "l_um", "fingers"):
+            if key in wanted and found[name].get(key) != wanted[key]:
+                raise check.fail(f"gate.devices[{k}] ({name})", f"{key} is {show(found[name].get(key))}, where "
+                                                                f"{driver_cell.CELL} has {show(wanted[key])}")
+
+    # Hold the resistor entry to the segments that both views draw
+    for key, field in (("w_um", "w_um"), ("segment_l_um", "l_um")):
+        if resistor[key] != segment[field]:
+            raise check.fail("gate.resistor", f"{key} {show(resistor[key])} differs from the shift segments' "
+                                              f"{show(segment[field])}")
 
     # Check the names of the hand model's figures
+    check.tables(section, "hand", where, GATE_POINT_KEYS)
     _check_list(check, section, "checks", where, CHECK_KEYS)

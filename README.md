@@ -76,7 +76,7 @@ The design reader and the report reader refuse what the kit or the tiler cannot 
 | at most 32 fingers a unit and 4 dummies at each end, in one row | the tiler, at the counts that it has drawn clean through the kit's DRC |
 | no part of a unit farther from a body tie than the kit's latch-up reach, with the unit split into as many equal groups of fingers as its finger count allows | the tiler's floorplan in ditto_rung/floorplan.py, which predicts each unit's drawn Activ from the PCell's own rules |
 
-The report reader also holds every device to the design that the report gives. Each ladder device must sit on the nets of its place in the ladder. Each device of the reference must be the one that the reference's sizes, pair ratio and mirror ratio give, so every role is present and the devices of a matched row are equal in size. The reference's resistor entry must give the width and length of the rsource device, which both views draw, so an edit of one without the other is refused. A key that the size step does not write is refused, as the design reader refuses one. The report names the design file, the fit tables and the limits relative to its own folder, so a clone still works once you move it.
+The report reader also holds every device to the design that the report gives. Each ladder device must sit on the nets of its place in the ladder. Each device of the reference must be the one that the reference's sizes, pair ratio and mirror ratio give, so every role is present and the devices of a matched row are equal in size. The reference's resistor entry must give the width and length of the rsource device, which both views draw, so an edit of one without the other is refused. The same holds for the gate-line driver rung_gate. Its replica and the replica's dummies must be the ladder's unit, its sinks the reference's pair, every device of a group the size of the device that carries that group's size, and its resistor entry must give the width and length of its shift segments. A key that the size step does not write is refused, as the design reader refuses one. The report names the design file, the fit tables and the limits relative to its own folder, so a clone still works once you move it.
 
 The kit's layers, device models and rule values come from `ditto_rung/kit.py`, which reads them by name from the kit's layer properties and the SG13_dev tech file under `$PDK_ROOT`.
 
