@@ -38,6 +38,11 @@ option method=gear
 save v(vg) i(vddgate) i(viout)
 tran 1n 10u 0 2n
 
+* Take the driver's largest current while the line charges, to show a pull-up beyond its bias
+meas tran charge_a min i(vddgate) from=1u to=3u
+let charge_ua = -charge_a * 1e6
+echo "charge_ua = $&charge_ua"
+
 * Take the level, the driver's current and iout at mid-scale, settled
 meas tran level_v find v(vg) at=5.9u
 meas tran gate_a find i(vddgate) at=5.9u

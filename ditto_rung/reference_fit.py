@@ -511,4 +511,8 @@ def load(path: str | Path) -> ReferenceFit:
 
 
 def geometry_matches(table: ReferenceFit, geometry: Geometry) -> bool:
-    return re.sub(r"\s+", " ", table.geometry) == geometry.line()
+    """Whether a table fits a geometry's devices. A table that also fits a unit serves a design without a driver."""
+    found = re.sub(r"\s+", " ", table.geometry)
+    if found == geometry.line():
+        return True
+    return geometry.unit is None and re.sub(r"; unit [^;]*$", "", found) == geometry.line()

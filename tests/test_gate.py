@@ -317,6 +317,15 @@ def test_fit_without_unit_refused_by_the_size_step(tmp_path, capsys):
     print(f"gate: refused: {line}")
 
 
+def test_fit_with_unit_serves_a_design_without_driver(tmp_path):
+    # Size a design without [gate] from the committed table, which also fits the unit
+    source = designs.variant(tmp_path, no_gate=True, device_fit=f'"{FIT_TABLE}"')
+    out = tmp_path / "report.json"
+    assert main(["size", str(source), "-o", str(out)]) == 0
+    assert "gate" not in json.loads(out.read_text())
+    print("gate: a design without a driver sizes from the fit that also holds the unit")
+
+
 # Design reader
 
 COUNTS = [(key, low, high) for key, (low, high) in design.GATE_COUNTS.items()]
