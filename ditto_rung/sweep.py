@@ -38,6 +38,10 @@ MOVED_SHARE = 0.01
 # ladder's gate current comes near
 MISSED_SHARE = 0.1
 
+# Give a sweep with the reference and the driver six times the safety limit, since the driver's loop
+# takes each code some hundred Newton steps on the extracted ladder, about 30 minutes in all
+DRIVEN_TIMEOUT = 6 * ngspice.TIMEOUT
+
 # Name the vectors that the deck writes after the sweep variable
 COLUMNS = ("i(viout)", "i(vioutb)")
 
@@ -234,7 +238,8 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
     try:
         for corner, folder, process in started:
             try:
-                ngspice.finish(corner.name, folder, process)
+                ngspice.finish(corner.name, folder, process,
+                               ngspice.TIMEOUT if blocks is None else DRIVEN_TIMEOUT)
                 table = read_sweep(folder / DATA, report["bits"], COLUMNS)
                 iout = table[COLUMNS[0]]
                 linearity = measure(iout)

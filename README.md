@@ -33,7 +33,7 @@ The `ditto-rung` command runs one step at a time. Built files go under build/ an
 |---|---|---|
 | fit | `ditto-rung fit --limits signoff/rung_dac8.limits.toml --runs build/fit -o designs/process_fit.csv` | the process fit table of both device kinds at every corner, committed |
 | reference-fit | `make reference-fit`, which runs `ditto-rung reference-fit designs/rung_ladder8.toml --corners signoff/reference_study.toml --runs build/reference_fit -o designs/reference_fit.csv` | the single-device fit of the reference's nmos, pmos and rppd at every corner, committed |
-| size | `ditto-rung size designs/rung_ladder8.toml -o build/sizing/rung_ladder8.json` | sizing report with every device of the ladder and the reference, its kind, W, L, fingers and nets, the gate line of each corner, the predicted linearity against the budgets and the reference's hand model |
+| size | `ditto-rung size designs/rung_ladder8.toml -o build/sizing/rung_ladder8.json` | sizing report with every device of the ladder, the reference and the gate-line driver, its kind, W, L, fingers and nets, the gate line of each corner, the predicted linearity against the budgets, and the hand models of the reference and the driver |
 | netlist | `ditto-rung netlist build/sizing/rung_ladder8.json -o build/netlist/rung_ladder8.spice` | SPICE subcircuit for simulation and LVS; with `--view kit-lvs`, the view that the kit's KLayout LVS reads; with `--cell rung_bias` or `--cell rung_gate`, the reference or the gate-line driver |
 | layout | `ditto-rung layout build/sizing/rung_ladder8.json -o build/gds/rung_ladder8.gds` | GDS drawn by KLayout from SG13_dev PCells; with `--cell rung_bias` or `--cell rung_gate`, the reference or the gate-line driver |
 | resistors | `ditto-rung resistors build/gds/rung_bias.gds --report build/sizing/rung_ladder8.json --cell rung_bias` | each drawn rppd body's length and width against the sizing report |
@@ -128,7 +128,7 @@ A body tie sits just right of every other unit, and a Metal1 strap on the right 
 
 ## Linearity sweep
 
-`make ladder-sweep` extracts the ladder with `signoff extract` and with the own extractor, and runs all 256 codes of each extracted netlist and of the schematic at each corner of the specification, with an ideal Ir into iref, vg at the gate line that the sizing report gives for the corner and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits, and then the largest code-by-code difference of each extracted sweep from the schematic's. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench and the command. `make ladder-wiring` reruns both extracted sweeps with the wiring of one net at a time, at every corner. A compare command that reads a missing or garbled sweep table exits 2. doc/ladder.md gives the latest results of both.
+`make ladder-sweep` extracts the ladder with `signoff extract` and with the own extractor, and runs all 256 codes of each extracted netlist and of the schematic at each corner of the specification, with an ideal Ir into iref, vg at the gate line that the sizing report gives for the corner and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits, and then the largest code-by-code difference of each extracted sweep from the schematic's. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench and the command. `make ladder-wiring` reruns both extracted sweeps with the wiring of one net at a time, at every corner. A compare command that reads a missing or garbled sweep table exits 2. doc/ladder.md gives the latest results of both. `make gate-sweep` runs the sweep of the own extraction once more with Ir and the gate line made by the extracted `rung_bias` and `rung_gate` in place of the ideal sources (`ditto-rung sweep` with `--reference` and `--gate`), and `make gate-study` runs the driver's bench at every corner and crossing. doc/gate.md gives both.
 
 ## Design equations and network model
 

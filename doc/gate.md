@@ -148,7 +148,7 @@ The layout is drawn from SG13_dev PCells on the shared drawing canvas by the row
 
     ditto-rung layout build/sizing/rung_ladder8.json --cell rung_gate -o build/gds/rung_gate.gds
 
-With the committed design it is 113.62 µm wide and 90.45 µm tall, 10277 µm² in signoff's figure. The devices stand in seven rows, from the bottom:
+With the committed design it is 113.62 µm wide and 90.45 µm tall, 10277 µm² in signoff's figure. The ladder, the reference and the driver then take 27437 µm² together, 91 % of the area row's 0.03 mm² before the top block adds its wiring, so the top block must place them closely or the driver's rows must be drawn tighter. The devices stand in seven rows, from the bottom:
 
 | row | devices |
 |---|---|
