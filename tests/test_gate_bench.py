@@ -184,3 +184,32 @@ def test_driven_sweep_deck():
     assert sweep.expected_sum(loaded, "tt", True) == pytest.approx((hand["ladder_ir_ua"] + hand["replica_ua"]) * 1e-6)
     assert sweep.expected_sum(loaded, "tt", False) == pytest.approx(loaded["ir_ua"] * 1e-6)
     print("gate bench: the driven sweep holds the reference and the driver in place of the ideal sources")
+
+
+@pytest.mark.parametrize("given", ["--reference", "--gate"])
+def test_driven_sweep_needs_both_blocks(tmp_path, capsys, given):
+    from ditto_rung.cli import main
+
+    # Refuse one block without the other before any run starts
+    path = ROOT / "build" / "sizing" / "rung_ladder8.json"
+    arguments = ["sweep", str(path), "--netlist", str(ROOT / "build" / "netlist" / "rung_ladder8.spice"),
+                 "--limits", str(ROOT / "signoff" / "rung_dac8.limits.toml"), "--runs", str(tmp_path / "runs"),
+                 given, str(tmp_path / "block.spice")]
+    assert main(arguments) == 2
+    error = capsys.readouterr().err.strip()
+    assert "give --reference and --gate together" in error and not (tmp_path / "runs").exists()
+    print(f"gate bench: a sweep with {given} alone exits 2: {error}")
+
+
+def test_driven_sweep_refuses_a_missing_block(tmp_path, capsys):
+    from ditto_rung.cli import main
+
+    # Refuse a block netlist that is not there
+    path = ROOT / "build" / "sizing" / "rung_ladder8.json"
+    arguments = ["sweep", str(path), "--netlist", str(ROOT / "build" / "netlist" / "rung_ladder8.spice"),
+                 "--limits", str(ROOT / "signoff" / "rung_dac8.limits.toml"), "--runs", str(tmp_path / "runs"),
+                 "--reference", str(tmp_path / "missing.spice"), "--gate", str(ROOT / "build" / "netlist" / "rung_gate.spice")]
+    assert main(arguments) == 2
+    error = capsys.readouterr().err.strip()
+    assert "missing.spice: the netlist to sweep is missing" in error
+    print(f"gate bench: a sweep with a missing reference netlist exits 2: {error}")
