@@ -164,8 +164,9 @@ def expected_sum(report: dict, corner: str, driven: bool) -> float:
     return (hand[corner]["ladder_ir_ua"] + hand[corner]["replica_ua"]) * 1e-6
 
 
-def _check_current(report: dict, iout, ioutb, folder: Path, ir: float) -> None:
+def _check_current(report: dict, iout, ioutb, folder: Path, corner: str, driven: bool) -> None:
     """Refuse a sweep whose outputs do not add up to the expected sum at every code."""
+    ir = expected_sum(report, corner, driven)
     sense = -1.0 if report["polarity"] == "pmos" else 1.0
     sums = [sense * (a + b) for a, b in zip(iout, ioutb)]
 
@@ -180,7 +181,9 @@ def _check_current(report: dict, iout, ioutb, folder: Path, ir: float) -> None:
     # Check the mean against Ir
     missed = sum(sums) / len(sums) - ir
     if abs(missed) > MISSED_SHARE * ir:
-        raise SweepError(f"the outputs miss {ir * 1e6:.3f} uA by {missed * 1e6:+.3f} uA on average, "
+        expected = (f"the hand models' Ir and replica current, {ir * 1e6:.3f} uA," if driven
+                    else f"Ir {report['ir_ua']:g} uA")
+        raise SweepError(f"the outputs miss {expected} by {missed * 1e6:+.3f} uA on average, "
                          f"so the ladder or the bench is wrong (see {folder / ngspice.LOG})")
 
 
@@ -243,8 +246,7 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
                 table = read_sweep(folder / DATA, report["bits"], COLUMNS)
                 iout = table[COLUMNS[0]]
                 linearity = measure(iout)
-                _check_current(report, iout, table[COLUMNS[1]], folder,
-                               expected_sum(report, corner.name, blocks is not None))
+                _check_current(report, iout, table[COLUMNS[1]], folder, corner.name, blocks is not None)
             except (SweepError, ngspice.RunError) as e:
                 failures.append(f"{corner.name}: {e}")
                 print(f"sweep: {corner.name}: failed: {e}", flush=True)
