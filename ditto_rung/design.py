@@ -532,21 +532,8 @@ def _reference(reader: _Reader, values: dict | None, ladder: dict, folder: Path)
         raise reader.error("[reference] ", "the reference sources Ir for nmos units only; "
                                            "leave the table out for pmos units")
 
-    # Check the counts
-    for key, (low, high) in REFERENCE_RATIOS.items():
-        if not low <= values[key] <= high:
-            raise reader.error("[reference] ", f"{key}: {values[key]} is out of range ({low} to {high})")
-
-    # Check each size against the kit, one row of fingers each
-    sizes = {}
-    for name, polarity in REFERENCE_SIZES.items():
-        size = values[name]
-        fault = size_fault(kit.model(polarity), size.w_um, size.l_um, size.fingers, unit=False,
-                           fingers_max=kit.limits(kit.model(polarity)).fingers_max)
-        if fault:
-            field, why = fault
-            raise reader.error("[reference] ", f"{name}.{field if field == 'fingers' else field + '_um'}: {why}")
-        sizes[name] = size
+    # Check the counts and each size against the kit, one row of fingers each
+    sizes = _counts_and_sizes(reader, "reference", values, REFERENCE_RATIOS, REFERENCE_SIZES)
 
     # Keep the cascode as wide as the mirror unit, so that both rows share one pitch
     if (sizes["cascode"].w_um, sizes["cascode"].fingers) != (sizes["mirror"].w_um, sizes["mirror"].fingers):
@@ -582,19 +569,23 @@ def _gate(reader: _Reader, values: dict | None, ladder: dict, reference: Referen
     if reference is None:
         raise reader.error("[gate] ", "the driver is biased from the reference; add a [reference] table")
 
-    # Check the counts
-    for key, (low, high) in GATE_COUNTS.items():
-        if not low <= values[key] <= high:
-            raise reader.error("[gate] ", f"{key}: {values[key]} is out of range ({low} to {high})")
+    # Check the counts and each size against the kit
+    sizes = _counts_and_sizes(reader, "gate", values, GATE_COUNTS, GATE_SIZES)
+    return Gate(sizes=sizes, **{key: values[key] for key in GATE_COUNTS})
 
-    # Check each size against the kit
+
+def _counts_and_sizes(reader: _Reader, table: str, values: dict, counts: dict, polarities: dict) -> dict[str, Size]:
+    """Check a table's counts against their ranges and its sizes against the kit, and return the sizes."""
+    for key, (low, high) in counts.items():
+        if not low <= values[key] <= high:
+            raise reader.error(f"[{table}] ", f"{key}: {values[key]} is out of range ({low} to {high})")
     sizes = {}
-    for name, polarity in GATE_SIZES.items():
+    for name, polarity in polarities.items():
         size = values[name]
         fault = size_fault(kit.model(polarity), size.w_um, size.l_um, size.fingers, unit=False,
                            fingers_max=kit.limits(kit.model(polarity)).fingers_max)
         if fault:
             field, why = fault
-            raise reader.error("[gate] ", f"{name}.{field if field == 'fingers' else field + '_um'}: {why}")
+            raise reader.error(f"[{table}] ", f"{name}.{field if field == 'fingers' else field + '_um'}: {why}")
         sizes[name] = size
-    return Gate(sizes=sizes, **{key: values[key] for key in GATE_COUNTS})
+    return sizes

@@ -449,48 +449,10 @@ def _check_reference(check: _Check, section: dict) -> None:
     # Check each device on its own
     found: dict[str, dict] = {}
     for k, device in enumerate(devices):
-        place = f"reference.devices[{k}]"
-        if not isinstance(device, dict):
-            raise check.fail(place, f"expected an object, got {show(device)}")
-        name = check.text(device, "name", place, token=True)
-        place = f"{place} ({name})"
+        name, entry = _check_device(check, device, f"reference.devices[{k}]", bias.ROLES)
         if name in found:
-            raise check.fail(place, "the name is used twice")
-        found[name] = device
-        role = check.text(device, "role", place)
-        if role not in bias.ROLES:
-            raise check.fail(place, f"role {show(role)} is not one of {', '.join(bias.ROLES)}")
-        model = check.text(device, "model", place)
-
-        # Check a resistor against the kit's rppd minimum and grid
-        if role == "resistor":
-            check.keys(device, REFERENCE_RESISTOR_KEYS, place)
-            if model != "rppd":
-                raise check.fail(place, f"model {show(model)}: expected \"rppd\"")
-            sheet = kit.resistor_sheet()
-            grid = kit.rule("grid")
-            for field, least in (("w_um", sheet.width_min_um), ("l_um", sheet.length_min_um)):
-                value = check.number(device, field, place)
-                if value < least - 1e-9 or abs(value / grid - round(value / grid)) > 1e-6:
-                    raise check.fail(place, f"{field}: {show(value)} um is below the kit minimum of {least:g} um "
-                                            f"or off the {grid:g} um grid")
-            for terminal in RESISTOR_TERMINALS:
-                check.text(device, terminal, place, token=True)
-            continue
-
-        # Check a transistor against its PCell
-        check.keys(device, REFERENCE_DEVICE_KEYS, place)
-        if model not in kit.PCELLS:
-            raise check.fail(place, f"model {show(model)} is not one of {', '.join(kit.PCELLS)}")
-        w_um = check.number(device, "w_um", place)
-        l_um = check.number(device, "l_um", place)
-        fingers = check.whole(device, "fingers", place, 1)
-        fault = size_fault(model, w_um, l_um, fingers, unit=False, fingers_max=kit.limits(model).fingers_max)
-        if fault:
-            field, why = fault
-            raise check.fail(place, f"{field if field == 'fingers' else field + '_um'}: {why}")
-        for terminal in TERMINALS:
-            check.text(device, terminal, place, token=True)
+            raise check.fail(f"reference.devices[{k}] ({name})", "the name is used twice")
+        found[name] = entry
 
     # Take each size of the design from the device that carries it
     for size, name in [*bias.SIZED_BY.items(), ("resistor", bias.RESISTOR)]:

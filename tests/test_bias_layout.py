@@ -3,12 +3,11 @@
 import json
 from collections import Counter
 
-import klayout.db as db
 import pytest
 
 from ditto_rung import kit
 from ditto_rung.cli import main
-from test_tiler import LABELS, extract
+from test_tiler import extract, metal_labels
 
 DESIGN = "designs/rung_ladder8.toml"
 
@@ -67,14 +66,7 @@ def test_every_port_labelled_on_metal(sized):
     gds = folder / "rung_bias.gds"
     if not gds.exists():
         draw(report, gds)
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    labels = set()
-    for spec in LABELS:
-        index = layout.find_layer(*spec)
-        if index is not None:
-            labels |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    _, labels = metal_labels(gds)
     ports = json.loads(report.read_text())["reference"]["ports"]
     print(f"bias layout: labels {sorted(labels)}")
     assert set(ports) <= labels

@@ -18,6 +18,7 @@ from ditto_rung.cli import main
 
 import designs
 from test_design import run_failing
+from test_reference import table_with, without
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "rung_ladder8.toml"
@@ -569,19 +570,6 @@ def test_committed_table_round_trip():
     assert text == FIT_TABLE.read_text()
     print(f"gate: the committed fit table, unit rows and all, is written again as it stands "
           f"({len(table.corners)} corners)")
-
-
-def table_with(tmp_path: Path, change) -> Path:
-    text = FIT_TABLE.read_text()
-    changed = change(text)
-    assert changed != text
-    path = tmp_path / "reference_fit.csv"
-    path.write_text(changed)
-    return path
-
-
-def without(text: str, pattern: str) -> str:
-    return "".join(line for line in text.splitlines(keepends=True) if not re.match(pattern, line))
 
 
 UNIT_TABLE_FAULTS = [

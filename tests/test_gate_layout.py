@@ -8,7 +8,7 @@ import pytest
 
 from ditto_rung.cli import main
 from messages import one_line
-from test_tiler import LABELS, extract
+from test_tiler import extract, metal_labels
 
 CELL = "rung_gate"
 TIES = ("ptap1", "ntap1")
@@ -47,17 +47,10 @@ def fingers_of(gds, length):
 
 def test_every_port_labelled_on_metal(drawn):
     report, gds = drawn
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    labels = set()
-    for spec in LABELS:
-        index = layout.find_layer(*spec)
-        if index is not None:
-            labels |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    name, labels = metal_labels(gds)
     ports = report["gate"]["ports"]
-    print(f"gate layout: top cell {top.name}, labels {sorted(labels)}")
-    assert top.name == CELL
+    print(f"gate layout: top cell {name}, labels {sorted(labels)}")
+    assert name == CELL
     assert set(ports) <= labels
 
 

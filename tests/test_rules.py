@@ -454,22 +454,14 @@ def test_committed_ladder_holds(ladder_views, capsys):
     print("rules: the committed ladder holds every rule")
 
 
-def test_committed_reference_holds(report_path, tmp_path, capsys):
-    gds = tmp_path / "rung_bias.gds"
-    assert main(["layout", str(report_path), "--cell", "rung_bias", "-o", str(gds)]) == 0
-    status = main(["rules", str(gds), "--cell", "rung_bias"])
+@pytest.mark.parametrize("cell, lines", [("rung_bias", ["LU.b on Activ"]),
+                                         ("rung_gate", ["LU.b on Activ", "M3.e on Metal3"])])
+def test_committed_blocks_hold(report_path, tmp_path, capsys, cell, lines):
+    gds = tmp_path / f"{cell}.gds"
+    assert main(["layout", str(report_path), "--cell", cell, "-o", str(gds)]) == 0
+    status = main(["rules", str(gds), "--cell", cell])
     out = capsys.readouterr().out
     assert status == 0, out
-    assert "rules: LU.b on Activ: worst margin" in out
-    print("rules: the committed reference holds every rule")
-
-
-def test_committed_gate_driver_holds(report_path, tmp_path, capsys):
-    gds = tmp_path / "rung_gate.gds"
-    assert main(["layout", str(report_path), "--cell", "rung_gate", "-o", str(gds)]) == 0
-    status = main(["rules", str(gds), "--cell", "rung_gate"])
-    out = capsys.readouterr().out
-    assert status == 0, out
-    assert "rules: LU.b on Activ: worst margin" in out
-    assert "rules: M3.e on Metal3: worst margin" in out
-    print("rules: the committed gate-line driver holds every rule")
+    for line in lines:
+        assert f"rules: {line}: worst margin" in out
+    print(f"rules: the committed {cell} holds every rule")

@@ -22,6 +22,19 @@ LABELS = [kit.layer(name, "text") for name in METAL_NAMES]
 PINS = [kit.layer(name, "pin") for name in METAL_NAMES]
 
 
+def metal_labels(gds) -> tuple[str, set[str]]:
+    """The top cell's name and the texts on its metal label layers."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    labels = set()
+    for spec in LABELS:
+        index = layout.find_layer(*spec)
+        if index is not None:
+            labels |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    return top.name, labels
+
+
 def extract(gds):
     """Extract MOS devices and labelled nets from a GDS with KLayout's netlist extractor."""
     source = db.Layout()
