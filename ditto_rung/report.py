@@ -442,17 +442,7 @@ def _check_reference(check: _Check, section: dict) -> None:
                                 f"{port_list if isinstance(port_list, list) else show(port_list)}")
     pair_ratio = check.whole(section, "pair_ratio", where, 2)
     mirror_ratio = check.whole(section, "mirror_ratio", where, 1)
-    devices = check.get(section, "devices", where)
-    if not isinstance(devices, list) or not devices:
-        raise check.fail(where, f"devices: expected a list of devices, got {show(devices)}")
-
-    # Check each device on its own
-    found: dict[str, dict] = {}
-    for k, device in enumerate(devices):
-        name, entry = _check_device(check, device, f"reference.devices[{k}]", bias.ROLES)
-        if name in found:
-            raise check.fail(f"reference.devices[{k}] ({name})", "the name is used twice")
-        found[name] = entry
+    devices, found = _check_block_devices(check, section, where, bias.ROLES)
 
     # Take each size of the design from the device that carries it
     for size, name in [*bias.SIZED_BY.items(), ("resistor", bias.RESISTOR)]:
@@ -496,6 +486,20 @@ def _check_reference(check: _Check, section: dict) -> None:
     for key in ("hand", "bench"):
         check.tables(section, key, where, POINT_KEYS)
     _check_list(check, section, "checks", where, CHECK_KEYS)
+
+
+def _check_block_devices(check: _Check, section: dict, where: str, roles) -> tuple[list, dict[str, dict]]:
+    """A section's device list, each device checked on its own, and the devices by name."""
+    devices = check.get(section, "devices", where)
+    if not isinstance(devices, list) or not devices:
+        raise check.fail(where, f"devices: expected a list of devices, got {show(devices)}")
+    found: dict[str, dict] = {}
+    for k, device in enumerate(devices):
+        name, entry = _check_device(check, device, f"{where}.devices[{k}]", roles)
+        if name in found:
+            raise check.fail(f"{where}.devices[{k}] ({name})", "the name is used twice")
+        found[name] = entry
+    return devices, found
 
 
 def _check_device(check: _Check, device, place: str, roles) -> tuple[str, dict]:
@@ -566,17 +570,7 @@ def _check_gate(check: _Check, section: dict, report: dict) -> None:
     segments = check.whole(resistor, "segments", "gate.resistor", 1)
     for key in ("w_um", "segment_l_um", "ohm"):
         check.number(resistor, key, "gate.resistor")
-    devices = check.get(section, "devices", where)
-    if not isinstance(devices, list) or not devices:
-        raise check.fail(where, f"devices: expected a list of devices, got {show(devices)}")
-
-    # Check each device on its own
-    found: dict[str, dict] = {}
-    for k, device in enumerate(devices):
-        name, entry = _check_device(check, device, f"gate.devices[{k}]", driver_cell.ROLES)
-        if name in found:
-            raise check.fail(f"gate.devices[{k}] ({name})", "the name is used twice")
-        found[name] = entry
+    devices, found = _check_block_devices(check, section, where, driver_cell.ROLES)
 
     # Hold the replica and its dummies to the ladder's unit, which they copy
     if "replica" not in found:
