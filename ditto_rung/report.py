@@ -429,17 +429,22 @@ def _check_list(check: _Check, section: dict, key: str, where: str, known) -> No
         check.keys(entry, known, place)
 
 
+def _check_cell(check: _Check, section: dict, where: str, cell: str, ports) -> None:
+    """Hold a block's section to its cell name and port list."""
+    found = check.text(section, "cell", where, token=True)
+    if found != cell:
+        raise check.fail(where, f"cell: expected {show(cell)}, got {show(found)}")
+    port_list = check.get(section, "ports", where)
+    if port_list != list(ports):
+        raise check.fail(where, f"ports: expected {' '.join(ports)}, got "
+                                f"{port_list if isinstance(port_list, list) else show(port_list)}")
+
+
 def _check_reference(check: _Check, section: dict) -> None:
     """Check the reference's cell, ports and devices against the design that the report gives."""
     where = "reference"
     check.keys(section, REFERENCE_KEYS, where)
-    cell = check.text(section, "cell", where, token=True)
-    if cell != bias.CELL:
-        raise check.fail(where, f"cell: expected {show(bias.CELL)}, got {show(cell)}")
-    port_list = check.get(section, "ports", where)
-    if port_list != list(bias.PORTS):
-        raise check.fail(where, f"ports: expected {' '.join(bias.PORTS)}, got "
-                                f"{port_list if isinstance(port_list, list) else show(port_list)}")
+    _check_cell(check, section, where, bias.CELL, bias.PORTS)
     pair_ratio = check.whole(section, "pair_ratio", where, 2)
     mirror_ratio = check.whole(section, "mirror_ratio", where, 1)
     devices, found = _check_block_devices(check, section, where, bias.ROLES)
@@ -551,13 +556,7 @@ def _check_gate(check: _Check, section: dict, report: dict) -> None:
     check.keys(section, GATE_KEYS, where)
     for key in GATE_KEYS:
         check.get(section, key, where)
-    cell = check.text(section, "cell", where, token=True)
-    if cell != driver_cell.CELL:
-        raise check.fail(where, f"cell: expected {show(driver_cell.CELL)}, got {show(cell)}")
-    port_list = check.get(section, "ports", where)
-    if port_list != list(driver_cell.PORTS):
-        raise check.fail(where, f"ports: expected {' '.join(driver_cell.PORTS)}, got "
-                                f"{port_list if isinstance(port_list, list) else show(port_list)}")
+    _check_cell(check, section, where, driver_cell.CELL, driver_cell.PORTS)
     sink_stack = check.whole(section, "sink_stack", where, 1)
     source_ratio = check.whole(section, "source_ratio", where, 1)
     tail_sinks = check.whole(section, "tail_sinks", where, 1)
