@@ -38,8 +38,10 @@ MOVED_SHARE = 0.01
 # ladder's gate current comes near
 MISSED_SHARE = 0.1
 
-# Give a sweep with the reference and the driver six times the safety limit, since the driver's loop
-# takes each code some hundred Newton steps on the extracted ladder, about 30 minutes in all
+# Give a sweep with the reference and the driver six times the safety limit, since Newton's method
+# does not carry the driver's loop from one code to the next, and each code settles anew by gmin
+# stepping, some 300 iterations on the extracted ladder. The outputs' sum check catches a code
+# that settles on a wrong point.
 DRIVEN_TIMEOUT = 6 * ngspice.TIMEOUT
 
 # Name the vectors that the deck writes after the sweep variable
@@ -94,7 +96,6 @@ def deck(report: dict, netlist: str | Path, corner: Corner, blocks: tuple[Path, 
     hold = report["v_hold"]
     last = (1 << bits) - 1
     nets = ["0" if port == "vss" else port for port in report["ports"]]
-    options = []
 
     if blocks is None:
         # Hold the gate line at the sizing's potential for this corner and feed Ir in the units' sense
@@ -111,9 +112,6 @@ def deck(report: dict, netlist: str | Path, corner: Corner, blocks: tuple[Path, 
             raise DesignError("the sizing report holds no reference or no gate-line driver to sweep with")
         sources = ["Vpd pd 0 0", _instance("Xreference", report["reference"]), _instance("Xgate", report["gate"])]
         includes = [f".include {Path(path).resolve()}" for path in blocks]
-        # Give each code more Newton steps from the last, since a fresh start by gmin stepping
-        # can settle the driver's loop on a wrong point
-        options.append("option itl2=400")
 
     lines = [
         f"* {cell} code sweep at {corner.name}",
@@ -145,7 +143,6 @@ def deck(report: dict, netlist: str | Path, corner: Corner, blocks: tuple[Path, 
         # Shunt every node with 1 Tohm, since the extracted ladder's first operating point
         # may defeat gmin and source stepping; the shunts draw below 0.01 LSB in all
         "option rshunt=1e12",
-        *options,
         f"dc vcode 0 {last} 1",
         f"wrdata {DATA} {' '.join(COLUMNS)}",
         ".endc",
