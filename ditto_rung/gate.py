@@ -173,37 +173,35 @@ def hand_point(corner: str, fitted: CornerFit, reference: HandPoint, design: Des
     amplifier = scaled(fitted.nmos, _aspect(sizes["input"]) / _aspect(pair))
     output = scaled(fitted.pmos, _aspect(sizes["pass"]) / _aspect(mirror))
 
-    # Settle the replica branch: the sink sets the diode, the sources copy it into the replica and the shift
-    vsg = vdd / 2
+    # Copy the core into each sink, and the replica sink into the mirror's diode
+    copy = sink.current(core_gate, 0.0, core_gate)
+    vsg = source.diode(copy)
+    tail, bleed = gate.tail_sinks * copy, copy
+
+    # Settle the replica branch, whose sources follow the level through their drains
     level = hold + vdd / 2
-    diode = replica = 0.0
+    replica = 0.0
     for _ in range(PASSES):
-        diode = sink.current(core_gate, 0.0, core_gate)
-        vsg = source.diode(diode)
         replica = gate.source_ratio * source.current(vsg, 0.0, vdd - level)
         level = level_equation(fitted.unit, replica, hold, resistance)
 
-    # Settle the amplifier with both inputs at the level, and the pass device at the bleed's current
+    # Settle the tail under inputs at the level, and put the pass device at the bleed's current
+    mirror_v = vdd - source.diode(tail / 2)
     tail_v = level / 2
-    tail = bleed = 0.0
-    mirror_v = drive_v = vdd / 2
     for _ in range(PASSES):
-        tail = gate.tail_sinks * sink.current(core_gate, 0.0, core_gate)
-        mirror_v = vdd - source.diode(tail / 2)
         tail_v = _source_for(amplifier, tail / 2, level, mirror_v - tail_v)
-        bleed = sink.current(core_gate, 0.0, core_gate)
-        drive_v = vdd - output.gate(bleed, 0.0, vdd - level)
+    drive_v = vdd - output.gate(bleed, 0.0, vdd - level)
 
     # Check every device of the current paths for room above saturation
     rooms = {
-        "replica sink": vdd - vsg - sink.saturation(diode),
+        "replica sink": vdd - vsg - sink.saturation(copy),
         "replica sources": vdd - level - source.saturation(replica / gate.source_ratio),
         "amplifier tail": tail_v - sink.saturation(tail / gate.tail_sinks),
         "amplifier inputs": min(mirror_v, drive_v) - tail_v - amplifier.saturation(tail / 2),
         "amplifier output load": vdd - drive_v - source.saturation(tail / 2),
         "bleed sink": level - sink.saturation(bleed),
     }
-    return GatePoint(corner, vdd, resistance, diode, replica, tail, bleed, replica_gate_v=level - replica * resistance,
+    return GatePoint(corner, vdd, resistance, copy, replica, tail, bleed, replica_gate_v=level - replica * resistance,
                      level_v=level, tail_v=tail_v, mirror_v=mirror_v, drive_v=drive_v, rooms=rooms)
 
 
