@@ -92,7 +92,7 @@ def size(design: Design, design_path: str | None = None) -> dict:
         sized = bias.size(design, node1, specification.corners)
         reference = _reference_section(design, prediction, specification, sized)
         if design.gate is not None:
-            gate = _gate_section(design, prediction, specification, sized, table)
+            gate = _gate_section(design, prediction, specification, sized, table, unit)
 
     report = {
         "generator": GENERATOR,
@@ -212,7 +212,7 @@ def _gate_point(point, ladder: dict) -> dict:
     }
 
 
-def _gate_section(design: Design, prediction, specification, sized: dict, table) -> dict:
+def _gate_section(design: Design, prediction, specification, sized: dict, table, unit: dict) -> dict:
     """The gate-line driver's devices, shift resistor, hand model and budget for the report."""
     gate = design.gate
     typical = prediction.corners[0]
@@ -225,12 +225,12 @@ def _gate_section(design: Design, prediction, specification, sized: dict, table)
     name = specification.corners[0].name
     hand = sized["hand"][name]
     active = (hand.core.branch1 + hand.core.branch2 + hand.bias + hand.ir + points[name].quiescent) * 1e6
-    checks = [predict.Check(f"Ir, the reference core and the driver at {name}, uA", active,
-                            design.budget.active_ua)]
-
-    ladder = design.ladder
-    unit = {"model": kit.model(ladder.polarity), "w_um": ladder.unit_w_um, "l_um": ladder.unit_l_um,
-            "fingers": ladder.fingers}
+    checks = [
+        predict.Check(f"Ir, the reference core and the driver at {name}, uA", active, design.budget.active_ua),
+        *(predict.Check(f"ladder linear region at the driver's line and the reference's Ir at {corner}",
+                        ladder["driven"].linear_ratio, 1.0)
+          for corner, ladder in ladders.items()),
+    ]
     width = design.reference.resistor_w_um
     return {
         "cell": driver_cell.CELL,
