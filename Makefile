@@ -122,7 +122,7 @@ ladder-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/extracted/rung_ladder8.
 	$(DITTO) compare $(BUILD)/sweep/magic $(BUILD)/sweep/schematic
 	$(DITTO) compare $(BUILD)/sweep/own $(BUILD)/sweep/schematic
 
-# Sweep the extracted ladder once more with Ir and the gate line from the extracted reference and driver
+# Sweep the extracted ladder once more with the gate line and Ir that the extracted reference and driver make
 gate-sweep: $(BUILD)/sizing/rung_ladder8.json $(BUILD)/rc/rung_ladder8.spice $(BUILD)/extracted/$(REFERENCE).spice \
 		$(BUILD)/extracted/$(GATE).spice
 	$(DITTO) sweep $< --netlist $(BUILD)/rc/rung_ladder8.spice --limits $(LIMITS) --runs $(BUILD)/sweep/driven \

@@ -89,14 +89,14 @@ def _quoted(lines: Sequence[str]) -> str:
     return text if len(text) <= FAULT_CHARACTERS else text[:FAULT_CHARACTERS - 3] + "..."
 
 
-def finish(name: str, folder: Path, process: subprocess.Popen, timeout: float = TIMEOUT) -> None:
+def finish(name: str, folder: Path, process: subprocess.Popen) -> None:
     """Wait for one run and refuse a failed one."""
     try:
-        returncode = process.wait(timeout=timeout)
+        returncode = process.wait(timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         process.kill()
         process.wait()
-        raise RunError(f"{folder}: ngspice ran past the {timeout:g} s safety limit at corner {name}") from None
+        raise RunError(f"{folder}: ngspice ran past the {TIMEOUT} s safety limit at corner {name}") from None
     found = fault(folder, returncode)
     if found:
         raise RunError(f"{folder / LOG}: {found}")

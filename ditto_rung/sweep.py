@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -38,11 +39,19 @@ MOVED_SHARE = 0.01
 # ladder's gate current comes near
 MISSED_SHARE = 0.1
 
-# Give a sweep with the reference and the driver six times the safety limit, since Newton's method
-# does not carry the driver's loop from one code to the next, and each code settles anew by gmin
-# stepping, some 300 iterations on the extracted ladder. The outputs' sum check catches a code
-# that settles on a wrong point.
-DRIVEN_TIMEOUT = 6 * ngspice.TIMEOUT
+# Solve the ladder with the reference and the driver at the ends and the middle of the code range.
+# Newton's method does not carry the driver's loop from one code to the next, so a sweep of the
+# whole circuit sends code after code back to gmin stepping, which left the currents up to 0.2 LSB
+# off at the solver's relative tolerance and one code of 256 on a wrong operating point.
+OPERATING_DECK = "operating.cir"
+OPERATING_LOG = "operating.log"
+OPERATING_RELTOL = 1e-6
+OPERATING_POINT = re.compile(r"^driven_point\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
+OPERATING_SHIFT = re.compile(r"^driven_shift\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
+
+# Refuse an operating point whose line misses the driver's hand model by more than this, which only
+# a loop settled in the wrong state comes near
+LINE_MISS_V = 0.05
 
 # Name the vectors that the deck writes after the sweep variable
 COLUMNS = ("i(viout)", "i(vioutb)")
@@ -73,23 +82,37 @@ class CornerResult:
     ioutb: tuple[float, ...]
 
 
+@dataclass(frozen=True)
+class Driven:
+    """The gate line and Ir that the reference and the driver make at a few codes, in V and A."""
+
+    codes: tuple[int, ...]
+    lines: tuple[float, ...]
+    currents: tuple[float, ...]
+
+    @property
+    def held(self) -> tuple[float, float]:
+        """The line and Ir at the middle code, which the sweep holds."""
+        k = len(self.codes) // 2
+        return self.lines[k], self.currents[k]
+
+    @property
+    def spread(self) -> tuple[float, float]:
+        """How far the line and Ir move over the codes."""
+        return max(self.lines) - min(self.lines), max(self.currents) - min(self.currents)
+
+
 def _bit_source(k: int, high: float) -> str:
     """A source that drives bit k of the swept code, rounding the sweep value first."""
     return (f"Bd{k} d{k} 0 V = {high:g} * (floor((v(code) + 0.25) / {1 << k}) "
             f"- 2 * floor((v(code) + 0.25) / {2 << k}))")
 
 
-def _instance(name: str, section: dict) -> str:
-    """One block of the report's sections, its ports on the nets of the same names, pd released."""
-    nets = ["0" if port == "vss" else port for port in section["ports"]]
-    return f"{name} {' '.join(nets)} {section['cell']}"
-
-
-def deck(report: dict, netlist: str | Path, corner: Corner, blocks: tuple[Path, Path] | None = None) -> str:
+def deck(report: dict, netlist: str | Path, corner: Corner, held: Driven | None = None) -> str:
     """The ngspice deck of one corner's sweep over every code.
 
-    With blocks, the netlists of the reference and the gate-line driver, those two make Ir and the
-    gate line in place of the ideal sources.
+    With held, the gate line and Ir come from the reference and the driver at mid-scale, in place
+    of the sizing's line and the design's Ir.
     """
     bits, cell, polarity = report["bits"], report["cell"], report["polarity"]
     ir = report["ir_ua"] * 1e-6
@@ -97,21 +120,18 @@ def deck(report: dict, netlist: str | Path, corner: Corner, blocks: tuple[Path, 
     last = (1 << bits) - 1
     nets = ["0" if port == "vss" else port for port in report["ports"]]
 
-    if blocks is None:
-        # Hold the gate line at the sizing's potential for this corner and feed Ir in the units' sense
+    # Hold the gate line at the sizing's potential for this corner, or at the driver's
+    if held is None:
         volts = report["gate_line"]["volts"]
         if corner.name not in volts:
             raise SpecificationError(f"the sizing report gives no gate line potential at corner {corner.name} "
                                      f"(it gives {', '.join(volts)})")
-        sources = [f"Vvg vg 0 {volts[corner.name]:.6g}",
-                   f"Iref 0 iref {ir:.9g}" if polarity == "nmos" else f"Iref iref 0 {ir:.9g}"]
-        includes = []
+        line = volts[corner.name]
     else:
-        # Make Ir and the gate line with the reference and the driver, pd released
-        if "reference" not in report or "gate" not in report:
-            raise DesignError("the sizing report holds no reference or no gate-line driver to sweep with")
-        sources = ["Vpd pd 0 0", _instance("Xreference", report["reference"]), _instance("Xgate", report["gate"])]
-        includes = [f".include {Path(path).resolve()}" for path in blocks]
+        line, ir = held.held
+
+    # Feed Ir in the units' sense
+    sources = [f"Vvg vg 0 {line:.9g}", f"Iref 0 iref {ir:.9g}" if polarity == "nmos" else f"Iref iref 0 {ir:.9g}"]
 
     lines = [
         f"* {cell} code sweep at {corner.name}",
@@ -119,7 +139,6 @@ def deck(report: dict, netlist: str | Path, corner: Corner, blocks: tuple[Path, 
         f".lib {kit.corner_library('res')} res_{corner.res}",
         f".lib {kit.corner_library('cap')} cap_{corner.cap}",
         f".include {Path(netlist).resolve()}",
-        *includes,
         f".temp {corner.temp:g}",
         "",
         "* Supply, gate line and reference current",
@@ -151,19 +170,109 @@ def deck(report: dict, netlist: str | Path, corner: Corner, blocks: tuple[Path, 
     return "\n".join(lines) + "\n"
 
 
-def expected_sum(report: dict, corner: str, driven: bool) -> float:
-    """The outputs' sum in A: the ideal Ir, or the reference's Ir and the replica's current from the hand models."""
-    if not driven:
-        return report["ir_ua"] * 1e-6
-    hand = report["gate"]["hand"]
-    if corner not in hand:
+def _instance(name: str, section: dict, renamed: dict[str, str] | None = None) -> str:
+    """One block of the report's sections, its ports on the nets of the same names or as renamed."""
+    renamed = {"vss": "0", **(renamed or {})}
+    nets = [renamed.get(port, port) for port in section["ports"]]
+    return f"{name} {' '.join(nets)} {section['cell']}"
+
+
+def driven_codes(bits: int) -> tuple[int, int, int]:
+    last = (1 << bits) - 1
+    return 0, (last + 1) // 2, last
+
+
+def operating_deck(report: dict, netlist: str | Path, corner: Corner, blocks: tuple[Path, Path]) -> str:
+    """The deck that solves the ladder with the reference and the driver at the driven codes.
+
+    It prints one line `driven_point CODE LINE_V IR_A` for each code.
+    """
+    bits, cell = report["bits"], report["cell"]
+    hold = report["v_hold"]
+    nets = ["0" if port == "vss" else port for port in report["ports"]]
+    lines = [
+        f"* {cell} with its reference and gate-line driver at {corner.name}",
+        f".lib {kit.corner_library('mos')} mos_{corner.process}",
+        f".lib {kit.corner_library('res')} res_{corner.res}",
+        f".lib {kit.corner_library('cap')} cap_{corner.cap}",
+        f".include {Path(netlist).resolve()}",
+        *(f".include {Path(path).resolve()}" for path in blocks),
+        f".temp {corner.temp:g}",
+        "",
+        "* Supply, pd released, and Ir read on its way into node 1",
+        f"Vdd vdd 0 {corner.vdd:g}",
+        "Vpd pd 0 0",
+        _instance("Xreference", report["reference"], {"iref": "iref_source"}),
+        "Vir iref_source iref 0",
+        _instance("Xgate", report["gate"]),
+        "",
+        "* Outputs held at v_hold",
+        f"Viout iout 0 {hold:g}",
+        f"Vioutb ioutb 0 {hold:g}",
+        "",
+        "* Code inputs",
+        *(f"Vd{k} d{k} 0 0" for k in range(bits)),
+        "",
+        f"X1 {' '.join(nets)} {cell}",
+        "",
+        ".control",
+        "option rshunt=1e12",
+        f"option reltol={OPERATING_RELTOL:g}",
+    ]
+    # Solve mid-scale first, then give the other codes as shifts from it in uV and nA, since echo
+    # prints six digits; the first operating point's plot is op1
+    low, middle, high = driven_codes(bits)
+    for code in (middle, low, high):
+        lines += [f"alter vd{k} dc = {corner.vdd if code >> k & 1 else 0:g}" for k in range(bits)]
+        lines.append("op")
+        if code == middle:
+            lines += ["let line = v(vg)", "let ir = i(vir)", f'echo "driven_point {code} $&line $&ir"']
+        else:
+            lines += ["let shift_line = (v(vg) - op1.line) * 1e6", "let shift_ir = (i(vir) - op1.ir) * 1e9",
+                      f'echo "driven_shift {code} $&shift_line $&shift_ir"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_operating(path: Path, bits: int) -> Driven:
+    """The driven points of an operating deck's log: mid-scale, and the shifts from it at the ends."""
+    text = files.read_bytes(path).decode("utf-8", errors="replace")
+    points, shifts = OPERATING_POINT.findall(text), OPERATING_SHIFT.findall(text)
+    low, middle, high = driven_codes(bits)
+    if [int(code) for code, _, _ in points] != [middle] or [int(code) for code, _, _ in shifts] != [low, high]:
+        found = [code for code, _, _ in points + shifts]
+        raise SweepError(f"{path}: the log holds driven points for codes {', '.join(found) or 'none'}, "
+                         f"not {middle}, {low} and {high}")
+    try:
+        (_, line, current), = points
+        line, current = float(line), float(current)
+        moved = [(float(a) * 1e-6, float(b) * 1e-9) for _, a, b in shifts]
+    except ValueError:
+        raise SweepError(f"{path}: a driven point is not numeric") from None
+    if not all(math.isfinite(v) for v in (line, current, *(v for pair in moved for v in pair))):
+        raise SweepError(f"{path}: a driven point is not finite")
+    (line_low, ir_low), (line_high, ir_high) = moved
+    return Driven((low, middle, high), (line + line_low, line, line + line_high),
+                  (current + ir_low, current, current + ir_high))
+
+
+def check_operating(report: dict, corner: str, driven: Driven, path: Path) -> None:
+    """Refuse operating points that miss the hand models by more than a settled loop can."""
+    hand = report["gate"]["hand"].get(corner)
+    if hand is None:
         raise SpecificationError(f"the sizing report gives no hand model of the driver at corner {corner}")
-    return (hand[corner]["ladder_ir_ua"] + hand[corner]["replica_ua"]) * 1e-6
+    level, ir = hand["level_v"], hand["ladder_ir_ua"] * 1e-6
+    for code, line, current in zip(driven.codes, driven.lines, driven.currents):
+        if abs(line - level) > LINE_MISS_V:
+            raise SweepError(f"{path}: the line sits at {line:.4f} V at code {code}, {(line - level) * 1e3:+.1f} mV "
+                             f"from the driver's hand model, so the loop settled on a wrong point")
+        if abs(current - ir) > MISSED_SHARE * ir:
+            raise SweepError(f"{path}: Ir is {current * 1e6:.3f} uA at code {code}, against {ir * 1e6:.3f} uA in "
+                             f"the reference's hand model, so the reference settled on a wrong point")
 
 
-def _check_current(report: dict, iout, ioutb, folder: Path, corner: str, driven: bool) -> None:
-    """Refuse a sweep whose outputs do not add up to the expected sum at every code."""
-    ir = expected_sum(report, corner, driven)
+def _check_current(report: dict, iout, ioutb, folder: Path, ir: float) -> None:
+    """Refuse a sweep whose outputs do not add up to Ir at every code."""
     sense = -1.0 if report["polarity"] == "pmos" else 1.0
     sums = [sense * (a + b) for a, b in zip(iout, ioutb)]
 
@@ -178,9 +287,7 @@ def _check_current(report: dict, iout, ioutb, folder: Path, corner: str, driven:
     # Check the mean against Ir
     missed = sum(sums) / len(sums) - ir
     if abs(missed) > MISSED_SHARE * ir:
-        expected = (f"the hand models' Ir and replica current, {ir * 1e6:.3f} uA," if driven
-                    else f"Ir {report['ir_ua']:g} uA")
-        raise SweepError(f"the outputs miss {expected} by {missed * 1e6:+.3f} uA on average, "
+        raise SweepError(f"the outputs miss Ir {ir * 1e6:g} uA by {missed * 1e6:+.3f} uA on average, "
                          f"so the ladder or the bench is wrong (see {folder / ngspice.LOG})")
 
 
@@ -192,12 +299,52 @@ def _check_netlist(netlist: Path, cell: str) -> None:
         raise DesignError(f"{netlist}: no subcircuit {cell}")
 
 
+def _operating_points(program: str, report: dict, netlist: Path, corners: list[Corner], folders: dict[str, Path],
+                      blocks: tuple[Path, Path], spiceinit: str) -> dict[str, Driven]:
+    """Solve the ladder with the reference and the driver at the driven codes, one ngspice a corner."""
+    started = []
+    found, failures = {}, []
+    try:
+        for corner in corners:
+            folder = folders[corner.name]
+            (folder / OPERATING_DECK).write_text(operating_deck(report, netlist, corner, blocks))
+            (folder / ".spiceinit").write_text(spiceinit)
+            print(f"sweep: {corner.name}: solving the ladder with the reference and the driver at codes "
+                  f"{', '.join(map(str, driven_codes(report['bits'])))} in {folder}", flush=True)
+            started.append((corner, folder, ngspice.start(program, folder, OPERATING_DECK)))
+        for corner, folder, process in started:
+            try:
+                ngspice.finish(corner.name, folder, process)
+                log = folder / OPERATING_LOG
+                (folder / ngspice.LOG).replace(log)
+                driven = read_operating(log, report["bits"])
+                check_operating(report, corner.name, driven, log)
+            except (SweepError, ngspice.RunError) as e:
+                failures.append(f"{corner.name}: {e}")
+                print(f"sweep: {corner.name}: failed: {e}", flush=True)
+                continue
+            line, ir = driven.held
+            moved_line, moved_ir = driven.spread
+            print(f"sweep: {corner.name}: line {line:.6f} V and Ir {ir * 1e6:.4f} uA at mid-scale, moving by "
+                  f"{moved_line * 1e6:.2f} uV and {moved_ir * 1e9:.3f} nA over the codes", flush=True)
+            found[corner.name] = driven
+    finally:
+        for _, _, process in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    if failures:
+        raise SweepError("; ".join(failures))
+    return found
+
+
 def run(report_path: str | Path, netlist: str | Path, specification: Specification,
         runs_folder: str | Path, names: list[str] | None = None,
         blocks: tuple[Path, Path] | None = None) -> list[CornerResult]:
     """Sweep every code at each named corner, one ngspice process a corner, and measure each.
 
-    blocks names the netlists of the reference and the driver, to make Ir and the gate line with them.
+    blocks names the netlists of the reference and the driver. The ladder is then first solved
+    with both at the driven codes, and swept with the line and Ir that they make at mid-scale.
     """
     report = load_report(report_path)
     netlist = Path(netlist)
@@ -219,10 +366,20 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
     # Run a corner named twice once, since both would share its folder
     corners = [known[name] for name in dict.fromkeys(names)] if names else list(specification.corners)
 
-    # Write every deck before any run starts, so that a fault leaves no ngspice running
-    decks = [(corner, deck(report, netlist, corner, blocks)) for corner in corners]
+    # Write every deck that needs no run before any run starts, so that a fault leaves no ngspice running
+    if blocks is None:
+        decks = [(corner, deck(report, netlist, corner)) for corner in corners]
+    else:
+        for corner in corners:
+            operating_deck(report, netlist, corner, blocks)
     spiceinit = ngspice.spiceinit()
     folders = runs.prepare_all(runs_folder, [corner.name for corner in corners], "sweep")
+
+    # Find the driven line and Ir first, where the blocks make them
+    held = {}
+    if blocks is not None:
+        held = _operating_points(program, report, netlist, corners, folders, blocks, spiceinit)
+        decks = [(corner, deck(report, netlist, corner, held[corner.name])) for corner in corners]
 
     # Start one ngspice a corner, each in a run folder of its own
     started = []
@@ -238,12 +395,12 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
     try:
         for corner, folder, process in started:
             try:
-                ngspice.finish(corner.name, folder, process,
-                               ngspice.TIMEOUT if blocks is None else DRIVEN_TIMEOUT)
+                ngspice.finish(corner.name, folder, process)
                 table = read_sweep(folder / DATA, report["bits"], COLUMNS)
                 iout = table[COLUMNS[0]]
                 linearity = measure(iout)
-                _check_current(report, iout, table[COLUMNS[1]], folder, corner.name, blocks is not None)
+                ir = held[corner.name].held[1] if corner.name in held else report["ir_ua"] * 1e-6
+                _check_current(report, iout, table[COLUMNS[1]], folder, ir)
             except (SweepError, ngspice.RunError) as e:
                 failures.append(f"{corner.name}: {e}")
                 print(f"sweep: {corner.name}: failed: {e}", flush=True)

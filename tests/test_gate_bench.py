@@ -167,23 +167,85 @@ def test_post_refuses(tmp_path, case):
 
 # Sweep with the reference and the driver
 
-def test_driven_sweep_deck():
+def committed_report():
     path = ROOT / "build" / "sizing" / "rung_ladder8.json"
     if not path.is_file():
         pytest.fail(f"{path} is missing; run make views")
-    loaded = load_report(path)
-    corner = Corner("tt", "tt", 1.2, 27.0, "typ", "typ")
-    text = sweep.deck(loaded, "ladder.spice", corner, (Path("bias.spice"), Path("gate.spice")))
+    return load_report(path)
+
+
+TT = Corner("tt", "tt", 1.2, 27.0, "typ", "typ")
+
+
+def test_operating_deck():
+    # Solve mid-scale first, then both ends, with Ir read between the reference and node 1
+    loaded = committed_report()
+    text = sweep.operating_deck(loaded, "ladder.spice", TT, (Path("bias.spice"), Path("gate.spice")))
+    assert "Xreference iref_source nbias vg pd vdd 0 rung_bias" in text
+    assert "Vir iref_source iref 0" in text and "Xgate vg ioutb nbias pd vdd 0 rung_gate" in text
     assert "Vvg" not in text and "Iref" not in text
-    assert "Xreference iref nbias vg pd vdd 0 rung_bias" in text
-    assert "Xgate vg ioutb nbias pd vdd 0 rung_gate" in text
-    assert "Vpd pd 0 0" in text
-    ideal = sweep.deck(loaded, "ladder.spice", corner)
-    assert "Vvg vg 0" in ideal and "Xgate" not in ideal
+    assert text.index('echo "driven_point 128') < text.index('echo "driven_shift 0') < text.index('echo "driven_shift 255')
+    assert "alter vd7 dc = 1.2" in text and "alter vd0 dc = 0" in text
+    print("gate bench: the operating deck solves codes 128, 0 and 255 with the reference and the driver")
+
+
+def test_held_sweep_deck():
+    # Hold the sweep at the driven line and Ir of mid-scale
+    loaded = committed_report()
+    driven = sweep.Driven((0, 128, 255), (0.7201, 0.7202, 0.7204), (84.4e-6, 84.5e-6, 84.7e-6))
+    text = sweep.deck(loaded, "ladder.spice", TT, driven)
+    assert "Vvg vg 0 0.7202" in text and "Iref 0 iref 8.45e-05" in text
+    assert driven.spread == pytest.approx((0.0003, 0.3e-6))
+    ideal = sweep.deck(loaded, "ladder.spice", TT)
+    assert f"Vvg vg 0 {loaded['gate_line']['volts']['tt']:.9g}" in ideal
+    print("gate bench: the driven sweep holds the line and Ir of mid-scale")
+
+
+LOG = """driven_point 128 0.720323 8.44461E-05
+driven_shift 0 -0.0205 -0.00088
+driven_shift 255 0.1437 0.00032
+"""
+
+
+def test_reads_operating_points(tmp_path):
+    path = tmp_path / "operating.log"
+    path.write_text("Circuit: * run\n" + LOG + "Note: done\n")
+    found = sweep.read_operating(path, 8)
+    assert found.codes == (0, 128, 255)
+    assert found.lines == pytest.approx((0.720323 - 0.0205e-6, 0.720323, 0.720323 + 0.1437e-6))
+    assert found.currents == pytest.approx((84.4461e-6 - 0.88e-12, 84.4461e-6, 84.4461e-6 + 0.32e-12))
+    print(f"gate bench: the operating log gives the line moving by {found.spread[0] * 1e6:.4f} uV")
+
+
+@pytest.mark.parametrize("case, text", [
+    ("missing shift", LOG.replace("driven_shift 255 0.1437 0.00032\n", "")),
+    ("garbled value", LOG.replace("0.720323", "0.72x")),
+    ("wrong code", LOG.replace("driven_point 128", "driven_point 127")),
+    ("empty log", ""),
+])
+def test_operating_points_refused(tmp_path, case, text):
+    path = tmp_path / "operating.log"
+    path.write_text(text)
+    with pytest.raises(sweep.SweepError):
+        sweep.read_operating(path, 8)
+    print(f"gate bench: an operating log with a {case} is refused")
+
+
+@pytest.mark.parametrize("line_shift, ir_share, fails", [
+    (0.049, 0.0, False), (0.051, 0.0, True), (-0.051, 0.0, True), (0.0, 0.099, False), (0.0, -0.101, True)])
+def test_operating_points_checked(tmp_path, line_shift, ir_share, fails):
+    # Refuse a line or Ir that only a loop on a wrong point reaches
+    loaded = committed_report()
     hand = loaded["gate"]["hand"]["tt"]
-    assert sweep.expected_sum(loaded, "tt", True) == pytest.approx((hand["ladder_ir_ua"] + hand["replica_ua"]) * 1e-6)
-    assert sweep.expected_sum(loaded, "tt", False) == pytest.approx(loaded["ir_ua"] * 1e-6)
-    print("gate bench: the driven sweep holds the reference and the driver in place of the ideal sources")
+    line, ir = hand["level_v"] + line_shift, hand["ladder_ir_ua"] * 1e-6 * (1 + ir_share)
+    driven = sweep.Driven((0, 128, 255), (line, line, line), (ir, ir, ir))
+    if fails:
+        with pytest.raises(sweep.SweepError):
+            sweep.check_operating(loaded, "tt", driven, tmp_path / "operating.log")
+    else:
+        sweep.check_operating(loaded, "tt", driven, tmp_path / "operating.log")
+    print(f"gate bench: a line {line_shift * 1e3:+.0f} mV and Ir {ir_share:+.1%} from the hand models "
+          f"{'is refused' if fails else 'passes'}")
 
 
 @pytest.mark.parametrize("given", ["--reference", "--gate"])

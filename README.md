@@ -128,7 +128,7 @@ A body tie sits just right of every other unit, and a Metal1 strap on the right 
 
 ## Linearity sweep
 
-`make ladder-sweep` extracts the ladder with `signoff extract` and with the own extractor, and runs all 256 codes of each extracted netlist and of the schematic at each corner of the specification, with an ideal Ir into iref, vg at the gate line that the sizing report gives for the corner and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits, and then the largest code-by-code difference of each extracted sweep from the schematic's. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench and the command. `make ladder-wiring` reruns both extracted sweeps with the wiring of one net at a time, at every corner. A compare command that reads a missing or garbled sweep table exits 2. doc/ladder.md gives the latest results of both. `make gate-sweep` runs the sweep of the own extraction once more with Ir and the gate line made by the extracted `rung_bias` and `rung_gate` in place of the ideal sources (`ditto-rung sweep` with `--reference` and `--gate`), and `make gate-study` runs the driver's bench at every corner and crossing. doc/gate.md gives both.
+`make ladder-sweep` extracts the ladder with `signoff extract` and with the own extractor, and runs all 256 codes of each extracted netlist and of the schematic at each corner of the specification, with an ideal Ir into iref, vg at the gate line that the sizing report gives for the corner and both outputs at v_hold. It prints the worst INL against the end-point line and the worst DNL of each corner, and whether they meet the specification's limits, and then the largest code-by-code difference of each extracted sweep from the schematic's. The sweep is a design aid, not a row of the specification. A corner that misses the limits still exits 0, while a simulation that fails or a sweep that cannot be read exits 1. doc/ladder.md gives the testbench and the command. `make ladder-wiring` reruns both extracted sweeps with the wiring of one net at a time, at every corner. A compare command that reads a missing or garbled sweep table exits 2. doc/ladder.md gives the latest results of both. `make gate-sweep` solves the own extraction with the extracted `rung_bias` and `rung_gate` at codes 0, 128 and 255, and sweeps it once more with the gate line and Ir that they make in place of the sizing's (`ditto-rung sweep` with `--reference` and `--gate`). `make gate-study` runs the driver's bench at every corner and crossing. doc/gate.md gives both.
 
 ## Design equations and network model
 
