@@ -142,6 +142,20 @@ The size step exits with status 2 and writes nothing when:
 
 The driver's current joins the reference core and Ir in the size step's active-current check. At tt the three draw 112.3 µA against the design's 105 µA, so the check is not met, and the report says so. The reference's spread and the supply rows are the reference study's to close.
 
+## The ladder on the driven line
+
+`make gate-sweep` sweeps the ladder's own extraction with the gate line and Ir that the extracted `rung_bias` and `rung_gate` make, in place of the sizing's line and the design's Ir. It first solves the ladder with both blocks at codes 128, 0 and 255, with a relative tolerance of 10⁻⁶, and then sweeps all 256 codes with the line and Ir of code 128 held. Sweeping the whole circuit code by code does not work: ngspice's Newton method does not carry the driver's loop from one code to the next, so each code starts again by gmin stepping. A sweep of the whole circuit at tt, run while this command was written and not kept, left the currents up to 0.2 LSB off at the solver's default tolerance and settled one code on a wrong operating point. Over the three codes the line moves by at most 6.9 µV and Ir by 2 pA, so the held sweep stands for the driven ladder within about 10⁻⁵ LSB, by the ladder's sensitivity of 2 LSB a volt to its line at ff_hot. The operating deck refuses a line more than 50 mV from the driver's hand model and an Ir more than 10 % from the reference's.
+
+The table sets the driven sweep beside the sweep of the same netlist with the ideal sources, from The 8-bit ladder (Results), and beside the size step's gate-current terms at the driver's line. Made by `make gate-sweep`.
+
+| corner | driven line, V | Ir, µA | line's move over codes, µV | DNL, driven | DNL, ideal sources | gate-current DNL, predicted | INL, driven | INL, ideal sources | full scale, driven, µA |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.720323 | 84.446 | 0.16 | −0.019 at 160 | −0.020 at 160 | −0.034 | +0.026 at 15 | +0.026 at 15 | 84.127 |
+| ss_cold | 0.665137 | 49.601 | 0.09 | +0.011 at 128 | +0.022 at 128 | −0.005 | +0.018 at 133 | +0.037 at 133 | 49.406 |
+| ff_hot | 0.801521 | 130.728 | 6.88 | −0.244 at 128 | −0.089 at 192 | −0.247 | +0.186 at 31 | +0.077 at 31 | 130.384 |
+
+All three corners meet both rows. At tt the driven line sits within 1.3 mV of the ideal source and Ir within 0.7 %, and the figures agree within 0.001 LSB. At ss_cold the lower Ir and line halve the DNL. At ff_hot the line sits 152 mV above the sizing's fixed line, and the reference gives 130.7 µA, so the units' gate current costs −0.244 LSB at the major carry, where the size step predicts −0.247 LSB for its own term. That is 0.155 LSB more than the ideal sweep, and it must be carried into the DNL budget when the unit is chosen again against the reference's Ir and the driven line.
+
 ## Layout
 
 The layout is drawn from SG13_dev PCells on the shared drawing canvas by the row placer of ditto_rung/row_placement.py, which the reference uses as well. ditto_rung/gate_placement.py gives the rows and takes every size from the report's gate section. You build it with `make layouts` or with this command:
