@@ -138,9 +138,9 @@ The size step exits with status 2 and writes nothing when:
 - at any corner of the specification a device of the driver has no room above saturation, so that the driver cannot reach its level within that corner's supply. The message names the corner and the device,
 - the ladder pinches off at the driver's line with the reference's Ir at any corner.
 
-### Supply budget
+### Budget checks
 
-The driver's current joins the reference core and Ir in the size step's active-current check. At tt the three draw 112.3 µA against the design's 105 µA, so the check is not met, and the report says so. The reference's spread and the supply rows are the reference study's to close.
+The driver's current joins the reference core and Ir in the size step's active-current check. At tt the three draw 112.3 µA against the design file's 105 µA, so the check is not met, and the report says so. The reference's spread and the supply rows are the reference study's to close. The report also checks the ladder's linear region at the driver's line with the reference's Ir at each corner, 0.503 to 0.509 of the pinch-off current against 1.
 
 ## The ladder on the driven line
 
