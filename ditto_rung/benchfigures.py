@@ -315,7 +315,7 @@ class GateTargets:
 
     v_hold: float
     tolerance_mv: float
-    level_v: float | None  # the driver's hand model, at the specification's corners only
+    level_v: float | None  # the driver's hand model, at the specification's corners and the fit's
     line_v: float | None  # the ladder's fixed-overdrive gate line, likewise
 
 
@@ -347,14 +347,16 @@ def gate_targets(report_path, corner: str) -> GateTargets:
     if tolerance_mv <= 0:
         raise FigureError(f"gate.tolerance_mv is {tolerance_mv:g}, not positive")
 
-    # Take the level and the line where the report sizes this corner
+    # Take the level from the hand model of this corner, or of the bench points at a crossing
     level_v = line_v = None
-    hand = gate.get("hand")
-    if not isinstance(hand, dict):
-        raise FigureError(f"sizing report {path} has no gate.hand section")
-    if corner in hand:
-        where = f"gate.hand.{corner}.level_v"
-        level_v = finite(_value(path, hand[corner], "level_v", where), where)
+    for section in ("hand", "bench"):
+        points = gate.get(section)
+        if not isinstance(points, dict):
+            raise FigureError(f"sizing report {path} has no gate.{section} section")
+        if corner in points:
+            where = f"gate.{section}.{corner}.level_v"
+            level_v = finite(_value(path, points[corner], "level_v", where), where)
+            break
     line = report.get("gate_line")
     volts = line.get("volts") if isinstance(line, dict) else None
     if isinstance(volts, dict) and corner in volts:

@@ -51,8 +51,9 @@ CHECK_KEYS = ("name", "figure", "limit", "sense", "margin")
 REFERENCE_KEYS = ("cell", "ports", "pair_ratio", "mirror_ratio", "device_fit", "resistor", "hand", "bench_iref_v",
                   "bench", "checks", "meets_every_budget", "devices")
 RESISTOR_KEYS = ("model", "w_um", "l_um", "ohm", "kit_ohm")
-GATE_KEYS = ("cell", "ports", "sink_stack", "source_ratio", "tail_sinks", "resistor", "target_v", "tolerance_mv", "tolerance_corner",
-             "hand", "checks", "meets_every_budget", "devices")
+GATE_KEYS = ("cell", "ports", "sink_stack", "source_ratio", "tail_sinks", "resistor", "target_v", "tolerance_mv",
+             "tolerance_corner", "hand", "bench", "checks", "meets_every_budget", "devices")
+GATE_BENCH_KEYS = ("vdd", "level_v", "replica_ua", "quiescent_ua")
 GATE_RESISTOR_KEYS = ("model", "w_um", "segment_l_um", "segments", "ohm")
 GATE_POINT_KEYS = ("vdd", "level_v", "replica_gate_v", "shift_ohm", "overdrive_v", "replica_ua", "sink_ua", "tail_ua",
                    "bleed_ua", "quiescent_ua", "tail_v", "mirror_v", "drive_v", "rooms_v", "ladder_ir_ua",
@@ -629,4 +630,5 @@ def _check_gate(check: _Check, section: dict, report: dict) -> None:
 
     # Check the names of the hand model's figures
     check.tables(section, "hand", where, GATE_POINT_KEYS)
+    check.tables(section, "bench", where, GATE_BENCH_KEYS)
     _check_list(check, section, "checks", where, CHECK_KEYS)

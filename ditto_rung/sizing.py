@@ -231,6 +231,15 @@ def _gate_section(design: Design, prediction, specification, sized: dict, table,
                         ladder["driven"].linear_ratio, 1.0)
           for corner, ladder in ladders.items()),
     ]
+    # Give the hand model at every corner of the fit too, with the reference at the benches' iref potential
+    benches = {}
+    for corner, reference in bias.bench_points(design.reference, sized["length_um"], sized["table"]).items():
+        fitted = sized["table"].corner(corner)
+        point = driver_cell.hand_point(corner, fitted, reference, design,
+                                       gate.resistor_segments * fitted.resistance(found["segment_um"]))
+        benches[corner] = {"vdd": point.vdd, "level_v": round(point.level_v, 5),
+                           "replica_ua": round(point.replica * 1e6, 4), "quiescent_ua": round(point.quiescent * 1e6, 4)}
+
     width = design.reference.resistor_w_um
     return {
         "cell": driver_cell.CELL,
@@ -244,6 +253,7 @@ def _gate_section(design: Design, prediction, specification, sized: dict, table,
         "tolerance_mv": round(band * 1e3, 3),
         "tolerance_corner": band_corner,
         "hand": {corner: _gate_point(point, ladders[corner]) for corner, point in points.items()},
+        "bench": benches,
         "checks": [_check(check) for check in checks],
         "meets_every_budget": all(check.met for check in checks),
         "devices": driver_cell.devices(gate, unit, design.reference.sizes["pair"], width, found["segment_um"]),

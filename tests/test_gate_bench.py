@@ -32,7 +32,8 @@ droop_mv = 139.0
 def report(folder, **changes):
     """A sizing report with only what the gate bench reads."""
     data = {"v_hold": 0.2, "gate_line": {"volts": {"tt": 0.7216}},
-            "gate": {"tolerance_mv": TOLERANCE_MV, "hand": {"tt": {"level_v": 0.7215}}}}
+            "gate": {"tolerance_mv": TOLERANCE_MV, "hand": {"tt": {"level_v": 0.7215}},
+                     "bench": {"tt": {"level_v": 0.7}, "tt_bcs": {"level_v": 0.737}}}}
     for key, value in changes.items():
         data[key] = value
     path = folder / "sizing.json"
@@ -98,11 +99,13 @@ def test_targets_from_report(tmp_path):
     found = gate_targets(report(tmp_path), "tt")
     assert (found.v_hold, found.tolerance_mv, found.level_v, found.line_v) == (0.2, 5.0, 0.7215, 0.7216)
     crossing = gate_targets(report(tmp_path), "tt_bcs")
-    assert crossing.level_v is None and crossing.line_v is None
-    print("gate bench: the report gives the level and the line at tt and neither at a crossing")
+    assert crossing.level_v == 0.737 and crossing.line_v is None
+    assert gate_targets(report(tmp_path), "ss_hot_high").level_v is None
+    print("gate bench: the report gives the level and the line at tt, the bench level at a crossing, "
+          "and neither at a corner that it does not model")
 
 
-@pytest.mark.parametrize("case", ["no gate", "no tolerance", "zero tolerance", "not json", "no corner"])
+@pytest.mark.parametrize("case", ["no gate", "no tolerance", "zero tolerance", "not json", "no corner", "no bench"])
 def test_targets_refused(tmp_path, case):
     path = report(tmp_path)
     corner = "tt"
@@ -114,6 +117,9 @@ def test_targets_refused(tmp_path, case):
         path = report(tmp_path, gate={"tolerance_mv": 0.0, "hand": {}})
     elif case == "not json":
         path.write_text("{")
+    elif case == "no bench":
+        path = report(tmp_path, gate={"tolerance_mv": TOLERANCE_MV, "hand": {}})
+        corner = "tt_bcs"
     else:
         corner = ""
     with pytest.raises(FigureError):
