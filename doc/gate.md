@@ -70,15 +70,15 @@ With pd low, each sink copies the reference's core branch over the stack's lengt
 
     level = VG(replica unit, diode, I_replica, VS = v_hold) + I_replica R_shift
 
-The amplifier compares vg with level. When vg is low, input_level takes more of the tail and pulls drive down, and the pass device sources current into vg. The pass device is driven from the amplifier alone, so its pull-up is not limited by a bias current. While vg charges, it can deliver far more than its quiescent current, and the 40 pF of the line set the loop's dominant pole. sink_bleed draws a small constant current from vg, which keeps the pass device conducting and pulls the line back after an overshoot.
+The amplifier compares vg with level. When vg is low, input_level takes more of the tail and pulls drive down, and the pass device sources current into vg. The pass device is driven from the amplifier alone, so its pull-up is not limited by a bias current. While vg charges, it can deliver far more than its quiescent current. The line's capacitance, about 40 pF near the top, loads the pass device's drain, which makes the line the loop's slow node. sink_bleed draws a small constant current from vg, which keeps the pass device conducting and pulls the line back after an overshoot.
 
 With pd high, invert_p and invert_n drive pdb low. drive_off pulls drive to vdd and turns the pass device off, bias_off turns off the replica's sources, and clamp pulls vg to vss, which turns off every ladder unit and every switch driver. The reference's clamp holds nbias at vss at the same time, so every sink is off.
 
 ### How the level tracks the corners
 
-A fixed overdrive above VT would keep the ladder's resistance near its typical value, but the ladder's pinch-off current moves with µCox and the reference's Ir moves with the corner. At ff_hot the reference gives 131.7 µA, and the ladder sized for 85 µA at a 0.3 V overdrive pinches off at 119 µA.
+With a fixed overdrive above VT, the ladder's pinch-off current moves with µCox while the reference's Ir moves with the corner on its own. At ff_hot the reference gives 131.7 µA, and the ladder sized for 85 µA at a 0.3 V overdrive pinches off at 119 µA.
 
-The driver takes its overdrive from the shift's drop instead. Its current is a copy of the reference core, and the shift is rppd like the core's source resistor, so the drop is a fixed share of the core's own overdrive. The core is a beta multiplier, whose current goes as 1 / (µCox R²), so the drop goes as 1 / (µCox R). The ladder's pinch-off current goes as µCox times the square of the overdrive, so the ratio of the reference's Ir to the ladder's pinch-off current stays near its typical value at every corner. The cost is a line that rises with temperature, and with it the gate current of the units.
+The driver takes its overdrive from the shift's drop instead. Its current is a copy of the reference core, and the shift is rppd like the core's source resistor. In strong inversion the beta multiplier's current goes as 1 / (µCox R²), so the drop goes as 1 / (µCox R), a fixed share of the core's own overdrive. The ladder's pinch-off current goes as µCox times the square of the overdrive, and Ir as the core's current, so their ratio stays near its typical value at every corner. The core runs in moderate inversion, and the hand model below shows how near. The cost is a line that rises with temperature, and with it the gate current of the units.
 
 The size step sizes the shift so that the line sits at the sizing's gate line at tt, v_hold + VT + overdrive_v. The table gives the hand model at each corner and the ladder's prediction at the line that it makes, with the reference's Ir at that corner. Beside it stands the ladder with the fixed 0.3 V overdrive at the same Ir. Made by `make views`, which runs `ditto-rung size designs/rung_ladder8.toml`.
 
