@@ -198,7 +198,7 @@ The gate bench, benches/gate.sp, holds the extracted `rung_gate`, the extracted 
 
 The post script benches/gate_post.py reads the line's trace and the sizing report. It gives `settle_us`, the time from the midpoint of the pd edge after which the line stays within the tolerance of its level at 5.9 µs, and `iout_settle_us`, the same for iout within half an LSB of its mid-scale current. A line that never settles gives the whole window of 4.899 µs. At the specification's corners it also gives `level_err_mv`, the level less the driver's hand model, and `line_err_mv`, the level less the ladder's fixed-overdrive line. It refuses a run whose outputs are held away from the report's v_hold.
 
-`make gate-study` runs the bench at the specification's corners and at every corner of signoff/gate_study.toml, each with `signoff sim signoff/gate_study.toml gate --corner C`, one after the other. The figures below were made by those commands, three corners at a time.
+`make gate-study` runs the bench at the specification's corners and at every corner of signoff/gate_study.toml, each with `signoff sim signoff/gate_study.toml gate --corner C`, one after the other. The figures below were made by those commands, two corners at a time.
 
 ### At the specification's corners
 
@@ -214,18 +214,20 @@ The driver charges the line with up to 67.6 to 105.1 µA, eight to fourteen time
 
 ### At the crossings, at 85 °C and 1.32 V, and at 1.2 V
 
-| corner | process, supply, temperature, passives | level, V | droop, mV | settle, µs | iout settle, µs | quiescent, µA | current with pd asserted, nA | reference and ladder with pd asserted, nA |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold_bcs | ss, 1.08 V, −40 °C, bcs | 0.6878 | 67.2 | 0.800 | 0.705 | 6.47 | 0.05 | 0.14 |
-| ff_hot_low | ff, 1.08 V, 85 °C, wcs | 0.7125 | 105.6 | 0.712 | 0.781 | 9.57 | 11.9 | 14.2 |
-| ss_hot_bcs | ss, 1.32 V, 85 °C, bcs | 0.8365 | 110.8 | 0.550 | 0.609 | 12.80 | 1.23 | 3.40 |
-| tt_bcs | tt, 1.2 V, 27 °C, bcs | 0.7373 | 102.6 | 0.483 | 0.546 | 10.00 | 0.40 | 0.33 |
-| tt_wcs | tt, 1.2 V, 27 °C, wcs | 0.7058 | 109.4 | 0.632 | 0.524 | 7.64 | 0.40 | 0.33 |
-| tt_hot_high | tt, 1.32 V, 85 °C | 0.7959 | 126.2 | 0.470 | 0.532 | 11.54 | 3.82 | 5.97 |
-| ss_hot_high | ss, 1.32 V, 85 °C | 0.8139 | 116.9 | 0.522 | 0.587 | 11.08 | 1.23 | 3.40 |
-| ff_hot_high | ff, 1.32 V, 85 °C | 0.7793 | 130.9 | 0.420 | 0.480 | 12.08 | 12.43 | 14.89 |
-| tt_active | tt, 1.2 V, 27 °C | 0.7203 | 106.7 | 0.555 | 0.533 | 8.68 | 0.40 | 0.33 |
-| ss_cold_active | ss, 1.2 V, −40 °C, wcs | 0.6851 | 88.5 | 1.210 | 0.620 | 5.34 | 0.06 | 0.16 |
-| ff_hot_active | ff, 1.2 V, 85 °C, bcs | 0.7768 | 114.8 | 0.581 | 0.637 | 13.23 | 12.15 | 14.54 |
+| corner | process, supply, temperature, passives | level, V | level error, mV | droop, mV | settle, µs | iout settle, µs | quiescent, µA | current with pd asserted, nA | reference and ladder with pd asserted, nA |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_bcs | ss, 1.08 V, −40 °C, bcs | 0.6878 | −10.0 | 67.2 | 0.800 | 0.705 | 6.47 | 0.05 | 0.14 |
+| ff_hot_low | ff, 1.08 V, 85 °C, wcs | 0.7125 | +7.9 | 105.6 | 0.712 | 0.781 | 9.57 | 11.9 | 14.2 |
+| ss_hot_bcs | ss, 1.32 V, 85 °C, bcs | 0.8365 | −2.5 | 110.8 | 0.550 | 0.609 | 12.80 | 1.23 | 3.40 |
+| tt_bcs | tt, 1.2 V, 27 °C, bcs | 0.7373 | +0.2 | 102.6 | 0.483 | 0.546 | 10.00 | 0.40 | 0.33 |
+| tt_wcs | tt, 1.2 V, 27 °C, wcs | 0.7058 | −3.0 | 109.4 | 0.632 | 0.524 | 7.64 | 0.40 | 0.33 |
+| tt_hot_high | tt, 1.32 V, 85 °C | 0.7959 | +2.0 | 126.2 | 0.470 | 0.532 | 11.54 | 3.82 | 5.97 |
+| ss_hot_high | ss, 1.32 V, 85 °C | 0.8139 | −4.1 | 116.9 | 0.522 | 0.587 | 11.08 | 1.23 | 3.40 |
+| ff_hot_high | ff, 1.32 V, 85 °C | 0.7793 | +7.8 | 130.9 | 0.420 | 0.480 | 12.08 | 12.43 | 14.89 |
+| tt_active | tt, 1.2 V, 27 °C | 0.7203 | −1.3 | 106.7 | 0.555 | 0.533 | 8.68 | 0.40 | 0.33 |
+| ss_cold_active | ss, 1.2 V, −40 °C, wcs | 0.6851 | −14.9 | 88.5 | 1.210 | 0.620 | 5.34 | 0.06 | 0.16 |
+| ff_hot_active | ff, 1.2 V, 85 °C, bcs | 0.7768 | +10.1 | 114.8 | 0.581 | 0.637 | 13.23 | 12.15 | 14.54 |
+
+At the crossings the level error is taken against the hand model at the fit's corners, which holds the reference's iref at 0.3 V, as its own bench points do. It stays within 15 mV, the largest at the cold corners.
 
 The three corners at 1.2 V give the driver's quiescent current at the supply of the idd_active row: 8.68, 5.34 and 13.23 µA, the replica's current included. The three corners at 85 °C and 1.32 V give its current with pd asserted: 3.82, 1.23 and 12.43 nA, about a fortieth of the idd_pd row's 0.5 µA. The driver works at every crossing. The slowest settling of the line is 1.21 µs at ss_cold with 1.2 V, and the slowest of iout 0.78 µs at ff_hot with 1.08 V. The wake row itself is measured on the top block, with both pd edges.
