@@ -26,14 +26,14 @@ These keys join the design file for the sizing:
 | [design] | limits | the specification's limits file, for its corners and its INL and DNL limits |
 | [ladder] | gate_line | "rail" puts vg at the on rail, "tracking" puts it at v_hold + VT + overdrive_v. Only NMOS units may track |
 | [ladder] | overdrive_v | the tracking line's overdrive above the VT of a unit whose source sits at v_hold, in V |
-| [budget] | active_ua | the largest tt supply current of the block, Ir plus the reference |
+| [budget] | active_ua | the largest tt supply current of the block: Ir, the reference and the gate-line driver |
 | [budget] | reference_ua | the reference core's share of that current |
 | [budget] | sigma | how many standard deviations of mismatch the DNL and INL budgets take |
 | [budget] | output_wiring_ohm | the wiring resistance allowed in each output |
 | [budget] | headroom_v | the room that the Ir mirror needs beside node 1 |
 | [budget] | hold_cost_lsb | the INL or DNL that the difference between the held outputs may cost |
 
-The committed budgets are 105 µA of active current with 20 µA for the reference, 3 sigma, 2 Ω an output, 0.3 V of headroom and 0.5 LSB for the hold difference. The 105 µA is the 150 µA idd_active row over the factor of 1.41 of the worst supply crossing (design review DR-8). The PMOS units take their gates from vss, so the tracking line is an NMOS feature. The ladder sweep and the study model the tracking line as a bench source at the gate line of each corner, which the report lists under `gate_line`. The regulated line that makes it comes with the top block. The [reference] table of the design file sizes the power-down reference, and The power-down reference lists its keys.
+The committed budgets are 105 µA of active current with 20 µA for the reference, 3 sigma, 0 Ω an output (the drawn exit, since each pin sits on its MSB switch's tap), 0.3 V of headroom and 0.5 LSB for the hold difference. The 105 µA is the 150 µA idd_active row over the factor of 1.41 of the worst supply crossing (design review DR-8). The PMOS units take their gates from vss, so the tracking line is an NMOS feature. The ladder sweep and the study model the tracking line as a bench source at the gate line of each corner, which the report lists under `gate_line`. The driver `rung_gate` makes the line on chip, at this line at tt, and elsewhere at a line that tracks the reference's Ir. The gate-line driver gives its line at each corner and the ladder's prediction there. The [reference] table of the design file sizes the power-down reference, and The power-down reference lists its keys. The [gate] table sizes the driver, and The gate-line driver lists its keys.
 
 ## Process fit
 
