@@ -140,7 +140,7 @@ The size step checks the design file's unit against the budgets of the design's 
 
 ## Sign-off
 
-signoff/rung_dac8.toml includes the locked specification in signoff/rung_dac8.limits.toml and lists each drawn cell. It points the ladder at the own extracted netlist, build/rc/rung_ladder8.spice, so that signoff's pex check and its benches use it. The reference is signed off on Magic's extraction, since the own extractor does not know rppd yet. The benches reference_op and start hold rung_bias until the top block exists. doc/extraction.md describes the extractor and compares it with Magic. Run `make signoff`, or `signoff run signoff/rung_dac8.toml` from the project root. The last line of signoff's output is its verdict:
+signoff/rung_dac8.toml includes the locked specification in signoff/rung_dac8.limits.toml and lists each drawn cell. It points the ladder at the own extracted netlist, build/rc/rung_ladder8.spice, so that signoff's pex check and its benches use it. The reference and the gate-line driver are signed off on Magic's extraction, since the own extractor does not know rppd yet. The benches reference_op and start hold rung_bias until the top block exists. doc/extraction.md describes the extractor and compares it with Magic. Run `make signoff`, or `signoff run signoff/rung_dac8.toml` from the project root. The last line of signoff's output is its verdict:
 
 | verdict | exit status | meaning |
 |---|---|---|
