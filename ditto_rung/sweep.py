@@ -299,36 +299,29 @@ def _check_netlist(netlist: Path, cell: str) -> None:
         raise DesignError(f"{netlist}: no subcircuit {cell}")
 
 
-def _operating_points(program: str, report: dict, netlist: Path, corners: list[Corner], folders: dict[str, Path],
-                      blocks: tuple[Path, Path], spiceinit: str) -> dict[str, Driven]:
-    """Solve the ladder with the reference and the driver at the driven codes, one ngspice a corner."""
-    started = []
-    found, failures = {}, []
+def _run_each(program: str, corners: list[Corner], folders: dict[str, Path], name: str, texts: dict[str, str],
+              spiceinit: str, what: str, read) -> dict:
+    """Run one deck a corner side by side, each in its folder, and read each run with read(corner, folder).
+
+    A failed run or reading is reported as it comes, and all of them are refused together at the end.
+    """
+    started, found, failures = [], {}, []
     try:
         for corner in corners:
             folder = folders[corner.name]
-            (folder / OPERATING_DECK).write_text(operating_deck(report, netlist, corner, blocks))
+            (folder / name).write_text(texts[corner.name])
             (folder / ".spiceinit").write_text(spiceinit)
-            print(f"sweep: {corner.name}: solving the ladder with the reference and the driver at codes "
-                  f"{', '.join(map(str, driven_codes(report['bits'])))} in {folder}", flush=True)
-            started.append((corner, folder, ngspice.start(program, folder, OPERATING_DECK)))
+            print(f"sweep: {corner.name}: {what} in {folder}", flush=True)
+            started.append((corner, folder, ngspice.start(program, folder, name)))
         for corner, folder, process in started:
             try:
                 ngspice.finish(corner.name, folder, process)
-                log = folder / OPERATING_LOG
-                (folder / ngspice.LOG).replace(log)
-                driven = read_operating(log, report["bits"])
-                check_operating(report, corner.name, driven, log)
+                found[corner.name] = read(corner, folder)
             except (SweepError, ngspice.RunError) as e:
                 failures.append(f"{corner.name}: {e}")
                 print(f"sweep: {corner.name}: failed: {e}", flush=True)
-                continue
-            line, ir = driven.held
-            moved_line, moved_ir = driven.spread
-            print(f"sweep: {corner.name}: line {line:.6f} V and Ir {ir * 1e6:.4f} uA at mid-scale, moving by "
-                  f"{moved_line * 1e6:.2f} uV and {moved_ir * 1e9:.3f} nA over the codes", flush=True)
-            found[corner.name] = driven
     finally:
+        # Stop any run still going on the way out
         for _, _, process in started:
             if process.poll() is None:
                 process.kill()
@@ -366,56 +359,49 @@ def run(report_path: str | Path, netlist: str | Path, specification: Specificati
     # Run a corner named twice once, since both would share its folder
     corners = [known[name] for name in dict.fromkeys(names)] if names else list(specification.corners)
 
-    # Write every deck that needs no run before any run starts, so that a fault leaves no ngspice running
-    if blocks is None:
-        decks = [(corner, deck(report, netlist, corner)) for corner in corners]
-    else:
-        for corner in corners:
-            operating_deck(report, netlist, corner, blocks)
-    spiceinit = ngspice.spiceinit()
-    folders = runs.prepare_all(runs_folder, [corner.name for corner in corners], "sweep")
-
-    # Find the driven line and Ir first, where the blocks make them
-    held = {}
+    # Write the first decks before any run starts, so that a fault leaves no ngspice running
+    names = [corner.name for corner in corners]
     if blocks is not None:
-        held = _operating_points(program, report, netlist, corners, folders, blocks, spiceinit)
-        decks = [(corner, deck(report, netlist, corner, held[corner.name])) for corner in corners]
+        first = {corner.name: operating_deck(report, netlist, corner, blocks) for corner in corners}
+    else:
+        first = {corner.name: deck(report, netlist, corner) for corner in corners}
+    spiceinit = ngspice.spiceinit()
+    folders = runs.prepare_all(runs_folder, names, "sweep")
 
-    # Start one ngspice a corner, each in a run folder of its own
-    started = []
-    for corner, text in decks:
-        folder = folders[corner.name]
-        (folder / DECK).write_text(text)
-        (folder / ".spiceinit").write_text(spiceinit)
-        print(f"sweep: {corner.name}: running {1 << report['bits']} codes in {folder}", flush=True)
-        started.append((corner, folder, ngspice.start(program, folder, DECK)))
+    # Solve the ladder with the blocks first, where they make the line and Ir, and hold the sweep there
+    held = {}
+    texts = first
+    if blocks is not None:
+        def operating(corner: Corner, folder: Path) -> Driven:
+            log = folder / OPERATING_LOG
+            (folder / ngspice.LOG).replace(log)
+            driven = read_operating(log, report["bits"])
+            check_operating(report, corner.name, driven, log)
+            line, ir = driven.held
+            moved_line, moved_ir = driven.spread
+            print(f"sweep: {corner.name}: line {line:.6f} V and Ir {ir * 1e6:.4f} uA at mid-scale, moving by "
+                  f"{moved_line * 1e6:.2f} uV and {moved_ir * 1e9:.3f} nA over the codes", flush=True)
+            return driven
 
-    # Wait for each, then read and measure its sweep, and stop any run still going on the way out
-    results, failures = [], []
-    try:
-        for corner, folder, process in started:
-            try:
-                ngspice.finish(corner.name, folder, process)
-                table = read_sweep(folder / DATA, report["bits"], COLUMNS)
-                iout = table[COLUMNS[0]]
-                linearity = measure(iout)
-                ir = held[corner.name].held[1] if corner.name in held else report["ir_ua"] * 1e-6
-                _check_current(report, iout, table[COLUMNS[1]], folder, ir)
-            except (SweepError, ngspice.RunError) as e:
-                failures.append(f"{corner.name}: {e}")
-                print(f"sweep: {corner.name}: failed: {e}", flush=True)
-                continue
-            result = CornerResult(corner, linearity, tuple(iout), tuple(table[COLUMNS[1]]))
-            _write_table(folder / TABLE, result)
-            results.append(result)
-    finally:
-        for _, _, process in started:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-    if failures:
-        raise SweepError("; ".join(failures))
-    return results
+        codes = ", ".join(map(str, driven_codes(report["bits"])))
+        held = _run_each(program, corners, folders, OPERATING_DECK, first, spiceinit,
+                         f"solving the ladder with the reference and the driver at codes {codes}", operating)
+        texts = {corner.name: deck(report, netlist, corner, held[corner.name]) for corner in corners}
+
+    # Sweep each corner, then read and measure it
+    def measured(corner: Corner, folder: Path) -> CornerResult:
+        table = read_sweep(folder / DATA, report["bits"], COLUMNS)
+        iout = table[COLUMNS[0]]
+        linearity = measure(iout)
+        ir = held[corner.name].held[1] if corner.name in held else report["ir_ua"] * 1e-6
+        _check_current(report, iout, table[COLUMNS[1]], folder, ir)
+        result = CornerResult(corner, linearity, tuple(iout), tuple(table[COLUMNS[1]]))
+        _write_table(folder / TABLE, result)
+        return result
+
+    found = _run_each(program, corners, folders, DECK, texts, spiceinit,
+                      f"running {1 << report['bits']} codes", measured)
+    return [found[name] for name in names]
 
 
 def _write_table(path: Path, result: CornerResult) -> None:
