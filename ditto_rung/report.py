@@ -430,6 +430,25 @@ def _check_list(check: _Check, section: dict, key: str, where: str, known) -> No
         check.keys(entry, known, place)
 
 
+def _hold_to(check: _Check, where: str, devices: list, found: dict, expected: list, cell: str, shape: str,
+             skip=()) -> None:
+    """Hold a section's devices, in order, to the ones that its circuit gives, but for the keys in skip."""
+    known = {device["name"] for device in expected}
+    for name in found:
+        if name not in known:
+            raise check.fail(where, f"devices: {name} is not a device of {shape}")
+    for k, wanted in enumerate(expected):
+        name = wanted["name"]
+        if name not in found:
+            raise check.fail(where, f"devices: {name} is missing")
+        if devices[k]["name"] != name:
+            raise check.fail(f"{where}.devices[{k}]", f"expected {name}, got {devices[k]['name']}")
+        place = f"{where}.devices[{k}] ({name})"
+        for key, value in wanted.items():
+            if key not in skip and found[name].get(key) != value:
+                raise check.fail(place, f"{key} is {show(found[name].get(key))}, where {cell} has {show(value)}")
+
+
 def _check_cell(check: _Check, section: dict, where: str, cell: str, ports) -> None:
     """Hold a block's section to its cell name and port list."""
     found = check.text(section, "cell", where, token=True)
@@ -463,21 +482,8 @@ def _check_reference(check: _Check, section: dict) -> None:
 
     # Hold every device to the one that the design gives, in order
     expected = bias.devices(design, resistor["l_um"])
-    known = {device["name"] for device in expected}
-    for name in found:
-        if name not in known:
-            raise check.fail(where, f"devices: {name} is not a device of {bias.CELL} with K = {pair_ratio} and a "
-                                    f"mirror ratio of {mirror_ratio}")
-    for k, wanted in enumerate(expected):
-        name = wanted["name"]
-        if name not in found:
-            raise check.fail(where, f"devices: {name} is missing")
-        if devices[k]["name"] != name:
-            raise check.fail(f"reference.devices[{k}]", f"expected {name}, got {devices[k]['name']}")
-        place = f"reference.devices[{k}] ({name})"
-        for key, value in wanted.items():
-            if found[name][key] != value:
-                raise check.fail(place, f"{key} is {show(found[name][key])}, where {bias.CELL} has {show(value)}")
+    _hold_to(check, where, devices, found, expected, bias.CELL,
+             f"{bias.CELL} with K = {pair_ratio} and a mirror ratio of {mirror_ratio}")
 
     # Hold the resistor entry to the device that both views draw
     entry = check.table(section, "resistor", where)
@@ -588,23 +594,9 @@ def _check_gate(check: _Check, section: dict, report: dict) -> None:
     any_size = Size(1.0, 1.0, 1)
     shape = Gate(sink_stack, source_ratio, tail_sinks, dummies, segments, {name: any_size for name in GATE_SIZES})
     expected = driver_cell.devices(shape, unit, any_size, 1.0, 1.0)
-    known = {device["name"] for device in expected}
-    for name in found:
-        if name not in known:
-            raise check.fail(where, f"devices: {name} is not a device of {driver_cell.CELL} with sinks of "
-                                    f"{sink_stack}, a source ratio of {source_ratio}, {tail_sinks} tail sinks and "
-                                    f"{segments} shift segments")
-    for k, wanted in enumerate(expected):
-        name = wanted["name"]
-        if name not in found:
-            raise check.fail(where, f"devices: {name} is missing")
-        if devices[k]["name"] != name:
-            raise check.fail(f"gate.devices[{k}]", f"expected {name}, got {devices[k]['name']}")
-        place = f"gate.devices[{k}] ({name})"
-        for key, value in wanted.items():
-            if key not in ("w_um", "l_um", "fingers") and found[name].get(key) != value:
-                raise check.fail(place, f"{key} is {show(found[name].get(key))}, where {driver_cell.CELL} has "
-                                        f"{show(value)}")
+    _hold_to(check, where, devices, found, expected, driver_cell.CELL,
+             f"{driver_cell.CELL} with sinks of {sink_stack}, a source ratio of {source_ratio}, {tail_sinks} tail "
+             f"sinks and {segments} shift segments", skip=("w_um", "l_um", "fingers"))
 
     # Take each size from the device that carries it, the sinks' from the reference's pair and the
     # segments' from the first, and hold every device to them

@@ -108,6 +108,19 @@ def _bit_source(k: int, high: float) -> str:
             f"- 2 * floor((v(code) + 0.25) / {2 << k}))")
 
 
+def _header(title: str, corner: Corner, netlists) -> list[str]:
+    """A deck's title, the corner's model libraries, its netlists and its temperature."""
+    return [
+        f"* {title}",
+        f".lib {kit.corner_library('mos')} mos_{corner.process}",
+        f".lib {kit.corner_library('res')} res_{corner.res}",
+        f".lib {kit.corner_library('cap')} cap_{corner.cap}",
+        *(f".include {Path(path).resolve()}" for path in netlists),
+        f".temp {corner.temp:g}",
+        "",
+    ]
+
+
 def deck(report: dict, netlist: str | Path, corner: Corner, held: Driven | None = None) -> str:
     """The ngspice deck of one corner's sweep over every code.
 
@@ -134,13 +147,7 @@ def deck(report: dict, netlist: str | Path, corner: Corner, held: Driven | None 
     sources = [f"Vvg vg 0 {line:.9g}", f"Iref 0 iref {ir:.9g}" if polarity == "nmos" else f"Iref iref 0 {ir:.9g}"]
 
     lines = [
-        f"* {cell} code sweep at {corner.name}",
-        f".lib {kit.corner_library('mos')} mos_{corner.process}",
-        f".lib {kit.corner_library('res')} res_{corner.res}",
-        f".lib {kit.corner_library('cap')} cap_{corner.cap}",
-        f".include {Path(netlist).resolve()}",
-        f".temp {corner.temp:g}",
-        "",
+        *_header(f"{cell} code sweep at {corner.name}", corner, [netlist]),
         "* Supply, gate line and reference current",
         f"Vdd vdd 0 {corner.vdd:g}",
         *sources,
@@ -191,14 +198,7 @@ def operating_deck(report: dict, netlist: str | Path, corner: Corner, blocks: tu
     hold = report["v_hold"]
     nets = ["0" if port == "vss" else port for port in report["ports"]]
     lines = [
-        f"* {cell} with its reference and gate-line driver at {corner.name}",
-        f".lib {kit.corner_library('mos')} mos_{corner.process}",
-        f".lib {kit.corner_library('res')} res_{corner.res}",
-        f".lib {kit.corner_library('cap')} cap_{corner.cap}",
-        f".include {Path(netlist).resolve()}",
-        *(f".include {Path(path).resolve()}" for path in blocks),
-        f".temp {corner.temp:g}",
-        "",
+        *_header(f"{cell} with its reference and gate-line driver at {corner.name}", corner, [netlist, *blocks]),
         "* Supply, pd released, and Ir read on its way into node 1",
         f"Vdd vdd 0 {corner.vdd:g}",
         "Vpd pd 0 0",
