@@ -196,7 +196,7 @@ The gate bench, benches/gate.sp, holds the extracted `rung_gate`, the extracted 
 2. A transient releases pd at 1 µs with a 2 ns edge, the code at mid-scale. At 5.9 µs the bench takes the level `level_v`, the driver's current `quiescent_ua` and iout. The driver's largest current while the line charges is `charge_ua`.
 3. The code steps to 0 at 6 µs and to 255 at 8 µs. `droop_mv` is the line's level just before the second step less its lowest potential after it.
 
-The post script benches/gate_post.py reads the line's trace and the sizing report. It gives `settle_us`, the time from the midpoint of the pd edge after which the line stays within the tolerance of its level at 5.9 µs, and `iout_settle_us`, the same for iout within half an LSB of its mid-scale current. A line that never settles gives the whole window of 4.899 µs. At the specification's corners it also gives `level_err_mv`, the level less the driver's hand model, and `line_err_mv`, the level less the ladder's fixed-overdrive line. It refuses a run whose outputs are held away from the report's v_hold.
+The post script benches/gate_post.py reads the line's trace and the sizing report. It gives `settle_us`, the time from the midpoint of the pd edge after which the line stays within the tolerance of its level at 5.9 µs, and `iout_settle_us`, the same for iout within half an LSB of its mid-scale current. A line that never settles gives the whole window of 4.899 µs. It also gives `level_err_mv`, the level less the driver's hand model, taken at the crossings from the hand model at the fit's corners, and at the specification's corners `line_err_mv`, the level less the ladder's fixed-overdrive line. It refuses a run whose outputs are held away from the report's v_hold.
 
 `make gate-study` runs the bench at the specification's corners and at every corner of signoff/gate_study.toml, each with `signoff sim signoff/gate_study.toml gate --corner C`, one after the other. The figures below were made by those commands, two corners at a time.
 
