@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 
 from . import fit, kit, predict
 from .design import Design, DesignError, Gate
-from .reference import HandPoint, scaled
+from .reference import HandPoint, aspect, device_entry, scaled, source_for
 from .reference_fit import CornerFit, Ekv
 
 __all__ = [
@@ -78,15 +78,6 @@ class GatePoint:
         return name, self.rooms[name]
 
 
-def _aspect(size) -> float:
-    return size.w_um / size.l_um
-
-
-def _device(name, role, model, size, d, g, s, b) -> dict:
-    return {"name": name, "role": role, "model": model, "w_um": size.w_um, "l_um": size.l_um,
-            "fingers": size.fingers, "d": d, "g": g, "s": s, "b": b}
-
-
 def shift_nodes(segments: int) -> list[str]:
     """The nodes of the level-shift resistor, from the level down to the replica."""
     return ["level", *(f"shift{k}" for k in range(1, segments)), "replica"]
@@ -95,7 +86,7 @@ def shift_nodes(segments: int) -> list[str]:
 def _stack(name: str, size, drain: str, count: int) -> list[dict]:
     """A sink of count pair devices in series from drain down to vss, gates on nbias."""
     nodes = [drain, *(f"{name}_{j}" for j in range(1, count)), "vss"]
-    return [_device(f"{name}_{j}", "bias", kit.model("nmos"), size, nodes[j - 1], "nbias", nodes[j], "vss")
+    return [device_entry(f"{name}_{j}", "bias", kit.model("nmos"), size, nodes[j - 1], "nbias", nodes[j], "vss")
             for j in range(1, count + 1)]
 
 
@@ -115,29 +106,29 @@ def devices(gate: Gate, unit, pair, resistor_w_um: float, segment_l_um: float) -
     found += _stack("sink_bleed", pair, "vg", gate.sink_stack)
 
     # Add the replica's current sources
-    found.append(_device("source_diode", "source", pmos, sizes["source"], "pbias", "pbias", "vdd", "vdd"))
+    found.append(device_entry("source_diode", "source", pmos, sizes["source"], "pbias", "pbias", "vdd", "vdd"))
     for k in range(1, gate.source_ratio + 1):
-        found.append(_device(f"source{k}", "source", pmos, sizes["source"], "level", "pbias", "vdd", "vdd"))
+        found.append(device_entry(f"source{k}", "source", pmos, sizes["source"], "level", "pbias", "vdd", "vdd"))
 
     # Add the replica unit, a diode with its source on ioutb, and its dummies
     size = type(pair)(unit["w_um"], unit["l_um"], unit["fingers"])
-    found.append(_device("replica", "replica", unit["model"], size, "replica", "replica", "ioutb", "vss"))
+    found.append(device_entry("replica", "replica", unit["model"], size, "replica", "replica", "ioutb", "vss"))
     for k in range(1, 2 * gate.dummies + 1):
-        found.append(_device(f"replicadummy{k}", "dummy", unit["model"], size, "vss", "vss", "vss", "vss"))
+        found.append(device_entry(f"replicadummy{k}", "dummy", unit["model"], size, "vss", "vss", "vss", "vss"))
 
     # Add the amplifier, whose output drives the pass device
-    found.append(_device("input_line", "amplifier", nmos, sizes["input"], "mirror", "vg", "tail", "vss"))
-    found.append(_device("input_level", "amplifier", nmos, sizes["input"], "drive", "level", "tail", "vss"))
-    found.append(_device("load_diode", "amplifier", pmos, sizes["source"], "mirror", "mirror", "vdd", "vdd"))
-    found.append(_device("load_out", "amplifier", pmos, sizes["source"], "drive", "mirror", "vdd", "vdd"))
-    found.append(_device("pass", "output", pmos, sizes["pass"], "vg", "drive", "vdd", "vdd"))
+    found.append(device_entry("input_line", "amplifier", nmos, sizes["input"], "mirror", "vg", "tail", "vss"))
+    found.append(device_entry("input_level", "amplifier", nmos, sizes["input"], "drive", "level", "tail", "vss"))
+    found.append(device_entry("load_diode", "amplifier", pmos, sizes["source"], "mirror", "mirror", "vdd", "vdd"))
+    found.append(device_entry("load_out", "amplifier", pmos, sizes["source"], "drive", "mirror", "vdd", "vdd"))
+    found.append(device_entry("pass", "output", pmos, sizes["pass"], "vg", "drive", "vdd", "vdd"))
 
     # Add the power-down devices: an inverter, the pass and mirror switches and the line clamp
-    found.append(_device("invert_p", "powerdown", pmos, sizes["switch"], "pdb", "pd", "vdd", "vdd"))
-    found.append(_device("invert_n", "powerdown", nmos, sizes["switch"], "pdb", "pd", "vss", "vss"))
-    found.append(_device("drive_off", "powerdown", pmos, sizes["switch"], "drive", "pdb", "vdd", "vdd"))
-    found.append(_device("bias_off", "powerdown", pmos, sizes["switch"], "pbias", "pdb", "vdd", "vdd"))
-    found.append(_device("clamp", "powerdown", nmos, sizes["clamp"], "vg", "pd", "vss", "vss"))
+    found.append(device_entry("invert_p", "powerdown", pmos, sizes["switch"], "pdb", "pd", "vdd", "vdd"))
+    found.append(device_entry("invert_n", "powerdown", nmos, sizes["switch"], "pdb", "pd", "vss", "vss"))
+    found.append(device_entry("drive_off", "powerdown", pmos, sizes["switch"], "drive", "pdb", "vdd", "vdd"))
+    found.append(device_entry("bias_off", "powerdown", pmos, sizes["switch"], "pbias", "pdb", "vdd", "vdd"))
+    found.append(device_entry("clamp", "powerdown", nmos, sizes["clamp"], "vg", "pd", "vss", "vss"))
 
     # Add the level-shift resistor in equal segments, bodies on the substrate
     nodes = shift_nodes(gate.resistor_segments)
@@ -152,11 +143,6 @@ def level_equation(unit: Ekv, current: float, v_hold: float, resistance: float) 
     return unit.diode(current, v_hold) + current * resistance
 
 
-def _source_for(model: Ekv, current: float, gate: float, drain_source: float) -> float:
-    """The source potential at which a device with its gate at `gate` carries a current."""
-    return (gate - model.gate(current, 0.0, drain_source)) / model.slope
-
-
 def hand_point(corner: str, fitted: CornerFit, reference: HandPoint, design: Design, resistance: float) -> GatePoint:
     """The driver at one corner from the single-device fits of that corner and the reference's hand model."""
     gate, sizes = design.gate, design.gate.sizes
@@ -169,9 +155,9 @@ def hand_point(corner: str, fitted: CornerFit, reference: HandPoint, design: Des
     # Hold the sinks' drains at the pair diode's potential, since the fit's drain term overstates
     # how far a saturated pair device follows its drain.
     sink = scaled(fitted.nmos, 1 / gate.sink_stack)
-    source = scaled(fitted.pmos, _aspect(sizes["source"]) / _aspect(mirror))
-    amplifier = scaled(fitted.nmos, _aspect(sizes["input"]) / _aspect(pair))
-    output = scaled(fitted.pmos, _aspect(sizes["pass"]) / _aspect(mirror))
+    source = scaled(fitted.pmos, aspect(sizes["source"]) / aspect(mirror))
+    amplifier = scaled(fitted.nmos, aspect(sizes["input"]) / aspect(pair))
+    output = scaled(fitted.pmos, aspect(sizes["pass"]) / aspect(mirror))
 
     # Copy the core into each sink, and the replica sink into the mirror's diode
     copy = sink.current(core_gate, 0.0, core_gate)
@@ -189,7 +175,7 @@ def hand_point(corner: str, fitted: CornerFit, reference: HandPoint, design: Des
     mirror_v = vdd - source.diode(tail / 2)
     tail_v = level / 2
     for _ in range(PASSES):
-        tail_v = _source_for(amplifier, tail / 2, level, mirror_v - tail_v)
+        tail_v = source_for(amplifier, tail / 2, level, mirror_v - tail_v)
     drive_v = vdd - output.gate(bleed, 0.0, vdd - level)
 
     # Check every device of the current paths for room above saturation

@@ -21,6 +21,9 @@ __all__ = [
     "HandPoint",
     "Core",
     "geometry_of",
+    "aspect",
+    "source_for",
+    "device_entry",
     "design_geometry",
     "scaled",
     "resistor_ohm",
@@ -79,7 +82,7 @@ def scaled(model: Ekv, aspect: float) -> Ekv:
     return replace(model, specific_a=model.specific_a * aspect)
 
 
-def _aspect(size) -> float:
+def aspect(size) -> float:
     return size.w_um / size.l_um
 
 
@@ -204,8 +207,8 @@ def hand_point(corner: str, vdd: float, fitted: CornerFit, reference: Reference,
     core = core_current(resistance, reference.pair_ratio, nmos, pmos, vdd)
 
     # Find the cascode bias: an nmos copy of the pair's gate feeding a narrow pmos diode
-    bias_n = scaled(nmos, _aspect(sizes["bias_nmos"]) / _aspect(sizes["pair"]))
-    bias_p = scaled(pmos, _aspect(sizes["bias_pmos"]) / _aspect(sizes["mirror"]))
+    bias_n = scaled(nmos, aspect(sizes["bias_nmos"]) / aspect(sizes["pair"]))
+    bias_p = scaled(pmos, aspect(sizes["bias_pmos"]) / aspect(sizes["mirror"]))
     gate_pc = vdd / 2
     bias = 0.0
     for _ in range(PASSES):
@@ -213,14 +216,14 @@ def hand_point(corner: str, vdd: float, fitted: CornerFit, reference: Reference,
         gate_pc = vdd - bias_p.diode(bias)
 
     # Settle the output mirror and its cascode, measured down from vdd in the pmos sense
-    cascode = scaled(pmos, _aspect(sizes["cascode"]) / _aspect(sizes["mirror"]))
+    cascode = scaled(pmos, aspect(sizes["cascode"]) / aspect(sizes["mirror"]))
     unit = core.branch2
     drain5 = vdd - core.mirror_vsg
     for _ in range(PASSES):
         unit = pmos.current(core.mirror_vsg, 0.0, vdd - drain5)
         # Solve the cascode's source for its current, its gate at pc and bulk at vdd
         cascode_vds = drain5 - iref_v
-        source_down = _source_for(cascode, unit, vdd - gate_pc, cascode_vds)
+        source_down = source_for(cascode, unit, vdd - gate_pc, cascode_vds)
         drain5 = vdd - source_down
     ir = reference.mirror_ratio * unit
 
@@ -236,14 +239,17 @@ def hand_point(corner: str, vdd: float, fitted: CornerFit, reference: Reference,
     return HandPoint(corner, vdd, resistance, core, bias, gate_pc, drain5, ir, iref_v, rooms)
 
 
-def _source_for(model: Ekv, current: float, gate_down: float, drain_source: float) -> float:
-    """The source potential below the bulk at which a device with its gate at gate_down carries a current."""
+def source_for(model: Ekv, current: float, gate: float, drain_source: float) -> float:
+    """The source potential at which a device with its gate at `gate` carries a current.
+
+    Both potentials are taken from the bulk in the device's conducting sense, down from vdd for a pmos.
+    """
     # Invert VG = VT0 - sigma VDS + n (VS + UT q) for VS
     pinch = model.gate(current, 0.0, drain_source)
-    return (gate_down - pinch) / model.slope
+    return (gate - pinch) / model.slope
 
 
-def _device(name, role, model, size, d, g, s, b) -> dict:
+def device_entry(name, role, model, size, d, g, s, b) -> dict:
     return {"name": name, "role": role, "model": model, "w_um": size.w_um, "l_um": size.l_um,
             "fingers": size.fingers, "d": d, "g": g, "s": s, "b": b}
 
@@ -255,42 +261,42 @@ def devices(reference: Reference, length_um: float) -> list[dict]:
     found = []
 
     # Add the pair, one diode and K devices over the source resistor, with dummies
-    found.append(_device("pair1", "pair", nmos, sizes["pair"], "nbias", "nbias", "vss", "vss"))
+    found.append(device_entry("pair1", "pair", nmos, sizes["pair"], "nbias", "nbias", "vss", "vss"))
     for k in range(1, reference.pair_ratio + 1):
-        found.append(_device(f"pair2_{k}", "pair", nmos, sizes["pair"], "p", "nbias", "nr", "vss"))
+        found.append(device_entry(f"pair2_{k}", "pair", nmos, sizes["pair"], "p", "nbias", "nr", "vss"))
     for k in range(1, 2 * reference.dummies + 1):
-        found.append(_device(f"pairdummy{k}", "dummy", nmos, sizes["pair"], "vss", "vss", "vss", "vss"))
+        found.append(device_entry(f"pairdummy{k}", "dummy", nmos, sizes["pair"], "vss", "vss", "vss", "vss"))
 
     # Add the core mirror and the start-up sense device, all on the mirror unit
-    found.append(_device("mirror1", "mirror", pmos, sizes["mirror"], "nbias", "p", "vint", "vdd"))
-    found.append(_device("mirror2", "mirror", pmos, sizes["mirror"], "p", "p", "vint", "vdd"))
-    found.append(_device("sense", "startup", pmos, sizes["mirror"], "x", "p", "vint", "vdd"))
+    found.append(device_entry("mirror1", "mirror", pmos, sizes["mirror"], "nbias", "p", "vint", "vdd"))
+    found.append(device_entry("mirror2", "mirror", pmos, sizes["mirror"], "p", "p", "vint", "vdd"))
+    found.append(device_entry("sense", "startup", pmos, sizes["mirror"], "x", "p", "vint", "vdd"))
     for k in range(1, reference.mirror_ratio + 1):
-        found.append(_device(f"out{k}", "output", pmos, sizes["mirror"], "c", "p", "vint", "vdd"))
+        found.append(device_entry(f"out{k}", "output", pmos, sizes["mirror"], "c", "p", "vint", "vdd"))
     for k in range(1, 2 * reference.dummies + 1):
-        found.append(_device(f"mirrordummy{k}", "dummy", pmos, sizes["mirror"], "vdd", "vdd", "vdd", "vdd"))
+        found.append(device_entry(f"mirrordummy{k}", "dummy", pmos, sizes["mirror"], "vdd", "vdd", "vdd", "vdd"))
 
     # Add the cascodes into iref
     for k in range(1, reference.mirror_ratio + 1):
-        found.append(_device(f"cascode{k}", "cascode", pmos, sizes["cascode"], "iref", "pc", "c", "vdd"))
+        found.append(device_entry(f"cascode{k}", "cascode", pmos, sizes["cascode"], "iref", "pc", "c", "vdd"))
     for k in range(1, 2 * reference.dummies + 1):
-        found.append(_device(f"cascodedummy{k}", "dummy", pmos, sizes["cascode"], "vdd", "vdd", "vdd", "vdd"))
+        found.append(device_entry(f"cascodedummy{k}", "dummy", pmos, sizes["cascode"], "vdd", "vdd", "vdd", "vdd"))
 
     # Add the cascode bias branch
-    found.append(_device("biasn", "bias", nmos, sizes["bias_nmos"], "pc", "nbias", "vss", "vss"))
-    found.append(_device("biasp", "bias", pmos, sizes["bias_pmos"], "pc", "pc", "vint", "vdd"))
+    found.append(device_entry("biasn", "bias", nmos, sizes["bias_nmos"], "pc", "nbias", "vss", "vss"))
+    found.append(device_entry("biasp", "bias", pmos, sizes["bias_pmos"], "pc", "pc", "vint", "vdd"))
 
     # Add the start-up load stack and the injector into nbias. Gate the load from vint, not vdd,
     # since with pd asserted a gate on vdd leaks about 11 nA a device at ff_hot.
     nodes = ["x", *(f"l{k}" for k in range(1, reference.load_stack)), "vss"]
     for k in range(1, reference.load_stack + 1):
-        found.append(_device(f"load{k}", "startup", nmos, sizes["load"], nodes[k - 1], "vint", nodes[k], "vss"))
-    found.append(_device("inject", "startup", pmos, sizes["inject"], "nbias", "x", "vint", "vdd"))
+        found.append(device_entry(f"load{k}", "startup", nmos, sizes["load"], nodes[k - 1], "vint", nodes[k], "vss"))
+    found.append(device_entry("inject", "startup", pmos, sizes["inject"], "nbias", "x", "vint", "vdd"))
 
     # Add the power-down devices: the supply header, the core clamp and the gate line pull-down
-    found.append(_device("header", "powerdown", pmos, sizes["header"], "vint", "pd", "vdd", "vdd"))
-    found.append(_device("clamp", "powerdown", nmos, sizes["clamp"], "nbias", "pd", "vss", "vss"))
-    found.append(_device("gateoff", "powerdown", nmos, sizes["gate_off"], "vg", "pd", "vss", "vss"))
+    found.append(device_entry("header", "powerdown", pmos, sizes["header"], "vint", "pd", "vdd", "vdd"))
+    found.append(device_entry("clamp", "powerdown", nmos, sizes["clamp"], "nbias", "pd", "vss", "vss"))
+    found.append(device_entry("gateoff", "powerdown", nmos, sizes["gate_off"], "vg", "pd", "vss", "vss"))
 
     # Add the source resistor, its body on the substrate
     found.append({"name": RESISTOR, "role": "resistor", "model": "rppd", "w_um": reference.resistor_w_um,
