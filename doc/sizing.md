@@ -2,7 +2,7 @@
 
 The sizing step chooses the unit of `rung_ladder8` against two errors that pull in opposite directions. Mismatch falls as the unit's gate area grows, while the gate current of the thin-oxide units grows with that area and with the oxide voltage, and flows into the ladder nodes where it upsets the binary division. The step predicts both at every corner of the specification, checks each candidate against the budgets of its design file, and writes the prediction into the sizing report. A study runs a grid of candidates through the prediction, through ngspice on the schematic ladder and through the tiler.
 
-The design file designs/rung_ladder8.toml holds NMOS units of 36 µm by 3.7 µm in 4 fingers, a gate line that tracks VT 0.3 V above it, Ir of 85 µA and outputs held at 0.2 V. That unit was the study's best while the tiler could not draw the larger units. The tiler now draws every unit of the study, and the picker now takes NMOS units of 48 µm by 5 µm in 8 fingers with an overdrive of 0.25 V and Ir of 80 µA, the one candidate that meets every budget. The design file keeps the earlier unit until the unit is chosen again. That unit misses the DNL budget at ff_hot by 0.033 LSB, so the DNL row of the specification stays on signoff/pending. After extraction its layout wiring adds at most 0.037 LSB to the DNL at the major carry.
+The design file designs/rung_ladder8.toml holds NMOS units of 36 µm by 3.7 µm in 4 fingers, a gate line that tracks VT 0.3 V above it, Ir of 85 µA and outputs held at 0.2 V. That unit was the study's best while the tiler could not draw the larger units. The tiler now draws every unit of the study, and the picker now takes NMOS units of 48 µm by 5 µm in 8 fingers with an overdrive of 0.25 V and Ir of 80 µA, the one candidate that meets every budget. The design file keeps the earlier unit until the unit is chosen again. That unit misses the DNL budget at ff_hot by 0.033 LSB. The built ladder also fails the DNL row of the specification under mismatch on the line that rung_gate makes, most at ss_cold, so the row stays on signoff/pending. After extraction its layout wiring adds at most 0.037 LSB to the DNL at the major carry.
 
 ## Using the sizing step
 
@@ -186,7 +186,7 @@ The design file takes candidate 24, NMOS 36 µm by 3.7 µm in 4 fingers, overdri
 | ss_cold | 0.798 | 521 | 0.249 | −0.009 | 0.424 | 0.266 | 0.097 |
 | ff_hot | 0.649 | 1152 | 0.329 | −0.118 | 0.533 | 0.321 | 0.215 |
 
-These figures come from the sizing report of `ditto-rung size designs/rung_ladder8.toml`. The INL holds no wiring term, since the design file's output_wiring_ohm is the drawn exit of the redrawn ladder, 0 Ω (The 8-bit ladder, Output buses). With the earlier allowance of 2 Ω it was 0.554, 0.711 and 0.523 LSB. The spread at tt is 0.138 LSB of DNL at one sigma, and the median worst of 30 and 300 samples is 0.315 LSB and 0.421 LSB. The specification's DNL row judges 30 samples, so the candidate would meet it with a median draw at every corner, but not at 3 sigma, which the architecture's DNL budget asks for. The tiler draws the cell 27.46 µm wide and 382.68 µm tall, and `signoff run signoff/rung_dac8.toml` passes its drc, lvs, pex, lef and rebuilt items on it.
+These figures come from the sizing report of `ditto-rung size designs/rung_ladder8.toml`. The INL holds no wiring term, since the design file's output_wiring_ohm is the drawn exit of the redrawn ladder, 0 Ω (The 8-bit ladder, Output buses). With the earlier allowance of 2 Ω it was 0.554, 0.711 and 0.523 LSB. The spread at tt is 0.138 LSB of DNL at one sigma, and the median worst of 30 and 300 samples is 0.315 LSB and 0.421 LSB. The specification's DNL row judges every one of its 30 samples at each corner. On the line that rung_gate makes, the units' overdrive at ss_cold is well below the 0.3 V of the sizing's line (The gate-line driver, How the level tracks the corners), and the built ladder fails the row there under mismatch even with equal outputs. With the outputs apart by the hold tolerance it fails at tt and ff_hot as well. The size step takes the spread at tt on its own line and adds it at every corner, so its DNL budget does not show this. The tiler draws the cell 27.46 µm wide and 382.68 µm tall, and `signoff run signoff/rung_dac8.toml` passes its drc, lvs, pex, lef and rebuilt items on it.
 
 ### The picker's present choice
 
@@ -196,7 +196,7 @@ The picker weighs the ladder's budgets only. The reference's checks in the sizin
 
 ## After extraction
 
-`make ladder-sweep` sweeps both extractions of the committed ladder and its schematic, and compares them code by code. The redrawn layout stays within 0.043 LSB of the schematic at every code and corner, and doc/ladder.md gives its figures and the wiring by net.
+`make ladder-sweep` sweeps both extractions of the committed ladder and its schematic, and compares them code by code. The redrawn layout stays within 0.043 LSB of the schematic at every code and corner, and The 8-bit ladder gives its figures (Results) and the wiring by net (Wiring by net).
 
 ### Where the wiring error came from
 
@@ -208,7 +208,7 @@ The sweep refuses a run whose outputs' sum moves by more than 1 % of Ir across t
 
 ## Findings
 
-- The committed unit misses the DNL budget at ff_hot by 0.033 LSB on the schematic, before the layout's wiring, so `rung_dac8:spec:dnl*` stays on signoff/pending. Candidate 29, which the tiler now draws, meets it on paper by 0.004 LSB. The gate current at ff_hot and the spread at tt are of the same order, and neither the unit area, the overdrive nor Ir moves both down at once within the active-current budget.
+- The committed unit misses the DNL budget at ff_hot by 0.033 LSB on the schematic, before the layout's wiring, and the built ladder fails the DNL row under mismatch on the driven line, most at ss_cold. `rung_dac8:spec:dnl*` therefore stays on signoff/pending. Candidate 29, which the tiler now draws, meets the DNL budget on paper by 0.004 LSB. The gate current at ff_hot and the spread at tt are of the same order, and neither the unit area, the overdrive nor Ir moves both down at once within the active-current budget.
 - The layout's wiring was the larger error for units of under 1 kΩ. With equal straps on every unit and the joins on TopMetal1, all wiring together now moves the major carry by at most 0.037 LSB at any corner.
 - The hold tolerance of the chosen candidate is 0.1 mV at ss_cold, which the receiver of the top block must hold.
 - The gate-line capacitance of a 133 µm² unit is not yet in any budget, and it loads the tracking line at wake-up.
