@@ -21,7 +21,7 @@ The first review worked cases with the kit's models on the schematic ladder and 
      - critical
      - Gate current of units with their gates at vdd gives DNL of 5.6 LSB at ff_hot with perfect matching.
      - Gate current is a budget of the sizing, beside mismatch. The unit study picks polarity, size, gate line, Ir and v_hold.
-     - ``make study`` predicts each candidate of the sizing study and sweeps its schematic ladder with gate current at tt, ss_cold and ff_hot (see Sizing the ladder unit). tests/test_predict_spice.py compares the prediction's gate-current term with ngspice at ff_hot for codes 127 and 128, with ratios of 0.881 for NMOS units and 1.014 for PMOS units. No candidate that the tiler draws closes the DNL budget at ff_hot, and the best misses it by 0.033 LSB, so the DNL row stays open under ``rung_dac8:spec:dnl*``. The linearity rows come with the top block, under ``rung_dac8:spec:inl*`` and ``rung_dac8:spec:dnl*``.
+     - ``make study`` predicts each candidate of the sizing study and sweeps its schematic ladder with gate current at tt, ss_cold and ff_hot (see Sizing the ladder unit). tests/test_predict_spice.py compares the prediction's gate-current term with ngspice at ff_hot for codes 127 and 128, with ratios of 0.881 for NMOS units and 1.014 for PMOS units. Sizing the ladder unit (Findings) gives why the DNL row stays open under ``rung_dac8:spec:dnl*``. The linearity rows come with the top block, under ``rung_dac8:spec:inl*`` and ``rung_dac8:spec:dnl*``.
    * - DR-2
      - critical
      - With pd asserted at ff_hot, 25 units with gates on vdd draw 1.37 µA against 0.5 µA.
@@ -148,12 +148,12 @@ The review of the second change to the plan found five cases. This table holds t
      - medium
      - The layout-wiring row asked for 0.04 % of R_unit (0.2 Ω), mixing the error of the current split with ΔR / R_unit. An extra ohm in the MSB leg of 521 Ω units gives 0.122 LSB, so 0.1 LSB is about 0.8 Ω.
      - Every unit carries the same terminal straps and taps, so each series step passes two and each leg path four, and the nodes are joined on TopMetal1, where a series step's join less half its leg path's holds 0.108 Ω, by hand and by the own extractor in tests/test_straps.py.
-     - ``make ladder-wiring`` on both extractions at tt, ss_cold and ff_hot moves the major carry by at most 0.037 LSB with all wiring, within 0.1 LSB. Single nets move it by up to 1.07 LSB, since a net alone carries its own units' straps and none of the others', so the criterion of 0.05 LSB a net is missed. doc/ladder.md gives the figures and the reason.
+     - ``make ladder-wiring`` on both extractions at tt, ss_cold and ff_hot moves the major carry by at most 0.037 LSB with all wiring, within 0.1 LSB. Single nets move it by up to 1.07 LSB, since a net alone carries its own units' straps and none of the others', so the criterion of 0.05 LSB a net is missed. The 8-bit ladder (Wiring by net) gives the figures and the reason.
    * - DR-13
      - medium
      - No budget counted the gate-line driver. The line takes 12.1, 12.5 and 11.8 pC from 0 V at mid-scale, about 40 pF near the top, so a driver must average 14.5 µA in the 0.86 µs that the reference leaves at ss_cold. Biased from the reference, it would need 24.6 µA at tt and about 36 µA at ff, 85 °C, 1.2 V.
      - ``rung_gate`` drives the line through a PMOS pass device that an amplifier controls, so that its pull-up is not a bias current. Its replica is fed a copy of the reference core, and the size step counts the driver's current, the replica's included, with Ir and the core in its active-current check, 112.3 µA at tt against the design file's 105 µA, which is not met.
-     - ``signoff sim signoff/gate_study.toml gate --corner C``, which ``make gate-study`` runs at every corner, puts the gate bench on the extracted cells. The driver charges the line with up to 67.6 to 105.1 µA, eight to fourteen times its quiescent current, and iout holds within half an LSB 0.50 to 0.71 µs after a 2 ns pd edge at the three corners and at most 0.78 µs at the crossings. Its quiescent current at 1.2 V is 8.68, 5.34 and 13.23 µA at tt, ss_cold and ff_hot. doc/gate.md gives the figures. The wake row with both pd edges and the supply row are measured on the top block, and stand under ``rung_dac8:spec:wake*`` and ``rung_dac8:spec:idd_active*``.
+     - ``signoff sim signoff/gate_study.toml gate --corner C``, which ``make gate-study`` runs at every corner, puts the gate bench on the extracted cells. The driver charges the line with up to 67.6 to 105.1 µA, eight to fourteen times its quiescent current, and iout holds within half an LSB 0.50 to 0.71 µs after a 2 ns pd edge at the three corners and at most 0.78 µs at the crossings. Its quiescent current at 1.2 V is 8.68, 5.34 and 13.23 µA at tt, ss_cold and ff_hot. The gate-line driver (Benches) gives the figures. The wake row with both pd edges and the supply row are measured on the top block, and stand under ``rung_dac8:spec:wake*`` and ``rung_dac8:spec:idd_active*``.
 
 Findings of the ladder layout
 -----------------------------
@@ -178,7 +178,7 @@ The first drawn ladder met the DNL row on its schematic and missed it after extr
      - medium
      - The kit's DRC deck checks the spacing beside wide lines between a layer and its own wide parts, and KLayout lets a wide line's edge shield it there. In a probe run made while writing the measurement, whose layout is not kept, the deck reported nothing on two Metal2 lines 0.5 µm wide and 0.22 µm apart, although M2.e asks for 0.24 µm. Its LU.b check flags only an N+ area that touches none of the grown ties.
      - The project's own measurement checks each edge against the outline of the wide parts, and every point of each N+ area against its nearest tie. The signoff check, which runs the kit's deck, is left as it is.
-     - ``make rules``, which ``make test`` runs on both cells, and tests/test_rules.py. doc/rules.md gives the method and the worst margins.
+     - ``make rules``, which ``make test`` runs on both cells, and tests/test_rules.py. The method and the worst margins are in Rule measurements.
 
 Review of the command line
 --------------------------

@@ -154,7 +154,7 @@ The table sets the driven sweep beside the sweep of the same netlist with the id
 | ss_cold | 0.665137 | 49.601 | 0.09 | +0.011 at 128 | +0.022 at 128 | −0.005 | +0.018 at 133 | +0.037 at 133 | 49.406 |
 | ff_hot | 0.801521 | 130.728 | 6.88 | −0.244 at 128 | −0.089 at 192 | −0.247 | +0.186 at 31 | +0.077 at 31 | 130.384 |
 
-All three corners meet both rows. At tt the driven line sits within 1.3 mV of the ideal source and Ir within 0.7 %, and the figures agree within 0.001 LSB. At ss_cold the lower Ir and line halve the DNL. At ff_hot the line sits 152 mV above the sizing's fixed line, and the reference gives 130.7 µA, so the units' gate current costs −0.244 LSB at the major carry, where the size step predicts −0.247 LSB for its own term. That is 0.155 LSB more than the ideal sweep, and it must be carried into the DNL budget when the unit is chosen again against the reference's Ir and the driven line.
+Without mismatch, all three corners meet both rows. At tt the driven line sits within 1.3 mV of the ideal source and Ir within 0.7 %, and the figures agree within 0.001 LSB. At ss_cold the lower Ir and line halve the DNL. At ff_hot the line sits 152 mV above the sizing's fixed line, and the reference gives 130.7 µA, so the units' gate current costs −0.244 LSB at the major carry, where the size step predicts −0.247 LSB for its own term. That is 0.155 LSB more than the ideal sweep, and it must be carried into the DNL budget when the unit is chosen again against the reference's Ir and the driven line.
 
 ## Layout
 
@@ -184,7 +184,7 @@ The rest of the routing follows the reference's. Each device takes its upper ter
 
 rung_gate is a [[cell]] of signoff/rung_dac8.toml with parasitics rc. Like the reference, it is signed off on Magic's extraction, because the own extractor does not know rppd yet. Its drc, lvs and pex pass in `signoff run signoff/rung_dac8.toml --only drc,lvs,pex`. LVS matches 56 devices and 6 ports, and pex reads 394.7 fF of wiring capacitance.
 
-`make resistors` holds the six drawn rppd bodies to the report's segment length and width, and `make rules` measures LU.b and the spacing beside wide lines on the cell. doc/rules.md gives its worst margins.
+`make resistors` holds the six drawn rppd bodies to the report's segment length and width, and `make rules` measures LU.b and the spacing beside wide lines on the cell. Rule measurements (Results) gives its worst margins.
 
 tests/test_gate_layout.py checks that every port is labelled, that the replica sits between its dummies in one row with the ladder unit's finger width, and that no tie stands beside another. It changes the pass device's width and the segments' length in a copy of the report and finds both in the netlist and in the drawn GDS. A report whose gate section lacks a device or holds a garbled one is refused by both the netlist and the layout step with exit status 2.
 
