@@ -186,7 +186,7 @@ The design file takes candidate 24, NMOS 36 µm by 3.7 µm in 4 fingers, overdri
 | ss_cold | 0.798 | 521 | 0.249 | −0.009 | 0.424 | 0.266 | 0.097 |
 | ff_hot | 0.649 | 1152 | 0.329 | −0.118 | 0.533 | 0.321 | 0.215 |
 
-These figures come from the sizing report of `ditto-rung size designs/rung_ladder8.toml`. The INL holds no wiring term, since the design file's output_wiring_ohm is the drawn exit of the redrawn ladder, 0 Ω (The 8-bit ladder, Output buses). With the earlier allowance of 2 Ω it was 0.554, 0.711 and 0.523 LSB. The spread at tt is 0.138 LSB of DNL at one sigma, and the median worst of 30 and 300 samples is 0.315 LSB and 0.421 LSB. The specification's DNL row judges every one of its 30 samples at each corner. On the line that rung_gate makes, the units' overdrive at ss_cold is well below the 0.3 V of the sizing's line (The gate-line driver, How the level tracks the corners), and the built ladder fails the row there under mismatch even with equal outputs. With the outputs apart by the hold tolerance it fails at tt and ff_hot as well. The size step takes the spread at tt on its own line and adds it at every corner, so its DNL budget does not show this. The tiler draws the cell 27.46 µm wide and 382.68 µm tall, and `signoff run signoff/rung_dac8.toml` passes its drc, lvs, pex, lef and rebuilt items on it.
+These figures come from the sizing report of `ditto-rung size designs/rung_ladder8.toml`. The INL holds no wiring term, since the design file's output_wiring_ohm is the drawn exit of the redrawn ladder, 0 Ω (The 8-bit ladder, Output buses). With the earlier allowance of 2 Ω it was 0.554, 0.711 and 0.523 LSB. The spread at tt is 0.138 LSB of DNL at one sigma, and the median worst of 30 and 300 samples is 0.315 LSB and 0.421 LSB. The specification's DNL row judges every one of its 30 samples at each corner. On the line that rung_gate makes, the units' overdrive at ss_cold is well below the 0.3 V of the sizing's line (The gate-line driver, How the level tracks the corners), and the built ladder fails the row there under mismatch even with equal outputs. With the outputs apart by the hold tolerance it fails at tt and ff_hot as well. The size step's DNL budget does not show this, since it takes the spread at tt (Prediction). The tiler draws the cell 27.46 µm wide and 382.68 µm tall, and `signoff run signoff/rung_dac8.toml` passes its drc, lvs, pex, lef and rebuilt items on it.
 
 ### The picker's present choice
 
